@@ -34,6 +34,10 @@ Vtia tia 0 0.3
 * CODE 8
 op
 let off8 = abs(v(xdut.outp_i) - v(xdut.outn_i)) / 2
+let idd_ma = -i(vdd) * 1e3
+let unit_ua = @n.xdut.xcore.xp0.xmncs.nsg13_lv_nmos[ids] * 1e6
+set idd = "$&idd_ma"
+set unitcur = "$&unit_ua"
 let pcs = 1
 let pcg = 1
 let ncg = 1
@@ -95,6 +99,8 @@ let stack_pcg_mv = $pcg * 1e3
 let stack_ncg_mv = $ncg * 1e3
 let stack_ncs_mv = $ncs * 1e3
 let stack_margin_mv = min(min($pcs, $pcg), min($ncg, $ncs)) * 1e3
+let idd_code8_ma = $idd
+let unit_code8_ua = $unitcur
 let offset_code1_mv = $off1 * 1e3
 let offset_code8_mv = $off8 * 1e3
 echo "gm_ms = $&gm_ms"
@@ -108,5 +114,7 @@ echo "stack_ncg_mv = $&stack_ncg_mv"
 echo "stack_ncs_mv = $&stack_ncs_mv"
 echo "offset_code1_mv = $&offset_code1_mv"
 echo "offset_code8_mv = $&offset_code8_mv"
+echo "idd_code8_ma = $&idd_code8_ma"
+echo "unit_code8_ua = $&unit_code8_ua"
 .endc
 .end

@@ -31,90 +31,62 @@ VALN ln tia 0
 Vtia tia 0 0.3
 
 .control
+set num_threads=1
+
 * CODE 8
 op
-let off8 = abs(v(xdut.outp_i) - v(xdut.outn_i)) / 2
-let idd_ma = -i(vdd) * 1e3
-let unit_ua = @n.xdut.xcore.xp0.xmncs.nsg13_lv_nmos[ids] * 1e6
-set idd = "$&idd_ma"
-set unitcur = "$&unit_ua"
-let pcs = 1
-let pcg = 1
-let ncg = 1
-let ncs = 1
+echo "vdd $&v(vdd)" > ac.txt
+echo "out8 $&v(xdut.outp_i) $&v(xdut.outn_i)" >> ac.txt
+let idd = -i(vdd)
+echo "idd8 $&idd" >> ac.txt
+echo "unit8 $&@n.xdut.xcore.xp0.xmncs.nsg13_lv_nmos[ids]" >> ac.txt
 foreach unit xp0 xp1 xp2a xp2b xp3a xp3b xp3c xp3d xn0 xn1 xn2a xn2b xn3a xn3b xn3c xn3d
-  set devpcs = "@n.xdut.xcore.{$unit}.xmpcs.nsg13_lv_pmos"
-  set devpcg = "@n.xdut.xcore.{$unit}.xmpcg.nsg13_lv_pmos"
-  set devncg = "@n.xdut.xcore.{$unit}.xmncg.nsg13_lv_nmos"
-  set devncs = "@n.xdut.xcore.{$unit}.xmncs.nsg13_lv_nmos"
-  let pcs = min(pcs, {$devpcs}[vds] - {$devpcs}[vdss])
-  let pcg = min(pcg, {$devpcg}[vds] - {$devpcg}[vdss])
-  let ncg = min(ncg, {$devncg}[vds] - {$devncg}[vdss])
-  let ncs = min(ncs, {$devncs}[vds] - {$devncs}[vdss])
+  foreach device pcs.nsg13_lv_pmos pcg.nsg13_lv_pmos ncg.nsg13_lv_nmos ncs.nsg13_lv_nmos
+    set path = "@n.xdut.xcore.{$unit}.xm{$device}"
+    let vds = {$path}[vds]
+    let vdss = {$path}[vdss]
+    echo "stack8.{$unit}.{$device} $&vds $&vdss" >> ac.txt
+  end
 end
-set pcs = "$&pcs"
-set pcg = "$&pcg"
-set ncg = "$&ncg"
-set ncs = "$&ncs"
-set off8 = "$&off8"
 ac lin 1 2.44e9 2.44e9
-let gm8 = mag((i(valp) - i(valn)) / 2 / (v(inp) - v(inn)))
-set gm8 = "$&gm8"
+let ipr = real(i(valp))
+let ipi = imag(i(valp))
+let inr = real(i(valn))
+let ini = imag(i(valn))
+let vpr = real(v(inp))
+let vpi = imag(v(inp))
+let vnr = real(v(inn))
+let vni = imag(v(inn))
+echo "ac8 $&ipr $&ipi $&inr $&ini $&vpr $&vpi $&vnr $&vni" >> ac.txt
 
-* CODE 4
-alterparam en0v=0
-alterparam en1v=0
-alterparam en2v=0
-reset
-ac lin 1 2.44e9 2.44e9
-let gm4 = mag((i(valp) - i(valn)) / 2 / (v(inp) - v(inn)))
-set gm4 = "$&gm4"
-
-* CODE 2
-alterparam en2v=1
-alterparam en3v=0
-reset
-ac lin 1 2.44e9 2.44e9
-let gm2 = mag((i(valp) - i(valn)) / 2 / (v(inp) - v(inn)))
-set gm2 = "$&gm2"
-
-* CODE 1
-alterparam en1v=1
-alterparam en2v=0
-reset
-op
-let off1 = abs(v(xdut.outp_i) - v(xdut.outn_i)) / 2
-set off1 = "$&off1"
-ac lin 1 2.44e9 2.44e9
-let gm1 = mag((i(valp) - i(valn)) / 2 / (v(inp) - v(inn)))
-set gm1 = "$&gm1"
-
-* FIGURES
-let gm_ms = $gm8 * 1e3
-let gm1_err_db = 20 * log10($gm1 / $gm8) - 20 * log10(1 / 8)
-let gm2_err_db = 20 * log10($gm2 / $gm8) - 20 * log10(2 / 8)
-let gm4_err_db = 20 * log10($gm4 / $gm8) - 20 * log10(4 / 8)
-let stack_pcs_mv = $pcs * 1e3
-let stack_pcg_mv = $pcg * 1e3
-let stack_ncg_mv = $ncg * 1e3
-let stack_ncs_mv = $ncs * 1e3
-let stack_margin_mv = min(min($pcs, $pcg), min($ncg, $ncs)) * 1e3
-let idd_code8_ma = $idd
-let unit_code8_ua = $unitcur
-let offset_code1_mv = $off1 * 1e3
-let offset_code8_mv = $off8 * 1e3
-echo "gm_ms = $&gm_ms"
-echo "gm1_err_db = $&gm1_err_db"
-echo "gm2_err_db = $&gm2_err_db"
-echo "gm4_err_db = $&gm4_err_db"
-echo "stack_margin_mv = $&stack_margin_mv"
-echo "stack_pcs_mv = $&stack_pcs_mv"
-echo "stack_pcg_mv = $&stack_pcg_mv"
-echo "stack_ncg_mv = $&stack_ncg_mv"
-echo "stack_ncs_mv = $&stack_ncs_mv"
-echo "offset_code1_mv = $&offset_code1_mv"
-echo "offset_code8_mv = $&offset_code8_mv"
-echo "idd_code8_ma = $&idd_code8_ma"
-echo "unit_code8_ua = $&unit_code8_ua"
+* CODES 4, 2 AND 1
+foreach code 4 2 1
+  alterparam en0v=0
+  alterparam en1v=0
+  alterparam en2v=0
+  alterparam en3v=0
+  if $code = 4
+    alterparam en3v=1
+  end
+  if $code = 2
+    alterparam en2v=1
+  end
+  if $code = 1
+    alterparam en1v=1
+  end
+  reset
+  op
+  echo "out$code $&v(xdut.outp_i) $&v(xdut.outn_i)" >> ac.txt
+  ac lin 1 2.44e9 2.44e9
+  let ipr = real(i(valp))
+  let ipi = imag(i(valp))
+  let inr = real(i(valn))
+  let ini = imag(i(valn))
+  let vpr = real(v(inp))
+  let vpi = imag(v(inp))
+  let vnr = real(v(inn))
+  let vni = imag(v(inn))
+  echo "ac$code $&ipr $&ipi $&inr $&ini $&vpr $&vpi $&vnr $&vni" >> ac.txt
+end
 .endc
 .end

@@ -37,17 +37,16 @@ set sqrnoise
 op
 noise v(op,on) Vsrc lin 1 2.44e9 2.44e9 1
 setplot noise1
-let source = 4*1.380649e-23*290*50
-let nf_db = 10*log10(1+inoise_spectrum/source)
-print nf_db
+echo "inoise $&inoise_spectrum" > noise.txt
+echo "onoise $&onoise_spectrum" >> noise.txt
 
-* EXCESS NOISE SPLIT
-* Each group as its part of F - 1, referred through the gain from the port
-let refer = inoise_spectrum/onoise_spectrum/source
-let excess_balun = refer*(onoise_r.xfront.rpri+onoise_r.xfront.rsa+onoise_r.xfront.rsb)
-let excess_match = refer*(onoise_r.xfront.rca+onoise_r.xfront.rcb+onoise_r.xfront.rsh)
-let excess_load = refer*(onoise_n.xmlp.nsg13_lv_nmos+onoise_n.xmln.nsg13_lv_nmos)
-let excess_macro = inoise_spectrum/source-excess_balun-excess_match-excess_load
-print excess_balun excess_match excess_macro excess_load
+* NOISE GROUPS
+* Output noise of the bench network and of the load, so the excess can be split by group
+let balun = onoise_r.xfront.rpri + onoise_r.xfront.rsa + onoise_r.xfront.rsb
+let match = onoise_r.xfront.rca + onoise_r.xfront.rcb + onoise_r.xfront.rsh
+let load = onoise_n.xmlp.nsg13_lv_nmos + onoise_n.xmln.nsg13_lv_nmos
+echo "onoise_balun $&balun" >> noise.txt
+echo "onoise_match $&match" >> noise.txt
+echo "onoise_load $&load" >> noise.txt
 .endc
 .end

@@ -29,8 +29,8 @@ Vtia tia 0 0.3
 set num_threads=1
 op
 ac lin 40 2.402e9 2.480e9
-let s11_db = db(2*v(port)/v(src)-1)
-let s11_max_db = vecmax(s11_db)
-print s11_max_db
+set wr_singlescale
+set wr_vecnames
+wrdata sparam.txt v(port) v(src)
 .endc
 .end

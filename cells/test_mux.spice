@@ -1,8 +1,8 @@
 * Test mux: nMOS replica stacks of each branch and a transmission gate a branch
 
 .subckt test_replica vbn vcnk drain vss
-XMC drain vcnk x vss sg13_lv_nmos w=2u l=0.13u ng=1
-XMS x vbn vss vss sg13_lv_nmos w=10u l=0.6u ng=2          ; 6 um2 for a replica sigma under 3 %
+XMC drain vcnk x vss sg13_lv_nmos w=4u l=0.13u ng=2            ; wide, so the long replica keeps its Vds
+XMS x vbn vss vss sg13_lv_nmos w=5.2u l=2u ng=2          ; 10 um2 for a replica sigma near 2 %, near 20 uA so the gate drops little
 .ends test_replica
 
 .subckt test_gate sel rep atest vdd vss

@@ -1,0 +1,383 @@
+# Figures of the Seiga benches, computed from the tables that the decks write with wrdata.
+
+namespace eval measure {
+    variable boltzmann 1.380649e-23
+}
+
+# TABLES
+# A wrdata table with wr_singlescale and wr_vecnames: one header line of names, then rows.
+# A complex vector fills two columns of the same name, real then imaginary.
+proc measure::table {path} {
+    if {![file readable $path]} {
+        error "missing table $path"
+    }
+    set handle [open $path]
+    set lines [split [string trim [read $handle]] "\n"]
+    close $handle
+    if {[llength $lines] < 2} {
+        error "table $path has no rows"
+    }
+    set names [lindex $lines 0]
+    set columns {}
+    set index 0
+    while {$index < [llength $names]} {
+        set name [lindex $names $index]
+        if {[lindex $names $index+1] eq $name} {
+            lappend columns [list $name complex $index]
+            incr index 2
+        } else {
+            lappend columns [list $name real $index]
+            incr index
+        }
+    }
+    set result [dict create]
+    foreach column $columns {
+        dict set result [lindex $column 0] {}
+    }
+    foreach line [lrange $lines 1 end] {
+        if {[llength $line] != [llength $names]} {
+            error "table $path: row of [llength $line] values under [llength $names] names"
+        }
+        foreach value $line {
+            if {![string is double -strict $value]} {
+                error "table $path: '$value' is not a number"
+            }
+        }
+        foreach column $columns {
+            lassign $column name kind index
+            if {$kind eq "complex"} {
+                dict lappend result $name [list [lindex $line $index] [lindex $line $index+1]]
+            } else {
+                dict lappend result $name [lindex $line $index]
+            }
+        }
+    }
+    return $result
+}
+
+proc measure::column {table name} {
+    if {![dict exists $table $name]} {
+        error "table has no column $name"
+    }
+    return [dict get $table $name]
+}
+
+# One value of a column that must hold exactly one row
+proc measure::scalar {table name} {
+    set values [column $table $name]
+    if {[llength $values] != 1} {
+        error "column $name holds [llength $values] values, not one"
+    }
+    return [lindex $values 0]
+}
+
+# RECORDS
+# Lines of a key and its numbers, as the decks echo them: "gm8 1.2e-3 -4.5e-4"
+proc measure::records {path} {
+    if {![file readable $path]} {
+        error "missing records $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set result [dict create]
+    foreach line [split $text "\n"] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        set key [lindex $line 0]
+        set values [lrange $line 1 end]
+        if {[llength $values] == 0} {
+            error "records $path: key $key has no value"
+        }
+        foreach value $values {
+            if {![string is double -strict $value]} {
+                error "records $path: '$value' under $key is not a number"
+            }
+        }
+        if {[dict exists $result $key]} {
+            error "records $path: key $key stands twice"
+        }
+        dict set result $key $values
+    }
+    return $result
+}
+
+proc measure::record {records key {count 1}} {
+    if {![dict exists $records $key]} {
+        error "no record $key"
+    }
+    set values [dict get $records $key]
+    if {[llength $values] != $count} {
+        error "record $key holds [llength $values] values, not $count"
+    }
+    if {$count == 1} {
+        return [lindex $values 0]
+    }
+    return $values
+}
+
+# A complex record written as its real and imaginary parts
+proc measure::complex_record {records key} {
+    record $records $key 2
+}
+
+# COMPLEX ARITHMETIC
+proc measure::csub {a b} {
+    list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}]
+}
+
+proc measure::cdiv {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set denominator [expr {$br * $br + $bi * $bi}]
+    if {$denominator == 0} {
+        error "division by a zero complex value"
+    }
+    list [expr {($ar * $br + $ai * $bi) / $denominator}] [expr {($ai * $br - $ar * $bi) / $denominator}]
+}
+
+proc measure::cmag {a} {
+    expr {hypot([lindex $a 0], [lindex $a 1])}
+}
+
+proc measure::cphase_deg {a} {
+    expr {atan2([lindex $a 1], [lindex $a 0]) * 180.0 / acos(-1)}
+}
+
+# GAIN
+# Differential Gm: half the difference of the two output currents over the pin voltage difference
+proc measure::gm {ip in vp vn} {
+    set idm [csub $ip $in]
+    set idm [list [expr {[lindex $idm 0] / 2.0}] [expr {[lindex $idm 1] / 2.0}]]
+    cmag [cdiv $idm [csub $vp $vn]]
+}
+
+proc measure::step_error_db {gm_n gm_full units} {
+    if {$gm_n <= 0 || $gm_full <= 0} {
+        error "gain step of a non-positive Gm"
+    }
+    expr {20.0 * log10(double($gm_n) / $gm_full) - 20.0 * log10($units / 8.0)}
+}
+
+# NOISE AND MATCH
+proc measure::nf_db {input_noise_v2 {source_ohm 50.0}} {
+    variable boltzmann
+    if {$input_noise_v2 < 0} {
+        error "negative input-referred noise"
+    }
+    expr {10.0 * log10(1.0 + $input_noise_v2 / (4.0 * $boltzmann * 290.0 * $source_ohm))}
+}
+
+# S11 at a port fed by an open-circuit source through its own reference resistance
+proc measure::s11_db {vport vsource} {
+    set ratio [cdiv $vport $vsource]
+    set gamma [list [expr {2.0 * [lindex $ratio 0] - 1.0}] [expr {2.0 * [lindex $ratio 1]}]]
+    expr {20.0 * log10([cmag $gamma])}
+}
+
+# WORST CASES
+proc measure::largest {values} {
+    if {[llength $values] == 0} {
+        error "no values"
+    }
+    tcl::mathfunc::max {*}$values
+}
+
+proc measure::smallest {values} {
+    if {[llength $values] == 0} {
+        error "no values"
+    }
+    tcl::mathfunc::min {*}$values
+}
+
+# The value farthest from zero, with its sign
+proc measure::farthest {values} {
+    if {[llength $values] == 0} {
+        error "no values"
+    }
+    set worst [lindex $values 0]
+    foreach value $values {
+        if {abs($value) > abs($worst)} {
+            set worst $value
+        }
+    }
+    return $worst
+}
+
+# LOOP GAIN
+# Phase margin at the first fall of |T| through one, from a loop gain T = -(return ratio) that is
+# positive at low frequency; the phase is unwrapped from the first point.
+proc measure::phase_margin {frequencies gains} {
+    if {[llength $frequencies] != [llength $gains] || [llength $gains] < 2} {
+        error "loop gain needs matching frequency and gain lists"
+    }
+    set previous_phase [cphase_deg [lindex $gains 0]]
+    set offset 0.0
+    set phases {}
+    foreach gain $gains {
+        set phase [expr {[cphase_deg $gain] + $offset}]
+        while {$phase - $previous_phase > 180.0} {
+            set phase [expr {$phase - 360.0}]
+            set offset [expr {$offset - 360.0}]
+        }
+        while {$phase - $previous_phase < -180.0} {
+            set phase [expr {$phase + 360.0}]
+            set offset [expr {$offset + 360.0}]
+        }
+        lappend phases $phase
+        set previous_phase $phase
+    }
+    if {[cmag [lindex $gains 0]] <= 1.0} {
+        error "loop gain is not above one at the first frequency"
+    }
+    if {abs([lindex $phases 0]) >= 90.0} {
+        error "loop gain is not negative feedback at the first frequency"
+    }
+    for {set index 1} {$index < [llength $gains]} {incr index} {
+        set m0 [expr {log10([cmag [lindex $gains $index-1]])}]
+        set m1 [expr {log10([cmag [lindex $gains $index]])}]
+        if {$m0 > 0 && $m1 <= 0} {
+            set share [expr {$m0 / ($m0 - $m1)}]
+            set f0 [expr {log10([lindex $frequencies $index-1])}]
+            set f1 [expr {log10([lindex $frequencies $index])}]
+            set p0 [lindex $phases $index-1]
+            set p1 [lindex $phases $index]
+            set crossing [expr {10 ** ($f0 + $share * ($f1 - $f0))}]
+            set phase [expr {$p0 + $share * ($p1 - $p0)}]
+            return [list [expr {180.0 + $phase}] $crossing]
+        }
+    }
+    error "loop gain never falls through one"
+}
+
+# TRANSIENTS
+# Value at time t, interpolated linearly
+proc measure::at {times values t} {
+    set count [llength $times]
+    if {$count != [llength $values] || $count < 2} {
+        error "time and value lists differ or are too short"
+    }
+    if {$t < [lindex $times 0] || $t > [lindex $times end]} {
+        error "time $t lies outside the run"
+    }
+    for {set index 1} {$index < $count} {incr index} {
+        set t1 [lindex $times $index]
+        if {$t1 >= $t} {
+            set t0 [lindex $times $index-1]
+            set v0 [lindex $values $index-1]
+            set v1 [lindex $values $index]
+            if {$t1 == $t0} {
+                return $v1
+            }
+            return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+        }
+    }
+}
+
+# Trapezoidal integral of weight(t) * x(t) from start to stop, with the ends interpolated
+proc measure::integral {times values start stop {weight {}}} {
+    if {$stop <= $start} {
+        error "empty window"
+    }
+    set points [list [list $start [at $times $values $start]]]
+    foreach t $times v $values {
+        if {$t > $start && $t < $stop} {
+            lappend points [list $t $v]
+        }
+    }
+    lappend points [list $stop [at $times $values $stop]]
+    set sum 0.0
+    set previous {}
+    foreach point $points {
+        lassign $point t v
+        if {$weight ne {}} {
+            set v [expr {$v * [{*}$weight $t]}]
+        }
+        if {$previous ne {}} {
+            lassign $previous tp vp
+            set sum [expr {$sum + 0.5 * ($v + $vp) * ($t - $tp)}]
+        }
+        set previous [list $t $v]
+    }
+    return $sum
+}
+
+# Time of the nth crossing of level in the given direction (rise or fall)
+proc measure::crossing {times values level direction {nth 1}} {
+    set seen 0
+    for {set index 1} {$index < [llength $times]} {incr index} {
+        set v0 [lindex $values $index-1]
+        set v1 [lindex $values $index]
+        if {($direction eq "rise" && $v0 < $level && $v1 >= $level) ||
+            ($direction eq "fall" && $v0 > $level && $v1 <= $level)} {
+            incr seen
+            if {$seen == $nth} {
+                set t0 [lindex $times $index-1]
+                set t1 [lindex $times $index]
+                return [expr {$t0 + ($level - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
+            }
+        }
+    }
+    error "no $direction $nth through $level"
+}
+
+proc measure::mean {times values start stop} {
+    expr {[integral $times $values $start $stop] / ($stop - $start)}
+}
+
+proc measure::cosine {frequency t} {
+    expr {cos(2.0 * acos(-1) * $frequency * $t)}
+}
+
+proc measure::sine {frequency t} {
+    expr {sin(2.0 * acos(-1) * $frequency * $t)}
+}
+
+# Complex amplitude of the tone at frequency over whole periods ending at stop
+proc measure::tone {times values frequency periods stop} {
+    if {$periods < 1 || $periods != int($periods)} {
+        error "a tone needs a whole number of periods"
+    }
+    set start [expr {$stop - $periods / double($frequency)}]
+    set span [expr {$stop - $start}]
+    set in_phase [integral $times $values $start $stop [list measure::cosine $frequency]]
+    set quadrature [integral $times $values $start $stop [list measure::sine $frequency]]
+    list [expr {2.0 * $in_phase / $span}] [expr {-2.0 * $quadrature / $span}]
+}
+
+# PRODUCTION TEST
+# Each branch's current against its share of the total, in percent, for weights 1, 1, 2 and 4
+proc measure::branch_errors_pct {currents} {
+    if {[llength $currents] != 4} {
+        error "four branch currents are needed"
+    }
+    set total [tcl::mathop::+ {*}$currents]
+    if {$total <= 0} {
+        error "branch currents add up to [format %g $total]"
+    }
+    set errors {}
+    foreach current $currents weight {1 1 2 4} {
+        lappend errors [expr {100.0 * ($current / ($weight * $total / 8.0) - 1.0)}]
+    }
+    return $errors
+}
+
+# OUTPUT
+proc measure::print {name value} {
+    if {![string is double -strict $value] || $value != $value} {
+        error "figure $name is not a number: $value"
+    }
+    puts [format "%s = %.6g" $name $value]
+}
+
+# The run folder that signoff gives a post script, or the folder named on the command line
+proc measure::run_dir {argv} {
+    if {[llength $argv] > 0} {
+        return [lindex $argv 0]
+    }
+    if {[info exists ::env(SIGNOFF_DIR)]} {
+        return $::env(SIGNOFF_DIR)
+    }
+    error "no run folder: neither an argument nor SIGNOFF_DIR"
+}

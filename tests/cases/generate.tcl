@@ -1,0 +1,83 @@
+# Writes the known-answer cases of the bench measurements into this folder.
+
+set here [file dirname [file normalize [info script]]]
+
+proc write_case {name file lines} {
+    file mkdir [file join $::here $name]
+    set handle [open [file join $::here $name $file] w]
+    puts $handle [join $lines "\n"]
+    close $handle
+}
+
+proc number {value} {
+    format %.9g $value
+}
+
+# AC
+# Gm at code 8 is 10 mS and the steps are +0.3, -0.5 and +1.0 dB at codes 4, 2 and 1.
+# Every pin voltage and current is turned by 0.7 rad, which the magnitude must ignore.
+# The least margin of each position stands in the first unit for pcs and ncs and in the last
+# for pcg and ncg, and the least of all (50 mV, ncg) in the last.
+set lines {"vdd 1.2" "out8 0.6 0.62" "out1 0.61 0.59" "idd8 0.00195" "unit8 0.000111"}
+set units {xp0 xp1 xp2a xp2b xp3a xp3b xp3c xp3d xn0 xn1 xn2a xn2b xn3a xn3b xn3c xn3d}
+set special {xp0.pcs 0.07 xn3d.ncg 0.05 xn3d.pcg 0.09 xp0.ncs 0.11}
+foreach unit $units {
+    foreach device {pcs.nsg13_lv_pmos pcg.nsg13_lv_pmos ncg.nsg13_lv_nmos ncs.nsg13_lv_nmos} {
+        set key $unit.[lindex [split $device .] 0]
+        set margin [expr {[dict exists $special $key] ? [dict get $special $key] : 0.2}]
+        lappend lines "stack8.$unit.$device 0.3 [number [expr {0.3 - $margin}]]"
+    }
+}
+set gm [dict create 8 0.010 4 [expr {0.005 * 10 ** (0.3 / 20)}] 2 [expr {0.0025 * 10 ** (-0.5 / 20)}] 1 [expr {0.00125 * 10 ** (1.0 / 20)}]]
+set c [expr {cos(0.7)}]
+set s [expr {sin(0.7)}]
+foreach code {8 4 2 1} {
+    set vp [list [expr {0.25 * $c}] [expr {0.25 * $s}]]
+    set vn [list [expr {-0.25 * $c}] [expr {-0.25 * $s}]]
+    set idm [expr {[dict get $gm $code] * 0.5}]
+    set ip [list [expr {$idm * $c}] [expr {$idm * $s}]]
+    set in [list [expr {-$idm * $c}] [expr {-$idm * $s}]]
+    set values {}
+    foreach value [concat $ip $in $vp $vn] {
+        lappend values [number $value]
+    }
+    lappend lines "ac$code [join $values]"
+}
+write_case ac_known ac.txt $lines
+
+# The same with one value of code 4 garbled
+set garbled {}
+foreach line $lines {
+    if {[string match "ac4 *" $line]} {
+        set line [lreplace $line 2 2 abc]
+    }
+    lappend garbled $line
+}
+write_case ac_garbled ac.txt $garbled
+
+# TESTDC
+# 10, 12, 20 and 40 uA: the share of one unit is 10.25 uA
+write_case testdc_known testdc.txt {"branches 0 1 2 3" "itest0 1e-05" "itest1 1.2e-05" "itest2 2e-05" "itest3 4e-05"}
+write_case testdc_missing_branch testdc.txt {"branches 0 1 2 3" "itest0 1e-05" "itest1 1.2e-05" "itest3 4e-05"}
+
+# NOISE
+# Input noise equal to the source's own, so F = 2; the groups take 25, 10 and 5 % of the output noise
+set source [expr {4 * 1.380649e-23 * 290 * 50}]
+write_case noise_known noise.txt [list "inoise [number $source]" "onoise 1e-18" "onoise_balun 2.5e-19" "onoise_match 1e-19" "onoise_load 5e-20"]
+
+# SPARAM
+# Reflection of 0.3, 0.1 and 0.2 at turned phases, with the worst first or last
+proc sparam_case {name gammas} {
+    set lines [list " frequency v(port) v(port) v(src) v(src)"]
+    set index 0
+    foreach gamma $gammas {
+        set phase [expr {0.4 * $index}]
+        set real [expr {(1 + $gamma * cos($phase)) / 2}]
+        set imag [expr {$gamma * sin($phase) / 2}]
+        lappend lines " [format %.6e [expr {2.402e9 + $index * 1e7}]] [number $real] [number $imag] 1.0 0.0"
+        incr index
+    }
+    write_case $name sparam.txt $lines
+}
+sparam_case sparam_max_first {0.3 0.1 0.2}
+sparam_case sparam_max_last {0.1 0.2 0.3}

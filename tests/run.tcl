@@ -1,0 +1,199 @@
+# Known-answer tests of the bench measurements: the library and each post script on its cases.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches measure.tcl]
+set cases [file join $root tests cases]
+set scratch [file join $root build tests]
+file delete -force $scratch
+file mkdir $scratch
+
+set passed 0
+set failed 0
+
+proc report {ok name detail} {
+    if {$ok} {
+        incr ::passed
+    } else {
+        incr ::failed
+        puts "FAIL $name: $detail"
+    }
+}
+
+proc near {name value expected tolerance} {
+    report [expr {abs($value - $expected) <= $tolerance}] $name "got $value, expected $expected within $tolerance"
+}
+
+proc fails {name script} {
+    set code [catch {uplevel 1 $script} message]
+    report [expr {$code == 1}] $name "no error raised ($message)"
+}
+
+# A post script run as signoff runs it, its figures read back from its output
+proc post {bench folder} {
+    set output [exec tclsh [file join $::root benches post $bench.tcl] $folder 2>@1]
+    set figures [dict create]
+    foreach line [split $output "\n"] {
+        if {[regexp {^(\S+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+proc post_fails {name bench folder} {
+    set code [catch {exec tclsh [file join $::root benches post $bench.tcl] $folder 2>@1} message]
+    report [expr {$code != 0}] $name "post script accepted it: $message"
+}
+
+# LIBRARY
+near "gm of a pure differential pair" [measure::gm {0.01 0} {-0.01 0} {0.5 0} {-0.5 0}] 0.01 1e-12
+near "gm with a common-mode current" [measure::gm {0.012 0} {-0.008 0} {0.5 0} {-0.5 0}] 0.01 1e-12
+near "gm with a phase turn" [measure::gm {0 0.01} {0 -0.01} {0.5 0} {-0.5 0}] 0.01 1e-12
+near "step error high" [measure::step_error_db 0.0025 0.01 2] 0.0 1e-9
+near "step error sign" [measure::step_error_db [expr {0.005 * 10 ** (0.3 / 20)}] 0.01 4] 0.3 1e-9
+fails "step error of zero Gm" {measure::step_error_db 0 0.01 1}
+near "nf of a noiseless amplifier" [measure::nf_db 0.0] 0.0 1e-12
+near "nf at F = 2" [measure::nf_db [expr {4 * 1.380649e-23 * 290 * 50}]] 3.0103 1e-4
+fails "nf of negative noise" {measure::nf_db -1e-18}
+near "s11 of a small reflection" [measure::s11_db {0.5005 0} {1 0}] -60.0 1e-9
+near "s11 of an open port" [measure::s11_db {1 0} {1 0}] 0.0 1e-12
+near "farthest, negative last" [measure::farthest {3 -1 -5}] -5 0
+near "farthest, positive first" [measure::farthest {6 -1 -5}] 6 0
+near "largest, first" [measure::largest {3 1 2}] 3 0
+near "largest, last" [measure::largest {1 2 3}] 3 0
+near "smallest, first" [measure::smallest {1 2 3}] 1 0
+near "smallest, last" [measure::smallest {3 2 1}] 1 0
+fails "largest of nothing" {measure::largest {}}
+set errors [measure::branch_errors_pct {1e-5 1.2e-5 2e-5 4e-5}]
+near "branch error 0" [lindex $errors 0] [expr {100 * (10 / 10.25 - 1)}] 1e-9
+near "branch error 1" [lindex $errors 1] [expr {100 * (12 / 10.25 - 1)}] 1e-9
+near "branch error 3" [lindex $errors 3] [expr {100 * (40 / 41.0 - 1)}] 1e-9
+fails "three branch currents" {measure::branch_errors_pct {1 2 3}}
+
+# Two-pole loop, 100 at DC, poles at 100 kHz and 10 MHz
+proc two_pole {f} {
+    set a [list 1.0 [expr {$f / 1e5}]]
+    set b [list 1.0 [expr {$f / 1e7}]]
+    set product [list [expr {1.0 - ($f / 1e5) * ($f / 1e7)}] [expr {$f / 1e5 + $f / 1e7}]]
+    measure::cdiv {100.0 0.0} $product
+}
+set frequencies {}
+set gains {}
+for {set decade 30} {$decade <= 90} {incr decade} {
+    set f [expr {10 ** ($decade / 10.0)}]
+    lappend frequencies $f
+    lappend gains [two_pole $f]
+}
+# Exact crossing by bisection on the same function
+set low 1e5
+set high 1e8
+for {set step 0} {$step < 200} {incr step} {
+    set middle [expr {sqrt($low * $high)}]
+    if {[measure::cmag [two_pole $middle]] > 1} {set low $middle} else {set high $middle}
+}
+set exact [expr {180.0 - atan($low / 1e5) * 180 / acos(-1) - atan($low / 1e7) * 180 / acos(-1)}]
+lassign [measure::phase_margin $frequencies $gains] margin crossing
+near "phase margin of a two-pole loop" $margin $exact 0.5
+near "crossover of a two-pole loop" [expr {log10($crossing)}] [expr {log10($low)}] 0.01
+set inverted {}
+foreach gain $gains {
+    lappend inverted [list [expr {-[lindex $gain 0]}] [expr {-[lindex $gain 1]}]]
+}
+fails "phase margin of positive feedback" {measure::phase_margin $frequencies $inverted}
+fails "phase margin of a loop below one" {measure::phase_margin {1 10} {{0.5 0} {0.1 0}}}
+
+# Tone and mean on an uneven time grid
+set times {}
+set wave {}
+set t 0.0
+set index 0
+while {$t < 10e-9} {
+    lappend times $t
+    lappend wave [expr {0.1 + 0.3 * cos(2 * acos(-1) * 2.44e9 * $t + 0.5)}]
+    set t [expr {$t + ($index % 3 == 0 ? 3e-12 : 7e-12)}]
+    incr index
+}
+set amplitude [measure::tone $times $wave 2.44e9 20 [lindex $times end]]
+near "tone amplitude" [measure::cmag $amplitude] 0.3 1e-3
+near "tone phase" [measure::cphase_deg $amplitude] [expr {0.5 * 180 / acos(-1)}] 0.5
+near "mean over whole periods" [measure::mean $times $wave 0 [expr {20 / 2.44e9}]] 0.1 1e-3
+fails "tone of part of a period" {measure::tone $times $wave 2.44e9 2.5 [lindex $times end]}
+fails "mean beyond the run" {measure::mean $times $wave 0 1e-6}
+near "rising crossing" [measure::crossing {0 1 2 3 4} {0 0 1 1 0} 0.5 rise] 1.5 1e-12
+near "falling crossing" [measure::crossing {0 1 2 3 4} {0 0 1 1 0} 0.5 fall] 3.5 1e-12
+fails "crossing that never comes" {measure::crossing {0 1 2} {0 0 0} 0.5 rise}
+
+# Records and tables
+fails "missing records" {measure::records [file join $cases nothing.txt]}
+fails "garbled records" {measure::records [file join $cases ac_garbled ac.txt]}
+fails "record with two values read as one" {measure::record [dict create out8 {0.6 0.62}] out8}
+
+# AC
+set figures [post ac [file join $cases ac_known]]
+near "ac gm" [dict get $figures gm_ms] 10.0 1e-4
+near "ac step 4" [dict get $figures gm4_err_db] 0.3 1e-4
+near "ac step 2" [dict get $figures gm2_err_db] -0.5 1e-4
+near "ac step 1" [dict get $figures gm1_err_db] 1.0 1e-4
+near "ac stack, worst last" [dict get $figures stack_margin_mv] 50 1e-3
+near "ac stack pcs, worst first" [dict get $figures stack_pcs_mv] 70 1e-3
+near "ac stack pcg, worst last" [dict get $figures stack_pcg_mv] 90 1e-3
+near "ac stack ncs, worst first" [dict get $figures stack_ncs_mv] 110 1e-3
+near "ac offset code 1" [dict get $figures offset_code1_mv] 10 1e-6
+near "ac offset code 8" [dict get $figures offset_code8_mv] 10 1e-6
+post_fails "ac garbled" ac [file join $cases ac_garbled]
+post_fails "ac missing" ac [file join $cases testdc_known]
+
+# TESTDC
+set figures [post testdc [file join $cases testdc_known]]
+near "testdc b0" [dict get $figures b0_err_pct] [expr {100 * (10 / 10.25 - 1)}] 1e-4
+near "testdc b1" [dict get $figures b1_err_pct] [expr {100 * (12 / 10.25 - 1)}] 1e-4
+near "testdc b2" [dict get $figures b2_err_pct] [expr {100 * (20 / 20.5 - 1)}] 1e-4
+near "testdc b3 current" [dict get $figures itest3_ua] 40 1e-6
+post_fails "testdc missing branch" testdc [file join $cases testdc_missing_branch]
+
+# NOISE
+set figures [post noise [file join $cases noise_known]]
+near "noise nf" [dict get $figures nf_db] 3.0103 1e-4
+near "noise balun share" [dict get $figures excess_balun] 0.25 1e-6
+near "noise macro share" [dict get $figures excess_macro] 0.60 1e-6
+post_fails "noise missing" noise [file join $cases ac_known]
+
+# SPARAM
+near "sparam worst first" [dict get [post sparam [file join $cases sparam_max_first]] s11_max_db] [expr {20 * log10(0.3)}] 1e-4
+near "sparam worst last" [dict get [post sparam [file join $cases sparam_max_last]] s11_max_db] [expr {20 * log10(0.3)}] 1e-4
+post_fails "sparam missing" sparam [file join $cases ac_known]
+
+# TESTMODE
+# A written sequence: slots from 3.2 us, 125 ns cycles, idle 100 uA, and known slot currents
+proc testmode_case {folder supply_steps} {
+    file mkdir $folder
+    set handle [open [file join $folder testmode.txt] w]
+    puts $handle " time v(test_busy) v(test_done) vam#branch vdd#branch"
+    set start 3.2e-6
+    set atest {1e-5 1.2e-5 2e-5 4e-5}
+    for {set step 0} {$step <= 18500} {incr step} {
+        set t [expr {$step * 2e-9}]
+        set slot [expr {int(floor(($t - $start) / (64 * 125e-9)))}]
+        set busy [expr {$slot >= 0 && $slot < 4 ? 1.2 : 0.0}]
+        set done [expr {$slot >= 4 ? 1.2 : 0.0}]
+        set current [expr {$busy > 0 ? [lindex $atest $slot] : 0.0}]
+        set supply [expr {$busy > 0 ? -(1e-4 + [lindex $supply_steps $slot]) : -1e-4}]
+        puts $handle " $t $busy $done $current $supply"
+    }
+    close $handle
+}
+testmode_case [file join $scratch testmode_known] {1e-4 1.3e-4 2e-4 4e-4}
+set figures [post testmode [file join $scratch testmode_known]]
+near "testmode b1" [dict get $figures b1_err_pct] [expr {100 * (12 / 10.25 - 1)}] 1e-3
+near "testmode supply slot 1" [dict get $figures idd_slot1_ua] 230 1e-3
+near "testmode idle" [dict get $figures idd_idle_ua] 100 1e-3
+near "testmode supply error, worst second" [dict get $figures idd_err_pct] [expr {100 * (130 / 103.75 - 1)}] 1e-3
+# The fourth branch can never be the strict worst of four weighted errors that add to zero
+testmode_case [file join $scratch testmode_worst_third] {1e-4 1e-4 1.4e-4 4e-4}
+near "testmode supply error, worst third" [dict get [post testmode [file join $scratch testmode_worst_third]] idd_err_pct] [expr {100 * (140 / 185.0 - 1)}] 1e-3
+testmode_case [file join $scratch testmode_worst_first] {1.3e-4 1e-4 2e-4 4e-4}
+near "testmode supply error, worst first" [dict get [post testmode [file join $scratch testmode_worst_first]] idd_err_pct] [expr {100 * (130 / 103.75 - 1)}] 1e-3
+post_fails "testmode missing" testmode [file join $cases ac_known]
+
+puts "measure: $passed passed, $failed failed"
+exit [expr {$failed > 0}]

@@ -195,5 +195,107 @@ testmode_case [file join $scratch testmode_worst_first] {1.3e-4 1e-4 2e-4 4e-4}
 near "testmode supply error, worst first" [dict get [post testmode [file join $scratch testmode_worst_first]] idd_err_pct] [expr {100 * (130 / 103.75 - 1)}] 1e-3
 post_fails "testmode missing" testmode [file join $cases ac_known]
 
+# CMFB
+# Four codes with a two-pole loop of 100, 200, 400 and 800 at DC (code 8 crosses highest) and
+# settled common modes of +3, -8, +5 and +2 mV; Zclosed is 1 ohm, so Zopen is 1 + T.
+proc two_pole_gain {dc f} {
+    set product [list [expr {1.0 - ($f / 1e5) * ($f / 1e7)}] [expr {$f / 1e5 + $f / 1e7}]]
+    measure::cdiv [list $dc 0.0] $product
+}
+proc cmfb_case {folder offsets_mv tails} {
+    file mkdir $folder
+    set records [open [file join $folder cmfb.txt] w]
+    puts $records "codes 1 2 4 8"
+    foreach code {1 2 4 8} offset $offsets_mv tail $tails {
+        set handle [open [file join $folder cmfb_tran$code.txt] w]
+        puts $handle " time v(xdut.outp_i) v(xdut.outn_i) v(vdd)"
+        for {set step 0} {$step <= 500} {incr step} {
+            set t [expr {$step * 1e-8}]
+            set settled [expr {0.6 + $offset * 1e-3}]
+            puts $handle " $t [expr {$settled + 0.01}] [expr {$settled - 0.01}] 1.2"
+        }
+        close $handle
+        set closed [open [file join $folder cmfb_closed$code.txt] w]
+        set open [open [file join $folder cmfb_open$code.txt] w]
+        puts $closed " frequency v(xdut.vbp) v(xdut.vbp)"
+        puts $open " frequency v(xdut.vbp) v(xdut.vbp)"
+        for {set decade 30} {$decade <= 90} {incr decade} {
+            set f [expr {10 ** ($decade / 10.0)}]
+            lassign [two_pole_gain [expr {100.0 * $code}] $f] real imag
+            puts $closed " $f 1.0 0.0"
+            puts $open " $f [expr {1.0 + $real}] $imag"
+        }
+        close $closed
+        close $open
+        puts $records "tail$code [lindex $tail 0] [lindex $tail 1]"
+        puts $records "stack$code 1e-3 1e-5 1e-3 1e-5 1e-3 1e-5 1e-5"
+        puts $records "sense$code 4000 20000 50000"
+        puts $records "fixedcap$code 8e-12 9e-12"
+        foreach leg {xp0 xp1 xp2a xp2b xp3a xp3b xp3c xp3d} {
+            puts $records "gatecap$code.$leg 1e-13 0 0"
+            puts $records "outcap$code.$leg 2.5e-14 0 0 0"
+        }
+        puts $records "vbp$code 2e-4 0 0"
+        puts $records "vbpcap$code 1e-15 0 0 0 0 0 0 0 0 0 0"
+        puts $records "mirror$code 1e-4 1e-4 5e-14 0 0 5e-14 0 0 0 0 0"
+        puts $records "lag$code 1e6 1e6 1e6 1e5 1e-11"
+    }
+    close $records
+}
+cmfb_case [file join $scratch cmfb_known] {3 -8 5 2} {{0.44 0.18} {0.43 0.19} {0.30 0.17} {0.42 0.20}}
+set figures [post cmfb [file join $scratch cmfb_known]]
+set exact {}
+foreach code {1 8} {
+    set low 1e3
+    set high 1e9
+    for {set step 0} {$step < 200} {incr step} {
+        set middle [expr {sqrt($low * $high)}]
+        if {[measure::cmag [two_pole_gain [expr {100.0 * $code}] $middle]] > 1} {set low $middle} else {set high $middle}
+    }
+    dict set exact $code [expr {180.0 - (atan($low / 1e5) + atan($low / 1e7)) * 180 / acos(-1)}]
+}
+near "cmfb margin code 1" [dict get $figures pm_code1_deg] [dict get $exact 1] 0.5
+near "cmfb worst margin, last code" [dict get $figures pm_deg] [dict get $exact 8] 0.5
+near "cmfb loop gain code 4" [dict get $figures loop_gain_code4_db] [expr {20 * log10(400)}] 0.05
+near "cmfb common mode, worst second" [dict get $figures vocm_err_mv] -8 1e-6
+near "cmfb tail, least third" [dict get $figures ota_tail_vds_mv] 300 1e-6
+near "cmfb tail vdsat, most last" [dict get $figures ota_tail_vdss_mv] 200 1e-6
+# Gate pole: 50 kohm + 2 x 5 kohm against 8 pF + 0.8 pF
+near "cmfb gate pole" [dict get $figures pole_gate_code1_khz] [expr {1e-3 / (2 * acos(-1) * 60e3 * 8.8e-12)}] 1e-3
+# Output at code 1: each stack 10.2 Mohm, two of them in parallel, against 24 kohm, with 9 pF + 0.2 pF
+set r_stack [expr {1.0 / 1e-5 + 1.0 / 1e-5 + 1e-3 / 1e-10}]
+set r_unit [expr {$r_stack / 2}]
+set r_out [expr {1.0 / (1.0 / $r_unit + 1.0 / 24000)}]
+near "cmfb output pole code 1" [dict get $figures pole_out_code1_mhz] [expr {1e-6 / (2 * acos(-1) * $r_out * 9.2e-12)}] 1e-4
+cmfb_case [file join $scratch cmfb_worst_first] {-9 -8 5 2} {{0.30 0.20} {0.43 0.19} {0.44 0.17} {0.42 0.18}}
+set figures [post cmfb [file join $scratch cmfb_worst_first]]
+near "cmfb common mode, worst first" [dict get $figures vocm_err_mv] -9 1e-6
+near "cmfb tail, least first" [dict get $figures ota_tail_vds_mv] 300 1e-6
+near "cmfb tail vdsat, most first" [dict get $figures ota_tail_vdss_mv] 200 1e-6
+file delete [file join $scratch cmfb_worst_first cmfb_open4.txt]
+post_fails "cmfb missing table" cmfb [file join $scratch cmfb_worst_first]
+
+# STARTUP
+# Common mode 7 mV high until 25 us and -20 mV after the step back, which reaches the pin at 30.1 us
+proc startup_case {folder} {
+    file mkdir $folder
+    set handle [open [file join $folder startup.txt] w]
+    puts $handle " time v(xdut.outp_i) v(xdut.outn_i) v(vdd) v(en3)"
+    for {set step 0} {$step <= 3600} {incr step} {
+        set t [expr {$step * 1e-8}]
+        set vdd [expr {$t < 1e-6 ? 1.2 * $t / 1e-6 : 1.2}]
+        set en [expr {($t > 1.6e-6 && $t < 25.05e-6) || $t > 30.1e-6 ? $vdd : 0.0}]
+        set offset [expr {$t < 30e-6 ? 0.007 : -0.020}]
+        puts $handle " $t [expr {$vdd / 2 + $offset + 0.003}] [expr {$vdd / 2 + $offset - 0.003}] $vdd $en"
+    }
+    close $handle
+}
+startup_case [file join $scratch startup_known]
+set figures [post startup [file join $scratch startup_known]]
+near "startup at 20 us" [dict get $figures vocm_err_mv] 7 1e-6
+near "startup after the step" [dict get $figures vocm_step_err_mv] -20 1e-6
+near "startup step time" [dict get $figures step_up_us] 30.1 0.01
+post_fails "startup missing" startup [file join $cases ac_known]
+
 puts "measure: $passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -3,7 +3,7 @@
 * A shunt L that tunes out the pin capacitance (8 nH) would put a few hundred ohm on the pins and cost about 4 dB of NF.
 .param w0={6.283185307*2.44e9} q=10
 .param lpri=2.8n       ; 43 ohm, so the balun leakage sets most of the pin reactance
-.param ratio=2.8       ; secondary to primary turns
+.param ratio=2.6       ; secondary to primary turns
 .param lhalf={ratio*ratio*lpri/4}
 .param cser=4.7p       ; large, so its loss stays under 1.5 ohm
 .param lshunt=22n      ; far above the 8 nH that would tune the pins, so its loss stays small

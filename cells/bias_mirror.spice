@@ -14,7 +14,7 @@ XMP3 vbt vpm vdd vdd sg13_lv_pmos w=4u l=1u ng=4
 * VBN DIODE
 * Low-voltage cascode at the unit's density, four fingers against eleven, so each nCS sees the Vds of its reference
 XMA1 vbnd vcn na vss sg13_lv_nmos w=6.4u l=0.13u ng=4      ; four nCG fingers
-XMA0 na vbnd vss vss sg13_lv_nmos w=9.6u l=0.13u ng=4      ; four nCS fingers, 1.25 um2
+XMA0 na vbnd vss vss sg13_lv_nmos w=12.8u l=0.13u ng=4     ; four nCS fingers, 1.7 um2
 XRVBN vbnd vbn vss rppd w=0.5u l=20u b=0                   ; 10 kohm with 1 pF keeps mirror noise off the gates
 XCVBN vbn vss cap_cmim w=26u l=26u
 
@@ -28,7 +28,7 @@ XCVCN vcn vss cap_cmim w=20u l=20u
 XRCP vdd pc vss rppd w=0.5u l=48u b=0                      ; 25 kohm, more than vcn since the pCS has the larger Vdsat
 XMD1 vcp vcp pc vdd sg13_lv_pmos w=2.4u l=0.13u ng=1       ; one pCG finger
 XMD2 vcp vcn nd vss sg13_lv_nmos w=1.6u l=0.13u ng=1
-XMD0 nd vbn vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1
+XMD0 nd vbn vss vss sg13_lv_nmos w=3.2u l=0.13u ng=1
 XCVCP vcp vdd cap_cmim w=20u l=20u
 
 * OTA TAIL BIAS
@@ -37,5 +37,5 @@ XMF0 vbt vbt vss vss sg13_lv_nmos w=2u l=1u ng=1           ; long, so the tail t
 * VBP REPLICA CURRENT
 * One unit finger's share, sunk from the replica diode in the CMFB block
 XME1 vbp vcn ne vss sg13_lv_nmos w=1.6u l=0.13u ng=1
-XME0 ne vbn vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1
+XME0 ne vbn vss vss sg13_lv_nmos w=3.2u l=0.13u ng=1
 .ends bias_mirror

@@ -2,11 +2,11 @@
 
 .subckt lnta_couple inp inn gnp gpp gnn gpn vbn vbp outp_i outn_i outp outn vss
 * INPUT COUPLING
-* About ten times the gate capacitance of a leg, for 0.91 of the input on the gates
-XCNP gnp inp cap_cmim w=52u l=52u     ; 4.1 pF to the nCS gates
-XCPP gpp inp cap_cmim w=73u l=73u     ; 8.0 pF to the pCS gates
-XCNN gnn inn cap_cmim w=52u l=52u
-XCPN gpn inn cap_cmim w=73u l=73u
+* About twelve times the gate capacitance of a leg, for 0.93 of the input on the gates
+XCNP gnp inp cap_cmim w=64u l=64u     ; 6.1 pF to the nCS gates
+XCPP gpp inp cap_cmim w=90u l=90u     ; 12.2 pF to the pCS gates
+XCNN gnn inn cap_cmim w=64u l=64u
+XCPN gpn inn cap_cmim w=90u l=90u
 
 * Bottom plates face the pins, so their substrate capacitance sits on the driven side
 

@@ -56,8 +56,10 @@ T1.
      - OTA inputs at VDD/2 leave its nMOS tail in triode at 1.08 V and
        -40 C.
      - medium
-     - The OTA compares (vsense + VDD)/2 with 3/4 VDD through matched rppd
-       dividers.
+     - The OTA input is level-shifted towards VDD. The design compares
+       (2 vsense + VDD)/3 with 2/3 VDD, each from a divider of like
+       resistors, which leaves the tail 170 mV above its Vdsat at
+       slow_cold.
      - cmfb and startup at slow_cold, with the tail's Vds printed
    * - R6
      - The cascode pole and sixteen columns of output wiring took the Gm

@@ -20,6 +20,10 @@ proc report {ok name detail} {
 }
 
 proc near {name value expected tolerance} {
+    if {![string is double -strict $value]} {
+        report 0 $name "no value"
+        return
+    }
     report [expr {abs($value - $expected) <= $tolerance}] $name "got $value, expected $expected within $tolerance"
 }
 
@@ -30,7 +34,10 @@ proc fails {name script} {
 
 # A post script run as signoff runs it, its figures read back from its output
 proc post {bench folder} {
-    set output [exec tclsh [file join $::root benches post $bench.tcl] $folder 2>@1]
+    if {[catch {exec tclsh [file join $::root benches post $bench.tcl] $folder 2>@1} output]} {
+        report 0 "$bench on [file tail $folder]" $output
+        return [dict create]
+    }
     set figures [dict create]
     foreach line [split $output "\n"] {
         if {[regexp {^(\S+) = (\S+)$} $line -> name value]} {
@@ -38,6 +45,13 @@ proc post {bench folder} {
         }
     }
     return $figures
+}
+
+proc figure {figures name} {
+    if {[dict exists $figures $name]} {
+        return [dict get $figures $name]
+    }
+    return ""
 }
 
 proc post_fails {name bench folder} {
@@ -130,37 +144,37 @@ fails "record with two values read as one" {measure::record [dict create out8 {0
 
 # AC
 set figures [post ac [file join $cases ac_known]]
-near "ac gm" [dict get $figures gm_ms] 10.0 1e-4
-near "ac step 4" [dict get $figures gm4_err_db] 0.3 1e-4
-near "ac step 2" [dict get $figures gm2_err_db] -0.5 1e-4
-near "ac step 1" [dict get $figures gm1_err_db] 1.0 1e-4
-near "ac stack, worst last" [dict get $figures stack_margin_mv] 50 1e-3
-near "ac stack pcs, worst first" [dict get $figures stack_pcs_mv] 70 1e-3
-near "ac stack pcg, worst last" [dict get $figures stack_pcg_mv] 90 1e-3
-near "ac stack ncs, worst first" [dict get $figures stack_ncs_mv] 110 1e-3
-near "ac offset code 1" [dict get $figures offset_code1_mv] 10 1e-6
-near "ac offset code 8" [dict get $figures offset_code8_mv] 10 1e-6
+near "ac gm" [figure $figures gm_ms] 10.0 1e-4
+near "ac step 4" [figure $figures gm4_err_db] 0.3 1e-4
+near "ac step 2" [figure $figures gm2_err_db] -0.5 1e-4
+near "ac step 1" [figure $figures gm1_err_db] 1.0 1e-4
+near "ac stack, worst last" [figure $figures stack_margin_mv] 50 1e-3
+near "ac stack pcs, worst first" [figure $figures stack_pcs_mv] 70 1e-3
+near "ac stack pcg, worst last" [figure $figures stack_pcg_mv] 90 1e-3
+near "ac stack ncs, worst first" [figure $figures stack_ncs_mv] 110 1e-3
+near "ac offset code 1" [figure $figures offset_code1_mv] 10 1e-6
+near "ac offset code 8" [figure $figures offset_code8_mv] 10 1e-6
 post_fails "ac garbled" ac [file join $cases ac_garbled]
 post_fails "ac missing" ac [file join $cases testdc_known]
 
 # TESTDC
 set figures [post testdc [file join $cases testdc_known]]
-near "testdc b0" [dict get $figures b0_err_pct] [expr {100 * (10 / 10.25 - 1)}] 1e-4
-near "testdc b1" [dict get $figures b1_err_pct] [expr {100 * (12 / 10.25 - 1)}] 1e-4
-near "testdc b2" [dict get $figures b2_err_pct] [expr {100 * (20 / 20.5 - 1)}] 1e-4
-near "testdc b3 current" [dict get $figures itest3_ua] 40 1e-6
+near "testdc b0" [figure $figures b0_err_pct] [expr {100 * (10 / 10.25 - 1)}] 1e-4
+near "testdc b1" [figure $figures b1_err_pct] [expr {100 * (12 / 10.25 - 1)}] 1e-4
+near "testdc b2" [figure $figures b2_err_pct] [expr {100 * (20 / 20.5 - 1)}] 1e-4
+near "testdc b3 current" [figure $figures itest3_ua] 40 1e-6
 post_fails "testdc missing branch" testdc [file join $cases testdc_missing_branch]
 
 # NOISE
 set figures [post noise [file join $cases noise_known]]
-near "noise nf" [dict get $figures nf_db] 3.0103 1e-4
-near "noise balun share" [dict get $figures excess_balun] 0.25 1e-6
-near "noise macro share" [dict get $figures excess_macro] 0.60 1e-6
+near "noise nf" [figure $figures nf_db] 3.0103 1e-4
+near "noise balun share" [figure $figures excess_balun] 0.25 1e-6
+near "noise macro share" [figure $figures excess_macro] 0.60 1e-6
 post_fails "noise missing" noise [file join $cases ac_known]
 
 # SPARAM
-near "sparam worst first" [dict get [post sparam [file join $cases sparam_max_first]] s11_max_db] [expr {20 * log10(0.3)}] 1e-4
-near "sparam worst last" [dict get [post sparam [file join $cases sparam_max_last]] s11_max_db] [expr {20 * log10(0.3)}] 1e-4
+near "sparam worst first" [figure [post sparam [file join $cases sparam_max_first]] s11_max_db] [expr {20 * log10(0.3)}] 1e-4
+near "sparam worst last" [figure [post sparam [file join $cases sparam_max_last]] s11_max_db] [expr {20 * log10(0.3)}] 1e-4
 post_fails "sparam missing" sparam [file join $cases ac_known]
 
 # TESTMODE
@@ -184,15 +198,15 @@ proc testmode_case {folder supply_steps} {
 }
 testmode_case [file join $scratch testmode_known] {1e-4 1.3e-4 2e-4 4e-4}
 set figures [post testmode [file join $scratch testmode_known]]
-near "testmode b1" [dict get $figures b1_err_pct] [expr {100 * (12 / 10.25 - 1)}] 1e-3
-near "testmode supply slot 1" [dict get $figures idd_slot1_ua] 230 1e-3
-near "testmode idle" [dict get $figures idd_idle_ua] 100 1e-3
-near "testmode supply error, worst second" [dict get $figures idd_err_pct] [expr {100 * (130 / 103.75 - 1)}] 1e-3
+near "testmode b1" [figure $figures b1_err_pct] [expr {100 * (12 / 10.25 - 1)}] 1e-3
+near "testmode supply slot 1" [figure $figures idd_slot1_ua] 230 1e-3
+near "testmode idle" [figure $figures idd_idle_ua] 100 1e-3
+near "testmode supply error, worst second" [figure $figures idd_err_pct] [expr {100 * (130 / 103.75 - 1)}] 1e-3
 # The fourth branch can never be the strict worst of four weighted errors that add to zero
 testmode_case [file join $scratch testmode_worst_third] {1e-4 1e-4 1.4e-4 4e-4}
-near "testmode supply error, worst third" [dict get [post testmode [file join $scratch testmode_worst_third]] idd_err_pct] [expr {100 * (140 / 185.0 - 1)}] 1e-3
+near "testmode supply error, worst third" [figure [post testmode [file join $scratch testmode_worst_third]] idd_err_pct] [expr {100 * (140 / 185.0 - 1)}] 1e-3
 testmode_case [file join $scratch testmode_worst_first] {1.3e-4 1e-4 2e-4 4e-4}
-near "testmode supply error, worst first" [dict get [post testmode [file join $scratch testmode_worst_first]] idd_err_pct] [expr {100 * (130 / 103.75 - 1)}] 1e-3
+near "testmode supply error, worst first" [figure [post testmode [file join $scratch testmode_worst_first]] idd_err_pct] [expr {100 * (130 / 103.75 - 1)}] 1e-3
 post_fails "testmode missing" testmode [file join $cases ac_known]
 
 # CMFB
@@ -254,24 +268,24 @@ foreach code {1 8} {
     }
     dict set exact $code [expr {180.0 - (atan($low / 1e5) + atan($low / 1e7)) * 180 / acos(-1)}]
 }
-near "cmfb margin code 1" [dict get $figures pm_code1_deg] [dict get $exact 1] 0.5
-near "cmfb worst margin, last code" [dict get $figures pm_deg] [dict get $exact 8] 0.5
-near "cmfb loop gain code 4" [dict get $figures loop_gain_code4_db] [expr {20 * log10(400)}] 0.05
-near "cmfb common mode, worst second" [dict get $figures vocm_err_mv] -8 1e-6
-near "cmfb tail, least third" [dict get $figures ota_tail_vds_mv] 300 1e-6
-near "cmfb tail vdsat, most last" [dict get $figures ota_tail_vdss_mv] 200 1e-6
+near "cmfb margin code 1" [figure $figures pm_code1_deg] [dict get $exact 1] 0.5
+near "cmfb worst margin, last code" [figure $figures pm_deg] [dict get $exact 8] 0.5
+near "cmfb loop gain code 4" [figure $figures loop_gain_code4_db] [expr {20 * log10(400)}] 0.05
+near "cmfb common mode, worst second" [figure $figures vocm_err_mv] -8 1e-6
+near "cmfb tail, least third" [figure $figures ota_tail_vds_mv] 300 1e-6
+near "cmfb tail vdsat, most last" [figure $figures ota_tail_vdss_mv] 200 1e-6
 # Gate pole: 50 kohm + 2 x 5 kohm against 8 pF + 0.8 pF
-near "cmfb gate pole" [dict get $figures pole_gate_code1_khz] [expr {1e-3 / (2 * acos(-1) * 60e3 * 8.8e-12)}] 1e-3
+near "cmfb gate pole" [figure $figures pole_gate_code1_khz] [expr {1e-3 / (2 * acos(-1) * 60e3 * 8.8e-12)}] 1e-3
 # Output at code 1: each stack 10.2 Mohm, two of them in parallel, against 24 kohm, with 9 pF + 0.2 pF
 set r_stack [expr {1.0 / 1e-5 + 1.0 / 1e-5 + 1e-3 / 1e-10}]
 set r_unit [expr {$r_stack / 2}]
 set r_out [expr {1.0 / (1.0 / $r_unit + 1.0 / 24000)}]
-near "cmfb output pole code 1" [dict get $figures pole_out_code1_mhz] [expr {1e-6 / (2 * acos(-1) * $r_out * 9.2e-12)}] 1e-4
+near "cmfb output pole code 1" [figure $figures pole_out_code1_mhz] [expr {1e-6 / (2 * acos(-1) * $r_out * 9.2e-12)}] 1e-4
 cmfb_case [file join $scratch cmfb_worst_first] {-9 -8 5 2} {{0.30 0.20} {0.43 0.19} {0.44 0.17} {0.42 0.18}}
 set figures [post cmfb [file join $scratch cmfb_worst_first]]
-near "cmfb common mode, worst first" [dict get $figures vocm_err_mv] -9 1e-6
-near "cmfb tail, least first" [dict get $figures ota_tail_vds_mv] 300 1e-6
-near "cmfb tail vdsat, most first" [dict get $figures ota_tail_vdss_mv] 200 1e-6
+near "cmfb common mode, worst first" [figure $figures vocm_err_mv] -9 1e-6
+near "cmfb tail, least first" [figure $figures ota_tail_vds_mv] 300 1e-6
+near "cmfb tail vdsat, most first" [figure $figures ota_tail_vdss_mv] 200 1e-6
 file delete [file join $scratch cmfb_worst_first cmfb_open4.txt]
 post_fails "cmfb missing table" cmfb [file join $scratch cmfb_worst_first]
 
@@ -292,10 +306,49 @@ proc startup_case {folder} {
 }
 startup_case [file join $scratch startup_known]
 set figures [post startup [file join $scratch startup_known]]
-near "startup at 20 us" [dict get $figures vocm_err_mv] 7 1e-6
-near "startup after the step" [dict get $figures vocm_step_err_mv] -20 1e-6
-near "startup step time" [dict get $figures step_up_us] 30.1 0.01
+near "startup at 20 us" [figure $figures vocm_err_mv] 7 1e-6
+near "startup after the step" [figure $figures vocm_step_err_mv] -20 1e-6
+near "startup step time" [figure $figures step_up_us] 30.1 0.01
 post_fails "startup missing" startup [file join $cases ac_known]
+
+# RX
+# A 2.44 GHz tone of 10 mV differential at the pins and 0.12 mA differential at the output
+# (12 mS), phase-shifted, on an uneven grid from 1.2 us; 2 mA from 1.2 V; common mode 3 mV high
+proc rx_case {folder stop_table} {
+    file mkdir $folder
+    set frequency 2.44e9
+    set start 1.2e-6
+    set stop [expr {$start + 50e-9}]
+    set handle [open [file join $folder rx_tone.txt] w]
+    puts $handle "tone $frequency $start $stop"
+    close $handle
+    set handle [open [file join $folder rx.txt] w]
+    puts $handle " time v(vdd) v(inp) v(inn) valp#branch valn#branch vdd#branch v(xdut.outp_i) v(xdut.outn_i)"
+    set t 0.0
+    set index 0
+    set w [expr {2 * acos(-1) * $frequency}]
+    while {$t < $stop_table + 5e-12} {
+        set t [expr {min($t, $stop_table)}]
+        set tone [expr {$t >= $start ? 1.0 : 0.0}]
+        set v [expr {$tone * 0.005 * sin($w * $t + 0.3)}]
+        set i [expr {$tone * 0.012 * 0.010 * sin($w * $t + 0.3 - 0.8)}]
+        puts $handle " $t 1.2 $v [expr {-$v}] [expr {$i + 1e-3}] [expr {-$i + 1e-3}] -0.002 0.603 0.603"
+        if {$t == $stop_table} {
+            break
+        }
+        set t [expr {$t < $start - 1e-9 ? $t + 10e-9 : $t + ($index % 2 == 0 ? 2e-12 : 5e-12)}]
+        incr index
+    }
+    close $handle
+}
+rx_case [file join $scratch rx_known] 1.25e-6
+set figures [post rx [file join $scratch rx_known]]
+near "rx gm" [figure $figures gm_tran_ms] 12.0 0.01
+near "rx tone at the pins" [figure $figures vdm_tone_mv] 10.0 0.01
+near "rx power" [figure $figures p_mw] 2.4 1e-6
+near "rx common mode" [figure $figures vocm_rx_mv] 3.0 1e-6
+rx_case [file join $scratch rx_short] 1.24e-6
+post_fails "rx run shorter than its tone" rx [file join $scratch rx_short]
 
 puts "measure: $passed passed, $failed failed"
 exit [expr {$failed > 0}]

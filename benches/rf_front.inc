@@ -1,6 +1,6 @@
 .subckt rf_front port inp inn vss
-* The pins see about 54 + j140 ohm, close to the noise optimum of the macro (45 + j147 ohm at typ).
-* A shunt L that tunes out the pin capacitance (8 nH) would put a few hundred ohm on the pins and cost about 4 dB of NF.
+* A noise match, so the pins see a low resistance with an inductive part near the macro's noise optimum.
+* A shunt L that tuned out the pin capacitance would put a few hundred ohm on the pins and cost several dB of NF.
 .param w0={6.283185307*2.44e9} q=10
 .param lpri=2.8n       ; 43 ohm, so the balun leakage sets most of the pin reactance
 .param ratio=2.6       ; secondary to primary turns

@@ -10,8 +10,10 @@ The first cut gave 9.8 mS at typ and 8.9 mS at slow_cold (ac). One unit into an 
 delivered only 0.86 of its summed gm at 2.44 GHz, because the nCS and pCS output resistance at
 L = 0.13 um is only about 7 kohm against the 0.8 kohm of the cascode source. We widened both
 cascodes to gm/Id near 12, which gave 9 % more unit current at the output, and raised the unit to
-110 uA in eleven fingers (ac: 11.2 mS typ, 9.2 mS slow_cold). Slow_cold stays the tight corner,
-because the PTAT Iref gives the units 76 uA there.
+110 uA in eleven fingers (ac: 11.2 mS typ, 9.2 mS slow_cold). A wider nCS at gm/Id near 18 and
+coupling capacitors of 6.1 and 12.2 pF then gave 11.9 mS typ and 9.8 mS slow_cold (signoff run),
+and the bench match was retuned for the larger input capacitance. Slow_cold stays the tight corner,
+because the PTAT Iref gives the units 77 uA there.
 
 ## Stack margins at the cascode-bias resistors
 

@@ -26,7 +26,7 @@ XCVCN vcn vss cap_cmim w=20u l=20u
 
 * VCP
 XRCP vdd pc vss rppd w=0.5u l=48u b=0                      ; 25 kohm, more than vcn since the pCS has the larger Vdsat
-XMD1 vcp vcp pc vdd sg13_lv_pmos w=2.4u l=0.13u ng=1       ; one pCG finger
+XMD1 vcp vcp pc vdd sg13_lv_pmos w=3.2u l=0.13u ng=1       ; one pCG finger
 XMD2 vcp vcn nd vss sg13_lv_nmos w=1.6u l=0.13u ng=1
 XMD0 nd vbn vss vss sg13_lv_nmos w=3.2u l=0.13u ng=1
 XCVCP vcp vdd cap_cmim w=20u l=20u

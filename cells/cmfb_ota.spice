@@ -43,5 +43,5 @@ XMHP ota tmode vbp vdd sg13_lv_pmos w=4u l=0.13u ng=1
 * VBP REPLICA DIODE
 * One pCS finger under one pCG finger, low-voltage cascode like the unit
 XMR0 xr vbp vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=1
-XMR1 vbp vcp xr vdd sg13_lv_pmos w=2.4u l=0.13u ng=1
+XMR1 vbp vcp xr vdd sg13_lv_pmos w=3.2u l=0.13u ng=1
 .ends cmfb_ota

@@ -42,8 +42,9 @@ T1.
      - The core fault expects gm2_step. The fault that moves the model is a
        pCS width slip in lnta_unit. Each replica's cascode gate taps its
        vcn line at the far end of the core.
-     - the faults check of signoff run, and the supply current per slot of
-       testmode
+     - the faults check of signoff run (core_unit_on_branch2 fails
+       gm2_step, unit_pcs_narrow fails gm), and the supply current per slot
+       of testmode
    * - R4
      - Starting from code 0, the OTA slews a large vbp capacitor for 9 to
        38 us at slow_cold, so the start-up row fails.
@@ -81,7 +82,8 @@ T1.
      - medium
      - Every stack device keeps Vds - Vdsat of at least 50 mV at all four
        corners.
-     - ac (stack_margin_mv and its split by device) at every corner
+     - the project rows stack (ac at every corner) and stack_fast_hot (ac at
+       fast devices, 105 C and 1.08 V)
    * - R9
      - Thirty co-simulated test samples at four corners would take about
        126 CPU-minutes.
@@ -99,4 +101,5 @@ T1.
      - While any sel is high, the OTA output is disconnected from vbp, so
        the replica diode alone sets every pCS current and the supply
        current of the slot falls with the dead stack.
-     - testmode (supply current per slot) and its planted open-stack case
+     - the project row test_supply (testmode, supply current per slot) and
+       the planted fault open_pmos_stack

@@ -52,3 +52,12 @@ thresholds now sit at VDD/2.
 
 The DC-blocked pins had no DC path in the first test benches, so the operating point was singular
 and ngspice went on from a transient start. Each pin now has 1 Mohm to ground in those benches.
+
+## pCG margin at fast, hot and 1.08 V
+
+One run of each short bench at the crossing of ff devices, 105 C and 1.08 V (`signoff sim ...
+--corner fast_cold --at temp=105 --at vdd=1.08`) met every row, but the pCG kept only 47 mV of
+Vds - Vdsat (ac). There the PTAT current is highest, so vcp sits lowest, at the lowest supply. We
+widened the pCG from 26.4 to 35.2 um, which lowers its Vdsat, and gave its replica fingers in the
+bias and the CMFB the same width. The crossing now gives 53 mV (ac), at 1.3 % of Gm at slow_cold,
+and it is kept as the project row stack_fast_hot beside the row stack at the four corners.

@@ -23,31 +23,36 @@ current to an analog pin so a tester finds a dead branch at wafer sort.
 
 ## Results
 
-All figures are from one `signoff run signoff/seiga.toml` of this revision, on the schematic with
-estimated wire loads (no layout is extracted yet). The worst corner is named; mismatch rows are the
-worst of 30 fixed-seed samples at typ.
+All figures are from one `signoff run signoff/seiga.toml` of this revision, run by `.ci/run` on a
+fresh clone, on the schematic with estimated wire loads (no layout is extracted yet). The worst
+corner is named, and mismatch rows give the worst of 30 fixed-seed samples at typ.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| nf | at most 6 dB | 4.05 dB | slow_hot | schematic, noise |
+| nf | at most 6 dB | 4.06 dB | slow_hot | schematic, noise |
 | nf_typ_stretch | at most 4.5 dB | 3.35 dB | typ | schematic, noise |
-| gm | at least 9 mS | 9.76 mS | slow_cold | schematic, ac |
+| gm | at least 9 mS | 9.63 mS | slow_cold | schematic, ac |
 | s11 | at most -7 dB | -9.57 dB | fast_cold | schematic, sparam |
-| gm1_step, gm2_step, gm4_step | within 1.2 dB | 0.36, 0.31, 0.21 dB | slow_hot | schematic, ac |
-| gm1_step_mc, gm2_step_mc, gm4_step_mc | within 1.2 dB | 0.75, 0.55, 0.27 dB | typ, 30 samples | schematic, ac |
-| cmfb_pm | at least 50 deg | 64.2 deg (code 4) | fast_cold | schematic, cmfb |
+| gm1_step, gm2_step, gm4_step | within 1.2 dB | 0.38, 0.33, 0.22 dB | slow_hot | schematic, ac |
+| gm1_step_mc, gm2_step_mc, gm4_step_mc | within 1.2 dB | 0.76, 0.56, 0.27 dB | typ, 30 samples | schematic, ac |
+| cmfb_pm | at least 50 deg | 63.2 deg (code 4) | fast_cold | schematic, cmfb |
 | vocm | within 75 mV | -4.8 mV | slow_cold | schematic, cmfb |
-| startup | within 75 mV | -4.9 mV | slow_cold | schematic, startup |
+| startup | within 75 mV | -4.9 mV | slow_cold | schematic, startup with logic |
 | test_b0 to test_b3 | within 10 % | 1.08 % (b1) | slow_cold | schematic, testmode with logic |
 | test_b0_mc to test_b3_mc | within 10 % | 2.0 % (b1) | typ, 30 samples | schematic, testdc |
-| rx_typ | at least 9 mS | 11.88 mS | typ | schematic, rx with logic |
-| rx_corners | at least 9 mS | 9.76 mS | slow_cold | schematic, rx with logic |
+| rx_typ | at least 9 mS | 11.80 mS | typ | schematic, rx with logic |
+| rx_corners | at least 9 mS | 9.63 mS | slow_cold | schematic, rx with logic |
 | power | at most 2.6 mW | 2.35 mW | typ | schematic, rx with logic |
 | test_supply (project row) | within 10 % | -0.36 % | fast_cold | schematic, testmode with logic |
+| stack (project row) | at least 50 mV | 55.0 mV | slow_cold | schematic, ac |
+| stack_fast_hot (project row) | at least 50 mV | 53.4 mV | ff, 105 C, 1.08 V | schematic, ac |
 | model_gm, logic_bench, logic_reset, flow rows, iip3_stretch | | not built | | pending |
 
-The rows that the specification judges after extraction (nf, gm, the gain steps and s11) are met on
-the schematic only, and stay pending until the core is drawn. signoff/pending lists what is open.
+The three planted faults are caught: a branch-3 unit on the branch-2 cascode lines moves gm2_step
+to +2.2 dB, a pCS entered ten times narrow drops Gm to 1.5 mS, and an open pMOS stack moves
+test_supply to -40 %. The rows that the specification judges after extraction (nf, gm, the gain
+steps and s11) are met on the schematic only, and the drawn core is on the pending list with the
+rest of what is open, in signoff/pending.
 
 ## Blocks and files
 

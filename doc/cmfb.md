@@ -34,23 +34,23 @@ The same first cut had 9 degrees of phase margin at code 8 and 7 degrees at code
 
 ## Loop poles
 
-The loop runs from vbp through the gate-bias resistors to the pCS gates, through the pCS transconductance into the output node, through the sense network and the level shift to the OTA, and back to vbp as current. The post script of the cmfb bench computes each node's resistance and capacitance from the operating point. The table lists codes 1 and 8 at fast_cold and slow_hot, from `signoff run signoff/seiga.toml` on the cells of this revision (schematic). Wire loads are left out.
+The loop runs from vbp through the gate-bias resistors to the pCS gates, through the pCS transconductance into the output node, through the sense network and the level shift to the OTA, and back to vbp as current. The post script of the cmfb bench computes each node's resistance and capacitance from the operating point. The table lists codes 1 and 8 at fast_cold and slow_hot, from `signoff run signoff/seiga.toml` of this revision, run by `.ci/run` on a fresh clone (schematic). Wire loads are left out.
 
 | Node | Quantity | fast_cold, code 1 | fast_cold, code 8 | slow_hot, code 1 | slow_hot, code 8 |
 | --- | --- | --- | --- | --- | --- |
 | pCS gates | C (XCPP and eight pCS) | 11.5 pF | 11.5 pF | 13.9 pF | 13.8 pF |
 | | pole | 218 kHz | 219 kHz | 154 kHz | 155 kHz |
-| Output, per side | R | 15.6 kohm | 5.42 kohm | 15.8 kohm | 4.09 kohm |
-| | C (XCOP and drains) | 8.84 pF | 8.86 pF | 10.8 pF | 10.8 pF |
-| | pole | 1.15 MHz | 3.32 MHz | 0.94 MHz | 3.60 MHz |
-| vbp | pole | 1.75 GHz | 1.75 GHz | 1.62 GHz | 1.62 GHz |
+| Output, per side | R | 15.6 kohm | 5.47 kohm | 15.9 kohm | 4.17 kohm |
+| | C (XCOP and drains) | 8.88 pF | 8.90 pF | 10.8 pF | 10.8 pF |
+| | pole | 1.15 MHz | 3.27 MHz | 0.92 MHz | 3.52 MHz |
+| vbp | pole | 1.69 GHz | 1.69 GHz | 1.57 GHz | 1.57 GHz |
 | OTA mirror | pole | 124 MHz | 124 MHz | 105 MHz | 105 MHz |
 | Lag | zero | 193 kHz | 193 kHz | 132 kHz | 132 kHz |
 | | pole | 24 kHz | 24 kHz | 16 kHz | 16 kHz |
 
 The gate pole uses R_gate + 2 R_vbp, since both gate nodes hang on vbp. The output resistance is the code's enabled stacks (cascode resistance from gm and gds) in parallel with the sense resistor plus the 20 kohm load per side. The vbp pole counts only device capacitance, so it is optimistic, but it stays far above the loop's crossover.
 
-The gate pole is the dominant pole and it does not move with code. The output pole moves from about 1 MHz at code 1 to 3.6 MHz at code 8, and the DC gain rises with code because the 10 kohm load at vsense sets part of the output resistance. Above the lag zero the loop gain is an eighth of its DC value, which puts crossover between 0.16 and 0.9 MHz, below the output pole. The lag keeps 20 to 34 dB of DC gain for accuracy.
+The gate pole is the dominant pole and it does not move with code. The output pole moves from about 1 MHz at code 1 to 3.5 MHz at code 8, and the DC gain rises with code because the 10 kohm load at vsense sets part of the output resistance. Above the lag zero the loop gain is an eighth of its DC value, which puts crossover between 0.16 and 0.9 MHz, below the output pole. The lag keeps 20 to 34 dB of DC gain for accuracy.
 
 Codes 2 and 4 are the tight case rather than code 1. Code 1 has the least gain and code 8 the highest output pole, while codes 2 and 4 cross furthest above the gate pole with their output poles still low.
 
@@ -58,28 +58,28 @@ Codes 2 and 4 are the tight case rather than code 1. Code 1 has the least gain a
 
 The bench breaks the loop at vbp without a series element, since the loop closes inside the macro. It drives a 1 A AC current into vbp and takes the node impedance twice, once as it is and once with a 1 F bench capacitor holding vinp at AC ground. The loop gain is T = Zopen / Zclosed - 1. Both bench elements are open at DC, so both runs use the closed loop's operating point. Moving the AC ground from vinp to vsense changed the margins by less than 0.5 degrees (fast_cold, schematic, on the first version of this loop).
 
-The settled common mode is the mean of outp_i and outn_i less VDD/2, averaged from 4 to 5 us of a transient that starts from the operating point. All rows below are from `signoff run signoff/seiga.toml` on this revision, schematic.
+The settled common mode is the mean of outp_i and outn_i less VDD/2, averaged from 4 to 5 us of a transient that starts from the operating point. All rows below are from the same signoff run, schematic.
 
 | Corner | Code | DC gain | Unity-gain frequency | Phase margin | Output common mode |
 | --- | --- | --- | --- | --- | --- |
-| typ | 1 | 22.6 dB | 0.26 MHz | 81.6 deg | +4.1 mV |
-| typ | 2 | 26.2 dB | 0.39 MHz | 76.1 deg | +4.1 mV |
-| typ | 4 | 28.8 dB | 0.52 MHz | 73.5 deg | +4.2 mV |
-| typ | 8 | 30.5 dB | 0.57 MHz | 74.8 deg | +4.2 mV |
-| slow_hot | 1 | 20.6 dB | 0.18 MHz | 86.6 deg | +3.2 mV |
-| slow_hot | 2 | 23.8 dB | 0.26 MHz | 83.0 deg | +3.3 mV |
-| slow_hot | 4 | 25.9 dB | 0.34 MHz | 81.8 deg | +3.3 mV |
-| slow_hot | 8 | 27.3 dB | 0.37 MHz | 81.5 deg | +3.3 mV |
-| slow_cold | 1 | 21.7 dB | 0.16 MHz | 86.5 deg | -4.5 mV |
-| slow_cold | 2 | 25.7 dB | 0.25 MHz | 79.9 deg | -4.7 mV |
-| slow_cold | 4 | 28.7 dB | 0.34 MHz | 76.0 deg | -4.7 mV |
-| slow_cold | 8 | 30.7 dB | 0.39 MHz | 75.7 deg | -4.8 mV |
-| fast_cold | 1 | 24.1 dB | 0.38 MHz | 75.8 deg | +3.3 mV |
-| fast_cold | 2 | 28.2 dB | 0.59 MHz | 68.2 deg | +3.3 mV |
-| fast_cold | 4 | 31.3 dB | 0.80 MHz | 64.2 deg | +3.4 mV |
-| fast_cold | 8 | 33.4 dB | 0.89 MHz | 67.9 deg | +3.4 mV |
+| typ | 1 | 22.6 dB | 0.26 MHz | 81.3 deg | +4.1 mV |
+| typ | 2 | 26.3 dB | 0.40 MHz | 75.6 deg | +4.1 mV |
+| typ | 4 | 28.9 dB | 0.52 MHz | 72.7 deg | +4.1 mV |
+| typ | 8 | 30.6 dB | 0.57 MHz | 73.9 deg | +4.2 mV |
+| slow_hot | 1 | 20.6 dB | 0.18 MHz | 86.3 deg | +3.3 mV |
+| slow_hot | 2 | 23.9 dB | 0.27 MHz | 82.5 deg | +3.3 mV |
+| slow_hot | 4 | 26.1 dB | 0.34 MHz | 81.1 deg | +3.3 mV |
+| slow_hot | 8 | 27.5 dB | 0.38 MHz | 80.5 deg | +3.3 mV |
+| slow_cold | 1 | 21.8 dB | 0.16 MHz | 86.3 deg | -4.5 mV |
+| slow_cold | 2 | 25.8 dB | 0.25 MHz | 79.5 deg | -4.6 mV |
+| slow_cold | 4 | 28.8 dB | 0.34 MHz | 75.1 deg | -4.7 mV |
+| slow_cold | 8 | 30.9 dB | 0.39 MHz | 74.7 deg | -4.8 mV |
+| fast_cold | 1 | 24.2 dB | 0.38 MHz | 75.6 deg | +3.3 mV |
+| fast_cold | 2 | 28.3 dB | 0.59 MHz | 67.8 deg | +3.3 mV |
+| fast_cold | 4 | 31.4 dB | 0.80 MHz | 63.2 deg | +3.3 mV |
+| fast_cold | 8 | 33.5 dB | 0.88 MHz | 67.2 deg | +3.3 mV |
 
-The rows hold at least 50 degrees of margin and a common mode within 75 mV. The worst cases are 64.2 degrees at code 4, fast_cold, and -4.8 mV at code 8, slow_cold. The OTA tail keeps at least 308 mV of Vds against a Vdsat of at most 239 mV over the four corners.
+The rows hold at least 50 degrees of margin and a common mode within 75 mV. The worst cases are 63.2 degrees at code 4, fast_cold, and -4.8 mV at code 8, slow_cold. The OTA tail keeps at least 308 mV of Vds against a Vdsat of at most 239 mV over the four corners.
 
 ## Start-up and code steps
 
@@ -87,12 +87,12 @@ The startup bench ramps vdd, the logic supply and the Iref source from zero in 1
 
 | Corner | 20 us after the ramp | 5 us after the step back to code 8 |
 | --- | --- | --- |
-| typ | +4.2 mV | -14.7 mV |
-| slow_hot | +3.3 mV | -35.8 mV |
-| slow_cold | -4.9 mV | -60.1 mV |
-| fast_cold | +3.4 mV | -3.9 mV |
+| typ | +4.2 mV | -13.6 mV |
+| slow_hot | +3.3 mV | -34.3 mV |
+| slow_cold | -4.9 mV | -58.4 mV |
+| fast_cold | +3.3 mV | -3.6 mV |
 
-These are from the same signoff run, schematic. The loop settles after a code step with the lag zero's time constant, 1.7 us at slow_cold, and the larger input coupling capacitors of this revision lowered the gate pole as well, so slow_cold is still 60 mV off 5 us after the step. No row limits this figure. The receive bench starts its tone at 20 us for the same reason.
+These are from the same signoff run, schematic. The loop settles after a code step with the lag zero's time constant, 1.7 us at slow_cold, and the larger input coupling capacitors of this revision lowered the gate pole as well, so slow_cold is still 58 mV off 5 us after the step. No row limits this figure. The receive bench starts its tone at 20 us for the same reason.
 
 ## Open points
 

@@ -19,7 +19,7 @@ because the PTAT Iref gives the units 77 uA there.
 
 With 21 kohm for both cascode voltages, the pCS had 45 mV of Vds - Vdsat at typ and the nCS 39 mV
 at slow_cold (ac). The pCS has the larger Vdsat at the same current, so vcp now drops 25 kohm and
-vcn 24 kohm. The least margin over the four corners is now 53 mV, at slow_cold (ac).
+vcn 24 kohm. The least margin over the four corners is now 55 mV, at slow_cold (signoff run).
 
 ## Bias set by one small finger
 

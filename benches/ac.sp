@@ -32,39 +32,19 @@ Vtia tia 0 0.3
 
 .control
 set num_threads=1
+echo "codes 8 4 2 1" > ac.txt
 
-* CODE 8
-op
-echo "vdd $&v(vdd)" > ac.txt
-echo "out8 $&v(xdut.outp_i) $&v(xdut.outn_i)" >> ac.txt
-let idd = -i(vdd)
-echo "idd8 $&idd" >> ac.txt
-echo "unit8 $&@n.xdut.xcore.xp0.xmncs.nsg13_lv_nmos[ids]" >> ac.txt
-foreach unit xp0 xp1 xp2a xp2b xp3a xp3b xp3c xp3d xn0 xn1 xn2a xn2b xn3a xn3b xn3c xn3d
-  foreach device pcs.nsg13_lv_pmos pcg.nsg13_lv_pmos ncg.nsg13_lv_nmos ncs.nsg13_lv_nmos
-    set path = "@n.xdut.xcore.{$unit}.xm{$device}"
-    let vds = {$path}[vds]
-    let vdss = {$path}[vdss]
-    echo "stack8.{$unit}.{$device} $&vds $&vdss" >> ac.txt
-  end
-end
-ac lin 1 2.44e9 2.44e9
-let ipr = real(i(valp))
-let ipi = imag(i(valp))
-let inr = real(i(valn))
-let ini = imag(i(valn))
-let vpr = real(v(inp))
-let vpi = imag(v(inp))
-let vnr = real(v(inn))
-let vni = imag(v(inn))
-echo "ac8 $&ipr $&ipi $&inr $&ini $&vpr $&vpi $&vnr $&vni" >> ac.txt
-
-* CODES 4, 2 AND 1
-foreach code 4 2 1
+foreach code 8 4 2 1
   alterparam en0v=0
   alterparam en1v=0
   alterparam en2v=0
   alterparam en3v=0
+  if $code = 8
+    alterparam en0v=1
+    alterparam en1v=1
+    alterparam en2v=1
+    alterparam en3v=1
+  end
   if $code = 4
     alterparam en3v=1
   end
@@ -75,8 +55,25 @@ foreach code 4 2 1
     alterparam en1v=1
   end
   reset
+
+  * OPERATING POINT
   op
   echo "out$code $&v(xdut.outp_i) $&v(xdut.outn_i)" >> ac.txt
+  if $code = 8
+    let idd = -i(vdd)
+    echo "idd8 $&idd" >> ac.txt
+    echo "unit8 $&@n.xdut.xcore.xp0.xmncs.nsg13_lv_nmos[ids]" >> ac.txt
+    foreach unit xp0 xp1 xp2a xp2b xp3a xp3b xp3c xp3d xn0 xn1 xn2a xn2b xn3a xn3b xn3c xn3d
+      foreach device pcs.nsg13_lv_pmos pcg.nsg13_lv_pmos ncg.nsg13_lv_nmos ncs.nsg13_lv_nmos
+        set path = "@n.xdut.xcore.{$unit}.xm{$device}"
+        let vds = {$path}[vds]
+        let vdss = {$path}[vdss]
+        echo "stack8.{$unit}.{$device} $&vds $&vdss" >> ac.txt
+      end
+    end
+  end
+
+  * GAIN
   ac lin 1 2.44e9 2.44e9
   let ipr = real(i(valp))
   let ipi = imag(i(valp))

@@ -176,6 +176,19 @@ proc measure::s11_db {vport vsource} {
     expr {20.0 * log10([cmag $gamma])}
 }
 
+# COMMON MODE
+# Mean of the two outputs less VDD/2, point by point
+proc measure::common_mode_error {outp outn vdd} {
+    if {[llength $outp] != [llength $outn] || [llength $outp] != [llength $vdd]} {
+        error "output and supply lists differ in length"
+    }
+    set errors {}
+    foreach p $outp n $outn supply $vdd {
+        lappend errors [expr {($p + $n - $supply) / 2.0}]
+    }
+    return $errors
+}
+
 # WORST CASES
 proc measure::largest {values} {
     if {[llength $values] == 0} {

@@ -137,6 +137,10 @@ near "rising crossing" [measure::crossing {0 1 2 3 4} {0 0 1 1 0} 0.5 rise] 1.5 
 near "falling crossing" [measure::crossing {0 1 2 3 4} {0 0 1 1 0} 0.5 fall] 3.5 1e-12
 fails "crossing that never comes" {measure::crossing {0 1 2} {0 0 0} 0.5 rise}
 
+near "common mode, both outputs high" [lindex [measure::common_mode_error {0.62 0.7} {0.60 0.7} {1.2 1.2}] 0] 0.01 1e-12
+near "common mode, one output high" [lindex [measure::common_mode_error {0.62 0.7} {0.60 0.4} {1.2 1.2}] 1] -0.05 1e-12
+fails "common mode of uneven lists" {measure::common_mode_error {0.6} {0.6 0.6} {1.2}}
+
 # Records and tables
 fails "missing records" {measure::records [file join $cases nothing.txt]}
 fails "garbled records" {measure::records [file join $cases ac_garbled ac.txt]}

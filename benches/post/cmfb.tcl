@@ -14,10 +14,8 @@ foreach code {1 2 4 8} {
     # Mean of the two outputs less VDD/2, averaged over the last microsecond of 5 us
     set table [measure::table [file join $dir cmfb_tran$code.txt]]
     set time [measure::column $table time]
-    set error {}
-    foreach outp [measure::column $table v(xdut.outp_i)] outn [measure::column $table v(xdut.outn_i)] vdd [measure::column $table v(vdd)] {
-        lappend error [expr {($outp + $outn - $vdd) / 2.0}]
-    }
+    set error [measure::common_mode_error [measure::column $table v(xdut.outp_i)] \
+        [measure::column $table v(xdut.outn_i)] [measure::column $table v(vdd)]]
     set stop [lindex $time end]
     set vocm [expr {[measure::mean $time $error [expr {$stop - 1e-6}] $stop] * 1e3}]
     lappend errors $vocm

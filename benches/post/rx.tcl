@@ -11,17 +11,16 @@ if {$stop > [lindex $time end]} {
 
 set vdm {}
 set idm {}
-set common {}
 set current {}
 foreach inp [measure::column $table v(inp)] inn [measure::column $table v(inn)] \
         ip [measure::column $table valp#branch] in [measure::column $table valn#branch] \
-        outp [measure::column $table v(xdut.outp_i)] outn [measure::column $table v(xdut.outn_i)] \
-        vdd [measure::column $table v(vdd)] supply [measure::column $table vdd#branch] {
+        supply [measure::column $table vdd#branch] {
     lappend vdm [expr {$inp - $inn}]
     lappend idm [expr {($ip - $in) / 2.0}]
-    lappend common [expr {($outp + $outn - $vdd) / 2.0}]
     lappend current [expr {-$supply}]
 }
+set common [measure::common_mode_error [measure::column $table v(xdut.outp_i)] \
+    [measure::column $table v(xdut.outn_i)] [measure::column $table v(vdd)]]
 
 # GM
 # Both tones over the last 61 periods, 25 ns at 2.44 GHz

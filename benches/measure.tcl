@@ -62,15 +62,6 @@ proc measure::column {table name} {
     return [dict get $table $name]
 }
 
-# One value of a column that must hold exactly one row
-proc measure::scalar {table name} {
-    set values [column $table $name]
-    if {[llength $values] != 1} {
-        error "column $name holds [llength $values] values, not one"
-    }
-    return [lindex $values 0]
-}
-
 # RECORDS
 # Lines of a key and its numbers, as the decks echo them: "gm8 1.2e-3 -4.5e-4"
 proc measure::records {path} {
@@ -117,10 +108,6 @@ proc measure::record {records key {count 1}} {
     return $values
 }
 
-# A complex record written as its real and imaginary parts
-proc measure::complex_record {records key} {
-    record $records $key 2
-}
 
 # COMPLEX ARITHMETIC
 proc measure::csub {a b} {

@@ -40,8 +40,6 @@ VALP lp tia 0
 VALN ln tia 0
 Vtia tia 0 0.3
 
-.options method=gear reltol=1e-4
-
 .control
 set num_threads=1
 echo "branches 0 1 2 3" > testdc.txt

@@ -42,8 +42,6 @@ VALP lp tia 0
 VALN ln tia 0
 Vtia tia 0 0.3
 
-.options method=gear reltol=1e-4
-
 .control
 set num_threads=1
 save vam#branch vdd#branch test_busy test_done

@@ -9,14 +9,8 @@ if {$stop > [lindex $time end]} {
     error "the run ended before the tone did"
 }
 
-set vdm {}
-set idm {}
 set current {}
-foreach inp [measure::column $table v(inp)] inn [measure::column $table v(inn)] \
-        ip [measure::column $table valp#branch] in [measure::column $table valn#branch] \
-        supply [measure::column $table vdd#branch] {
-    lappend vdm [expr {$inp - $inn}]
-    lappend idm [expr {($ip - $in) / 2.0}]
+foreach supply [measure::column $table vdd#branch] {
     lappend current [expr {-$supply}]
 }
 set common [measure::common_mode_error [measure::column $table v(xdut.outp_i)] \
@@ -25,10 +19,13 @@ set common [measure::common_mode_error [measure::column $table v(xdut.outp_i)] \
 # GM
 # Both tones over the last 61 periods, 25 ns at 2.44 GHz
 set periods 61
-set voltage [measure::tone $time $vdm $frequency $periods $stop]
-set output [measure::tone $time $idm $frequency $periods $stop]
-measure::print gm_tran_ms [expr {[measure::cmag $output] / [measure::cmag $voltage] * 1e3}]
-measure::print vdm_tone_mv [expr {[measure::cmag $voltage] * 1e3}]
+set tones {}
+foreach name {valp#branch valn#branch v(inp) v(inn)} {
+    lappend tones [measure::tone $time [measure::column $table $name] $frequency $periods $stop]
+}
+lassign $tones ip in vp vn
+measure::print gm_tran_ms [expr {[measure::gm $ip $in $vp $vn] * 1e3}]
+measure::print vdm_tone_mv [expr {[measure::cmag [measure::csub $vp $vn]] * 1e3}]
 
 # POWER
 # VDD times the mean vdd current over the last ten periods

@@ -1,18 +1,11 @@
 Seiga ac bench: Gm per code at 2.44 GHz, gain steps, stack and offset margins
 .include ../cells/seiga_lnta.spice
-
-.param en0v=1 en1v=1 en2v=1 en3v=1
+.include gain_code.inc
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
 Biref vdd iref i=10u*{iref_scale}*(temper+273.15)/300.15
 Vatest atest 0 {vdd/2}
-
-* CODE
-Ven0 en0 0 {en0v*vdd}
-Ven1 en1 0 {en1v*vdd}
-Ven2 en2 0 {en2v*vdd}
-Ven3 en3 0 {en3v*vdd}
 Vsel sel 0 0
 
 * SOURCE
@@ -35,25 +28,7 @@ set num_threads=1
 echo "codes 8 4 2 1" > ac.txt
 
 foreach code 8 4 2 1
-  alterparam en0v=0
-  alterparam en1v=0
-  alterparam en2v=0
-  alterparam en3v=0
-  if $code = 8
-    alterparam en0v=1
-    alterparam en1v=1
-    alterparam en2v=1
-    alterparam en3v=1
-  end
-  if $code = 4
-    alterparam en3v=1
-  end
-  if $code = 2
-    alterparam en2v=1
-  end
-  if $code = 1
-    alterparam en1v=1
-  end
+  alterparam code=$code
   reset
 
   * OPERATING POINT

@@ -1,14 +1,12 @@
 Seiga sparam bench: S11 at the 50 ohm port, 2.402 to 2.480 GHz, maximum code
 .include ../cells/seiga_lnta.spice
 .include rf_front.inc
+.include gain_code.inc
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
 Biref vdd iref i=10u*{iref_scale}*(temper+273.15)/300.15
 Vatest atest 0 {vdd/2}
-
-* CODE
-Ven en 0 {vdd}
 Vsel sel 0 0
 
 * SOURCE AND MATCH
@@ -16,7 +14,7 @@ Vsrc src 0 dc 0 ac 1
 Rsrc src port 50
 XFRONT port inp inn 0 rf_front
 
-XDUT inp inn outp outn iref atest en en en en sel sel sel sel vdd 0 seiga_lnta
+XDUT inp inn outp outn iref atest en0 en1 en2 en3 sel sel sel sel vdd 0 seiga_lnta
 
 * MIXER SWITCH LOAD
 XMLP outp vdd lp 0 sg13_lv_nmos w=40u l=0.13u ng=8

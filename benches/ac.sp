@@ -23,9 +23,36 @@ VALP lp tia 0
 VALN ln tia 0
 Vtia tia 0 0.3
 
+* STACK REFERENCE
+* The core's own devices can't be read once it is extracted, so one schematic unit for each leg and
+* branch sits at the core's bias and gives its own Vds - Vdsat. Unity-gain copies of the macro's bias
+* nets, branch lines and core outputs drive it, and it has its own supply, so the macro sees no load
+* and its supply current is unchanged. The macro's net names stand in this block alone.
+Egn rgn 0 xdut.vbn 0 1
+Egp rgp 0 xdut.vbp 0 1
+Ecn0 rcn0 0 xdut.vcn0 0 1
+Ecn1 rcn1 0 xdut.vcn1 0 1
+Ecn2 rcn2 0 xdut.vcn2 0 1
+Ecn3 rcn3 0 xdut.vcn3 0 1
+Ecp0 rcp0 0 xdut.vcp0 0 1
+Ecp1 rcp1 0 xdut.vcp1 0 1
+Ecp2 rcp2 0 xdut.vcp2 0 1
+Ecp3 rcp3 0 xdut.vcp3 0 1
+Eop rop 0 xdut.outp_i 0 1
+Eon ron 0 xdut.outn_i 0 1
+Vrdd rdd 0 {vdd}
+XREFP0 rgn rgp rcn0 rcp0 rop rdd 0 lnta_unit
+XREFP1 rgn rgp rcn1 rcp1 rop rdd 0 lnta_unit
+XREFP2 rgn rgp rcn2 rcp2 rop rdd 0 lnta_unit
+XREFP3 rgn rgp rcn3 rcp3 rop rdd 0 lnta_unit
+XREFN0 rgn rgp rcn0 rcp0 ron rdd 0 lnta_unit
+XREFN1 rgn rgp rcn1 rcp1 ron rdd 0 lnta_unit
+XREFN2 rgn rgp rcn2 rcp2 ron rdd 0 lnta_unit
+XREFN3 rgn rgp rcn3 rcp3 ron rdd 0 lnta_unit
+
 .control
 set num_threads=1
-echo "codes 8 4 2 1" > ac.txt
+echo "codes 8 4 2 1 0" > ac.txt
 
 foreach code 8 4 2 1
   alterparam code=$code
@@ -37,13 +64,20 @@ foreach code 8 4 2 1
   if $code = 8
     let idd = -i(vdd)
     echo "idd8 $&idd" >> ac.txt
-    echo "unit8 $&@n.xdut.xcore.xp0.xmncs.nsg13_lv_nmos[ids]" >> ac.txt
-    foreach unit xp0 xp1 xp2a xp2b xp3a xp3b xp3c xp3d xn0 xn1 xn2a xn2b xn3a xn3b xn3c xn3d
-      foreach device pcs.nsg13_lv_pmos pcg.nsg13_lv_pmos ncg.nsg13_lv_nmos ncs.nsg13_lv_nmos
-        set path = "@n.xdut.xcore.{$unit}.xm{$device}"
+
+    * Vds and Vdsat of each reference unit's four devices
+    foreach ref xrefp0 xrefp1 xrefp2 xrefp3 xrefn0 xrefn1 xrefn2 xrefn3
+      foreach position pcs pcg
+        set path = "@n.{$ref}.xm{$position}.nsg13_lv_pmos"
         let vds = {$path}[vds]
         let vdss = {$path}[vdss]
-        echo "stack8.{$unit}.{$device} $&vds $&vdss" >> ac.txt
+        echo "stack8.{$ref}.{$position} $&vds $&vdss" >> ac.txt
+      end
+      foreach position ncg ncs
+        set path = "@n.{$ref}.xm{$position}.nsg13_lv_nmos"
+        let vds = {$path}[vds]
+        let vdss = {$path}[vdss]
+        echo "stack8.{$ref}.{$position} $&vds $&vdss" >> ac.txt
       end
     end
   end
@@ -60,5 +94,12 @@ foreach code 8 4 2 1
   let vni = imag(v(inn))
   echo "ac$code $&ipr $&ipi $&inr $&ini $&vpr $&vpi $&vnr $&vni" >> ac.txt
 end
+
+* IDLE SUPPLY
+alterparam code=0
+reset
+op
+let idd = -i(vdd)
+echo "idd0 $&idd" >> ac.txt
 .endc
 .end

@@ -176,6 +176,23 @@ proc measure::common_mode_error {outp outn vdd} {
     return $errors
 }
 
+# STACK
+# Vds - Vdsat of each device from its pair of Vds and Vdsat
+proc measure::stack_margins {pairs} {
+    set margins {}
+    foreach pair $pairs {
+        if {[llength $pair] != 2} {
+            error "a stack device needs Vds and Vdsat, not [llength $pair] values"
+        }
+        lassign $pair vds vdsat
+        if {$vdsat <= 0} {
+            error "saturation voltage [format %g $vdsat] is not positive"
+        }
+        lappend margins [expr {$vds - $vdsat}]
+    }
+    return $margins
+}
+
 # WORST CASES
 proc measure::largest {values} {
     if {[llength $values] == 0} {

@@ -83,6 +83,12 @@ near "branch error 0" [lindex $errors 0] [expr {100 * (10 / 10.25 - 1)}] 1e-9
 near "branch error 1" [lindex $errors 1] [expr {100 * (12 / 10.25 - 1)}] 1e-9
 near "branch error 3" [lindex $errors 3] [expr {100 * (40 / 41.0 - 1)}] 1e-9
 fails "three branch currents" {measure::branch_errors_pct {1 2 3}}
+set margins [measure::stack_margins {{0.3 0.1} {0.25 0.2}}]
+near "stack margin, first device" [lindex $margins 0] 0.2 1e-12
+near "stack margin, second device" [lindex $margins 1] 0.05 1e-12
+fails "stack device without its vdsat" {measure::stack_margins {{0.3 0.1} {0.3}}}
+fails "stack device with a zero vdsat" {measure::stack_margins {{0.3 0}}}
+fails "stack device with a negative vdsat" {measure::stack_margins {{0.3 -0.1}}}
 
 # Two-pole loop, 100 at DC, poles at 100 kHz and 10 MHz
 proc two_pole {f} {
@@ -155,11 +161,20 @@ near "ac step 1" [figure $figures gm1_err_db] 1.0 1e-4
 near "ac stack, worst last" [figure $figures stack_margin_mv] 50 1e-3
 near "ac stack pcs, worst first" [figure $figures stack_pcs_mv] 70 1e-3
 near "ac stack pcg, worst last" [figure $figures stack_pcg_mv] 90 1e-3
+near "ac stack ncg, worst last" [figure $figures stack_ncg_mv] 50 1e-3
 near "ac stack ncs, worst first" [figure $figures stack_ncs_mv] 110 1e-3
 near "ac offset code 1" [figure $figures offset_code1_mv] 10 1e-6
 near "ac offset code 8" [figure $figures offset_code8_mv] 10 1e-6
+near "ac supply code 8" [figure $figures idd_code8_ma] 1.95 1e-9
+near "ac unit current from the supply step" [figure $figures unit_code8_ua] 112 1e-6
+set figures [post ac [file join $cases ac_stack_first]]
+near "ac stack, worst first" [figure $figures stack_margin_mv] 40 1e-3
+near "ac stack pcs, least of all" [figure $figures stack_pcs_mv] 40 1e-3
 post_fails "ac garbled" ac [file join $cases ac_garbled]
 post_fails "ac missing" ac [file join $cases testdc_known]
+post_fails "ac missing device" ac [file join $cases ac_missing_device]
+post_fails "ac zero vdsat" ac [file join $cases ac_zero_vdsat]
+post_fails "ac missing code 0 supply" ac [file join $cases ac_missing_idle]
 
 # TESTDC
 set figures [post testdc [file join $cases testdc_known]]

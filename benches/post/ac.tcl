@@ -15,20 +15,16 @@ foreach code {1 2 4} {
 }
 
 # STACK
-# Vds - Vdsat of every core device at code 8, worst of each position and of all
+# Vds - Vdsat at code 8 of the four devices of each reference unit (one a leg and branch, at the
+# core's bias), worst of each position and of all
+set refs {xrefp0 xrefp1 xrefp2 xrefp3 xrefn0 xrefn1 xrefn2 xrefn3}
 set margins {}
 foreach position {pcs pcg ncg ncs} {
-    set position_margins {}
-    dict for {key values} $records {
-        set parts [split $key .]
-        if {[lindex $parts 0] eq "stack8" && [lindex $parts 2] eq $position} {
-            lassign $values vds vdsat
-            lappend position_margins [expr {$vds - $vdsat}]
-        }
+    set pairs {}
+    foreach ref $refs {
+        lappend pairs [measure::record $records stack8.$ref.$position 2]
     }
-    if {[llength $position_margins] != 16} {
-        error "stack margins of [llength $position_margins] $position devices, not 16"
-    }
+    set position_margins [measure::stack_margins $pairs]
     measure::print stack_${position}_mv [expr {[measure::smallest $position_margins] * 1e3}]
     lappend margins {*}$position_margins
 }
@@ -39,5 +35,9 @@ foreach code {1 8} {
     lassign [measure::record $records out$code 2] outp outn
     measure::print offset_code${code}_mv [expr {abs($outp - $outn) / 2.0 * 1e3}]
 }
-measure::print idd_code8_ma [expr {[measure::record $records idd8] * 1e3}]
-measure::print unit_code8_ua [expr {[measure::record $records unit8] * 1e6}]
+
+# SUPPLY
+# A unit's current is the supply's step from code 0 to code 8, over the sixteen units
+set idd8 [measure::record $records idd8]
+measure::print idd_code8_ma [expr {$idd8 * 1e3}]
+measure::print unit_code8_ua [expr {($idd8 - [measure::record $records idd0]) / 16.0 * 1e6}]

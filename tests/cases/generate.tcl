@@ -13,19 +13,43 @@ proc number {value} {
     format %.9g $value
 }
 
+# The lines without those that match pattern
+proc without {lines pattern} {
+    set kept {}
+    foreach line $lines {
+        if {![string match $pattern $line]} {
+            lappend kept $line
+        }
+    }
+    return $kept
+}
+
+# The lines with word index of each line that matches pattern set to value
+proc edited {lines pattern index value} {
+    set result {}
+    foreach line $lines {
+        if {[string match $pattern $line]} {
+            set line [lreplace $line $index $index $value]
+        }
+        lappend result $line
+    }
+    return $result
+}
+
 # AC
 # Gm at code 8 is 10 mS and the steps are +0.3, -0.5 and +1.0 dB at codes 4, 2 and 1.
 # Every pin voltage and current is turned by 0.7 rad, which the magnitude must ignore.
-# The least margin of each position stands in the first unit for pcs and ncs and in the last
-# for pcg and ncg, and the least of all (50 mV, ncg) in the last.
-set lines {"vdd 1.2" "out8 0.6 0.62" "out1 0.61 0.59" "idd8 0.00195" "unit8 0.000111"}
-set units {xp0 xp1 xp2a xp2b xp3a xp3b xp3c xp3d xn0 xn1 xn2a xn2b xn3a xn3b xn3c xn3d}
-set special {xp0.pcs 0.07 xn3d.ncg 0.05 xn3d.pcg 0.09 xp0.ncs 0.11}
-foreach unit $units {
-    foreach device {pcs.nsg13_lv_pmos pcg.nsg13_lv_pmos ncg.nsg13_lv_nmos ncs.nsg13_lv_nmos} {
-        set key $unit.[lindex [split $device .] 0]
+# Each device of the reference units has Vds 0.3 V and a margin of 200 mV, but for the least pcs
+# (70 mV) and ncs (110 mV) in the first unit and the least pcg (90 mV) and ncg (50 mV, the least of
+# all) in the last. Supply current is 1.95 mA at code 8 and 0.158 mA at code 0, so 112 uA a unit.
+set lines {"codes 8 4 2 1 0" "out8 0.6 0.62" "out1 0.61 0.59" "idd8 0.00195" "idd0 0.000158"}
+set refs {xrefp0 xrefp1 xrefp2 xrefp3 xrefn0 xrefn1 xrefn2 xrefn3}
+set special {xrefp0.pcs 0.07 xrefn3.ncg 0.05 xrefn3.pcg 0.09 xrefp0.ncs 0.11}
+foreach ref $refs {
+    foreach position {pcs pcg ncg ncs} {
+        set key $ref.$position
         set margin [expr {[dict exists $special $key] ? [dict get $special $key] : 0.2}]
-        lappend lines "stack8.$unit.$device 0.3 [number [expr {0.3 - $margin}]]"
+        lappend lines "stack8.$key 0.3 [number [expr {0.3 - $margin}]]"
     }
 }
 set gm [dict create 8 0.010 4 [expr {0.005 * 10 ** (0.3 / 20)}] 2 [expr {0.0025 * 10 ** (-0.5 / 20)}] 1 [expr {0.00125 * 10 ** (1.0 / 20)}]]
@@ -46,14 +70,16 @@ foreach code {8 4 2 1} {
 write_case ac_known ac.txt $lines
 
 # The same with one value of code 4 garbled
-set garbled {}
-foreach line $lines {
-    if {[string match "ac4 *" $line]} {
-        set line [lreplace $line 2 2 abc]
-    }
-    lappend garbled $line
-}
-write_case ac_garbled ac.txt $garbled
+write_case ac_garbled ac.txt [edited $lines "ac4 *" 2 abc]
+
+# The least margin of all in the first unit: its pCS at 40 mV
+write_case ac_stack_first ac.txt [edited $lines "stack8.xrefp0.pcs *" 2 0.26]
+
+# One device of a reference unit left out, one with a saturation voltage of zero, and the code 0
+# supply left out
+write_case ac_missing_device ac.txt [without $lines "stack8.xrefn2.pcg *"]
+write_case ac_zero_vdsat ac.txt [edited $lines "stack8.xrefp2.ncs *" 2 0]
+write_case ac_missing_idle ac.txt [without $lines "idd0 *"]
 
 # TESTDC
 # 10, 12, 20 and 40 uA: the share of one unit is 10.25 uA
@@ -81,3 +107,4 @@ proc sparam_case {name gammas} {
 }
 sparam_case sparam_max_first {0.3 0.1 0.2}
 sparam_case sparam_max_last {0.1 0.2 0.3}
+

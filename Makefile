@@ -6,7 +6,7 @@ IVERILOG ?= iverilog
 SIGNOFF  ?= signoff
 TCLSH    ?= tclsh
 
-.PHONY: all logic rx signoff test test-measure pending clean
+.PHONY: all logic rx cmfb-poles signoff test test-measure pending clean
 
 all: logic
 
@@ -22,6 +22,22 @@ $(BUILD)/ctrl/seiga_ctrl.vvp: rtl/seiga_ctrl.sv
 # The receive run of the whole circuit, with its logic, at the typical corner
 rx: logic
 	$(SIGNOFF) sim $(CONFIG) rx --corner typ
+
+# CMFB POLES
+# The pole read-outs of the common-mode loop (doc/cmfb.md) read core devices, so they run on the
+# schematic only, at fast_cold and slow_hot, from a configuration of their own that
+# signoff/seiga.toml never lists.
+POLES := $(BUILD)/poles
+
+cmfb-poles:
+	mkdir -p $(POLES)
+	printf '%s\n' 'include = "$(CONFIG)"' '' '[[bench]]' 'name = "cmfb_poles"' \
+		'deck = "benches/cmfb_poles.sp"' 'post = "tclsh benches/post/cmfb_poles.tcl"' > $(POLES)/seiga_poles.toml
+	$(SIGNOFF) sim $(POLES)/seiga_poles.toml cmfb_poles --corner fast_cold,slow_hot --schematic --out $(POLES)/run
+	for corner in fast_cold slow_hot; do \
+		echo "---- cmfb_poles, $$corner, schematic ----"; \
+		cat $(POLES)/run/spec/cmfb_poles/$$corner/post.log || exit 1; \
+	done
 
 # CHECKS
 # signoff/pending is printed whatever the verdict, and the verdict's exit status is kept

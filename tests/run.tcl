@@ -261,17 +261,6 @@ proc cmfb_case {folder offsets_mv tails} {
         close $closed
         close $open
         puts $records "tail$code [lindex $tail 0] [lindex $tail 1]"
-        puts $records "stack$code 1e-3 1e-5 1e-3 1e-5 1e-3 1e-5 1e-5"
-        puts $records "sense$code 4000 20000 50000"
-        puts $records "fixedcap$code 8e-12 9e-12"
-        foreach leg {xp0 xp1 xp2a xp2b xp3a xp3b xp3c xp3d} {
-            puts $records "gatecap$code.$leg 1e-13 0 0"
-            puts $records "outcap$code.$leg 2.5e-14 0 0 0"
-        }
-        puts $records "vbp$code 2e-4 0 0"
-        puts $records "vbpcap$code 1e-15 0 0 0 0 0 0 0 0 0 0"
-        puts $records "mirror$code 1e-4 1e-4 5e-14 0 0 5e-14 0 0 0 0 0"
-        puts $records "lag$code 1e6 1e6 1e6 1e5 1e-11"
     }
     close $records
 }
@@ -293,13 +282,6 @@ near "cmfb loop gain code 4" [figure $figures loop_gain_code4_db] [expr {20 * lo
 near "cmfb common mode, worst second" [figure $figures vocm_err_mv] -8 1e-6
 near "cmfb tail, least third" [figure $figures ota_tail_vds_mv] 300 1e-6
 near "cmfb tail vdsat, most last" [figure $figures ota_tail_vdss_mv] 200 1e-6
-# Gate pole: 50 kohm + 2 x 5 kohm against 8 pF + 0.8 pF
-near "cmfb gate pole" [figure $figures pole_gate_code1_khz] [expr {1e-3 / (2 * acos(-1) * 60e3 * 8.8e-12)}] 1e-3
-# Output at code 1: each stack 10.2 Mohm, two of them in parallel, against 24 kohm, with 9 pF + 0.2 pF
-set r_stack [expr {1.0 / 1e-5 + 1.0 / 1e-5 + 1e-3 / 1e-10}]
-set r_unit [expr {$r_stack / 2}]
-set r_out [expr {1.0 / (1.0 / $r_unit + 1.0 / 24000)}]
-near "cmfb output pole code 1" [figure $figures pole_out_code1_mhz] [expr {1e-6 / (2 * acos(-1) * $r_out * 9.2e-12)}] 1e-4
 cmfb_case [file join $scratch cmfb_worst_first] {-9 -8 5 2} {{0.30 0.20} {0.43 0.19} {0.44 0.17} {0.42 0.18}}
 set figures [post cmfb [file join $scratch cmfb_worst_first]]
 near "cmfb common mode, worst first" [figure $figures vocm_err_mv] -9 1e-6
@@ -307,6 +289,33 @@ near "cmfb tail, least first" [figure $figures ota_tail_vds_mv] 300 1e-6
 near "cmfb tail vdsat, most first" [figure $figures ota_tail_vdss_mv] 200 1e-6
 file delete [file join $scratch cmfb_worst_first cmfb_open4.txt]
 post_fails "cmfb missing table" cmfb [file join $scratch cmfb_worst_first]
+
+# CMFB POLES
+# 50 kohm + 2 x 5 kohm at the gates against 8.8 pF + 0.1 pF times the code. Per side at code 1, one
+# unit's two 10.2 Mohm stacks in parallel against 24 kohm, with 9 pF + 0.2 pF.
+set figures [post cmfb_poles [file join $cases cmfb_poles_known]]
+set pi [expr {acos(-1)}]
+foreach code {1 8} {
+    near "cmfb gate pole code $code" [figure $figures pole_gate_code${code}_khz] \
+        [expr {1e-3 / (2 * $pi * 60e3 * (8.8e-12 + $code * 1e-13))}] 1e-3
+}
+set r_stack [expr {1.0 / 1e-5 + 1.0 / 1e-5 + 1e-3 / 1e-10}]
+foreach code {1 8} {
+    set r_out [expr {1.0 / ($code / ($r_stack / 2) + 1.0 / 24000)}]
+    near "cmfb output resistance code $code" [figure $figures r_out_code${code}_kohm] [expr {$r_out / 1e3}] 1e-3
+    near "cmfb output pole code $code" [figure $figures pole_out_code${code}_mhz] [expr {1e-6 / (2 * $pi * $r_out * 9.2e-12)}] 1e-4
+    near "cmfb loop gain estimate code $code" [figure $figures loop_gain_est_code${code}_db] \
+        [expr {20 * log10(1e-4 * 5e3 * $code * 1e-3 * $r_out * 2 / 3.0)}] 1e-4
+}
+near "cmfb output capacitance" [figure $figures c_out_code4_pf] 9.2 1e-6
+near "cmfb gate capacitance code 8" [figure $figures c_gate_code8_pf] 9.6 1e-6
+near "cmfb vbp pole" [figure $figures pole_vbp_code2_mhz] [expr {1e-6 / (2 * $pi * 1e-15 * 5e3 * 25e3 / 30e3)}] 0.1
+near "cmfb mirror pole" [figure $figures pole_mirror_code4_mhz] [expr {1e-6 * 1e-4 / (2 * $pi * 1e-13)}] 1e-4
+near "cmfb lag zero" [figure $figures lag_zero_khz] [expr {1e-3 / (2 * $pi * 1e5 * 1e-11)}] 1e-4
+near "cmfb lag pole" [figure $figures lag_pole_khz] [expr {1e-3 / (2 * $pi * (1e5 + 2e6 / 3) * 1e-11)}] 1e-4
+post_fails "cmfb poles missing leg" cmfb_poles [file join $cases cmfb_poles_missing_leg]
+post_fails "cmfb poles garbled" cmfb_poles [file join $cases cmfb_poles_garbled]
+post_fails "cmfb poles missing" cmfb_poles [file join $cases ac_known]
 
 # STARTUP
 # Common mode 7 mV high until 25 us and -20 mV after the step back, which reaches the pin at 30.1 us

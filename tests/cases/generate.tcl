@@ -108,3 +108,25 @@ proc sparam_case {name gammas} {
 sparam_case sparam_max_first {0.3 0.1 0.2}
 sparam_case sparam_max_last {0.1 0.2 0.3}
 
+# CMFB POLES
+# Per side: each stack 10.2 Mohm (gm 1 mS, gds 10 uS), 4 kohm sense and 20 kohm load, 50 kohm gate
+# resistor, 5 kohm at vbp, 9 pF of DC block and 25 fF of drains a unit. The gate node holds 0.1 pF
+# a unit and a fixed 8 pF plus 0.1 pF times the code, so each code has a gate pole of its own. The
+# mirror has 0.1 mS against 0.1 pF, and the lag 1 Mohm, 2 Mohm, 0.1 Mohm and 10 pF.
+set lines {"codes 1 2 4 8"}
+foreach code {1 2 4 8} {
+    lappend lines "stack$code 1e-3 1e-5 1e-3 1e-5 1e-3 1e-5 1e-5"
+    lappend lines "sense$code 4000 20000 50000"
+    lappend lines "fixedcap$code [number [expr {8e-12 + $code * 1e-13}]] 9e-12"
+    foreach leg {xp0 xp1 xp2a xp2b xp3a xp3b xp3c xp3d} {
+        lappend lines "gatecap$code.$leg 6e-14 3e-14 1e-14"
+        lappend lines "outcap$code.$leg 1e-14 5e-15 5e-15 5e-15"
+    }
+    lappend lines "vbp$code 1.5e-4 3e-5 2e-5"
+    lappend lines "vbpcap$code 1e-15 0 0 0 0 0 0 0 0 0 0"
+    lappend lines "mirror$code 1e-4 1e-4 5e-14 0 0 4e-14 0 0 1e-14 0 0"
+    lappend lines "lag$code 1e6 1e6 1e6 1e5 1e-11"
+}
+write_case cmfb_poles_known cmfb_poles.txt $lines
+write_case cmfb_poles_missing_leg cmfb_poles.txt [without $lines "outcap4.xp3c *"]
+write_case cmfb_poles_garbled cmfb_poles.txt [edited $lines "lag1 *" 4 1e5x]

@@ -105,4 +105,5 @@ make test    # tests: measurement tests, then signoff run whole, then signoff/pe
 ```
 
 `.ci/run` runs `make test` and prints its run time. One bench at one corner runs as
-`signoff sim signoff/seiga.toml BENCH --corner typ`.
+`signoff sim signoff/seiga.toml BENCH --corner typ`. `make cmfb-poles` prints the pole read-outs of
+the CMFB loop that doc/cmfb.md records, on the schematic at fast_cold and slow_hot.

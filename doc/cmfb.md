@@ -2,7 +2,7 @@
 
 The CMFB loop holds the common mode of the core outputs (outp_i, outn_i) at VDD/2. A diode-connected replica of one pCS finger, with one pCG finger as its low-voltage cascode, carries one finger's share, an eleventh of a unit current, which bias_mirror sinks from vbp. This sets vbp close to its final value at every corner. A five-transistor OTA compares the sensed output common mode with a reference and adds or removes current at vbp to trim the rest. vbp reaches the pCS gates through the 50 kohm gate-bias resistors in lnta_couple.
 
-All figures in this note are from schematic simulations. The design notes below come from `signoff sim signoff/seiga.toml BENCH --corner CORNER --samples 0` runs of the first loop, and the tables from `signoff run signoff/seiga.toml` on this revision. Each figure names its bench and corner.
+All figures in this note are from schematic simulations. The design notes below come from `signoff sim signoff/seiga.toml BENCH --corner CORNER --samples 0` runs of the first loop, the pole table from `make cmfb-poles`, and the other tables from `signoff run signoff/seiga.toml` on this revision. Each figure names its bench and corner.
 
 ## Ports
 
@@ -34,7 +34,7 @@ The same first cut had 9 degrees of phase margin at code 8 and 7 degrees at code
 
 ## Loop poles
 
-The loop runs from vbp through the gate-bias resistors to the pCS gates, through the pCS transconductance into the output node, through the sense network and the level shift to the OTA, and back to vbp as current. The post script of the cmfb bench computes each node's resistance and capacitance from the operating point. The table lists codes 1 and 8 at fast_cold and slow_hot, from `signoff run signoff/seiga.toml` of this revision, run by `.ci/run` on a fresh clone (schematic). Wire loads are left out.
+The loop runs from vbp through the gate-bias resistors to the pCS gates, through the pCS transconductance into the output node, through the sense network and the level shift to the OTA, and back to vbp as current. `make cmfb-poles` is the source of the pole figures. It runs benches/cmfb_poles.sp at fast_cold and slow_hot on the schematic, from a configuration of its own that it writes under build/poles and that signoff/seiga.toml never lists, because the deck reads the device parameters of core units, which the extracted core will not have. Its post script, benches/post/cmfb_poles.tcl, computes each node's resistance and capacitance from the operating point and prints the poles of codes 1, 2, 4 and 8. The table lists codes 1 and 8 from one `make cmfb-poles` run of this revision (schematic), which gave the same figures to the printed digits as the cmfb bench's own read-outs at 703edb2. Wire loads are left out.
 
 | Node | Quantity | fast_cold, code 1 | fast_cold, code 8 | slow_hot, code 1 | slow_hot, code 8 |
 | --- | --- | --- | --- | --- | --- |

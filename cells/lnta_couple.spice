@@ -2,11 +2,12 @@
 
 .subckt lnta_couple inp inn gnp gpp gnn gpn vbn vbp outp_i outn_i outp outn vss
 * INPUT COUPLING
-* About twelve times the gate capacitance of a leg, for 0.93 of the input on the gates
-XCNP gnp inp cap_cmim w=64u l=64u     ; 6.1 pF to the nCS gates
-XCPP gpp inp cap_cmim w=90u l=90u     ; 12.2 pF to the pCS gates
-XCNN gnn inn cap_cmim w=64u l=64u
-XCPN gpn inn cap_cmim w=90u l=90u
+* About seventeen times the gate capacitance of a leg, for 0.95 of the input on the gates, which
+* buys Gm margin at slow_cold for extraction without more current
+XCNP gnp inp cap_cmim w=77u l=77u     ; 8.8 pF to the nCS gates
+XCPP gpp inp cap_cmim w=108u l=108u   ; 17.4 pF to the pCS gates
+XCNN gnn inn cap_cmim w=77u l=77u
+XCPN gpn inn cap_cmim w=108u l=108u
 
 * Bottom plates face the pins, so their substrate capacitance sits on the driven side
 

@@ -6,7 +6,7 @@ IVERILOG ?= iverilog
 SIGNOFF  ?= signoff
 TCLSH    ?= tclsh
 
-.PHONY: all logic rx signoff test test-measure pending clean
+.PHONY: all logic rx signoff test test-measure pending crossings clean
 
 all: logic
 
@@ -34,6 +34,31 @@ test-measure:
 
 signoff: logic
 	$(SIGNOFF) run $(CONFIG)
+
+# CROSSINGS
+# Each short bench once at every crossing of passives against transistors, outside CI. testmode and
+# rx are left out, since they are long co-simulations whose blocks the short benches already cover.
+# Every run is kept in its own folder with its log, and the target fails at the end if any run
+# failed or missed a row.
+CROSS_DIR     := $(BUILD)/crossings
+CROSS_CONFIG  := $(CROSS_DIR)/seiga_crossings.toml
+CROSS_BENCHES := ac noise sparam cmfb testdc startup
+
+crossings: logic
+	$(TCLSH) benches/crossings.tcl config $(CROSS_CONFIG)
+	$(SIGNOFF) validate $(CROSS_CONFIG)
+	@corners=$$($(TCLSH) benches/crossings.tcl names) && [ -n "$$corners" ] || exit 1; \
+	status=0; \
+	for corner in $$corners; do \
+	  for bench in $(CROSS_BENCHES); do \
+	    run=$(CROSS_DIR)/$$bench.$$corner; \
+	    echo "---- $$bench at $$corner ----"; \
+	    $(SIGNOFF) sim $(CROSS_CONFIG) $$bench --corner $$corner --samples 0 -j 1 --out $$run \
+	      > $$run.log 2>&1 || { status=1; echo "FAILED, see $$run.log"; }; \
+	    grep -E '^(row|$$bench) ' $$run.log; \
+	  done; \
+	done; \
+	exit $$status
 
 pending:
 	@echo "---- signoff/pending ----"

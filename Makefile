@@ -39,7 +39,8 @@ signoff: logic
 # Each short bench once at every crossing of passives against transistors, outside CI. testmode and
 # rx are left out, since they are long co-simulations whose blocks the short benches already cover.
 # Every run is kept in its own folder with its log, and the target fails at the end if any run
-# failed or missed a row.
+# failed or missed a row. The row stack_fast_hot keeps its 105 C and 1.08 V under --corner, so ac
+# also runs once at those conditions with each crossing's process and passives.
 CROSS_DIR     := $(BUILD)/crossings
 CROSS_CONFIG  := $(CROSS_DIR)/seiga_crossings.toml
 CROSS_BENCHES := ac noise sparam cmfb testdc startup
@@ -54,8 +55,8 @@ crossings: logic
 	    run=$(CROSS_DIR)/$$bench.$$corner; \
 	    echo "---- $$bench at $$corner ----"; \
 	    $(SIGNOFF) sim $(CROSS_CONFIG) $$bench --corner $$corner --samples 0 -j 1 --out $$run \
-	      > $$run.log 2>&1 || { status=1; echo "FAILED, see $$run.log"; }; \
-	    grep -E '^(row|$$bench) ' $$run.log; \
+	      > $$run.log 2>&1 || { status=1; echo "MISSED OR FAILED, see $$run.log"; }; \
+	    grep -E "^(row|$$bench) " $$run.log; \
 	  done; \
 	done; \
 	exit $$status

@@ -113,7 +113,7 @@ All lines are from `signoff sim signoff/seiga.toml cmfb --corner CORNER --sample
 
 To find the sources we reran the 30 decks of the first design with the kit's mm_ok = 0 on one group of devices at a time, outside signoff. The sigma at code 8 fell from 15.1 mV to 7.0 mV without mismatch in the sink (XME0, XME1), to 14.0 mV without it in the OTA (XM1 to XM4, XMT) and to 14.3 mV without it in the replica (XMR0, XMR1), and the resistors made no visible difference. The 0.42 um2 sink finger is the main source, at about 13 mV of the 15 mV.
 
-The sink and the replica can't simply be made larger. They must stay at L = 0.13 um and at the unit's density to track the core over the corners, so a larger one carries more current and its current error grows with the square root of its area. A 1.2 um by 1 um sink at vbn, 9.1 uA at typ, moved its current against the unit's share from -35 % at slow_hot to +47 % at slow_cold, which left -58 to +51 mV of systematic common mode with the first OTA (op of the cmfb deck at code 8), so a long sink was dropped. Only the ratio of dI to the OTA's gm is left, and the error is the open-loop shift over the DC loop gain. We therefore doubled the OTA (tail 16 to 34 uA, pair 8 to 16 um, mirror 8 to 32 um so that M1 stays saturated at slow_hot) for 5.7 dB more DC gain, and doubled the level-shift resistors, with the lag resistor shortened from 32 to 30 um, so that the lag keeps a sixteenth of it above the zero. The crossover stays where it was. The cost is 16 uA of supply (ac at typ gives 1.975 mA at code 8 against 1.959 mA) and 3.2 degrees of margin at fast_cold, code 4. Gm is unchanged at 11.80 mS (ac, typ).
+The sink and the replica can't simply be made larger. They must stay at L = 0.13 um and at the unit's density to track the core over the corners, so a larger one carries more current and its current error grows with the square root of its area. A 1.2 um by 1 um sink at vbn, 9.1 uA at typ, moved its current against the unit's share from -35 % at slow_hot to +47 % at slow_cold, which left -58 to +51 mV of systematic common mode with the first OTA (op of the cmfb deck at code 8), so a long sink was dropped. Only the ratio of dI to the OTA's gm is left, and the error is the open-loop shift over the DC loop gain. We therefore doubled the OTA (tail 16 to 34 uA, pair 8 to 16 um, mirror 8 to 32 um so that M1 stays saturated at slow_hot) for 5.7 dB more DC gain, and doubled the level-shift resistors, with the lag resistor shortened from 32 to 30 um, so that the lag keeps a sixteenth of it above the zero. The crossover stays where it was. The cost is 16 uA of supply (ac at typ gives 1.975 mA at code 8 against 1.959 mA) and 3.2 degrees of margin at fast_cold, code 4. Gm is unchanged at 11.80 mS (ac, typ). The larger OTA also holds the common mode better where the first pair neared triode. At fast_cold with 105 C and 1.08 V (cmfb with --at) it settles at +5.0 mV against +14.9 mV, which gives the pCG 63 mV of stack margin there against 53 mV (ac, row stack_fast_hot).
 
 ## Open points
 

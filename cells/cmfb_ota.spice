@@ -12,15 +12,13 @@ XRLN vss vsense vss rppd w=0.5u l=39u b=0        ; 20 kohm, puts the code 1 outp
 XRLP vsense vdd vss rppd w=0.5u l=39u b=0
 
 * LEVEL SHIFT
-XRA vsense vinp vss rhigh w=0.5u l=84u b=7       ; 2.2 Mohm, 0.1 uA into the outputs
-XRB1 vinp rb vss rhigh w=0.5u l=84u b=7          ; two of XRA, vinp = (2 vsense + VDD) / 3
-XRB2 rb vdd vss rhigh w=0.5u l=84u b=7
+XRA vsense vinp vss rhigh w=0.5u l=84u b=3       ; 1 Mohm, 0.2 uA into the outputs
+XRB1 vinp rb vss rhigh w=0.5u l=84u b=3          ; two of XRA, vinp = (2 vsense + VDD) / 3
+XRB2 rb vdd vss rhigh w=0.5u l=84u b=3
 
 * LAG
-* The cap returns to vref, which vinp equals at balance, so it starts and settles near 0 V.
-* The DC gain sets the common-mode error from the replica's mismatch, so the lag keeps only a
-* sixteenth of it above the zero and the crossover stays where the margin allows.
-XRZ vinp nz vss rhigh w=0.5u l=30u b=0           ; 97 kohm, a sixteenth of the DC gain above 160 kHz
+* The cap returns to vref, which vinp equals at balance, so it starts and settles near 0 V
+XRZ vinp nz vss rhigh w=0.5u l=32u b=0           ; 95 kohm, an eighth of the DC gain above 150 kHz
 XCZ nz vref cap_cmim w=82u l=82u                 ; 10 pF
 
 * REFERENCE
@@ -31,11 +29,11 @@ XCREF vref vss cap_cmim w=20u l=20u
 
 * OTA
 * Inputs at 2/3 VDD keep the tail and the pair saturated at 1.08 V from -40 C to 105 C
-XMT  tail vbt vss vss sg13_lv_nmos w=6.4u l=1u ng=4    ; vbt diode density, 34 uA
-XM1  m1 vinp tail vss sg13_lv_nmos w=16u l=1u ng=4     ; gm 250 to 360 uS
-XM2  ota vref tail vss sg13_lv_nmos w=16u l=1u ng=4
-XM3  m1 m1 vdd vdd sg13_lv_pmos w=32u l=1u ng=8       ; low density keeps M1 saturated at slow_hot
-XM4  ota m1 vdd vdd sg13_lv_pmos w=32u l=1u ng=8
+XMT  tail vbt vss vss sg13_lv_nmos w=3.2u l=1u ng=2    ; vbt diode density, 16 uA
+XM1  m1 vinp tail vss sg13_lv_nmos w=8u l=1u ng=4      ; weak inversion, gm 120 to 180 uS
+XM2  ota vref tail vss sg13_lv_nmos w=8u l=1u ng=4
+XM3  m1 m1 vdd vdd sg13_lv_pmos w=8u l=1u ng=4
+XM4  ota m1 vdd vdd sg13_lv_pmos w=8u l=1u ng=4
 
 * TEST HOLD
 * Open in test mode, so the replica diode alone sets every pCS current and a dead pMOS stack shows in the supply

@@ -2,7 +2,7 @@
 
 The CMFB loop holds the common mode of the core outputs (outp_i, outn_i) at VDD/2. A diode-connected replica of one pCS finger, with one pCG finger as its low-voltage cascode, carries one finger's share, an eleventh of a unit current, which bias_mirror sinks from vbp. This sets vbp close to its final value at every corner. A five-transistor OTA compares the sensed output common mode with a reference and adds or removes current at vbp to trim the rest. vbp reaches the pCS gates through the 50 kohm gate-bias resistors in lnta_couple.
 
-All figures in this note are from schematic simulations. The design notes below come from `signoff sim signoff/seiga.toml BENCH --corner CORNER --samples 0` runs of the first loop, the pole table from `make cmfb-poles`, and the other tables from `signoff sim` runs of the cmfb and startup benches on this revision, named with each table. Each figure names its bench and corner.
+All figures in this note are from schematic simulations. The design notes below come from `signoff sim signoff/seiga.toml BENCH --corner CORNER --samples 0` runs of the first loop, the pole table from `make cmfb-poles`, and the other tables from `signoff run signoff/seiga.toml` on this revision. Each figure names its bench and corner.
 
 ## Ports
 
@@ -19,12 +19,12 @@ All figures in this note are from schematic simulations. The design notes below 
 
 - The sense resistors (4 kohm rppd) tie both outputs to vsense. They are also the only differential DC path of the DC-blocked outputs.
 - Two 20 kohm rppd resistors tie vsense to vdd and to vss. At VDD/2 no current flows from them into the outputs, and they give the output node a 10 kohm common-mode load at vsense.
-- A 2.2 Mohm and 4.4 Mohm rhigh divider from vsense to vdd gives vinp = (2 vsense + VDD)/3. Its 0.1 uA into the outputs is negligible.
-- The OTA compares vinp with vref = 2/3 VDD from a 3 x 26 kohm rppd string. Its tail runs at 34 uA (3.2 times the vbt diode) and its pair runs at a gm/Id of 14 to 25.
-- A lag network (97 kohm rhigh and 10 pF MIM) from vinp to vref lowers the mid-band loop gain to a sixteenth of its DC value. The capacitor returns to vref because vinp equals vref at balance, so it starts and settles near 0 V and needs no charging at power-up.
+- A 1 Mohm and 2 Mohm rhigh divider from vsense to vdd gives vinp = (2 vsense + VDD)/3. Its 0.2 uA into the outputs is negligible.
+- The OTA compares vinp with vref = 2/3 VDD from a 3 x 26 kohm rppd string. Its tail runs at 16 uA (1.6 times the vbt diode) and its pair is in weak inversion.
+- A lag network (95 kohm rhigh and 10 pF MIM) from vinp to vref lowers the mid-band loop gain to an eighth of its DC value. The capacitor returns to vref because vinp equals vref at balance, so it starts and settles near 0 V and needs no charging at power-up.
 - A transmission gate connects the OTA output to vbp. In production test mode (tmode high) it opens, so the replica alone sets every pCS current and a dead pMOS stack shows in the supply current.
 
-The comparison level moved from 3/4 VDD to 2/3 VDD. With the 34 uA tail, 2/3 VDD leaves the tail and the pair saturated at 1.08 V from -40 C to 105 C. The cmfb bench reports the tail at 319 mV of Vds against a Vdsat of 137 mV at slow_cold, and 367 mV against 239 mV at slow_hot (schematic). The 32 um pMOS mirror keeps its Vsg low enough that M1 keeps about 90 mV of Vds above Vdsat at slow_hot (op of the cmfb deck).
+The comparison level moved from 3/4 VDD to 2/3 VDD. With the 16 uA tail, 2/3 VDD leaves the tail and the pair saturated at 1.08 V from -40 C to 105 C. The cmfb bench reports the tail at 308 mV of Vds against a Vdsat of 137 mV at slow_cold, and 356 mV against 239 mV at slow_hot (signoff run, schematic).
 
 ## Why the first cut sat high at slow_hot
 
@@ -38,19 +38,19 @@ The loop runs from vbp through the gate-bias resistors to the pCS gates, through
 
 | Node | Quantity | fast_cold, code 1 | fast_cold, code 8 | slow_hot, code 1 | slow_hot, code 8 |
 | --- | --- | --- | --- | --- | --- |
-| pCS gates | C (XCPP and eight pCS) | 11.5 pF | 11.5 pF | 13.9 pF | 13.8 pF |
-| | pole | 219 kHz | 220 kHz | 155 kHz | 156 kHz |
-| Output, per side | R | 15.6 kohm | 5.47 kohm | 15.9 kohm | 4.18 kohm |
-| | C (XCOP and drains) | 8.87 pF | 8.90 pF | 10.8 pF | 10.8 pF |
+| pCS gates | C (XCPP and eight pCS) | 16.3 pF | 16.3 pF | 19.8 pF | 19.7 pF |
+| | pole | 154 kHz | 154 kHz | 108 kHz | 109 kHz |
+| Output, per side | R | 15.6 kohm | 5.47 kohm | 15.9 kohm | 4.17 kohm |
+| | C (XCOP and drains) | 8.88 pF | 8.90 pF | 10.8 pF | 10.8 pF |
 | | pole | 1.15 MHz | 3.27 MHz | 0.92 MHz | 3.52 MHz |
-| vbp | pole | 0.92 GHz | 0.92 GHz | 0.86 GHz | 0.86 GHz |
-| OTA mirror | pole | 87 MHz | 87 MHz | 74 MHz | 74 MHz |
-| Lag | zero | 206 kHz | 206 kHz | 141 kHz | 141 kHz |
-| | pole | 12.9 kHz | 12.9 kHz | 8.8 kHz | 8.8 kHz |
+| vbp | pole | 1.69 GHz | 1.69 GHz | 1.57 GHz | 1.57 GHz |
+| OTA mirror | pole | 124 MHz | 124 MHz | 105 MHz | 105 MHz |
+| Lag | zero | 193 kHz | 193 kHz | 132 kHz | 132 kHz |
+| | pole | 24 kHz | 24 kHz | 16 kHz | 16 kHz |
 
 The gate pole uses R_gate + 2 R_vbp, since both gate nodes hang on vbp. The output resistance is the code's enabled stacks (cascode resistance from gm and gds) in parallel with the sense resistor plus the 20 kohm load per side. The vbp pole counts only device capacitance, so it is optimistic, but it stays far above the loop's crossover.
 
-The gate pole is the dominant pole and it does not move with code. The output pole moves from about 1 MHz at code 1 to 3.5 MHz at code 8, and the DC gain rises with code because the 10 kohm load at vsense sets part of the output resistance. Above the lag zero the loop gain is a sixteenth of its DC value, which puts crossover between 0.14 and 0.9 MHz, below the output pole. The lag keeps 26 to 39 dB of DC gain for accuracy under mismatch (see below).
+The gate pole is the dominant pole and it does not move with code. The output pole moves from about 1 MHz at code 1 to 3.5 MHz at code 8, and the DC gain rises with code because the 10 kohm load at vsense sets part of the output resistance. Above the lag zero the loop gain is an eighth of its DC value, which puts crossover between 0.16 and 0.9 MHz, below the output pole. The lag keeps 20 to 34 dB of DC gain for accuracy.
 
 Codes 2 and 4 are the tight case rather than code 1. Code 1 has the least gain and code 8 the highest output pole, while codes 2 and 4 cross furthest above the gate pole with their output poles still low.
 
@@ -58,28 +58,28 @@ Codes 2 and 4 are the tight case rather than code 1. Code 1 has the least gain a
 
 The bench breaks the loop at vbp without a series element, since the loop closes inside the macro. It drives a 1 A AC current into vbp and takes the node impedance twice, once as it is and once with a 1 F bench capacitor holding vinp at AC ground. The loop gain is T = Zopen / Zclosed - 1. Both bench elements are open at DC, so both runs use the closed loop's operating point. Moving the AC ground from vinp to vsense changed the margins by less than 0.5 degrees (fast_cold, schematic, on the first version of this loop).
 
-The settled common mode is the mean of outp_i and outn_i less VDD/2, averaged from 4 to 5 us of a transient that starts from the operating point. All rows below are from the same cmfb run as the pole table, schematic.
+The settled common mode is the mean of outp_i and outn_i less VDD/2, averaged from 4 to 5 us of a transient that starts from the operating point. All rows below are from the same signoff run, schematic.
 
 | Corner | Code | DC gain | Unity-gain frequency | Phase margin | Output common mode |
 | --- | --- | --- | --- | --- | --- |
-| typ | 1 | 28.3 dB | 0.26 MHz | 77.4 deg | -1.6 mV |
-| typ | 2 | 31.9 dB | 0.39 MHz | 72.4 deg | -1.6 mV |
-| typ | 4 | 34.6 dB | 0.51 MHz | 69.7 deg | -1.7 mV |
-| typ | 8 | 36.3 dB | 0.56 MHz | 70.9 deg | -1.7 mV |
-| slow_hot | 1 | 26.1 dB | 0.18 MHz | 82.2 deg | -3.9 mV |
-| slow_hot | 2 | 29.3 dB | 0.26 MHz | 79.3 deg | -4.0 mV |
-| slow_hot | 4 | 31.5 dB | 0.33 MHz | 78.3 deg | -4.0 mV |
-| slow_hot | 8 | 32.9 dB | 0.37 MHz | 77.7 deg | -4.1 mV |
-| slow_cold | 1 | 26.5 dB | 0.14 MHz | 83.9 deg | -7.3 mV |
-| slow_cold | 2 | 30.5 dB | 0.22 MHz | 78.3 deg | -7.4 mV |
-| slow_cold | 4 | 33.6 dB | 0.31 MHz | 74.3 deg | -7.5 mV |
-| slow_cold | 8 | 35.6 dB | 0.35 MHz | 73.0 deg | -7.5 mV |
-| fast_cold | 1 | 29.9 dB | 0.38 MHz | 71.6 deg | -1.2 mV |
-| fast_cold | 2 | 34.0 dB | 0.59 MHz | 64.4 deg | -1.2 mV |
-| fast_cold | 4 | 37.1 dB | 0.79 MHz | 60.0 deg | -1.2 mV |
-| fast_cold | 8 | 39.3 dB | 0.87 MHz | 63.8 deg | -1.2 mV |
+| typ | 1 | 22.6 dB | 0.26 MHz | 81.3 deg | +4.1 mV |
+| typ | 2 | 26.3 dB | 0.40 MHz | 75.6 deg | +4.1 mV |
+| typ | 4 | 28.9 dB | 0.52 MHz | 72.7 deg | +4.1 mV |
+| typ | 8 | 30.6 dB | 0.57 MHz | 73.9 deg | +4.2 mV |
+| slow_hot | 1 | 20.6 dB | 0.18 MHz | 86.3 deg | +3.3 mV |
+| slow_hot | 2 | 23.9 dB | 0.27 MHz | 82.5 deg | +3.3 mV |
+| slow_hot | 4 | 26.1 dB | 0.34 MHz | 81.1 deg | +3.3 mV |
+| slow_hot | 8 | 27.5 dB | 0.38 MHz | 80.5 deg | +3.3 mV |
+| slow_cold | 1 | 21.8 dB | 0.16 MHz | 86.3 deg | -4.5 mV |
+| slow_cold | 2 | 25.8 dB | 0.25 MHz | 79.5 deg | -4.6 mV |
+| slow_cold | 4 | 28.8 dB | 0.34 MHz | 75.1 deg | -4.7 mV |
+| slow_cold | 8 | 30.9 dB | 0.39 MHz | 74.7 deg | -4.8 mV |
+| fast_cold | 1 | 24.2 dB | 0.38 MHz | 75.6 deg | +3.3 mV |
+| fast_cold | 2 | 28.3 dB | 0.59 MHz | 67.8 deg | +3.3 mV |
+| fast_cold | 4 | 31.4 dB | 0.80 MHz | 63.2 deg | +3.3 mV |
+| fast_cold | 8 | 33.5 dB | 0.88 MHz | 67.2 deg | +3.3 mV |
 
-The rows hold at least 50 degrees of margin and a common mode within 75 mV. The worst cases are 60.0 degrees at code 4, fast_cold, and -7.5 mV at code 8, slow_cold. The OTA tail keeps at least 319 mV of Vds against a Vdsat of at most 239 mV over the four corners.
+The rows hold at least 50 degrees of margin and a common mode within 75 mV. The worst cases are 63.2 degrees at code 4, fast_cold, and -4.8 mV at code 8, slow_cold. The OTA tail keeps at least 308 mV of Vds against a Vdsat of at most 239 mV over the four corners.
 
 ## Start-up and code steps
 
@@ -87,37 +87,33 @@ The startup bench ramps vdd, the logic supply and the Iref source from zero in 1
 
 | Corner | 20 us after the ramp | 5 us after the step back to code 8 |
 | --- | --- | --- |
-| typ | -1.7 mV | -16.3 mV |
-| slow_hot | -4.1 mV | -38.0 mV |
-| slow_cold | -7.6 mV | -50.8 mV |
-| fast_cold | -1.2 mV | -6.2 mV |
+| typ | +4.2 mV | -13.6 mV |
+| slow_hot | +3.3 mV | -34.3 mV |
+| slow_cold | -4.9 mV | -58.4 mV |
+| fast_cold | +3.3 mV | -3.6 mV |
 
-These are from `signoff sim signoff/seiga.toml startup --corner typ,slow_hot,slow_cold,fast_cold --samples 0` on this revision, schematic. The loop settles after a code step with the lag zero's time constant, 1.6 us at slow_cold, and the larger input coupling capacitors lowered the gate pole as well, so slow_cold is still 51 mV off 5 us after the step. No row limits this figure. The receive bench starts its tone at 20 us for the same reason. Before the OTA was doubled (below) the same runs gave -13.6, -34.3, -58.4 and -3.6 mV after the step, so the doubled DC gain moved the slow tail by a few millivolts either way.
+These are from the same signoff run, schematic. The loop settles after a code step with the lag zero's time constant, 1.7 us at slow_cold, and the larger input coupling capacitors of this revision lowered the gate pole as well, so slow_cold is still 58 mV off 5 us after the step. No row limits this figure. The receive bench starts its tone at 20 us for the same reason.
 
 ## Mismatch
 
-The loop trims whatever current the replica diode and its sink leave over at vbp, and the OTA needs an input error of about that current over its transconductance to supply it. A current error dI at vbp therefore leaves about 1.5 dI / gm in the output common mode, where 1.5 undoes the level shift. The row vocm_mc holds the worst code of 30 fixed-seed mismatch samples at typ to the same 75 mV as vocm.
+The loop trims whatever current the replica diode and its sink leave over at vbp, and the OTA needs an input error of about that current over its transconductance to supply it. A current error dI at vbp therefore leaves about 1.5 dI / gm in the output common mode, where 1.5 undoes the level shift. The row vocm_mc holds the worst code of 30 fixed-seed mismatch samples at typ to the same 75 mV as vocm, and the results table of the README gives its figure.
 
-| Corner | Design | Worst of 30 | Mean | Sigma |
-| --- | --- | --- | --- | --- |
-| typ | 16 uA OTA, lag to an eighth | +38.6 mV | +3.3 mV | 17.7 mV |
-| typ | 34 uA OTA, lag to a sixteenth | -24.2 mV | -2.5 mV | 9.4 mV |
-| slow_hot | 16 uA OTA, lag to an eighth | -48.1 mV | -0.2 mV | 21.6 mV |
-| slow_hot | 34 uA OTA, lag to a sixteenth | -32.7 mV | -6.3 mV | 11.4 mV |
-| slow_cold | 16 uA OTA, lag to an eighth | -44.7 mV | -7.9 mV | 20.0 mV |
-| slow_cold | 34 uA OTA, lag to a sixteenth | -30.3 mV | -9.5 mV | 11.3 mV |
-| fast_cold | 16 uA OTA, lag to an eighth | +36.3 mV | +3.2 mV | 15.2 mV |
-| fast_cold | 34 uA OTA, lag to a sixteenth | -19.7 mV | -1.6 mV | 8.1 mV |
+Before the row existed we ran the cmfb bench with 30 samples at each corner (`signoff sim signoff/seiga.toml cmfb --corner CORNER --samples 30`, schematic, on the revision before the enable repair and the larger input coupling capacitors). Each figure is the worst of codes 1, 2, 4 and 8 in a sample.
 
-All lines are from `signoff sim signoff/seiga.toml cmfb --corner CORNER --samples 30 -j 3`, schematic, and each figure is the worst of codes 1, 2, 4 and 8 in a sample. The row is judged at typ only, and the other corners were run to see the margin. The first design met the row at typ, but with less than half of the bound to spare, and at slow_hot it kept only 27 mV. With the larger OTA the least phase margin over the 90 samples at the other corners is 57.9 degrees (fast_cold, code 4).
+| Corner | Worst of 30 | Mean | Sigma |
+| --- | --- | --- | --- |
+| typ | +38.6 mV | +3.3 mV | 17.7 mV |
+| slow_hot | -48.1 mV | -0.2 mV | 21.6 mV |
+| slow_cold | -44.7 mV | -7.9 mV | 20.0 mV |
+| fast_cold | +36.3 mV | +3.2 mV | 15.2 mV |
 
-To find the sources we reran the 30 decks of the first design with the kit's mm_ok = 0 on one group of devices at a time, outside signoff. The sigma at code 8 fell from 15.1 mV to 7.0 mV without mismatch in the sink (XME0, XME1), to 14.0 mV without it in the OTA (XM1 to XM4, XMT) and to 14.3 mV without it in the replica (XMR0, XMR1), and the resistors made no visible difference. The 0.42 um2 sink finger is the main source, at about 13 mV of the 15 mV.
+Rerunning the typ samples with the kit's mm_ok = 0 on one group of devices at a time showed the 0.42 um2 sink finger (XME0, XME1) as the main source, about 13 mV of the 15 mV sigma at code 8. The OTA, the replica diode and the resistors add little. The sink can't simply grow, since it must stay at L = 0.13 um and at the unit's density to track the core over the corners. A 1.2 um by 1 um sink moved its current against the unit's share from -35 % at slow_hot to +47 % at slow_cold.
 
-The sink and the replica can't simply be made larger. They must stay at L = 0.13 um and at the unit's density to track the core over the corners, so a larger one carries more current and its current error grows with the square root of its area. A 1.2 um by 1 um sink at vbn, 9.1 uA at typ, moved its current against the unit's share from -35 % at slow_hot to +47 % at slow_cold, which left -58 to +51 mV of systematic common mode with the first OTA (op of the cmfb deck at code 8), so a long sink was dropped. Only the ratio of dI to the OTA's gm is left, and the error is the open-loop shift over the DC loop gain. We therefore doubled the OTA (tail 16 to 34 uA, pair 8 to 16 um, mirror 8 to 32 um so that M1 stays saturated at slow_hot) for 5.7 dB more DC gain, and doubled the level-shift resistors, with the lag resistor shortened from 32 to 30 um, so that the lag keeps a sixteenth of it above the zero. The crossover stays where it was. The cost is 16 uA of supply (ac at typ gives 1.975 mA at code 8 against 1.959 mA) and 3.2 degrees of margin at fast_cold, code 4. Gm is unchanged at 11.80 mS (ac, typ). The larger OTA also holds the common mode better where the first pair neared triode. At fast_cold with 105 C and 1.08 V (cmfb with --at) it settles at +5.0 mV against +14.9 mV, which gives the pCG 63 mV of stack margin there against 53 mV (ac, row stack_fast_hot).
+We also tried a doubled OTA (34 uA tail, larger pair and mirror) with the lag cut to a sixteenth of the DC gain, which halved the sigma (9.4 mV at typ). It was not kept. At reset release it left the output common mode at -295 mV for about 1 us at slow_cold on the steps bench, against -134 mV with the first OTA, because the loop gain between the lag pole and zero is lower, and that is where the loop corrects the small difference between vbp at code 0 and at code 8.
 
 ## Open points
 
-- The mismatch row runs at typ only, although slow_hot and slow_cold give the widest spread (table above).
-- The OTA can steer its whole tail current (34 uA nominal) either way. At the four corners the settled trim is under 0.3 uA (op of the cmfb deck at code 8).
+- Mismatch is not in the rows, and the loop leaves part of the pMOS to nMOS current mismatch in the output common mode. In op runs of the cmfb deck at code 1 with delvto altered (schematic, first version of this loop), 21 mV on the bias_mirror sink XME0 moved the common mode by -35 to +44 mV at typ and by -36 to +51 mV at slow_cold, and 8.4 mV on the replica XMR0 moved it by +15 and -16 mV at typ. The sink has since grown from 2.4 um to 3.2 um, and those runs were not repeated.
+- The OTA can steer its whole tail current (16 uA nominal) either way, about three times the 5 uA trim that those runs needed.
 - The loop depends on the gate-bias RC in lnta_couple as its dominant pole. A smaller XRPP/XRPN or XCPP/XCPN raises that pole and costs margin, while a larger one adds margin.
-- The slow tail after a code step comes from the lag and the gate pole. A faster settling needs less mid-band gain or a higher gate pole, since the DC gain now also sets the mismatch error.
+- The slow tail after a code step comes from the lag and the gate pole. A faster settling needs less DC gain or a higher gate pole.

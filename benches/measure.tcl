@@ -363,6 +363,80 @@ proc measure::tone {times values frequency periods stop} {
     list [expr {2.0 * $in_phase / $span}] [expr {-2.0 * $quadrature / $span}]
 }
 
+# CODE CHANGES
+# Every crossing of level by any of the enables, gathered into changes whose edges lie within gap of
+# each other. Returns one {first last} pair of edge times a change.
+proc measure::code_changes {times enables level gap} {
+    set edges {}
+    foreach values $enables {
+        if {[llength $values] != [llength $times]} {
+            error "an enable differs in length from the time list"
+        }
+        for {set index 1} {$index < [llength $times]} {incr index} {
+            set v0 [lindex $values $index-1]
+            set v1 [lindex $values $index]
+            if {($v0 < $level) != ($v1 < $level)} {
+                set t0 [lindex $times $index-1]
+                set t1 [lindex $times $index]
+                lappend edges [expr {$t0 + ($level - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
+            }
+        }
+    }
+    set changes {}
+    foreach edge [lsort -real $edges] {
+        if {[llength $changes] > 0 && $edge - [lindex $changes end 1] <= $gap} {
+            lset changes end 1 $edge
+        } else {
+            lappend changes [list $edge $edge]
+        }
+    }
+    return $changes
+}
+
+# Time from start until the error stays within bound up to stop; stop - start if it never does
+proc measure::settle_time {times errors start stop bound} {
+    if {$stop <= $start} {
+        error "empty window"
+    }
+    set inside 0
+    set last {}
+    set outside 0
+    foreach t $times error $errors {
+        if {$t < $start || $t >= $stop} {
+            continue
+        }
+        incr inside
+        set outside [expr {abs($error) > $bound}]
+        if {$outside} {
+            set last $t
+        }
+    }
+    if {$inside == 0} {
+        error "no point between $start and $stop"
+    }
+    if {$outside} {
+        return [expr {$stop - $start}]
+    }
+    if {$last eq {}} {
+        return 0.0
+    }
+    return [expr {$last - $start}]
+}
+
+# Largest value between start and stop
+proc measure::peak {times values start stop} {
+    set inside {}
+    foreach t $times value $values {
+        if {$t >= $start && $t < $stop} {
+            lappend inside $value
+        }
+    }
+    if {[llength $inside] == 0} {
+        error "no point between $start and $stop"
+    }
+    largest $inside
+}
+
 # PRODUCTION TEST
 # Each branch's current against its share of the total, in percent, for weights 1, 1, 2 and 4
 proc measure::branch_errors_pct {currents} {

@@ -228,6 +228,81 @@ testmode_case [file join $scratch testmode_worst_first] {1.3e-4 1e-4 2e-4 4e-4}
 near "testmode supply error, worst first" [figure [post testmode [file join $scratch testmode_worst_first]] idd_err_pct] [expr {100 * (130 / 103.75 - 1)}] 1e-3
 post_fails "testmode missing" testmode [file join $cases ac_known]
 
+# CODE CHANGES
+set changes [measure::code_changes {0 1 2 3 4 5} {{0 0 1 1 1 0} {0 0 0 1 1 1}} 0.5 1.2]
+near "code changes, count" [llength $changes] 2 0
+near "code changes, first edge" [lindex $changes 0 0] 1.5 1e-12
+near "code changes, last edge of the first" [lindex $changes 0 1] 2.5 1e-12
+near "code changes, second" [lindex $changes 1 0] 4.5 1e-12
+fails "code changes of a short enable" {measure::code_changes {0 1 2} {{0 1}} 0.5 1}
+near "settle after an excursion" [measure::settle_time {0 1 2 3 4} {0 0.2 -0.1 0.01 0} 1 4 0.075] 1 1e-12
+near "settle of a quiet window" [measure::settle_time {0 1 2 3} {0.1 0 0 0} 1 3 0.075] 0 0
+near "settle never reached" [measure::settle_time {0 1 2 3} {0 0 0.1 0.1} 1 3 0.075] 2 1e-12
+fails "settle in an empty window" {measure::settle_time {0 1 2} {0 0 0} 5 6 0.075}
+near "peak, first" [measure::peak {0 1 2 3} {5 3 1 2} 1 3] 3 0
+near "peak, last" [measure::peak {0 1 2 3} {5 1 3 9} 1 3] 3 0
+
+# STEPS
+# Reset release at 1 us (0 to 8), then 8 to 1, 1 to 8, 8 to 4 and 4 to 8 at 6, 11, 16 and 21 us,
+# each enable edge 1 ns long. The common mode leaves by +250 mV and is back within 75 mV 0.5 us
+# after reset release, and leaves by the given second excursion 0.2 us after 8 to 4. Supply is
+# 0.2 mA before reset release, 2 mA settled, 2.4 mA at 1.2 us, and 2.6 mA at 16.1 us, which only
+# the peak over the whole run sees.
+proc steps_case {folder second} {
+    file mkdir $folder
+    set handle [open [file join $folder steps.txt] w]
+    puts $handle " time v(xdut.outp_i) v(xdut.outn_i) v(vdd) vdd#branch v(en0) v(en1) v(en2) v(en3)"
+    set codes {0 8 1 8 4 8}
+    set bits [dict create 0 {0 0 0 0} 8 {1 1 1 1} 1 {0 1 0 0} 4 {0 0 0 1}]
+    set points {0 0.999 1.0 1.001 1.1 1.2 1.3 1.5 1.501 2.0 4.9 5.95 5.98 5.999 6.0 6.001 6.1 8
+        10.999 11.0 11.001 12 15.999 16.0 16.001 16.1 16.2 16.201 17 20.999 21.0 21.001 22 26}
+    foreach t $points {
+        set change 0
+        foreach boundary {1.0 6.0 11.0 16.0 21.0} {
+            if {$t > $boundary} {
+                incr change
+            }
+        }
+        set level [dict get $bits [lindex $codes $change]]
+        if {$t in {1.0 6.0 11.0 16.0 21.0}} {
+            set level [lmap before $level after [dict get $bits [lindex $codes $change+1]] {expr {($before + $after) / 2.0}}]
+        }
+        set error 0.0
+        if {$t > 1.0 && $t <= 1.5} {set error 0.25}
+        if {$t > 16.0 && $t <= 16.2} {set error $second}
+        set supply [expr {$t < 1.0 ? 2e-4 : 2e-3}]
+        if {$t == 1.2} {set supply 2.4e-3}
+        if {$t == 16.1} {set supply 2.6e-3}
+        set out [expr {0.6 + $error}]
+        set line " [format %.6e [expr {$t * 1e-6}]] $out $out 1.2 [expr {-$supply}]"
+        foreach bit $level {
+            append line " [expr {$bit * 1.2}]"
+        }
+        puts $handle $line
+    }
+    close $handle
+}
+steps_case [file join $scratch steps_known] -0.31
+set figures [post steps [file join $scratch steps_known]]
+near "steps settle after reset release" [figure $figures settle_reset_us] 0.5 1e-3
+near "steps settle after 8 to 4" [figure $figures settle_8to4_us] 0.2 1e-3
+near "steps worst settle" [figure $figures settle_us] 0.5 1e-3
+near "steps excursion, worst last" [figure $figures cm_peak_mv] -310 1e-3
+near "steps settled supply" [figure $figures idd8_ma] 2.0 1e-6
+near "steps supply peak after reset release" [figure $figures idd_peak_ratio] 1.2 1e-6
+near "steps supply peak of the whole run" [figure $figures idd_peak_all_ratio] 1.3 1e-6
+steps_case [file join $scratch steps_first] -0.2
+near "steps excursion, worst first" [figure [post steps [file join $scratch steps_first]] cm_peak_mv] 250 1e-3
+post_fails "steps missing" steps [file join $cases ac_known]
+set handle [open [file join $scratch steps_known steps.txt]]
+set text [read $handle]
+close $handle
+file mkdir [file join $scratch steps_garbled]
+set handle [open [file join $scratch steps_garbled steps.txt] w]
+puts -nonewline $handle [string map {" v(en3)" ""} [lindex [split $text "\n"] 0]]\n[join [lrange [split $text "\n"] 1 end] "\n"]
+close $handle
+post_fails "steps without en3" steps [file join $scratch steps_garbled]
+
 # CMFB
 # Four codes with a two-pole loop of 100, 200, 400 and 800 at DC (code 8 crosses highest) and
 # settled common modes of +3, -8, +5 and +2 mV; Zclosed is 1 ohm, so Zopen is 1 + T.

@@ -61,3 +61,49 @@ Vds - Vdsat (ac). There the PTAT current is highest, so vcp sits lowest, at the 
 widened the pCG from 26.4 to 35.2 um, which lowers its Vdsat, and gave its replica fingers in the
 bias and the CMFB the same width. The crossing now gives 53 mV (ac), at 1.3 % of Gm at slow_cold,
 and it is kept as the project row stack_fast_hot beside the row stack at the four corners.
+
+## Cascode bias collapse at every branch enable
+
+A parked branch line sat at its rail with a 2 pF decap, and enabling it joined that charge to the
+shared vcn and vcp through the selector. At reset release at typ vcn fell from 0.78 to 0.07 V and
+vcp rose to 1.14 V within a nanosecond. The vbn diode's own cascode hung on vcn, so vbn climbed to
+1.03 V and the supply current reached five times its settled value. The output common mode swung
+-598/+412 mV and settled after 2.9 us (steps bench, typ, schematic). The rows sampled 20 us later
+and passed, so only a bench that reads the code changes at their edges showed it.
+
+We tried three fixes before the one that stands, each on the steps bench at typ.
+
+- The mirror's cascode on a line of its own (vcm) alone. The supply peak fell to 1.13 times
+  settled, but the four lines still drew 6 pC from 10 uA sources, and the common mode reached
+  +531 mV and settled after 3.4 us.
+- 8 pF reservoirs on the shared lines and no decap on the branch lines. Every change settled at
+  once (+63 mV), but the cascode gates lost their RF ground. A common-mode input of 0.33 V at
+  2.44 GHz moved vcn3 and vcp3 by 0.30 and 0.37 V, against 0.022 and 0.038 V with local decaps.
+- Local decaps with their far plates switched, so that a decap keeps its charge while parked. With
+  fast edges the bootstrap drew its line charge from vdd in 0.1 ns and the supply peaked at 2.5
+  times settled. Slowed switch-on edges that differed between the vcn and vcp lines turned the nMOS
+  halves on 3 ns early and pulled the outputs 234 mV low. At fast_cold the first inverter's
+  shoot-through and the gate area of long weak devices still gave a peak of 1.28.
+
+The fix keeps the local decaps and switches their far plates. A vcn line's decap goes to vdd
+through a 120 um pMOS while the branch is on, and to the shared vcp through a weak keeper while it
+is off. Because vcp sits about 20 mV from vdd - vcn, the decap holds nearly the same charge in both
+states, and an enable lifts the line to its bias with charge from vdd. The vcp lines are the mirror
+image, with the far plate on vss or vcn. The mirror's cascode keeps its own line (vcm).
+
+The design review of this fix found three more faults, each mended before it landed.
+
+- The disabling edge closed the clamps before the selectors and plate switches opened, so each
+  disable drew up to 5.4 mA for 0.4 ns at typ. The selectors and plate switches now open at once
+  and the clamps close a few ns later and slowly, both lines of a branch together.
+- Under mismatch vcn + vcp - vdd spread with a sigma of 39 mV, and the lines' own gate load left
+  them 38 to 75 mV short after the lift. The vcn and vcp generators now run four fingers at 40 uA
+  each instead of one at 10 uA, which settles the lines faster and matches them better, for 72 uW
+  at typ.
+- The first inverter of each branch and the switch drivers drew a 2.3 mA spike on the en edge at
+  fast_cold, a ratio of 1.27 against 1.25. They were made smaller.
+
+On the steps bench every change now settles within 0.62 us, the common mode stays within 175 mV of
+VDD/2, and the supply peak after reset release is at most 1.12 times the settled code-8 current, at
+all four corners (schematic, runs named in the design review). The line swing for a common-mode
+input is 0.024 and 0.040 V.

@@ -34,7 +34,7 @@ XRCM nm vss vss rppd w=0.5u l=46u b=0
 XCVCM vcm vss cap_cmim w=20u l=20u
 
 * VCP
-XRCP vdd pc vss rppd w=2u l=48u b=0                        ; 6.3 kohm, more than vcn since the pCS has the larger Vdsat
+XRCP vdd pc vss rppd w=2u l=47.2u b=0                      ; 6.2 kohm, more than vcn since the pCS has the larger Vdsat
 XMD1 vcp vcp pc vdd sg13_lv_pmos w=12.8u l=0.13u ng=4      ; four pCG fingers
 XMD2 vcp vcm nd vss sg13_lv_nmos w=6.4u l=0.13u ng=4
 XMD0 nd vbn vss vss sg13_lv_nmos w=12.8u l=0.13u ng=4      ; 40 uA, four nCS fingers

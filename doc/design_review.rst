@@ -41,9 +41,10 @@ T1.
      - high
      - The core fault expects gm2_step. The fault that moves the model is a
        pCS width slip in lnta_unit. Each replica's cascode gate taps its
-       vcn line at the far end of the core.
-     - the faults check of signoff run (core_unit_on_branch2 fails
-       gm2_step, unit_pcs_narrow fails gm), and the supply current per slot
+       vcn line at the far end of the core. Both faults later moved to
+       blocks that stay schematic (E2).
+     - the faults check of signoff run (branch_selectors_swapped fails
+       gm2_step, coupling_cap_small fails gm), and the supply current per slot
        of testmode
    * - R4
      - Starting from code 0, the OTA slews a large vbp capacitor for 9 to
@@ -102,4 +103,163 @@ T1.
        the replica diode alone sets every pCS current and the supply
        current of the slot falls with the dead stack.
      - the project row test_supply (testmode, supply current per slot) and
-       the planted fault open_pmos_stack
+       the planted fault vcp0_parked
+
+Review of the first circuit
+---------------------------
+
+The landed circuit was reviewed against the specification, with its start-up
+bench run again at typ and the bias nodes saved. A review of the plan for the
+drawn core followed. The findings that concern the circuit and its benches are
+below. E3 to E5 concern the drawing and are entered with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - At reset release at typ the parked branch lines (0 V and 1.2 V, 2 pF
+       each) shared their charge with vcn and vcp, which fell to 0.07 V and
+       rose to 1.14 V. The mirror's own cascode hung on vcn, so vbn climbed
+       to 1.03 V and the supply current reached five times its settled
+       value. After a step back to code 8 the output common mode swung
+       -598/+412 mV at typ and still sat 49 mV off 6 us later at slow_cold.
+     - high
+     - Each line decap keeps its top plate on the line and has its far
+       plate switched (vdd or vss while on, the opposite shared line while
+       off), so it holds nearly the same charge in both states. Switch-on
+       edges are slowed and matched, and the mirror's cascode has its own
+       line. The attempts before it are in the design failure notes.
+     - the project rows steps_settle, steps_cm and steps_supply (steps
+       bench at the four corners)
+   * - F2
+     - A 21 mV shift of one OTA input device moved the output common mode
+       by -35 to +51 mV, and no row sampled the loop under mismatch. Over 30
+       fixed-seed samples the worst code reached +38.6 mV at typ (sigma
+       17.7 mV) and -48.1 mV at slow_hot, mostly from the small replica sink
+       in bias_mirror.
+     - medium
+     - None to the circuit, and the row is added. The worst of 30 samples
+       met 75 mV at every corner (cmfb, 30 samples a corner). A doubled OTA
+       halved the spread, but it slowed the recovery from reset release at
+       slow_cold to -295 mV on the steps bench, so it was not kept. The
+       CMFB note gives the sources and the trial.
+     - the project row vocm_mc (cmfb, 30 fixed-seed samples)
+   * - F3
+     - Gm at slow_cold was 9.63 mS on the schematic against 9 mS required
+       after extraction.
+     - medium
+     - The input coupling capacitors grew from 6.1 and 12.2 pF to 8.8 and
+       17.4 pF, which takes the divider from 0.93 to 0.95. Gm at slow_cold
+       is 9.81 mS on the schematic (ac), with no change of supply current,
+       S11 at most -9.3 dB at the four corners (sparam) and no loss of CMFB
+       phase margin at typ and fast_cold (cmfb).
+     - gm on the extracted core at every corner, once it is drawn
+   * - F4
+     - In .noise at typ each rppd sense resistor adds 2.0e-24 to 3.5e-24
+       V2/Hz at the input, against 8.0e-24 for one nCS.
+     - low
+     - None. The two resistors carry 0.6 % of the output noise at typ
+       (noise, typ, schematic), about 0.03 dB of NF. Doubling them would save
+       half of that and double the output offset that they set.
+     - noise (nf_db, and the stretch row at typ)
+   * - E1
+     - ac.sp and cmfb.sp read core device parameters through
+       @n.xdut.xcore, which an extracted, renumbered core does not have.
+     - high
+     - Stack margins come from schematic reference units biased from the
+       macro's own nets, the unit current from the supply step between codes
+       0 and 8, and the CMFB pole read-outs from the schematic-only make
+       target cmfb-poles. The gain-code decode is written once, in
+       benches/gain_code.inc.
+     - ac and cmfb at every corner, and make cmfb-poles
+   * - E2
+     - All three circuit faults patched lnta_core or lnta_unit, which stop
+       being simulated once the core is drawn.
+     - high
+     - The faults sit in blocks that stay schematic: the branch 2 and 3
+       selector outputs swapped in gain_switches, the leg-P coupling
+       capacitor to the pCS gates a factor of ten small in lnta_couple, and
+       the vcp input of the branch 0 selector wired to vdd.
+     - the faults check of signoff run (gm2_step, gm and test_supply)
+
+Review of the enable repair
+---------------------------
+
+The repair of F1 changes how bias reaches the core, so it was reviewed before
+it landed by a reviewer who had no part in it and got the requirements, the
+proposal and its cells. The reviewer ran the steps bench at the four corners,
+at supply and temperature crossings and with 30 fixed-seed mismatch samples at
+typ and slow_cold, and reported the cases below. The last column names the
+run on the landed circuit (schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - Under mismatch vcn + vcp - vdd spread with a sigma of 39 mV at typ,
+       and each line's own gate load left it 38 to 75 mV short after the
+       lift. In 30 samples of the steps bench at typ the common mode reached
+       -400 to +482 mV, 10 samples beyond 300 mV, and the supply peak 1.35
+       times settled.
+     - high
+     - The vcn and vcp generators run four fingers at 40 uA instead of one
+       at 10 uA, for better matching and faster settling of the lines, at
+       86 uW at typ (rx). In 30 samples at typ (`signoff sim signoff/seiga.toml steps
+       --corner typ --samples 30`, schematic, run before XRCP's last trim of
+       1.7 %) the changes from a nonzero
+       code now stay within 300 mV except one (340 mV), every change
+       settles within 1.26 us, and the supply peak exceeds 1.25 times
+       settled in two samples (1.32), both at reset release (B2).
+     - steps at the four corners. No row holds the steps under
+       mismatch, and the 30-sample run is not part of CI.
+   * - B2
+     - At code 0 the common-mode loop has no gain, so the OTA offset moves
+       vbp by 11 to 18 mV under mismatch, and reset release then swings the
+       output common mode by up to -453 mV (steps, typ, one sample). With no
+       mismatch slow_cold came within 5 mV of the limit with the doubled OTA.
+     - medium
+     - The first OTA sizing is kept, which gives -170 mV at slow_cold with
+       no mismatch. Under mismatch this remains open. In the 30 samples of
+       B1, reset release leaves 10 samples beyond 300 mV (-387 to +468 mV)
+       for up to 1.3 us. It comes from the loop, open at code 0, correcting
+       the trim with its lag time constant, as it did before the repair, and
+       is listed in the CMFB note.
+     - steps_cm at the four corners. No row holds the steps under
+       mismatch.
+   * - B3
+     - A disabling edge closed the clamps before the selectors and plate
+       switches opened, which drew 5.4 mA for 0.4 ns at typ (0.7 to 1.0 pC
+       above 1.25 times settled), and the supply row only looked after reset
+       release.
+     - medium
+     - The selectors and plate switches open first, and the clamps close a
+       few ns later and slowly, both lines of a branch together. The excess
+       above 1.25 times settled is now at most 0.1 pC a disable. The row
+       keeps its window after reset release, and the bench prints the peak
+       over the whole run beside it (idd_peak_all_ratio).
+     - steps_supply, and idd_peak_all_ratio printed by steps
+   * - B4
+     - A plate switch that never closes passes the production test, because
+       atest and the supply current per slot are static.
+     - low
+     - None. A dead plate switch leaves the branch's DC bias intact and only
+       slows its enable, which test mode can't see. The steps bench shows it
+       in design.
+     - steps (design only)
+   * - B5
+     - The proposal's slow_hot figures came from an earlier sizing.
+     - low
+     - The landed sizing was run at all four corners.
+     - steps at the four corners

@@ -113,7 +113,8 @@ We also tried a doubled OTA (34 uA tail, larger pair and mirror) with the lag cu
 
 ## Open points
 
-- Mismatch is not in the rows, and the loop leaves part of the pMOS to nMOS current mismatch in the output common mode. In op runs of the cmfb deck at code 1 with delvto altered (schematic, first version of this loop), 21 mV on the bias_mirror sink XME0 moved the common mode by -35 to +44 mV at typ and by -36 to +51 mV at slow_cold, and 8.4 mV on the replica XMR0 moved it by +15 and -16 mV at typ. The sink has since grown from 2.4 um to 3.2 um, and those runs were not repeated.
+- At code 0 the loop has no gain, so under mismatch the OTA offset moves vbp by 11 to 18 mV, and reset release with gain 8 swings the output common mode until the loop has trimmed it again. In 30 samples of the steps bench at typ (`signoff sim signoff/seiga.toml steps --corner typ --samples 30`, schematic, run before a 1.7 % trim of XRCP) 10 samples leave VDD/2 by more than 300 mV at reset release (-387 to +468 mV), and all are back within 75 mV 1.3 us after it. No row holds the steps under mismatch, and this is open.
+- The row vocm_mc samples mismatch at typ only (see Mismatch). The loop leaves part of the pMOS to nMOS current mismatch in the output common mode. In op runs of the cmfb deck at code 1 with delvto altered (schematic, first version of this loop), 21 mV on the bias_mirror sink XME0 moved the common mode by -35 to +44 mV at typ and by -36 to +51 mV at slow_cold, and 8.4 mV on the replica XMR0 moved it by +15 and -16 mV at typ. The sink has since grown from 2.4 um to 3.2 um, and those runs were not repeated.
 - The OTA can steer its whole tail current (16 uA nominal) either way, about three times the 5 uA trim that those runs needed.
 - The loop depends on the gate-bias RC in lnta_couple as its dominant pole. A smaller XRPP/XRPN or XCPP/XCPN raises that pole and costs margin, while a larger one adds margin.
 - The slow tail after a code step comes from the lag and the gate pole. A faster settling needs less DC gain or a higher gate pole.

@@ -98,12 +98,17 @@ The design review of this fix found three more faults, each mended before it lan
   and the clamps close a few ns later and slowly, both lines of a branch together.
 - Under mismatch vcn + vcp - vdd spread with a sigma of 39 mV, and the lines' own gate load left
   them 38 to 75 mV short after the lift. The vcn and vcp generators now run four fingers at 40 uA
-  each instead of one at 10 uA, which settles the lines faster and matches them better, for 72 uW
-  at typ.
+  each instead of one at 10 uA, which settles the lines faster and matches them better, for 86 uW
+  at typ (rx).
 - The first inverter of each branch and the switch drivers drew a 2.3 mA spike on the en edge at
   fast_cold, a ratio of 1.27 against 1.25. They were made smaller.
 
-On the steps bench every change now settles within 0.62 us, the common mode stays within 175 mV of
-VDD/2, and the supply peak after reset release is at most 1.12 times the settled code-8 current, at
-all four corners (schematic, runs named in the design review). The line swing for a common-mode
-input is 0.024 and 0.040 V.
+On the steps bench every change now settles within 0.64 us, the common mode stays within 171 mV of
+VDD/2, and the supply peak after reset release is at most 1.13 times the settled code-8 current, at
+all four corners (`signoff sim signoff/seiga.toml steps --corner CORNER --samples 0`, schematic).
+For a common-mode input of 0.35 V at 2.44 GHz the lines vcn3 and vcp3 move by 0.025 and 0.040 V,
+against 0.022 and 0.038 V before the change (an ac run of the macro at code 8, outside the benches).
+
+The larger vcp generator also moved vcp by a few mV, which took the pCG at fast devices, 105 C and
+1.08 V to 49.0 mV of Vds - Vdsat against the 50 mV of stack_fast_hot (ac). XRCP was shortened from
+48 to 47.2 um, which gives 53.1 mV there and 54.9 mV for the pCS at slow_cold (ac).

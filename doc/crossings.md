@@ -2,7 +2,7 @@
 
 The locked corners move the kit's resistors and MIM capacitors with the MOS corner, so ss always meets high resistance and capacitance (wcs) and ff always meets low (bcs). The passives are a separate process step and can land the other way. The cascode voltages of the core are I R drops of the external PTAT Iref across rppd resistors, so the pairing matters here more than in most blocks.
 
-We run each short bench once at three crossings, outside CI, with `make crossings`. The target writes its own configuration (build/crossings/seiga_crossings.toml) that includes signoff/seiga.toml and adds the corners below, then runs `signoff sim ... BENCH --corner CROSSING --samples 0 -j 1` for ac, noise, sparam, cmfb, testdc and startup. Every figure here is from the schematic with estimated wire loads, without mismatch.
+We run each short bench once at three crossings, outside CI, with `make crossings`. The target writes its own configuration (build/crossings/seiga_crossings.toml) that includes signoff/seiga.toml and adds the corners below, then runs `signoff sim ... BENCH --corner CROSSING --samples 0 -j 1` for ac, noise, sparam, cmfb, testdc, startup and steps. Every figure here is from the schematic with estimated wire loads, without mismatch.
 
 ## Corners
 
@@ -18,20 +18,23 @@ The row stack_fast_hot carries 105 C and 1.08 V of its own, which --corner keeps
 
 ## Results
 
-From one run of `make crossings` on this revision. It took 2 min 46 s on one core and ended with exit status 2, because two stack rows were missed.
+From one run of `make crossings` on this revision. It took 6 min 51 s on one core and ended with exit status 2, because two stack rows were missed.
 
 | Row | Limit | xfast_wcs | ff, wcs, 105 C, 1.08 V | xslow_bcs_hot | xslow_bcs_cold |
 | --- | --- | --- | --- | --- | --- |
-| gm | at least 9 mS | 12.55 mS | 12.74 mS | 10.56 mS | 9.36 mS |
-| gm1_step, gm2_step, gm4_step | within 1.2 dB | 0.17, 0.14, 0.10 dB | 0.34, 0.29, 0.20 dB | 0.37, 0.32, 0.21 dB | 0.32, 0.28, 0.19 dB |
-| stack | at least 50 mV | 111.0 mV | | 52.7 mV | **24.2 mV (pCS), missed** |
-| stack_fast_hot | at least 50 mV | | **18.2 mV (pCG), missed** | 52.7 mV | 52.7 mV |
-| nf | at most 6 dB | 2.75 dB | | 4.10 dB | 3.16 dB |
-| s11 | at most -7 dB | -8.89 dB | | -11.48 dB | -11.38 dB |
-| cmfb_pm | at least 50 deg | 65.5 deg | | 71.3 deg | 68.1 deg |
-| vocm | within 75 mV | -0.9 mV | | -4.4 mV | -7.8 mV |
-| startup | within 75 mV | -1.0 mV | | -4.4 mV | -7.8 mV |
-| test_b0 to test_b3 (testdc) | within 10 % | 0.07 % (b0) | | 0.46 % (b0) | 1.37 % (b0) |
+| gm | at least 9 mS | 12.84 mS | 13.03 mS | 10.82 mS | 9.59 mS |
+| gm1_step, gm2_step, gm4_step | within 1.2 dB | 0.15, 0.13, 0.09 dB | | 0.35, 0.30, 0.20 dB | 0.30, 0.26, 0.18 dB |
+| stack | at least 50 mV | 110.6 mV | | 52.0 mV | **24.0 mV (pCS), missed** |
+| stack_fast_hot | at least 50 mV | | **7.7 mV (pCG), missed** | 52.0 mV | 52.0 mV |
+| nf | at most 6 dB | 2.75 dB | | 4.07 dB | 3.14 dB |
+| s11 | at most -7 dB | -8.65 dB | | -11.38 dB | -11.14 dB |
+| cmfb_pm | at least 50 deg | 72.5 deg | | 73.5 deg | 72.3 deg |
+| vocm | within 75 mV | +3.1 mV | | +2.0 mV | -5.6 mV |
+| startup | within 75 mV | +3.0 mV | | +1.9 mV | -5.6 mV |
+| test_b0 to test_b3 (testdc) | within 10 % | 0.07 % (b0) | | 0.44 % (b0) | 1.35 % (b0) |
+| steps_settle | at most 2 us | 0.17 us | | 0.02 us | 0.40 us |
+| steps_cm | within 300 mV | -109 mV | | -99 mV | -155 mV |
+| steps_supply | at most 1.25 | 1.15 | | 1.03 | 1.02 |
 
 The stack_fast_hot entries at the slow crossings are the xslow_bcs_hot conditions again. The test rows are nominal testdc figures, held to the 10 % of the test-mode rows by rows that the target adds to its own configuration.
 
@@ -39,13 +42,12 @@ The stack_fast_hot entries at the slow crossings are the xslow_bcs_hot condition
 
 Both misses are stack margins, and both come from the cascode bias.
 
-- At xslow_bcs_cold the pCS keeps 24 mV of Vds - Vdsat and the nCS 35 mV, against 55 mV at slow_cold (ac). Low resistance and the cold PTAT current both shrink the I R drops that set vcn and vcp, and so the Vds of the common sources. Gm there is 9.36 mS, the lowest of any corner or crossing so far, 4 % above its limit before extraction.
-- At ff, wcs, 105 C and 1.08 V the pCG keeps 18 mV and the nCG 40 mV, against 63 mV with bcs passives (stack_fast_hot, ac at fast_cold with its 105 C and 1.08 V). High resistance and the hot PTAT current push vcn up and vcp down, and the cascodes lose what the common sources gain.
+- At xslow_bcs_cold the pCS keeps 24 mV of Vds - Vdsat and the nCS 37 mV, against 55 mV at slow_cold (ac). Low resistance and the cold PTAT current both shrink the I R drops that set vcn and vcp, and so the Vds of the common sources. Gm there is 9.59 mS and every other row is met.
+- At ff, wcs, 105 C and 1.08 V the pCG keeps 8 mV and the nCG 44 mV, against 53 mV with bcs passives (stack_fast_hot). High resistance and the hot PTAT current push vcn up and vcp down, and the cascodes lose what the common sources gain. Gm there is 13.0 mS.
 
-The drops come from XRCN and XRCP in bias_mirror, and no sizing of the other blocks moves both cases the right way at once. We did not mend them here, since bias_mirror is being changed for the enable transient. Both cases stay listed in this note until the cascode bias tracks the rppd corner or the stack budget is widened.
+The cascode voltages are I R drops of the external PTAT current across rppd resistors, as the specification sets for the bias mirror, so they follow the resistor corner while the devices follow the MOS corner. Between these two crossings the I R drop changes by about a factor of two, and the stack at 1.08 V has no room to take both ends with 50 mV each. No device leaves saturation at either crossing and every other row is met there, so we list both cases here rather than keep them as rows. A bias whose cascode drops track the rppd corner (a current made from a resistor of the same kind) would close them, and it is not built.
 
 ## Not run
 
 - rx and testmode, which are long co-simulations whose blocks the short benches cover.
 - Mismatch at the crossings, the extracted core (not drawn yet), the model and the logic.
-- The steps bench for code changes, which is not in this branch.

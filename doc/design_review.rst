@@ -145,7 +145,9 @@ below. E3 to E5 concern the drawing and are entered with it.
        in bias_mirror.
      - medium
      - None to the circuit, and the row is added. The worst of 30 samples
-       met 75 mV at every corner (cmfb, 30 samples a corner). A doubled OTA
+       met 75 mV at every corner (cmfb, 30 samples a corner, before the enable
+       repair), and +51.2 mV at typ on the landed circuit (CI run of
+       be4ea8a). A doubled OTA
        halved the spread, but it slowed the recovery from reset release at
        slow_cold to -295 mV on the steps bench, so it was not kept. The
        CMFB note gives the sources and the trial.

@@ -23,36 +23,50 @@ current to an analog pin so a tester finds a dead branch at wafer sort.
 
 ## Results
 
-All figures are from one `signoff run signoff/seiga.toml` of this revision, run by `.ci/run` on a
-fresh clone, on the schematic with estimated wire loads (no layout is extracted yet). The worst
-corner is named, and mismatch rows give the worst of 30 fixed-seed samples at typ.
+All figures are from one `signoff run signoff/seiga.toml` of revision be4ea8a, whose circuits and
+benches this revision keeps, run by `.ci/run` on a fresh clone, on the schematic with estimated wire
+loads (no layout is extracted yet). The worst corner is named, and mismatch rows give the worst of 30
+fixed-seed samples at typ.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| nf | at most 6 dB | 4.06 dB | slow_hot | schematic, noise |
-| nf_typ_stretch | at most 4.5 dB | 3.35 dB | typ | schematic, noise |
-| gm | at least 9 mS | 9.63 mS | slow_cold | schematic, ac |
-| s11 | at most -7 dB | -9.57 dB | fast_cold | schematic, sparam |
-| gm1_step, gm2_step, gm4_step | within 1.2 dB | 0.38, 0.33, 0.22 dB | slow_hot | schematic, ac |
-| gm1_step_mc, gm2_step_mc, gm4_step_mc | within 1.2 dB | 0.76, 0.56, 0.27 dB | typ, 30 samples | schematic, ac |
-| cmfb_pm | at least 50 deg | 63.2 deg (code 4) | fast_cold | schematic, cmfb |
-| vocm | within 75 mV | -4.8 mV | slow_cold | schematic, cmfb |
-| startup | within 75 mV | -4.9 mV | slow_cold | schematic, startup with logic |
-| test_b0 to test_b3 | within 10 % | 1.08 % (b1) | slow_cold | schematic, testmode with logic |
-| test_b0_mc to test_b3_mc | within 10 % | 2.0 % (b1) | typ, 30 samples | schematic, testdc |
-| rx_typ | at least 9 mS | 11.80 mS | typ | schematic, rx with logic |
-| rx_corners | at least 9 mS | 9.63 mS | slow_cold | schematic, rx with logic |
-| power | at most 2.6 mW | 2.35 mW | typ | schematic, rx with logic |
-| test_supply (project row) | within 10 % | -0.36 % | fast_cold | schematic, testmode with logic |
-| stack (project row) | at least 50 mV | 55.0 mV | slow_cold | schematic, ac |
-| stack_fast_hot (project row) | at least 50 mV | 53.4 mV | ff, 105 C, 1.08 V | schematic, ac |
+| nf | at most 6 dB | 4.04 dB | slow_hot | schematic, noise |
+| nf_typ_stretch | at most 4.5 dB | 3.33 dB | typ | schematic, noise |
+| gm | at least 9 mS | 9.84 mS | slow_cold | schematic, ac |
+| s11 | at most -7 dB | -9.29 dB | fast_cold | schematic, sparam |
+| gm1_step, gm2_step, gm4_step | within 1.2 dB | 0.36, 0.31, 0.21 dB | slow_hot | schematic, ac |
+| gm1_step_mc, gm2_step_mc, gm4_step_mc | within 1.2 dB | 0.72, 0.55, 0.27 dB | typ, 30 samples | schematic, ac |
+| cmfb_pm | at least 50 deg | 67.7 deg | fast_cold | schematic, cmfb |
+| vocm | within 75 mV | -5.3 mV | slow_cold | schematic, cmfb |
+| startup | within 75 mV | -5.4 mV | slow_cold | schematic, startup with logic |
+| test_b0 to test_b3 | within 10 % | 1.05 % (b1) | slow_cold | schematic, testmode with logic |
+| test_b0_mc to test_b3_mc | within 10 % | 2.3 % (b1) | typ, 30 samples | schematic, testdc |
+| rx_typ | at least 9 mS | 12.09 mS | typ | schematic, rx with logic |
+| rx_corners | at least 9 mS | 9.84 mS | slow_cold | schematic, rx with logic |
+| power | at most 2.6 mW | 2.45 mW | typ | schematic, rx with logic |
+| test_supply (project row) | within 10 % | -0.49 % | fast_cold | schematic, testmode with logic |
+| stack (project row) | at least 50 mV | 54.9 mV | slow_cold | schematic, ac |
+| stack_fast_hot (project row) | at least 50 mV | 53.1 mV | ff, 105 C, 1.08 V | schematic, ac |
+| vocm_mc (project row) | within 75 mV | +51.2 mV | typ, 30 samples | schematic, cmfb |
+| steps_settle (project row) | at most 2 us | 0.63 us | slow_cold | schematic, steps with logic |
+| steps_cm (project row) | within 300 mV | -170 mV | slow_cold | schematic, steps with logic |
+| steps_supply (project row) | at most 1.25 | 1.13 | fast_cold | schematic, steps with logic |
 | model_gm, logic_bench, logic_reset, flow rows, iip3_stretch | | not built | | pending |
 
-The three planted faults are caught: a branch-3 unit on the branch-2 cascode lines moves gm2_step
-to +2.2 dB, a pCS entered ten times narrow drops Gm to 1.5 mS, and an open pMOS stack moves
-test_supply to -40 %. The rows that the specification judges after extraction (nf, gm, the gain
-steps and s11) are met on the schematic only, and the drawn core is on the pending list with the
-rest of what is open, in signoff/pending.
+The steps bench runs the whole circuit with its logic through reset release with gain 8 and the
+changes 8 to 1, 1 to 8, 8 to 4 and 4 to 8. Its rows hold the time until the output common mode is
+back within 75 mV of VDD/2 after each change (timed at the macro's en pins), the farthest excursion,
+and the supply peak after reset release against the settled code-8 current. It has no mismatch
+samples in CI. Under mismatch, reset release from code 0 swings the common mode further, which the
+CMFB note lists as open.
+
+The three planted faults are caught: the branch 2 and 3 selector outputs swapped in gain_switches
+move gm2_step to +6.2 dB, the leg-P coupling capacitors entered ten times small in lnta_couple drop
+Gm to 8.44 mS at slow_cold, and the branch 0 selector's vcp input wired to vdd moves test_supply to
+-91 %. Each sits in a block that stays schematic once the core is drawn. The rows that the
+specification judges after extraction (nf, gm, the gain steps and s11) are met on the schematic
+only, and the drawn core is on the pending list with the rest of what is open, in signoff/pending.
+A CI run took 370 s on 8 cores.
 
 ## Blocks and files
 
@@ -105,5 +119,14 @@ make test    # tests: measurement tests, then signoff run whole, then signoff/pe
 ```
 
 `.ci/run` runs `make test` and prints its run time. One bench at one corner runs as
-`signoff sim signoff/seiga.toml BENCH --corner typ`. `make cmfb-poles` prints the pole read-outs of
-the CMFB loop that doc/cmfb.md records, on the schematic at fast_cold and slow_hot.
+`signoff sim signoff/seiga.toml BENCH --corner typ`. Two make targets run outside CI and their
+results are recorded in doc/:
+
+| Target | Runs | Record |
+|---|---|---|
+| `make cmfb-poles` | the pole read-outs of the CMFB loop, schematic, fast_cold and slow_hot | doc/cmfb.md |
+| `make crossings` | each short bench at the crossings of passives against transistors | doc/crossings.md |
+
+The design notes are in doc/: the CMFB loop (cmfb.md), the crossings (crossings.md), the design
+failures met on the way with their causes and fixes (design_failures.md), and the design reviews
+with each failing case and the run that covers it (design_review.rst).

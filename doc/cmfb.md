@@ -2,7 +2,7 @@
 
 The CMFB loop holds the common mode of the core outputs (outp_i, outn_i) at VDD/2. A diode-connected replica of one pCS finger, with one pCG finger as its low-voltage cascode, carries one finger's share, an eleventh of a unit current, which bias_mirror sinks from vbp. This sets vbp close to its final value at every corner. A five-transistor OTA compares the sensed output common mode with a reference and adds or removes current at vbp to trim the rest. vbp reaches the pCS gates through the 50 kohm gate-bias resistors in lnta_couple.
 
-All figures in this note are from schematic simulations. The design notes below come from `signoff sim signoff/seiga.toml BENCH --corner CORNER --samples 0` runs of the first loop, the pole table from `make cmfb-poles`, and the other tables from `signoff run signoff/seiga.toml` on this revision. Each figure names its bench and corner.
+All figures in this note are from schematic simulations. The design notes below come from `signoff sim signoff/seiga.toml BENCH --corner CORNER --samples 0` runs of the first loop, the pole table from `make cmfb-poles`, and the other tables from `signoff run signoff/seiga.toml` of revision be4ea8a, run by `.ci/run` on a fresh clone. Each figure names its bench and corner.
 
 ## Ports
 
@@ -50,7 +50,7 @@ The loop runs from vbp through the gate-bias resistors to the pCS gates, through
 
 The gate pole uses R_gate + 2 R_vbp, since both gate nodes hang on vbp. The output resistance is the code's enabled stacks (cascode resistance from gm and gds) in parallel with the sense resistor plus the 20 kohm load per side. The vbp pole counts only device capacitance, so it is optimistic, but it stays far above the loop's crossover.
 
-The gate pole is the dominant pole and it does not move with code. The output pole moves from about 1 MHz at code 1 to 3.5 MHz at code 8, and the DC gain rises with code because the 10 kohm load at vsense sets part of the output resistance. Above the lag zero the loop gain is an eighth of its DC value, which puts crossover between 0.16 and 0.9 MHz, below the output pole. The lag keeps 20 to 34 dB of DC gain for accuracy.
+The gate pole is the dominant pole and it does not move with code. The output pole moves from about 1 MHz at code 1 to 3.5 MHz at code 8, and the DC gain rises with code because the 10 kohm load at vsense sets part of the output resistance. Above the lag zero the loop gain is an eighth of its DC value, which puts crossover between 0.12 and 0.75 MHz, below the output pole. The lag keeps 20 to 34 dB of DC gain for accuracy.
 
 Codes 2 and 4 are the tight case rather than code 1. Code 1 has the least gain and code 8 the highest output pole, while codes 2 and 4 cross furthest above the gate pole with their output poles still low.
 
@@ -62,24 +62,24 @@ The settled common mode is the mean of outp_i and outn_i less VDD/2, averaged fr
 
 | Corner | Code | DC gain | Unity-gain frequency | Phase margin | Output common mode |
 | --- | --- | --- | --- | --- | --- |
-| typ | 1 | 22.6 dB | 0.26 MHz | 81.3 deg | +4.1 mV |
-| typ | 2 | 26.3 dB | 0.40 MHz | 75.6 deg | +4.1 mV |
-| typ | 4 | 28.9 dB | 0.52 MHz | 72.7 deg | +4.1 mV |
-| typ | 8 | 30.6 dB | 0.57 MHz | 73.9 deg | +4.2 mV |
-| slow_hot | 1 | 20.6 dB | 0.18 MHz | 86.3 deg | +3.3 mV |
-| slow_hot | 2 | 23.9 dB | 0.27 MHz | 82.5 deg | +3.3 mV |
-| slow_hot | 4 | 26.1 dB | 0.34 MHz | 81.1 deg | +3.3 mV |
-| slow_hot | 8 | 27.5 dB | 0.38 MHz | 80.5 deg | +3.3 mV |
-| slow_cold | 1 | 21.8 dB | 0.16 MHz | 86.3 deg | -4.5 mV |
-| slow_cold | 2 | 25.8 dB | 0.25 MHz | 79.5 deg | -4.6 mV |
-| slow_cold | 4 | 28.8 dB | 0.34 MHz | 75.1 deg | -4.7 mV |
-| slow_cold | 8 | 30.9 dB | 0.39 MHz | 74.7 deg | -4.8 mV |
-| fast_cold | 1 | 24.2 dB | 0.38 MHz | 75.6 deg | +3.3 mV |
-| fast_cold | 2 | 28.3 dB | 0.59 MHz | 67.8 deg | +3.3 mV |
-| fast_cold | 4 | 31.4 dB | 0.80 MHz | 63.2 deg | +3.3 mV |
-| fast_cold | 8 | 33.5 dB | 0.88 MHz | 67.2 deg | +3.3 mV |
+| typ | 1 | 22.6 dB | 0.21 MHz | 76.7 deg | +3.3 mV |
+| typ | 2 | 26.3 dB | 0.30 MHz | 74.3 deg | +3.4 mV |
+| typ | 4 | 28.9 dB | 0.40 MHz | 74.5 deg | +3.4 mV |
+| typ | 8 | 30.6 dB | 0.46 MHz | 75.6 deg | +3.4 mV |
+| slow_hot | 1 | 20.6 dB | 0.15 MHz | 80.2 deg | +2.5 mV |
+| slow_hot | 2 | 23.8 dB | 0.21 MHz | 78.5 deg | +2.5 mV |
+| slow_hot | 4 | 26.1 dB | 0.26 MHz | 79.2 deg | +2.5 mV |
+| slow_hot | 8 | 27.4 dB | 0.29 MHz | 80.1 deg | +2.5 mV |
+| slow_cold | 1 | 21.8 dB | 0.12 MHz | 80.7 deg | -5.0 mV |
+| slow_cold | 2 | 25.8 dB | 0.19 MHz | 77.3 deg | -5.2 mV |
+| slow_cold | 4 | 28.8 dB | 0.26 MHz | 76.5 deg | -5.3 mV |
+| slow_cold | 8 | 30.9 dB | 0.31 MHz | 76.9 deg | -5.3 mV |
+| fast_cold | 1 | 24.2 dB | 0.30 MHz | 72.5 deg | +2.8 mV |
+| fast_cold | 2 | 28.3 dB | 0.46 MHz | 68.6 deg | +2.8 mV |
+| fast_cold | 4 | 31.4 dB | 0.63 MHz | 67.7 deg | +2.8 mV |
+| fast_cold | 8 | 33.5 dB | 0.75 MHz | 68.7 deg | +2.8 mV |
 
-The rows hold at least 50 degrees of margin and a common mode within 75 mV. The worst cases are 63.2 degrees at code 4, fast_cold, and -4.8 mV at code 8, slow_cold. The OTA tail keeps at least 308 mV of Vds against a Vdsat of at most 239 mV over the four corners.
+The rows hold at least 50 degrees of margin and a common mode within 75 mV. The worst cases are 67.7 degrees at code 4, fast_cold, and -5.3 mV at code 8, slow_cold. The OTA tail keeps at least 308 mV of Vds against a Vdsat of at most 239 mV over the four corners.
 
 ## Start-up and code steps
 
@@ -87,12 +87,12 @@ The startup bench ramps vdd, the logic supply and the Iref source from zero in 1
 
 | Corner | 20 us after the ramp | 5 us after the step back to code 8 |
 | --- | --- | --- |
-| typ | +4.2 mV | -13.6 mV |
-| slow_hot | +3.3 mV | -34.3 mV |
-| slow_cold | -4.9 mV | -58.4 mV |
-| fast_cold | +3.3 mV | -3.6 mV |
+| typ | +3.4 mV | +2.6 mV |
+| slow_hot | +2.5 mV | +0.7 mV |
+| slow_cold | -5.4 mV | -7.1 mV |
+| fast_cold | +2.8 mV | +2.6 mV |
 
-These are from the same signoff run, schematic. The loop settles after a code step with the lag zero's time constant, 1.7 us at slow_cold, and the larger input coupling capacitors of this revision lowered the gate pole as well, so slow_cold is still 58 mV off 5 us after the step. No row limits this figure. The receive bench starts its tone at 20 us for the same reason.
+These are from the same signoff run, schematic. Before the enable repair (design failure notes) the branch lines collapsed at the step back to code 8, and slow_cold was still 58 mV off 5 us later. With the repair the loop only trims the change of load, and every corner is within 8 mV. No row limits this figure. The receive bench starts its tone at 20 us.
 
 ## Mismatch
 

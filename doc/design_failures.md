@@ -112,3 +112,13 @@ against 0.022 and 0.038 V before the change (an ac run of the macro at code 8, o
 The larger vcp generator also moved vcp by a few mV, which took the pCG at fast devices, 105 C and
 1.08 V to 49.0 mV of Vds - Vdsat against the 50 mV of stack_fast_hot (ac). XRCP was shortened from
 48 to 47.2 um, which gives 53.1 mV there and 54.9 mV for the pCS at slow_cold (ac).
+
+## Stronger CMFB OTA slowed reset release
+
+To halve the spread of the output common mode under mismatch, we tried doubling the CMFB OTA (34 uA
+tail, larger pair and mirror) and cutting its lag to a sixteenth of the DC gain, so the crossover
+stayed where it was. The spread over 30 samples fell from a sigma of 17.7 to 9.4 mV at typ (cmfb).
+On the steps bench at slow_cold, though, reset release then left the output common mode at -295 mV
+for about 1 us, against -134 mV with the first OTA, because the loop gain between the lag pole and
+zero fell, and that is where the loop trims the difference between vbp at code 0 and at code 8.
+The first OTA meets vocm_mc, so we kept it. The CMFB note has the mismatch sources.

@@ -320,23 +320,53 @@ proc measure::integral {times values start stop {weight {}}} {
     return $sum
 }
 
-# Time of the nth crossing of level in the given direction (rise or fall)
-proc measure::crossing {times values level direction {nth 1}} {
-    set seen 0
+# Every crossing of level, as {time direction} pairs in time order, direction rise or fall
+proc measure::level_crossings {times values level} {
+    if {[llength $values] != [llength $times]} {
+        error "values differ in length from the time list"
+    }
+    set crossings {}
     for {set index 1} {$index < [llength $times]} {incr index} {
         set v0 [lindex $values $index-1]
         set v1 [lindex $values $index]
-        if {($direction eq "rise" && $v0 < $level && $v1 >= $level) ||
-            ($direction eq "fall" && $v0 > $level && $v1 <= $level)} {
-            incr seen
-            if {$seen == $nth} {
-                set t0 [lindex $times $index-1]
-                set t1 [lindex $times $index]
-                return [expr {$t0 + ($level - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
-            }
+        if {$v0 < $level && $v1 >= $level} {
+            set direction rise
+        } elseif {$v0 > $level && $v1 <= $level} {
+            set direction fall
+        } else {
+            continue
+        }
+        set t0 [lindex $times $index-1]
+        set t1 [lindex $times $index]
+        lappend crossings [list [expr {$t0 + ($level - $v0) * ($t1 - $t0) / ($v1 - $v0)}] $direction]
+    }
+    return $crossings
+}
+
+# Time of the nth crossing of level in the given direction (rise or fall)
+proc measure::crossing {times values level direction {nth 1}} {
+    set seen 0
+    foreach crossing [level_crossings $times $values $level] {
+        lassign $crossing t way
+        if {$way eq $direction && [incr seen] == $nth} {
+            return $t
         }
     }
     error "no $direction $nth through $level"
+}
+
+# Values at the times from start up to, not including, stop
+proc measure::window {times values start stop} {
+    set inside {}
+    foreach t $times value $values {
+        if {$t >= $start && $t < $stop} {
+            lappend inside $value
+        }
+    }
+    if {[llength $inside] == 0} {
+        error "no point between $start and $stop"
+    }
+    return $inside
 }
 
 proc measure::mean {times values start stop} {
@@ -372,14 +402,8 @@ proc measure::code_changes {times enables level gap} {
         if {[llength $values] != [llength $times]} {
             error "an enable differs in length from the time list"
         }
-        for {set index 1} {$index < [llength $times]} {incr index} {
-            set v0 [lindex $values $index-1]
-            set v1 [lindex $values $index]
-            if {($v0 < $level) != ($v1 < $level)} {
-                set t0 [lindex $times $index-1]
-                set t1 [lindex $times $index]
-                lappend edges [expr {$t0 + ($level - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
-            }
+        foreach crossing [level_crossings $times $values $level] {
+            lappend edges [lindex $crossing 0]
         }
     }
     set changes {}
@@ -425,16 +449,13 @@ proc measure::settle_time {times errors start stop bound} {
 
 # Largest value between start and stop
 proc measure::peak {times values start stop} {
-    set inside {}
-    foreach t $times value $values {
-        if {$t >= $start && $t < $stop} {
-            lappend inside $value
-        }
-    }
-    if {[llength $inside] == 0} {
-        error "no point between $start and $stop"
-    }
-    largest $inside
+    largest [window $times $values $start $stop]
+}
+
+# SUPPLY
+# Current drawn from a supply source, the opposite of its branch current
+proc measure::drawn_current {table source} {
+    lmap current [column $table $source#branch] {expr {-$current}}
 }
 
 # PRODUCTION TEST

@@ -142,6 +142,17 @@ fails "mean beyond the run" {measure::mean $times $wave 0 1e-6}
 near "rising crossing" [measure::crossing {0 1 2 3 4} {0 0 1 1 0} 0.5 rise] 1.5 1e-12
 near "falling crossing" [measure::crossing {0 1 2 3 4} {0 0 1 1 0} 0.5 fall] 3.5 1e-12
 fails "crossing that never comes" {measure::crossing {0 1 2} {0 0 0} 0.5 rise}
+set crossings [measure::level_crossings {0 1 2 3 4} {0 0 1 1 0} 0.5]
+near "level crossings, count" [llength $crossings] 2 0
+near "level crossings, rise" [lindex $crossings 0 0] 1.5 1e-12
+report [expr {[lindex $crossings 1 1] eq "fall"}] "level crossings, second falls" "got $crossings"
+fails "level crossings of uneven lists" {measure::level_crossings {0 1 2} {0 1} 0.5}
+near "window, first and last inside" [llength [measure::window {0 1 2 3} {5 6 7 8} 1 3]] 2 0
+near "window, start kept" [lindex [measure::window {0 1 2 3} {5 6 7 8} 1 3] 0] 6 0
+fails "window with no point" {measure::window {0 1 2} {5 6 7} 5 6}
+near "drawn current" [lindex [measure::drawn_current [dict create vdd#branch {-0.002 0.001}] vdd] 0] 0.002 0
+near "drawn current, returned" [lindex [measure::drawn_current [dict create vdd#branch {-0.002 0.001}] vdd] 1] -0.001 0
+fails "drawn current of a missing source" {measure::drawn_current [dict create vdd#branch {-0.002}] vcc}
 
 near "common mode, both outputs high" [lindex [measure::common_mode_error {0.62 0.7} {0.60 0.7} {1.2 1.2}] 0] 0.01 1e-12
 near "common mode, one output high" [lindex [measure::common_mode_error {0.62 0.7} {0.60 0.4} {1.2 1.2}] 1] -0.05 1e-12

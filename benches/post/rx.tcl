@@ -9,10 +9,7 @@ if {$stop > [lindex $time end]} {
     error "the run ended before the tone did"
 }
 
-set current {}
-foreach supply [measure::column $table vdd#branch] {
-    lappend current [expr {-$supply}]
-}
+set current [measure::drawn_current $table vdd]
 set common [measure::common_mode_error [measure::column $table v(xdut.outp_i)] \
     [measure::column $table v(xdut.outn_i)] [measure::column $table v(vdd)]]
 

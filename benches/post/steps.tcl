@@ -6,10 +6,7 @@ set time [measure::column $table time]
 set supply [measure::column $table v(vdd)]
 set error [measure::common_mode_error [measure::column $table v(xdut.outp_i)] \
     [measure::column $table v(xdut.outn_i)] $supply]
-set idd {}
-foreach current [measure::column $table vdd#branch] {
-    lappend idd [expr {-$current}]
-}
+set idd [measure::drawn_current $table vdd]
 
 # CHANGES
 # 0 to 8 at reset release, then 8 to 1, 1 to 8, 8 to 4 and 4 to 8
@@ -36,11 +33,7 @@ set excursions {}
 foreach change $changes stop $ends {
     set start [lindex $change 1]
     lappend settles [measure::settle_time $time $error $start $stop 0.075]
-    foreach t $time value $error {
-        if {$t >= $start && $t < $stop} {
-            lappend excursions $value
-        }
-    }
+    lappend excursions {*}[measure::window $time $error $start $stop]
 }
 foreach settle $settles name {reset 8to1 1to8 8to4 4to8} {
     measure::print settle_${name}_us [expr {$settle * 1e6}]

@@ -110,8 +110,8 @@ Review of the first circuit
 
 The landed circuit was reviewed against the specification, with its start-up
 bench run again at typ and the bias nodes saved. A review of the plan for the
-drawn core followed. The findings that concern the circuit and its benches are
-below. E3 to E5 concern the drawing and are entered with it.
+drawn core followed. E3 to E5 concern the drawing, which is not built yet, so
+their tests stand open on the pending list (lnta_core_layout).
 
 .. list-table::
    :header-rows: 1
@@ -189,6 +189,32 @@ below. E3 to E5 concern the drawing and are entered with it.
        capacitor to the pCS gates a factor of ten small in lnta_couple, and
        the vcp input of the branch 0 selector wired to vdd.
      - the faults check of signoff run (gm2_step, gm and test_supply)
+   * - E3
+     - Extracted MOS run with pre_layout=0, which drops gate-to-contact
+       capacitance that Magic's extraction does not add back, so the pCS
+       gate load of a leg falls from about 0.67 to 0.53 pF, Gm reads 2 to
+       3 % high and a match retuned on it would miss S11 at fast_cold.
+     - medium
+     - Planned: the extracted and schematic input capacitance and Gm are
+       compared at typ, and if the extraction shows less the core is signed
+       off on a netlist with pre_layout=1 devices.
+     - not built yet (lnta_core_layout, pending)
+   * - E4
+     - The kit's MOS generator contacts each gate at both ends, so a
+       planted missing contact would still pass LVS, and its w is per
+       finger.
+     - medium
+     - Planned: gates contacted on one side by design, the layout fault as
+       the other side's contact taken away from one nCS, checked to fail
+       lvs alone.
+     - not built yet (layout_fault, pending)
+   * - E5
+     - Separate CS and CG rows can't share diffusion, and the strap between
+       them adds 5 to 10 fF on the pCG source node, about -1 % Gm.
+     - low
+     - Planned: each CS row next to its CG row, with a short strap kept
+       away from the pCS gate.
+     - not built yet (lnta_core_layout, pending)
 
 Review of the enable repair
 ---------------------------

@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while building the first transistor cut, with its cause and fix. All
+Each entry is a failure met while building the transistor circuit, with its cause and fix. All
 figures are schematic, from `signoff sim signoff/seiga.toml BENCH --corner CORNER` on the cells of
 the time, with `--samples 0` unless a mismatch run is named.
 
@@ -71,7 +71,8 @@ vcp rose to 1.14 V within a nanosecond. The vbn diode's own cascode hung on vcn,
 -598/+412 mV and settled after 2.9 us (steps bench, typ, schematic). The rows sampled 20 us later
 and passed, so only a bench that reads the code changes at their edges showed it.
 
-We tried three fixes before the one that stands, each on the steps bench at typ.
+We tried three fixes before the one that stands, each on the steps bench at typ,
+schematic.
 
 - The mirror's cascode on a line of its own (vcm) alone. The supply peak fell to 1.13 times
   settled, but the four lines still drew 6 pC from 10 uA sources, and the common mode reached
@@ -117,8 +118,9 @@ The larger vcp generator also moved vcp by a few mV, which took the pCG at fast 
 
 To halve the spread of the output common mode under mismatch, we tried doubling the CMFB OTA (34 uA
 tail, larger pair and mirror) and cutting its lag to a sixteenth of the DC gain, so the crossover
-stayed where it was. The spread over 30 samples fell from a sigma of 17.7 to 9.4 mV at typ (cmfb).
-On the steps bench at slow_cold, though, reset release then left the output common mode at -295 mV
-for about 1 us, against -134 mV with the first OTA, because the loop gain between the lag pole and
-zero fell, and that is where the loop trims the difference between vbp at code 0 and at code 8.
-The first OTA meets vocm_mc, so we kept it. The CMFB note has the mismatch sources.
+stayed where it was. The spread over 30 samples fell from a sigma of 17.7 to 9.4 mV at typ (cmfb,
+schematic). On the steps bench at slow_cold (schematic), though, reset release then left the output
+common mode at -295 mV for about 1 us, against -134 mV with the first OTA, because the loop gain
+between the lag pole and zero fell, and that is where the loop trims the difference between vbp at
+code 0 and at code 8. The first OTA meets vocm_mc, so we kept it. The CMFB note has the mismatch
+sources.

@@ -1,0 +1,110 @@
+// Real-number model of the Seiga LNTA macro at 2.44 GHz, with parameters from block runs at one corner.
+`timescale 1ns / 1ps
+
+module seiga_lnta_model #(
+    parameter string PARAMETERS = "seiga_lnta.params"  // overridden by +parameters=FILE
+) (
+    input  logic [3:0] en,
+    input  logic [3:0] sel,
+    input  real        vin,     // differential input at the pins, V
+    output real        iout,    // differential output current, A
+    output real        gm,      // S
+    output real        vnoise,  // input-referred noise density at the pins, V/sqrt(Hz)
+    output real        iatest   // A
+);
+
+    // PARAMETERS
+    // gu is a unit pair's (one unit a leg) differential transconductance, i_dm over v_dm at
+    // the gates with the outputs held, which is half of one unit's own.
+    real gu_n;           // nCS path, S
+    real gu_p;           // pCS path, S
+    real hin_np;         // pin-to-gate divider of each gate line
+    real hin_pp;
+    real hin_nn;
+    real hin_pn;
+    real hout [1:8];     // output split into the load, at n enabled units
+    real in_core;        // core output noise at code 8 with its gates held, A/sqrt(Hz)
+    real in_load;        // load noise into the output, A/sqrt(Hz)
+    real vn_gate;        // gate bias noise at the gates, V/sqrt(Hz)
+    real i_replica;      // atest current of one replica unit, A
+
+    real gu, hin;
+    integer n;
+    logic loaded = 1'b0;
+
+    // FILE READING
+    // Every parameter must be given exactly once, so a block run that fails stops the model.
+    initial begin
+        reg [8*256-1:0] path, line;
+        reg [8*32-1:0]  name;
+        integer fd, count, seen;
+        real value;
+
+        path = PARAMETERS;
+        void'($value$plusargs("parameters=%s", path));
+        fd = $fopen(path, "r");
+        if (fd == 0) $fatal(1, "model: no parameter file %0s", path);
+
+        // A line is "name value", and a line that starts with "# " is a comment
+        seen = 0;
+        while ($fgets(line, fd) != 0) begin
+            name  = "";
+            count = $sscanf(line, "%s %f", name, value);
+            if (count <= 0 || name == "#") continue;
+            if (count != 2) $fatal(1, "model: unreadable line '%0s' in %0s", line, path);
+            case (name)
+                "gu_n":      begin gu_n = value;      seen = seen | (1 << 0); end
+                "gu_p":      begin gu_p = value;      seen = seen | (1 << 1); end
+                "hin_np":    begin hin_np = value;    seen = seen | (1 << 2); end
+                "hin_pp":    begin hin_pp = value;    seen = seen | (1 << 3); end
+                "hin_nn":    begin hin_nn = value;    seen = seen | (1 << 4); end
+                "hin_pn":    begin hin_pn = value;    seen = seen | (1 << 5); end
+                "hout_1":    begin hout[1] = value;   seen = seen | (1 << 6); end
+                "hout_2":    begin hout[2] = value;   seen = seen | (1 << 7); end
+                "hout_3":    begin hout[3] = value;   seen = seen | (1 << 8); end
+                "hout_4":    begin hout[4] = value;   seen = seen | (1 << 9); end
+                "hout_5":    begin hout[5] = value;   seen = seen | (1 << 10); end
+                "hout_6":    begin hout[6] = value;   seen = seen | (1 << 11); end
+                "hout_7":    begin hout[7] = value;   seen = seen | (1 << 12); end
+                "hout_8":    begin hout[8] = value;   seen = seen | (1 << 13); end
+                "in_core":   begin in_core = value;   seen = seen | (1 << 14); end
+                "in_load":   begin in_load = value;   seen = seen | (1 << 15); end
+                "vn_gate":   begin vn_gate = value;   seen = seen | (1 << 16); end
+                "i_replica": begin i_replica = value; seen = seen | (1 << 17); end
+                default: $fatal(1, "model: unknown parameter %0s in %0s", name, path);
+            endcase
+        end
+        $fclose(fd);
+        if (seen != (1 << 18) - 1) $fatal(1, "model: parameters missing in %s (mask %h)", path, seen);
+
+        // Each gate line is weighted by the transconductance it drives
+        gu  = gu_n + gu_p;
+        hin = (gu_n * (hin_np + hin_nn) + gu_p * (hin_pp + hin_pn)) / (2.0 * gu);
+        loaded = 1'b1;
+    end
+
+    // TRANSFER
+    // Gm(n) = n gu Hin Hout(n), with n the enabled units of a leg
+    always @(en or sel or vin or loaded) begin
+        n = en[0] + en[1] + 2 * en[2] + 4 * en[3];
+
+        if (!loaded || n == 0) begin
+            gm     = 0.0;
+            vnoise = 0.0;
+        end else begin
+            gm = n * gu * hin * hout[n];
+
+            // The core's channel noise power scales with the enabled units, and the
+            // gate bias noise reaches the gates through the divider.
+            vnoise = $sqrt((in_core * in_core * n / 8.0) * hout[n] * hout[n] + in_load * in_load) / gm;
+            vnoise = $sqrt(vnoise * vnoise + vn_gate * vn_gate / (hin * hin));
+        end
+        iout = gm * vin;
+
+        // TEST CURRENT
+        // A replica conducts only while its branch's cascode line is biased
+        iatest = loaded ? i_replica * ((en[0] & sel[0]) + (en[1] & sel[1])
+                                       + 2 * (en[2] & sel[2]) + 4 * (en[3] & sel[3])) : 0.0;
+    end
+
+endmodule

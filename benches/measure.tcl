@@ -489,6 +489,44 @@ proc measure::branch_errors_pct {currents} {
     return $errors
 }
 
+# LINEARITY
+# Least-squares line through the points, as {intercept slope}
+proc measure::line_fit {xs ys} {
+    if {[llength $xs] != [llength $ys]} {
+        error "a line fit needs as many x as y values"
+    }
+    set count [llength $xs]
+    if {$count < 3} {
+        error "a line fit needs three points or more"
+    }
+    set sx 0.0
+    set sy 0.0
+    set sxx 0.0
+    set sxy 0.0
+    foreach x $xs y $ys {
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x * $x}]
+        set sxy [expr {$sxy + $x * $y}]
+    }
+    set spread [expr {$count * $sxx - $sx * $sx}]
+    if {$spread <= 0} {
+        error "a line fit needs two different x values"
+    }
+    set slope [expr {($count * $sxy - $sx * $sy) / $spread}]
+    list [expr {($sy - $slope * $sx) / $count}] $slope
+}
+
+# Input level where the fitted fundamental and third-order lines meet
+proc measure::intercept {fundamental third} {
+    lassign $fundamental a1 b1
+    lassign $third a3 b3
+    if {$b3 <= $b1} {
+        error "the third-order line is no steeper than the fundamental"
+    }
+    expr {($a1 - $a3) / ($b3 - $b1)}
+}
+
 # OUTPUT
 proc measure::print {name value} {
     if {![string is double -strict $value] || $value != $value} {

@@ -485,5 +485,59 @@ near "rx common mode" [figure $figures vocm_rx_mv] 3.0 1e-6
 rx_case [file join $scratch rx_short] 1.24e-6
 post_fails "rx run shorter than its tone" rx [file join $scratch rx_short]
 
+# LINE FITS
+set fit [measure::line_fit {-40 -35 -30 -25} {-82 -77 -72 -67}]
+near "line fit intercept" [lindex $fit 0] -42 1e-9
+near "line fit slope" [lindex $fit 1] 1 1e-12
+near "intercept of slopes 1 and 3" [measure::intercept {-40 1} {-28 3}] -6 1e-12
+fails "line fit of two points" {measure::line_fit {1 2} {3 4}}
+fails "line fit of one x" {measure::line_fit {1 1 1} {3 4 5}}
+fails "intercept of parallel lines" {measure::intercept {-40 1} {-28 1}}
+
+# IIP3
+# Tones of 10 uA at -40 dBm rising 1 dB a dB, products with intercepts at the given levels, on an
+# even 8 ps grid from 0 to 250 ns, and the currents split +-half between the two ammeters
+proc iip3_case {folder low high levels {fundamental_slope 1.0}} {
+    file mkdir $folder
+    set handle [open [file join $folder iip3.txt] w]
+    puts $handle "window 5e-08 2.5e-07"
+    puts $handle "levels $levels"
+    close $handle
+    set two_pi [expr {2 * acos(-1)}]
+    foreach level $levels {
+        set a1 [expr {1e-5 * 10 ** ($fundamental_slope * ($level + 40) / 20.0)}]
+        set linear [expr {1e-5 * 10 ** (($level + 40) / 20.0)}]
+        set a_low [expr {$linear * 10 ** (2 * ($level - $low) / 20.0)}]
+        set a_high [expr {$linear * 10 ** (2 * ($level - $high) / 20.0)}]
+        set handle [open [file join $folder iip3_$level.txt] w]
+        puts $handle " time valp#branch valn#branch"
+        for {set index 0} {$index <= 31250} {incr index} {
+            set t [expr {$index * 8e-12}]
+            set i [expr {$a1 * (cos($two_pi * 2.440e9 * $t + 0.4) + cos($two_pi * 2.445e9 * $t - 1.1)) \
+                + $a_low * sin($two_pi * 2.435e9 * $t + 0.2) + $a_high * cos($two_pi * 2.450e9 * $t + 2.0)}]
+            puts $handle " $t [expr {$i + 1e-3}] [expr {-$i + 1e-3}]"
+        }
+        close $handle
+    }
+}
+iip3_case [file join $scratch iip3_low_worse] -8 -6 {-40 -35 -30 -25}
+set figures [post iip3 [file join $scratch iip3_low_worse]]
+near "iip3 worst, lower product first" [figure $figures iip3_dbm] -8 0.01
+near "iip3 of the lower product" [figure $figures iip3_low_dbm] -8 0.01
+near "iip3 of the upper product" [figure $figures iip3_high_dbm] -6 0.01
+near "iip3 fundamental slope" [figure $figures fundamental_slope] 1 0.001
+near "iip3 product slope" [figure $figures im3_low_slope] 3 0.001
+near "iip3 products at the lowest level" [figure $figures im3_high_dbc_lowest] -68 0.01
+iip3_case [file join $scratch iip3_high_worse] -5 -9 {-25 -40 -30}
+set figures [post iip3 [file join $scratch iip3_high_worse]]
+near "iip3 worst, upper product" [figure $figures iip3_dbm] -9 0.01
+near "iip3 products at the lowest level, levels unordered" [figure $figures im3_low_dbc_lowest] -70 0.01
+iip3_case [file join $scratch iip3_compressed] -8 -6 {-40 -35 -30 -25} 0.8
+post_fails "iip3 out of the linear region" iip3 [file join $scratch iip3_compressed]
+iip3_case [file join $scratch iip3_two_levels] -8 -6 {-40 -35}
+post_fails "iip3 from two levels" iip3 [file join $scratch iip3_two_levels]
+file delete [file join $scratch iip3_low_worse iip3_-30.txt]
+post_fails "iip3 with a level missing" iip3 [file join $scratch iip3_low_worse]
+
 puts "measure: $passed passed, $failed failed"
 exit [expr {$failed > 0}]

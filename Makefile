@@ -8,7 +8,7 @@ TCLSH    ?= tclsh
 MAGIC    ?= magic
 PYTHON   ?= $(PYTHON_EXE)
 
-.PHONY: all logic rx layout extracted layout-png core-compare cmfb-poles crossings signoff test test-measure pending clean
+.PHONY: all logic rx layout extracted layout-png core-compare cmfb-poles iip3 plots crossings signoff test test-measure pending clean
 
 all: logic
 
@@ -84,6 +84,34 @@ core-compare: extracted
 		echo "---- core at typ, $$netlist ----"; \
 		cat $(COMPARE)/$$netlist/spec/core/typ/post.log || exit 1; \
 	done
+
+# IIP3
+# Two tones at the typical corner on the schematic, with the intercept from line fits over four input
+# levels. It runs outside CI, from a configuration that adds the bench to signoff/seiga.toml.
+IIP3 := $(BUILD)/iip3
+
+iip3:
+	mkdir -p $(IIP3)
+	cp $(CONFIG) $(IIP3)/seiga_iip3.toml
+	printf '%s\n' '' '[[bench]]' 'name = "iip3"' 'deck = "benches/iip3.sp"' \
+		'post = "tclsh benches/post/iip3.tcl"' >> $(IIP3)/seiga_iip3.toml
+	$(SIGNOFF) sim $(IIP3)/seiga_iip3.toml iip3 --corner typ --schematic --samples 0 -j 1 --out $(IIP3)/run
+	cat $(IIP3)/run/spec/iip3/typ/post.log
+
+# DATASHEET PLOTS
+# The main curves at typ on the extracted core, drawn from the curves, cmfb and testmode runs
+# into doc/datasheet/. The label names the revision that the plots come from.
+PLOTS := $(BUILD)/plots
+PLOT_LABEL = typ, extracted core, $(shell git rev-parse --short HEAD)
+
+plots: logic extracted
+	mkdir -p $(PLOTS)
+	cp $(CONFIG) $(PLOTS)/seiga_plots.toml
+	printf '%s\n' '' '[[bench]]' 'name = "curves"' 'deck = "benches/curves.sp"' >> $(PLOTS)/seiga_plots.toml
+	$(SIGNOFF) sim $(PLOTS)/seiga_plots.toml curves --corner typ --samples 0 -j 1 --out $(PLOTS)/curves
+	$(SIGNOFF) sim $(CONFIG) cmfb --corner typ --samples 0 -j 1 --out $(PLOTS)/cmfb
+	$(SIGNOFF) sim $(CONFIG) testmode --corner typ --samples 0 -j 1 --out $(PLOTS)/testmode
+	$(TCLSH) benches/plots.tcl $(PLOTS) doc/datasheet "$(PLOT_LABEL)"
 
 # CHECKS
 # Every configuration in signoff/ runs whole, and signoff/pending is printed once whatever the

@@ -15,7 +15,8 @@ module seiga_ctrl (
     typedef enum logic [1:0] {
         RECEIVE = 2'd0,
         TEST    = 2'd1,
-        DONE    = 2'd2
+        DONE    = 2'd2,
+        ABORT   = 2'd3
     } mode_t;
 
     localparam logic [5:0] LAST_CYCLE = 6'd63;
@@ -57,14 +58,17 @@ module seiga_ctrl (
 
     // SEQUENCE
     // A low test pin always returns to receive mode, also in the middle of a
-    // sequence, so the tester can abort by releasing it.
+    // sequence, so the tester can abort by releasing it. The branch stays
+    // enabled for one ABORT cycle with its select off, so that the mux opens
+    // before en changes, as it does at the end of a slot.
     always_comb begin
         mode_next   = mode;
         branch_next = branch;
         cycle_next  = cycle;
 
         case (mode)
-            RECEIVE: begin
+            RECEIVE, ABORT: begin
+                mode_next = RECEIVE;
                 if (test_rise) begin
                     mode_next   = TEST;
                     branch_next = 2'd0;
@@ -73,7 +77,7 @@ module seiga_ctrl (
             end
             TEST: begin
                 if (!test_level) begin
-                    mode_next = RECEIVE;
+                    mode_next = ABORT;
                 end else if (cycle == LAST_CYCLE) begin
                     cycle_next = 6'd0;
                     if (branch == 2'd3) mode_next = DONE;
@@ -85,7 +89,6 @@ module seiga_ctrl (
             DONE: begin
                 if (!test_level) mode_next = RECEIVE;
             end
-            default: mode_next = RECEIVE;
         endcase
     end
 
@@ -103,6 +106,7 @@ module seiga_ctrl (
                 en_next = 4'b0001 << branch_next;
                 if (cycle_next != 6'd0 && cycle_next != LAST_CYCLE) sel_next = en_next;
             end
+            ABORT:   en_next = 4'b0001 << branch_next;
             DONE:    en_next = 4'b0000;
             default: en_next = receive_en;
         endcase

@@ -196,3 +196,14 @@ junctions, with pre_layout=1. That netlist carries the schematic's pin capacitan
 wiring (461 and 632 fF), and both configurations sign off on it. The first figures come from the
 core bench on revision b2b86ec's tree, the last from `make core-compare` on revision 50d81e1 (drawn
 core note, section Signed-off netlist). All are extracted but for the schematic's.
+
+## Select open while an aborted branch switches
+
+The first run of the logic bench (`signoff sim signoff/seiga.toml logic --corner typ`, revision
+16209cc) found that a test pin dropped in the middle of a slot returned seiga_ctrl to receive in a
+single clock edge, so sel fell in the same edge in which en went from the branch to the receive
+code. A test_en pulse caught by two synchroniser samples did the same after one selected cycle. The
+bench counted 8 failures of its break-before-make rule, two from the dropped pin and six from short
+pulses. A dropped pin now passes through one ABORT cycle, which keeps the branch enabled with its
+select off, as the last cycle of a slot does. The normal sequence is unchanged cycle for cycle, and
+the return to receive takes one cycle more.

@@ -8,7 +8,7 @@ TCLSH    ?= tclsh
 MAGIC    ?= magic
 PYTHON   ?= $(PYTHON_EXE)
 
-.PHONY: all logic rx layout extracted layout-png core-compare cmfb-poles crossings signoff test test-measure pending clean
+.PHONY: all logic logic-bench rx layout extracted layout-png core-compare cmfb-poles crossings signoff test test-measure pending clean
 
 all: logic
 
@@ -19,6 +19,10 @@ logic: $(BUILD)/ctrl/seiga_ctrl.vvp
 $(BUILD)/ctrl/seiga_ctrl.vvp: rtl/seiga_ctrl.sv
 	mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -o $@ $<
+
+# The logic testbench and the reset test as the logic bench runs them, with their logs in build/logic
+logic-bench:
+	$(TCLSH) tb/logic.tcl
 
 # MAIN JOB
 # The receive run of the whole circuit, with its logic, at the typical corner

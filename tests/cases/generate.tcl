@@ -148,3 +148,29 @@ lappend lines "drive.op 2e-5 [susceptance 350e-15] 2e-5 [susceptance 350e-15] 0 
 write_case core_known core.txt $lines
 write_case core_missing_pin core.txt [without $lines "drive.gpn *"]
 write_case core_garbled core.txt [edited $lines "drive.gpp *" 2 6e-4x]
+
+# LOGIC
+# The logic testbench with three failed checks of 2369, the reset test with five unknown output
+# bits of 4090, a run stopped by its cycle limit before the counts, and a garbled count
+set lines {
+    "FAIL sequence: slot length: slot 2 lasts 63 cycles, not 64"
+    "FAIL test_en dropped in slot 1: break before make: en 0010 to 1100 with sel 0010 before and 0000 after at cycle 473"
+    "FAIL receive code 9: outputs: en 1110, sel 0000, test_busy 0, test_done 0, expected en 1111"
+    "short pulses: 10 not caught, 16 busy for one cycle, 6 for two"
+    "result checks 2369"
+    "result failures 3"
+    "tb/seiga_ctrl_tb.sv:354: $finish called at 66187500 (1ps)"
+}
+write_case logic_known seiga_ctrl_tb.txt $lines
+write_case logic_garbled seiga_ctrl_tb.txt [edited $lines "result failures *" 2 3x]
+write_case logic_missing seiga_ctrl_tb.txt [list [lindex $lines 0] \
+    "FATAL: tb/seiga_ctrl_tb.sv:109: no end after 6000 cycles" "       Time: 187500000  Scope: seiga_ctrl_tb"]
+write_case logic_reset_known seiga_ctrl_reset_tb.txt {
+    "UNKNOWN at reset assertion: en 0000, sel 0000, test_busy x, test_done x"
+    "UNKNOWN reset cycle 0: en 0000, sel 0x00, test_busy 0, test_done 0"
+    "UNKNOWN cycle 12 after release: en 0z10, sel 0000, test_busy x, test_done 0"
+    "test_busy in 256 cycles and test_done in 44 after release"
+    "result unknown_outputs 5"
+    "result samples 4090"
+    "tb/seiga_ctrl_reset_tb.sv:81: $finish called at 12750000 (1ps)"
+}

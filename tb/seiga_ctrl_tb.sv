@@ -283,6 +283,24 @@ module seiga_ctrl_tb;
                   $sformatf("test_done in %0d cycles", count_done(from)));
         end
 
+        // TEST PIN GLITCH IN A SLOT
+        // A low glitch across one rising edge gives up the sequence, and the pin's return
+        // must start a fresh one from branch 0
+        step = "test_en glitch in slot 2";
+        start_sequence(4'd6, from);
+        repeat (2 * SLOT + 10) @(negedge clk);
+        @(posedge clk) #23 test_en = 1'b0;
+        from = cycle;
+        #20 test_en = 1'b1;
+        repeat (START_CYCLES + 2) @(negedge clk);
+        index = from;
+        while (index < cycle && trace_busy[index] !== 1'b0) index++;
+        check(index < cycle, $sformatf("%s: sequence given up", step), "test_busy never fell");
+        repeat (4 * SLOT + 8) @(negedge clk);
+        void'(check_sequence(step, index, START_CYCLES));
+        @(posedge clk) #21 test_en = 1'b0;
+        check_return(step, receive_enables(6), 16);
+
         // RESET IN A SLOT
         // First with the pin released in reset, then held through it, which must start a
         // fresh sequence from branch 0 because the synchroniser restarts low.

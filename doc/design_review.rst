@@ -319,11 +319,10 @@ does yet.
        extracted core)
    * - Gain decode with codes 9 to 15, reset, the test_en synchroniser,
        the slot sequence, its timing and its break-before-make
-     - the steps bench runs the logic through reset release and the codes
-       0, 1, 4 and 8, and the testmode bench through one test sequence.
-       The other codes, codes 9 to 15, mid-slot test_en and
-       reset, and the synchroniser are not exercised yet and wait for
-       the logic bench (logic_bench, pending).
+     - the rows logic_bench and logic_reset (logic bench, every code,
+       the sequence, mid-slot test_en and reset, short test_en pulses and
+       the reset test, Logic bench note), besides the steps and testmode
+       benches on transistors
    * - A missing Iref leaves no harmful DC path
      - not simulated by any bench yet
    * - Output and gate bus wiring against the estimates

@@ -174,7 +174,8 @@ module seiga_ctrl_tb;
         for (int k = from; k < cycle; k++) if (trace_busy[k] !== 1'b0) count_busy++;
     endfunction
 
-    // test_en has just fallen: receive outputs within RETURN_CYCLES edges, then held
+    // Called as test_en falls. The receive outputs must show by the RETURN_CYCLES-th rising edge
+    // and hold.
     task automatic check_return(input string label, input logic [3:0] expected, input int held);
         int wrong = 0;
         string first = "";

@@ -539,5 +539,7 @@ post_fails "iip3 from two levels" iip3 [file join $scratch iip3_two_levels]
 file delete [file join $scratch iip3_low_worse iip3_-30.txt]
 post_fails "iip3 with a level missing" iip3 [file join $scratch iip3_low_worse]
 
+source [file join $root tests logic.tcl]
+
 puts "measure: $passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -148,3 +148,72 @@ lappend lines "drive.op 2e-5 [susceptance 350e-15] 2e-5 [susceptance 350e-15] 0 
 write_case core_known core.txt $lines
 write_case core_missing_pin core.txt [without $lines "drive.gpn *"]
 write_case core_garbled core.txt [edited $lines "drive.gpp *" 2 6e-4x]
+
+# FLOW
+# Two routing violations, one antenna net and DRC markers of 1 + 3 (multiplicity) outside the
+# density rules, so 7 violations, with two density markers that are not counted. Slack at slow
+# is 12.3456 ns setup and 0.2345 ns hold, at fast 14.5678 ns and -0.0625 ns.
+set route_report {
+    "violation type: Short"
+    "\tsrcs: net:_012_ net:_031_"
+    "\tbbox = ( 20.16, 33.6 ) - ( 20.36, 33.8 ) on Layer Metal2"
+    "violation type: Metal Spacing"
+    "\tsrcs: net:clknet_0_clk"
+    "\tbbox = ( 41.28, 50.4 ) - ( 41.5, 50.61 ) on Layer Metal3"
+}
+set route_metrics {
+    "\{"
+    "    \"detailedroute__route__drc_errors__iter:0\": 41,"
+    "    \"detailedroute__route__drc_errors\": 2,"
+    "    \"detailedroute__antenna_diodes_count\": 0,"
+    "    \"detailedroute__antenna__violating__nets\": 1,"
+    "    \"detailedroute__antenna__violating__pins\": 2"
+    "\}"
+}
+proc marker {rule multiplicity} {
+    list "  <item>" "   <tags/>" "   <category>'$rule'</category>" "   <cell>seiga_ctrl</cell>" \
+        "   <visited>false</visited>" "   <multiplicity>$multiplicity</multiplicity>" "   <comment/>" \
+        "   <image/>" "   <values>" "    <value>polygon: (0,0;0,1;1,1;1,0)</value>" "   </values>" "  </item>"
+}
+set drc_report [list {<?xml version="1.0" encoding="utf-8"?>} "<report-database>" \
+    " <description>design rules: sg13g2_minimal | layout cell: seiga_ctrl</description>" \
+    " <top-cell>seiga_ctrl</top-cell>" " <items>" \
+    {*}[marker M1.b 1] {*}[marker M1.j/k 1] {*}[marker Cnt.a 3] {*}[marker AFil.g/g1 1] \
+    " </items>" "</report-database>"]
+proc timing_log {setup hold} {
+    list "\[WARNING ORD-0039\] .openroad ignored with -no_init" "setup_slack_ns = $setup" "hold_slack_ns = $hold"
+}
+proc flow_case {name {changes {}}} {
+    set files [dict create \
+        5_route_drc.rpt $::route_report 5_2_route.json $::route_metrics drt_antennas.log {} \
+        6_drc.lyrdb $::drc_report \
+        timing_slow.log [timing_log 12.3456 0.2345] timing_fast.log [timing_log 14.5678 -0.0625]]
+    dict for {file lines} $changes {
+        if {$lines eq "none"} {
+            dict unset files $file
+        } else {
+            dict set files $file $lines
+        }
+    }
+    file delete -force [file join $::here $name]
+    dict for {file lines} $files {
+        write_case $name $file $lines
+    }
+}
+flow_case flow_known
+
+# A missing report, a missing metric and a missing slack
+flow_case flow_missing_drc [dict create 6_drc.lyrdb none]
+flow_case flow_missing_antenna [dict create 5_2_route.json [without $route_metrics "*antenna__violating__nets*"]]
+flow_case flow_missing_hold [dict create timing_fast.log [without [timing_log 14.5678 -0.0625] "hold*"]]
+
+# Garbled values, a router whose report and metrics disagree, and a corner with nothing constrained
+flow_case flow_garbled_slack [dict create timing_slow.log [timing_log 12.34.56 0.2345]]
+flow_case flow_nan_slack [dict create timing_fast.log [timing_log 14.5678 nan]]
+flow_case flow_garbled_metric [dict create 5_2_route.json [lmap line $route_metrics {
+    regsub {(violating__nets": )1} $line {\1"ERR"}
+}]]
+flow_case flow_route_disagrees [dict create 5_2_route.json [lmap line $route_metrics {
+    regsub {(drc_errors": )2} $line {\13}
+}]]
+flow_case flow_unconstrained [dict create timing_slow.log [timing_log 1e+30 0.2345]]

@@ -8,7 +8,7 @@ TCLSH    ?= tclsh
 MAGIC    ?= magic
 PYTHON   ?= $(PYTHON_EXE)
 
-.PHONY: all logic rx layout extracted layout-png core-compare cmfb-poles crossings signoff test test-measure pending clean
+.PHONY: all logic rx layout extracted layout-png core-compare cmfb-poles flow crossings signoff test test-measure pending clean
 
 all: logic
 
@@ -84,6 +84,12 @@ core-compare: extracted
 		echo "---- core at typ, $$netlist ----"; \
 		cat $(COMPARE)/$$netlist/spec/core/typ/post.log || exit 1; \
 	done
+
+# FLOW
+# seiga_ctrl through the kit's stock OpenROAD flow into build/flow, with its violations and its
+# slack at the slow and fast corners (Logic flow note)
+flow:
+	$(TCLSH) flow/seiga_ctrl.tcl
 
 # CHECKS
 # Every configuration in signoff/ runs whole, and signoff/pending is printed once whatever the

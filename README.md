@@ -52,7 +52,8 @@ mismatch rows give the worst of 30 fixed-seed samples at typ.
 | steps_settle (project row) | at most 2 us | 0.63 us | slow_cold | extracted core, steps with logic |
 | steps_cm (project row) | within 300 mV | -172 mV | slow_cold | extracted core, steps with logic |
 | steps_supply (project row) | at most 1.25 | 1.13 | fast_cold | extracted core, steps with logic |
-| model_gm, logic_bench, logic_reset, flow rows, iip3_stretch | | not built | | pending |
+| flow_violations, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast | 0, at least 0 ns | not in that run | | doc/flow.md gives a run of its own |
+| model_gm, logic_bench, logic_reset, iip3_stretch | | not built | | pending |
 
 The steps bench runs the whole circuit with its logic through reset release with gain 8 and the
 changes 8 to 1, 1 to 8, 8 to 4 and 4 to 8. Its rows hold the time until the output common mode is
@@ -83,6 +84,7 @@ the pending rows failing. The CI run took 435 s on 8 cores.
 | seiga_lnta (macro) | cells/seiga_lnta.spice |
 | seiga_ctrl (logic) | rtl/seiga_ctrl.sv |
 | lnta_core layout | layout/lnta_core.tcl |
+| seiga_ctrl flow | flow/seiga_ctrl.tcl, flow/config.mk, flow/seiga_ctrl.sdc |
 
 The benches are plain ngspice decks in benches/. Each writes its raw vectors in its run folder, and
 a Tcl script in benches/post/ turns them into the figures, with the shared measurements in
@@ -105,8 +107,9 @@ in ngspice through d_cosim and Icarus (benches/ctrl.inc).
 
 The project needs these tools, all found on the machine image of this team: `signoff` (the
 project's sign-off), ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, the IHP SG13G2 kit
-under `$PDK_ROOT`, Tcl with tcllib and GNU make, and for the layout Magic and the klayout module
-of `$PYTHON_EXE`. `.ci/run` installs the Debian packages among them (make, tcl, tcllib) and fails
+under `$PDK_ROOT`, Tcl with tcllib and GNU make, for the layout Magic and the klayout module
+of `$PYTHON_EXE`, and for the logic flow OpenROAD, Yosys and OpenROAD-flow-scripts under
+`$FLOW_HOME`. `.ci/run` installs the Debian packages among them (make, tcl, tcllib) and fails
 when one of the others is missing.
 
 Only a `SIGNOFF PASS` on the last line of `signoff run` is signed off. `SIGNOFF OPEN` means that
@@ -143,6 +146,9 @@ below are from the merged netlist. `signoff run signoff/lnta_core.toml` checks t
 its own (drc, lvs, its Gm row at every corner and the layout fault), and `make layout-png` redraws
 its picture, doc/lnta_core_layout.png.
 
-The design notes are in doc/: the drawn core (layout.md), the CMFB loop (cmfb.md), the crossings (crossings.md), the design
+`make flow` places and routes seiga_ctrl with the kit's stock OpenROAD flow and prints its
+violations and its slack at the slow and fast corners, and `make test` runs it as the bench flow.
+
+The design notes are in doc/: the drawn core (layout.md), the CMFB loop (cmfb.md), the crossings (crossings.md), the logic flow (flow.md), the design
 failures met on the way with their causes and fixes (design_failures.md), and the design reviews
 with each failing case and the run that covers it (design_review.rst).

@@ -8,7 +8,7 @@ TCLSH    ?= tclsh
 MAGIC    ?= magic
 PYTHON   ?= $(PYTHON_EXE)
 
-.PHONY: all logic logic-bench rx layout extracted layout-png core-compare cmfb-poles iip3 plots crossings signoff test test-measure pending clean
+.PHONY: all logic logic-bench rx layout extracted layout-png core-compare cmfb-poles iip3 plots flow crossings signoff test test-measure pending clean
 
 all: logic
 
@@ -116,6 +116,12 @@ plots: logic extracted
 	$(SIGNOFF) sim $(CONFIG) cmfb --corner typ --samples 0 -j 1 --out $(PLOTS)/cmfb
 	$(SIGNOFF) sim $(CONFIG) testmode --corner typ --samples 0 -j 1 --out $(PLOTS)/testmode
 	$(TCLSH) benches/plots.tcl $(PLOTS) doc/datasheet "$(PLOT_LABEL)"
+
+# FLOW
+# seiga_ctrl through the kit's stock OpenROAD flow into build/flow, with its violations and its
+# slack at the slow and fast corners (Logic flow note)
+flow:
+	$(TCLSH) flow/seiga_ctrl.tcl
 
 # CHECKS
 # Every configuration in signoff/ runs whole, and signoff/pending is printed once whatever the

@@ -540,6 +540,7 @@ file delete [file join $scratch iip3_low_worse iip3_-30.txt]
 post_fails "iip3 with a level missing" iip3 [file join $scratch iip3_low_worse]
 
 source [file join $root tests logic.tcl]
+source [file join $root tests flow.tcl]
 
 puts "measure: $passed passed, $failed failed"
 exit [expr {$failed > 0}]

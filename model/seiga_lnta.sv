@@ -18,6 +18,7 @@ module seiga_lnta_model #(
     // the gates with the outputs held, which is half of one unit's own.
     real gu_n;           // nCS path, S
     real gu_p;           // pCS path, S
+    real phase_pn_deg;   // phase of the pCS path against the nCS path, degrees
     real hin_np;         // pin-to-gate divider of each gate line
     real hin_pp;
     real hin_nn;
@@ -28,7 +29,7 @@ module seiga_lnta_model #(
     real vn_gate;        // gate bias noise at the gates, V/sqrt(Hz)
     real i_replica;      // atest current of one replica unit, A
 
-    real gu, hin;
+    real gu, hin, hin_n, hin_p, cos_pn;
     integer n;
     logic loaded = 1'b0;
 
@@ -36,8 +37,9 @@ module seiga_lnta_model #(
     // Every parameter must be given exactly once, so a block run that fails stops the model.
     initial begin
         reg [8*256-1:0] path, line;
-        reg [8*32-1:0]  name;
-        integer fd, count, seen;
+        reg [8*32-1:0]  name, rest;
+        reg [18:0]      seen;
+        integer fd, count, index;
         real value;
 
         path = PARAMETERS;
@@ -45,41 +47,49 @@ module seiga_lnta_model #(
         fd = $fopen(path, "r");
         if (fd == 0) $fatal(1, "model: no parameter file %0s", path);
 
-        // A line is "name value", and a line that starts with "# " is a comment
+        // A line is "name value", and a line that starts with "# " is a comment. A third field
+        // catches a number with trailing characters, which %f alone would accept.
         seen = 0;
         while ($fgets(line, fd) != 0) begin
             name  = "";
-            count = $sscanf(line, "%s %f", name, value);
+            count = $sscanf(line, "%s %f %s", name, value, rest);
             if (count <= 0 || name == "#") continue;
             if (count != 2) $fatal(1, "model: unreadable line '%0s' in %0s", line, path);
             case (name)
-                "gu_n":      begin gu_n = value;      seen = seen | (1 << 0); end
-                "gu_p":      begin gu_p = value;      seen = seen | (1 << 1); end
-                "hin_np":    begin hin_np = value;    seen = seen | (1 << 2); end
-                "hin_pp":    begin hin_pp = value;    seen = seen | (1 << 3); end
-                "hin_nn":    begin hin_nn = value;    seen = seen | (1 << 4); end
-                "hin_pn":    begin hin_pn = value;    seen = seen | (1 << 5); end
-                "hout_1":    begin hout[1] = value;   seen = seen | (1 << 6); end
-                "hout_2":    begin hout[2] = value;   seen = seen | (1 << 7); end
-                "hout_3":    begin hout[3] = value;   seen = seen | (1 << 8); end
-                "hout_4":    begin hout[4] = value;   seen = seen | (1 << 9); end
-                "hout_5":    begin hout[5] = value;   seen = seen | (1 << 10); end
-                "hout_6":    begin hout[6] = value;   seen = seen | (1 << 11); end
-                "hout_7":    begin hout[7] = value;   seen = seen | (1 << 12); end
-                "hout_8":    begin hout[8] = value;   seen = seen | (1 << 13); end
-                "in_core":   begin in_core = value;   seen = seen | (1 << 14); end
-                "in_load":   begin in_load = value;   seen = seen | (1 << 15); end
-                "vn_gate":   begin vn_gate = value;   seen = seen | (1 << 16); end
-                "i_replica": begin i_replica = value; seen = seen | (1 << 17); end
+                "gu_n":         begin gu_n          = value; index =  0; end
+                "gu_p":         begin gu_p          = value; index =  1; end
+                "phase_pn_deg": begin phase_pn_deg  = value; index =  2; end
+                "hin_np":       begin hin_np        = value; index =  3; end
+                "hin_pp":       begin hin_pp        = value; index =  4; end
+                "hin_nn":       begin hin_nn        = value; index =  5; end
+                "hin_pn":       begin hin_pn        = value; index =  6; end
+                "hout_1":       begin hout[1]       = value; index =  7; end
+                "hout_2":       begin hout[2]       = value; index =  8; end
+                "hout_3":       begin hout[3]       = value; index =  9; end
+                "hout_4":       begin hout[4]       = value; index = 10; end
+                "hout_5":       begin hout[5]       = value; index = 11; end
+                "hout_6":       begin hout[6]       = value; index = 12; end
+                "hout_7":       begin hout[7]       = value; index = 13; end
+                "hout_8":       begin hout[8]       = value; index = 14; end
+                "in_core":      begin in_core       = value; index = 15; end
+                "in_load":      begin in_load       = value; index = 16; end
+                "vn_gate":      begin vn_gate       = value; index = 17; end
+                "i_replica":    begin i_replica     = value; index = 18; end
                 default: $fatal(1, "model: unknown parameter %0s in %0s", name, path);
             endcase
+            if (seen[index]) $fatal(1, "model: %0s given twice in %0s", name, path);
+            seen[index] = 1'b1;
         end
         $fclose(fd);
-        if (seen != (1 << 18) - 1) $fatal(1, "model: parameters missing in %s (mask %h)", path, seen);
+        if (~&seen) $fatal(1, "model: parameters missing in %0s (mask %h)", path, seen);
 
-        // Each gate line is weighted by the transconductance it drives
-        gu  = gu_n + gu_p;
-        hin = (gu_n * (hin_np + hin_nn) + gu_p * (hin_pp + hin_pn)) / (2.0 * gu);
+        // The two paths add as phasors, and each gate line is weighted by the path it drives
+        cos_pn = $cos(phase_pn_deg * 3.14159265358979 / 180.0);
+        hin_n  = (hin_np + hin_nn) / 2.0;
+        hin_p  = (hin_pp + hin_pn) / 2.0;
+        gu  = $sqrt(gu_n * gu_n + gu_p * gu_p + 2.0 * gu_n * gu_p * cos_pn);
+        hin = $sqrt(gu_n * gu_n * hin_n * hin_n + gu_p * gu_p * hin_p * hin_p
+                    + 2.0 * gu_n * hin_n * gu_p * hin_p * cos_pn) / gu;
         loaded = 1'b1;
     end
 

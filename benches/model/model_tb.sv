@@ -1,0 +1,36 @@
+// Reads back the model's Gm and noise at code 8 and its atest current in each test slot.
+`timescale 1ns / 1ps
+
+module model_tb;
+    logic [3:0] en;
+    logic [3:0] sel;
+    real vin, iout, gm, vnoise, iatest;
+    integer fd;
+
+    seiga_lnta_model model (.en(en), .sel(sel), .vin(vin), .iout(iout), .gm(gm), .vnoise(vnoise), .iatest(iatest));
+
+    initial begin
+        fd = $fopen("model.txt", "w");
+        if (fd == 0) $fatal(1, "model_tb: cannot write model.txt");
+
+        // RECEIVE AT CODE 8
+        vin = 1.0;
+        en  = 4'b1111;
+        sel = 4'b0000;
+        #1;
+        $fdisplay(fd, "gm %.9e", gm);
+        $fdisplay(fd, "vnoise %.9e", vnoise);
+        $fdisplay(fd, "gu %.9e", model.gu);
+        $fdisplay(fd, "hin %.9e", model.hin);
+
+        // TEST SLOTS
+        for (int k = 0; k < 4; k++) begin
+            en  = 4'b0001 << k;
+            sel = 4'b0001 << k;
+            #1;
+            $fdisplay(fd, "iatest%0d %.9e", k, iatest);
+        end
+        $fclose(fd);
+        $finish;
+    end
+endmodule

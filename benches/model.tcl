@@ -13,6 +13,7 @@ namespace eval model {
     variable parameters {gu_n gu_p phase_pn_deg hin_np hin_pp hin_nn hin_pn hout_1 hout_2 hout_3 hout_4
         hout_5 hout_6 hout_7 hout_8 in_core in_load vn_gate i_replica}
     variable osdi {psp103.osdi psp103_nqs.osdi r3_cmc.osdi mosvar.osdi}
+    variable quiet 0
 }
 
 # COMPLEX HELPERS
@@ -139,14 +140,15 @@ proc model::network {matrix names} {
 }
 
 # Inverse of a complex matrix held as a dict of "row column", by Gauss-Jordan elimination with
-# partial pivoting
+# partial pivoting. Entries are made floating point first, since measure::cdiv divides integers as
+# integers.
 proc model::invert {matrix names} {
     set size [llength $names]
     set rows {}
     for {set i 0} {$i < $size} {incr i} {
         set row {}
         for {set j 0} {$j < $size} {incr j} {
-            lappend row [dict get $matrix "[lindex $names $i] [lindex $names $j]"]
+            lappend row [lmap part [dict get $matrix "[lindex $names $i] [lindex $names $j]"] {expr {double($part)}}]
         }
         for {set j 0} {$j < $size} {incr j} {
             lappend row [expr {$i == $j ? {1.0 0.0} : {0.0 0.0}}]
@@ -475,10 +477,11 @@ proc model::spiceinit {folder} {
     write_file [file join $folder .spiceinit] [join $lines "\n"]
 }
 
-# One deck in the run folder; returns its records
-proc model::simulate {name folder header netlist macro} {
-    variable decks
-    set deck [prepare [file join $decks $name.sp] $folder $header $netlist $macro]
+# One deck in the run folder; returns the records that it writes to NAME.txt
+proc model::simulate {source folder header netlist macro} {
+    variable quiet
+    set name [file rootname [file tail $source]]
+    set deck [prepare $source $folder $header $netlist $macro]
     set log [file join $folder $name.log]
     set start [clock milliseconds]
     set previous [pwd]
@@ -490,7 +493,9 @@ proc model::simulate {name folder header netlist macro} {
     if {$status != 0 || [llength $errors] > 0} {
         error "ngspice run $name failed: [join [concat [list $message] $errors] {; }] (see $log)"
     }
-    puts stderr [format "model: %s ran in %.1f s" $name $seconds]
+    if {!$quiet} {
+        puts stderr [format "model: %s ran in %.1f s" $name $seconds]
+    }
     measure::records [file join $folder $name.txt]
 }
 
@@ -531,6 +536,7 @@ proc model::environment {name} {
 # MAIN
 proc model::main {} {
     variable root
+    variable decks
     set folder [environment SIGNOFF_DIR]
     set header [environment SIGNOFF_HEADER]
     set netlist [environment SIGNOFF_NETLIST]
@@ -541,22 +547,25 @@ proc model::main {} {
     set macro [file join $folder macro.spice]
     write_file $macro [macro_subckt [file join $root cells seiga_lnta.spice]]
     set run [list $folder $header $netlist $macro]
+    foreach name {bias core couple core_noise output replica macro macro_noise macro_test} {
+        set deck($name) [file join $decks $name.sp]
+    }
 
     # BLOCK RUNS
-    set bias [bias [simulate bias {*}$run]]
+    set bias [bias [simulate $deck(bias) {*}$run]]
     write_file [file join $folder bias.inc] [bias_include $bias]
 
-    set core [simulate core {*}$run]
+    set core [simulate $deck(core) {*}$run]
     set values [core_parameters $core]
     write_file [file join $folder admittance.inc] [admittance_include $core [unit_gm $core n] [unit_gm $core p]]
 
-    set couple [simulate couple {*}$run]
+    set couple [simulate $deck(couple) {*}$run]
     set values [dict merge $values [couple_parameters $couple]]
     write_file [file join $folder source.inc] [source_include $couple]
-    set values [dict merge $values [core_noise_parameters [simulate core_noise {*}$run]]]
+    set values [dict merge $values [core_noise_parameters [simulate $deck(core_noise) {*}$run]]]
 
-    set values [dict merge $values [output_parameters [simulate output {*}$run]]]
-    set values [dict merge $values [replica_parameters [simulate replica {*}$run]]]
+    set values [dict merge $values [output_parameters [simulate $deck(output) {*}$run]]]
+    set values [dict merge $values [replica_parameters [simulate $deck(replica) {*}$run]]]
 
     # MODEL
     set parameters [file join $folder seiga_lnta.params]
@@ -566,9 +575,9 @@ proc model::main {} {
     set model [run_model $folder $parameters]
 
     # CIRCUIT
-    set circuit_gm [circuit_gm [simulate macro {*}$run]]
-    set circuit_noise [own_noise [simulate macro_noise {*}$run] noise8]
-    set circuit_test [test_currents [simulate macro_test {*}$run]]
+    set circuit_gm [circuit_gm [simulate $deck(macro) {*}$run]]
+    set circuit_noise [own_noise [simulate $deck(macro_noise) {*}$run] noise8]
+    set circuit_test [test_currents [simulate $deck(macro_test) {*}$run]]
 
     # FIGURES
     set model_gm [dict get $model gm]

@@ -485,5 +485,7 @@ near "rx common mode" [figure $figures vocm_rx_mv] 3.0 1e-6
 rx_case [file join $scratch rx_short] 1.24e-6
 post_fails "rx run shorter than its tone" rx [file join $scratch rx_short]
 
+source [file join $root tests model.tcl]
+
 puts "measure: $passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -148,3 +148,109 @@ lappend lines "drive.op 2e-5 [susceptance 350e-15] 2e-5 [susceptance 350e-15] 0 
 write_case core_known core.txt $lines
 write_case core_missing_pin core.txt [without $lines "drive.gpn *"]
 write_case core_garbled core.txt [edited $lines "drive.gpp *" 2 6e-4x]
+
+# MODEL
+# Core: each gate drives only the output of its own leg. An nCS gate gives 10 mS into its output
+# and a pCS gate 8 mS turned by -30 degrees, so a unit pair has 0.625 and 0.5 mS and the pCS path
+# lags by 30 degrees. The nCS gates load 450 fF with 0.8 mS and the pCS gates 630 fF with 1.3 mS,
+# and gates of the same kind couple by 7 fF across the legs. At code n each output has n times
+# 0.1 mS and 300 + 5n fF, and the outputs couple by 8 fF.
+proc complex_text {pair} {
+    join [lmap value $pair {number $value}]
+}
+proc core_record {code pin into} {
+    set values {}
+    foreach name {gnp gpp gnn gpn op on} {
+        lappend values [complex_text [expr {[dict exists $into $name] ? [dict get $into $name] : {0 0}}]]
+    }
+    return "drive$code.$pin [join $values]"
+}
+set turned [list [expr {0.008 * cos(-acos(-1) / 6)}] [expr {0.008 * sin(-acos(-1) / 6)}]]
+set gate_n [list 8e-4 [expr {$omega * 450e-15}]]
+set gate_p [list 1.3e-3 [expr {$omega * 630e-15}]]
+set across [list 0 [expr {-$omega * 7e-15}]]
+set lines {"codes 1 2 3 4 5 6 7 8"}
+foreach code {1 2 3 4 5 6 7 8} {
+    if {$code == 8} {
+        lappend lines [core_record 8 gnp [dict create gnp $gate_n gnn $across op {0.01 0}]]
+        lappend lines [core_record 8 gpp [dict create gpp $gate_p gpn $across op $turned]]
+        lappend lines [core_record 8 gnn [dict create gnn $gate_n gnp $across on {0.01 0}]]
+        lappend lines [core_record 8 gpn [dict create gpn $gate_p gpp $across on $turned]]
+    }
+    set self [list [expr {1e-4 * $code}] [expr {$omega * (300 + 5 * $code) * 1e-15}]]
+    set cross [list 0 [expr {-$omega * 8e-15}]]
+    lappend lines [core_record $code op [dict create op $self on $cross]]
+    lappend lines [core_record $code on [dict create on $self op $cross]]
+}
+write_case model_core_known core.txt $lines
+write_case model_core_missing_code core.txt [without $lines "drive5.on *"]
+write_case model_core_garbled core.txt [edited $lines "drive8.gpp *" 9 8e-3x]
+
+# Coupling network: 0.4 + 0.1j V on inp and its opposite on inn, with dividers of 0.95, 0.97, 0.94
+# and 0.96 to gnp, gpp, gnn and gpn, each turned by 0.01 rad. Of 2e-20 V2/Hz at the equivalent gate,
+# 4e-21 is the front's. Seen from the gates, gnp and gnn have 100 ohm, gpp and gpn 50 ohm, and
+# 40 ohm is shared between the two gates of a leg.
+proc turned_by {pair factor} {
+    lassign $pair real imag
+    list [expr {$factor * ($real * cos(0.01) - $imag * sin(0.01))}] [expr {$factor * ($real * sin(0.01) + $imag * cos(0.01))}]
+}
+set inp {0.4 0.1}
+set inn {-0.4 -0.1}
+set lines [list "pins [complex_text $inp] [complex_text $inn]"]
+lappend lines "gate.gnp [complex_text [turned_by $inp 0.95]]"
+lappend lines "gate.gpp [complex_text [turned_by $inp 0.97]]"
+lappend lines "gate.gnn [complex_text [turned_by $inn 0.94]]"
+lappend lines "gate.gpn [complex_text [turned_by $inn 0.96]]"
+lappend lines "noise 2e-20 4e-21"
+lappend lines "back.gnp 100 0 40 0 0 0 0 0"
+lappend lines "back.gpp 40 0 50 0 0 0 0 0"
+lappend lines "back.gnn 0 0 0 0 100 0 40 0"
+lappend lines "back.gpn 0 0 0 0 40 0 50 0"
+write_case model_couple_known couple.txt $lines
+write_case model_couple_front_only couple.txt [edited $lines "noise *" 2 2e-20]
+
+# Output network: 0.5 A of i_dm driven in, and at code n an i_dm of 0.5 (0.95 - 0.005 n) at the
+# load, turned by -0.2 rad, with 0.1 A of common mode in both legs. 1.21e-23 A2/Hz at the load.
+set lines {"codes 1 2 3 4 5 6 7 8"}
+foreach code {1 2 3 4 5 6 7 8} {
+    set idm [expr {0.5 * (0.95 - 0.005 * $code)}]
+    set real [expr {$idm * cos(-0.2)}]
+    set imag [expr {$idm * sin(-0.2)}]
+    lappend lines "load$code [number [expr {0.1 + $real}]] [number $imag] [number [expr {0.1 - $real}]] [number [expr {-$imag}]]"
+}
+lappend lines "noise8 1.21e-23"
+write_case model_output_known output.txt $lines
+write_case model_output_negative_noise output.txt [edited $lines "noise8 *" 1 -1.21e-23]
+
+# Macro: 10 mS at code 8 with every current and voltage turned by 0.7 rad, 3e-22 A2/Hz at the load
+# of which 1e-22 is the front's, and test currents of 20, 20, 40 and 80 uA
+set c [expr {cos(0.7)}]
+set s [expr {sin(0.7)}]
+set values {}
+foreach value [list [expr {0.0025 * $c}] [expr {0.0025 * $s}] [expr {-0.0025 * $c}] [expr {-0.0025 * $s}] \
+        [expr {0.125 * $c}] [expr {0.125 * $s}] [expr {-0.125 * $c}] [expr {-0.125 * $s}]] {
+    lappend values [number $value]
+}
+write_case model_macro_known macro.txt [list "ac8 [join $values]"]
+write_case model_macro_known macro_noise.txt {"noise8 3e-22 1e-22"}
+write_case model_macro_known macro_test.txt {"branches 0 1 2 3" "itest0 2e-05" "itest1 2e-05" "itest2 4e-05" "itest3 8e-05"}
+write_case model_macro_dead_branch macro_test.txt {"branches 0 1 2 3" "itest0 2e-05" "itest1 0" "itest2 4e-05" "itest3 8e-05"}
+
+# Model parameters: unit pairs of 1 and 0.5 mS with the pCS path 60 degrees off, dividers of 0.9 on
+# the nCS lines and 0.8 on the pCS lines, Hout(n) = 0.8 - 0.01 (8 - n), 10 pA from the core, 5 pA
+# from the load, 0.1 nV at the gates and 20 uA a replica
+set lines {"# Known-answer case, written by tests/cases/generate.tcl"}
+lappend lines "gu_n 0.001" "gu_p 0.0005" "phase_pn_deg 60" "hin_np 0.9" "hin_pp 0.8" "hin_nn 0.9" "hin_pn 0.8"
+foreach code {1 2 3 4 5 6 7 8} {
+    lappend lines "hout_$code [number [expr {0.8 - 0.01 * (8 - $code)}]]"
+}
+lappend lines "in_core 1e-11" "in_load 5e-12" "vn_gate 1e-10" "i_replica 2e-05"
+write_case model_parameters_known seiga_lnta.params $lines
+write_case model_parameters_missing seiga_lnta.params [without $lines "hout_5 *"]
+write_case model_parameters_garbled seiga_lnta.params [edited $lines "hin_pp *" 1 0.8x]
+write_case model_parameters_twice seiga_lnta.params [concat $lines [list "gu_p 0.0005"]]
+
+# Two decks for the model bench's runner: one draws 0.5 mA from 1 V, the other calls a subcircuit
+# that does not exist
+write_case model_decks good.sp {"Seiga model bench runner test: 1 V across 2 kohm" "V1 a 0 1" "R1 a 0 2k" ".control" "op" "let current = -i(v1)" "echo \"current $&current\" > good.txt" ".endc" ".end"}
+write_case model_decks broken.sp {"Seiga model bench runner test: a missing subcircuit" "V1 a 0 1" "X1 a 0 nothing" ".control" "op" "echo \"current 1\" > broken.txt" ".endc" ".end"}

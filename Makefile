@@ -8,7 +8,7 @@ TCLSH    ?= tclsh
 MAGIC    ?= magic
 PYTHON   ?= $(PYTHON_EXE)
 
-.PHONY: all logic rx layout extracted layout-png core-compare cmfb-poles crossings signoff test test-measure pending clean
+.PHONY: all logic rx layout extracted layout-png core-compare cmfb-poles crossings model-params signoff test test-measure pending clean
 
 all: logic
 
@@ -84,6 +84,16 @@ core-compare: extracted
 		echo "---- core at typ, $$netlist ----"; \
 		cat $(COMPARE)/$$netlist/spec/core/typ/post.log || exit 1; \
 	done
+
+# MODEL PARAMETERS
+# The model bench at typ, and its parameter file kept as model/seiga_lnta_typ.params for the logic
+# bench. The file names the corner and the revision that it came from.
+MODEL_RUN := $(BUILD)/model-params
+
+model-params: extracted
+	rm -rf $(MODEL_RUN)
+	$(SIGNOFF) sim $(CONFIG) model --corner typ --samples 0 -j 1 --out $(MODEL_RUN)
+	cp $(MODEL_RUN)/spec/model/typ/seiga_lnta.params model/seiga_lnta_typ.params
 
 # CHECKS
 # Every configuration in signoff/ runs whole, and signoff/pending is printed once whatever the

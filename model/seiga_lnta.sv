@@ -24,7 +24,7 @@ module seiga_lnta_model #(
     real hin_nn;
     real hin_pn;
     real hout [1:8];     // output split into the load, at n enabled units
-    real in_core;        // core output noise at code 8 with its gates held, A/sqrt(Hz)
+    real in_core;        // core output noise at code 8, outputs held, A/sqrt(Hz)
     real in_load;        // load noise into the output, A/sqrt(Hz)
     real vn_gate;        // gate bias noise at the gates, V/sqrt(Hz)
     real i_replica;      // atest current of one replica unit, A

@@ -541,6 +541,7 @@ post_fails "iip3 with a level missing" iip3 [file join $scratch iip3_low_worse]
 
 source [file join $root tests logic.tcl]
 source [file join $root tests flow.tcl]
+source [file join $root tests model.tcl]
 
 puts "measure: $passed passed, $failed failed"
 exit [expr {$failed > 0}]

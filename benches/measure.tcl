@@ -121,7 +121,7 @@ proc measure::csub {a b} {
 proc measure::cdiv {a b} {
     lassign $a ar ai
     lassign $b br bi
-    set denominator [expr {$br * $br + $bi * $bi}]
+    set denominator [expr {double($br * $br + $bi * $bi)}]
     if {$denominator == 0} {
         error "division by a zero complex value"
     }

@@ -485,6 +485,14 @@ near "rx common mode" [figure $figures vocm_rx_mv] 3.0 1e-6
 rx_case [file join $scratch rx_short] 1.24e-6
 post_fails "rx run shorter than its tone" rx [file join $scratch rx_short]
 
+# COMPLEX DIVISION
+# Integer parts must not truncate: (1 + 0j) / (2 + 0j) is 0.5
+set ratio [measure::cdiv {1 0} {2 0}]
+near "complex division of integers, real part" [lindex $ratio 0] 0.5 1e-12
+near "complex division of integers, imaginary part" [lindex $ratio 1] 0 1e-12
+set ratio [measure::cdiv {0 3} {0 -2}]
+near "complex division of imaginary integers" [lindex $ratio 0] -1.5 1e-12
+
 # LINE FITS
 set fit [measure::line_fit {-40 -35 -30 -25} {-82 -77 -72 -67}]
 near "line fit intercept" [lindex $fit 0] -42 1e-9

@@ -53,7 +53,7 @@ Every register and input of the reset test starts unknown. rst_n is asserted 5 n
 
 ## Results
 
-From `signoff sim signoff/seiga.toml logic --corner typ` on revision f8d7242. The model read a provisional parameter file, not the block runs, so the Gm and atest checks of this run hold for those parameters only.
+From `signoff sim signoff/seiga.toml logic --corner typ` on revision 0a2ec4b, with the model reading model/seiga_lnta_typ.params as the model bench wrote it from the block runs at typ (revision fa02da4). An earlier run on revision f8d7242, with provisional parameters, gave the same counts.
 
 | Figure | Row | Limit | Result |
 | --- | --- | --- | --- |

@@ -547,6 +547,55 @@ post_fails "iip3 from two levels" iip3 [file join $scratch iip3_two_levels]
 file delete [file join $scratch iip3_low_worse iip3_-30.txt]
 post_fails "iip3 with a level missing" iip3 [file join $scratch iip3_low_worse]
 
+# DATASHEET ROWS
+# A run with gm at four corners, gm1_step at typ and in two mismatch samples, and a row with no
+# value. The table replaces what stands between the markers, and the text around them stays.
+proc datasheet_case {folder values} {
+    file mkdir [file join $folder run spec]
+    set handle [open [file join $folder run spec values.csv] w]
+    puts $handle "row,where,value,unit,netlist"
+    puts -nonewline $handle $values
+    close $handle
+    set handle [open [file join $folder run report.json] w]
+    puts $handle {{"checks": {"spec": {"items": [
+        {"name": "gm", "status": "pass", "text": "9.7 mS (at least 9) at slow_cold; 4 values"},
+        {"name": "gm1_step", "status": "fail", "text": "1.5 dB (at least -1.2, at most 1.2) at typ/2"},
+        {"name": "model_gm", "status": "fail", "text": "no value"},
+        {"name": "corners", "status": "pass", "text": "typ, slow_hot, slow_cold, fast_cold"}]}}}}
+    close $handle
+    set handle [open [file join $folder datasheet.md] w]
+    puts $handle "Above\n<!-- rows: old -->\nold table\n<!-- end of rows -->\nBelow"
+    close $handle
+}
+proc datasheet_run {folder} {
+    exec tclsh [file join $::root benches datasheet.tcl] [file join $folder run] [file join $folder datasheet.md] abc1234
+    set handle [open [file join $folder datasheet.md]]
+    set lines [split [read $handle] "\n"]
+    close $handle
+    return $lines
+}
+set folder [file join $scratch datasheet_known]
+datasheet_case $folder [join {
+    gm,typ,11.88,mS,layout gm,slow_hot,10.86,mS,layout gm,slow_cold,9.695,mS,layout gm,fast_cold,12.29,mS,layout
+    gm1_step,typ,0.3,dB,layout gm1_step,typ/1,-0.4,dB,layout gm1_step,typ/2,1.5,dB,layout
+} "\n"]
+set lines [datasheet_run $folder]
+report [expr {[lindex $lines 0] eq "Above" && [lindex $lines end-1] eq "Below"}] "datasheet text around the rows" [join $lines |]
+report [expr {[lsearch -exact $lines "old table"] < 0}] "datasheet old rows replaced" [join $lines |]
+report [expr {[lsearch -exact $lines "| gm | at least 9 mS | 11.88 mS | 10.86 mS | 9.695 mS | 12.29 mS | - | layout | pass |"] >= 0}] \
+    "datasheet row at four corners" [join $lines |]
+report [expr {[lsearch -exact $lines "| gm1_step | at least -1.2, at most 1.2 dB | 0.3 dB | - | - | - | -0.4 dB to 1.5 dB (2 runs) | layout | fail |"] >= 0}] \
+    "datasheet row with mismatch samples" [join $lines |]
+report [expr {[lsearch -exact $lines "| model_gm |  | - | - | - | - | - |  | fail |"] >= 0}] "datasheet row with no value" [join $lines |]
+report [string match "*revision abc1234*" [lindex $lines 1]] "datasheet rows name the revision" [lindex $lines 1]
+set folder [file join $scratch datasheet_garbled]
+datasheet_case $folder "gm,typ,11.8x,mS,layout\n"
+fails "datasheet with a garbled value" {datasheet_run $folder}
+set folder [file join $scratch datasheet_missing]
+datasheet_case $folder "gm,typ,11.88,mS,layout\n"
+file delete [file join $folder run report.json]
+fails "datasheet without the run's report" {datasheet_run $folder}
+
 source [file join $root tests logic.tcl]
 source [file join $root tests flow.tcl]
 source [file join $root tests model.tcl]

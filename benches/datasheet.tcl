@@ -3,6 +3,7 @@
 # RUN_DIR is build/signoff/NAME of the run. The table replaces the lines between the two rows markers
 # of DATASHEET.
 package require json
+source [file join [file dirname [info script]] measure.tcl]
 
 lassign $argv run datasheet revision
 if {$revision eq ""} {
@@ -10,20 +11,10 @@ if {$revision eq ""} {
 }
 set corners {typ slow_hot slow_cold fast_cold}
 
-proc read_file {path} {
-    if {![file readable $path]} {
-        error "missing $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 # VALUES
 # One line a row and corner (or mismatch sample): row, where, value, unit, netlist
 set values [dict create]
-set lines [split [string trim [read_file [file join $run spec values.csv]]] "\n"]
+set lines [split [string trim [measure::read_text [file join $run spec values.csv]]] "\n"]
 if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
     error "values.csv starts with '[lindex $lines 0]'"
 }
@@ -41,7 +32,7 @@ foreach line [lrange $lines 1 end] {
 
 # LIMITS AND STATUS
 # The spec check's items give each row's status and its limit in parentheses
-set report [json::json2dict [read_file [file join $run report.json]]]
+set report [json::json2dict [measure::read_text [file join $run report.json]]]
 set rows {}
 foreach item [dict get $report checks spec items] {
     set name [dict get $item name]
@@ -104,7 +95,7 @@ foreach row $rows {
 }
 
 # DATASHEET
-set text [read_file $datasheet]
+set text [measure::read_text $datasheet]
 set begin "<!-- rows: written by benches/datasheet.tcl from the sign-off run of revision"
 set end "<!-- end of rows -->"
 set first [string first "<!-- rows:" $text]

@@ -62,15 +62,21 @@ proc measure::column {table name} {
     return [dict get $table $name]
 }
 
-# RECORDS
-# Lines of a key and its numbers, as the decks echo them: "gm8 1.2e-3 -4.5e-4"
-proc measure::records {path} {
+# FILES
+proc measure::read_text {path} {
     if {![file readable $path]} {
-        error "missing records $path"
+        error "missing file $path"
     }
     set handle [open $path]
     set text [read $handle]
     close $handle
+    return $text
+}
+
+# RECORDS
+# Lines of a key and its numbers, as the decks echo them: "gm8 1.2e-3 -4.5e-4"
+proc measure::records {path} {
+    set text [read_text $path]
     set result [dict create]
     foreach line [split $text "\n"] {
         if {[string trim $line] eq ""} {

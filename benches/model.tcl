@@ -31,16 +31,6 @@ proc model::pair {values index} {
     list [lindex $values $index] [lindex $values $index+1]
 }
 
-proc model::read_file {path} {
-    if {![file readable $path]} {
-        error "missing file $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 proc model::write_file {path text} {
     set handle [open $path w]
     puts $handle $text
@@ -140,8 +130,7 @@ proc model::network {matrix names} {
 }
 
 # Inverse of a complex matrix held as a dict of "row column", by Gauss-Jordan elimination with
-# partial pivoting. Entries are made floating point first, since measure::cdiv divides integers as
-# integers.
+# partial pivoting. Entries are made floating point first.
 proc model::invert {matrix names} {
     set size [llength $names]
     set rows {}
@@ -355,7 +344,7 @@ proc model::parameter_text {values comments} {
 # Reads a parameter file as the model does: "name value" lines and "# " comments
 proc model::read_parameters {path} {
     set values [dict create]
-    foreach line [split [read_file $path] "\n"] {
+    foreach line [split [measure::read_text $path] "\n"] {
         if {[string trim $line] eq "" || [string match "#*" $line]} {
             continue
         }
@@ -419,7 +408,7 @@ proc model::model_figures {records} {
 # A deck under benches/model goes into the run folder with the corner's header, the netlist of the
 # blocks and the macro's own wiring after its title line, and every relative include made absolute.
 proc model::prepare {deck folder header netlist macro} {
-    set lines [split [read_file $deck] "\n"]
+    set lines [split [measure::read_text $deck] "\n"]
     set result [list [lindex $lines 0] ".include \"$header\"" ".include \"$netlist\"" ".include \"$macro\""]
     foreach line [lrange $lines 1 end] {
         if {[regexp -nocase {^\.include\s+(\S+)$} $line -> path]} {
@@ -439,7 +428,7 @@ proc model::prepare {deck folder header netlist macro} {
 proc model::macro_subckt {path} {
     set inside 0
     set result {}
-    foreach line [split [read_file $path] "\n"] {
+    foreach line [split [measure::read_text $path] "\n"] {
         if {[regexp -nocase {^\.subckt\s+seiga_lnta\s} $line]} {
             set inside 1
         }
@@ -489,7 +478,7 @@ proc model::simulate {source folder header netlist macro} {
     set status [catch {exec ngspice -b $deck >& $log} message]
     cd $previous
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
-    set errors [log_errors [read_file $log]]
+    set errors [log_errors [measure::read_text $log]]
     if {$status != 0 || [llength $errors] > 0} {
         error "ngspice run $name failed: [join [concat [list $message] $errors] {; }] (see $log)"
     }

@@ -154,6 +154,6 @@ set empty [file join $folder empty.inc]
 model::write_file $empty "* nothing"
 set records [model::simulate [file join $cases model_decks good.sp] $folder $empty $empty $empty]
 near "good deck" [measure::record $records current] 5e-4 1e-12
-set deck [model::read_file [file join $folder good.sp]]
+set deck [measure::read_text [file join $folder good.sp]]
 report [string match "Seiga model bench runner test*\n.include \"$empty\"\n*" $deck] "deck with its title first and the includes after" $deck
 fails "broken deck" {model::simulate [file join $cases model_decks broken.sp] $folder $empty $empty $empty}

@@ -42,7 +42,6 @@ save valp#branch valn#branch
 let tstop = tsettle + twindow
 set levels = ( -40 -35 -30 -25 )
 echo "window $&tsettle $&tstop" > iip3.txt
-echo "levels $levels" >> iip3.txt
 
 * LEVELS
 * A fixed 4 ps step, 1/100 of the highest tone period, keeps the grid even so the products are
@@ -53,6 +52,7 @@ foreach level $levels
   tran 4p $&tstop 0 4p
   set table = iip3_{$level}.txt
   wrdata $table valp#branch valn#branch
+  echo "level_$level $level" >> iip3.txt
 end
 .endc
 .end

@@ -509,7 +509,9 @@ proc iip3_case {folder low high levels {fundamental_slope 1.0}} {
     file mkdir $folder
     set handle [open [file join $folder iip3.txt] w]
     puts $handle "window 5e-08 2.5e-07"
-    puts $handle "levels $levels"
+    foreach level $levels {
+        puts $handle "level_$level $level"
+    }
     close $handle
     set two_pi [expr {2 * acos(-1)}]
     foreach level $levels {

@@ -4,7 +4,10 @@ source [file join [file dirname [info script]] .. measure.tcl]
 set dir [measure::run_dir $argv]
 set records [measure::records [file join $dir iip3.txt]]
 lassign [measure::record $records window 2] start stop
-set levels [dict get $records levels]
+set levels {}
+foreach key [lsort [dict keys $records level_*]] {
+    lappend levels [measure::record $records $key]
+}
 if {[llength $levels] < 3} {
     error "three input levels are needed, got [llength $levels]"
 }

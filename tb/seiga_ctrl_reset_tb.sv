@@ -5,7 +5,7 @@ module seiga_ctrl_reset_tb;
 
     localparam realtime PERIOD = 31.25;      // 32 MHz
     localparam int RESET_CYCLES = 8;
-    localparam int AFTER_CYCLES = 400;
+    localparam int AFTER_CYCLES = 500;
 
     logic       clk = 1'b0;
     logic       rst_n;
@@ -64,13 +64,15 @@ module seiga_ctrl_reset_tb;
             end
         end
 
-        // A full test sequence after release, so that every state is entered once
+        // A sequence given up in its second slot, then a full one, so that every state is entered
         @(posedge clk) #9 rst_n = 1'b1;
         for (int k = 0; k < AFTER_CYCLES; k++) begin
             @(negedge clk);
             sample($sformatf("cycle %0d after release", k));
             if (k == 20) test_en = 1'b1;
-            if (k == 320) test_en = 1'b0;
+            if (k == 150) test_en = 1'b0;
+            if (k == 153) test_en = 1'b1;
+            if (k == 470) test_en = 1'b0;
         end
 
         $display("test_busy in %0d cycles and test_done in %0d after release", busy_cycles, done_cycles);

@@ -49,7 +49,7 @@ A pulse shorter than the synchroniser can be missed, or caught by one or two sam
 
 ## Reset test
 
-Every register and input of the reset test starts unknown. rst_n is asserted 5 ns into the run, before the first clock edge, and held for 8 cycles. gain and test_en stay unknown for the first 6 of them, which must not reach the outputs. The outputs are sampled 1 ns after assertion, at every falling edge in reset and for 400 cycles after release, in which a full test sequence runs (test_en high from cycle 20 to cycle 320). Each bit of en, sel, test_busy and test_done that is x or z counts in unknown_outputs.
+Every register and input of the reset test starts unknown. rst_n is asserted 5 ns into the run, before the first clock edge, and held for 8 cycles. gain and test_en stay unknown for the first 6 of them, which must not reach the outputs. The outputs are sampled 1 ns after assertion, at every falling edge in reset and for 500 cycles after release. In these test_en rises at cycle 20, falls at cycle 150 in the second slot, so the sequence passes through its ABORT cycle, rises again at cycle 153 for a full sequence and falls at cycle 470, so every state of the controller is entered. Each bit of en, sel, test_busy and test_done that is x or z counts in unknown_outputs.
 
 ## Results
 
@@ -58,7 +58,7 @@ From `signoff sim signoff/seiga.toml logic --corner typ` on revision 0a2ec4b, wi
 | Figure | Row | Limit | Result |
 | --- | --- | --- | --- |
 | failures | logic_bench | 0 | 0 of 2844 checks |
-| unknown_outputs | logic_reset | 0 | 0 of 4090 output bits |
+| unknown_outputs | logic_reset | 0 | 0 of 5090 output bits |
 
 The first run, on revision 16209cc, failed 8 checks of the break-before-make rule. The fix is described in the Design failures note, section Select open while an aborted branch switches.
 

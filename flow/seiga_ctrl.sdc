@@ -14,7 +14,9 @@ set_timing_derate -late 1.05 -net_delay
 set data_inputs [get_ports {gain[*]}]
 set data_outputs [get_ports {en[*] sel[*] test_busy test_done}]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {clk rst_n test_en gain[*]}]
-set_load 0.01 $data_outputs
+# Each output runs to the macro over about 50 fF of route into its selector or gate inputs, so
+# 0.1 pF covers both.
+set_load 0.1 $data_outputs
 
 # PORT BUDGETS
 # gain and the outputs are taken to be registered on clk outside the block, so each side outside

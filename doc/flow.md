@@ -37,7 +37,7 @@ ports only, since the layout is read flat.
 | clk | 31.25 ns (32 MHz), uncertainty 0.2 ns for setup and 0.05 ns for hold |
 | Derate | 0.95 early and 1.05 late, on cells and nets |
 | gain[3:0] | input delay 12.5 ns (40 % of the period) at most and 0 ns at least, driven by sg13g2_buf_4 |
-| en[3:0], sel[3:0], test_busy, test_done | output delay 12.5 ns at most and 0 ns at least, 10 fF load |
+| en[3:0], sel[3:0], test_busy, test_done | output delay 12.5 ns at most and 0 ns at least, 0.1 pF load (about 50 fF of route and the macro's selector inputs) |
 | test_en, rst_n | at most one period to their first flip-flops, clock latency ignored, no hold check |
 
 test_en is sampled by the two test_sync flip-flops before any logic reads it. rst_n asserts
@@ -58,17 +58,19 @@ like any other path.
   a metric or a slack is missing or is not a number. A slack of 1e6 ns or more means that nothing
   was constrained, and fails too.
 
-Run of revision 9b70df0 from a fresh clone, `make flow`, in 71 s on two threads:
+Run of revision 2a05662, `signoff sim signoff/seiga.toml flow --corner typ`, with the controller's
+ABORT state and the 0.1 pF output load:
 
 | Figure | Value | Limit |
 |---|---|---|
 | violations | 0 | at most 0 |
-| setup_slack_slow_ns | 16.9099 | at least 0 |
-| hold_slack_slow_ns | 0.3899 | at least 0 |
-| setup_slack_fast_ns | 17.8704 | at least 0 |
-| hold_slack_fast_ns | 0.1300 | at least 0 |
+| setup_slack_slow_ns | 16.802 | at least 0 |
+| hold_slack_slow_ns | 0.3928 | at least 0 |
+| setup_slack_fast_ns | 17.827 | at least 0 |
+| hold_slack_fast_ns | 0.1340 | at least 0 |
 
-The worst setup path at both corners runs from gain[3] to the en[2] register, inside its 12.5 ns
+The paths and cell counts below are from the first run, on revision 9b70df0 (before the ABORT state,
+with 10 fF on each output), in 71 s on two threads from a fresh clone. The worst setup path at both corners runs from gain[3] to the en[2] register, inside its 12.5 ns
 budget. The worst hold paths are test_last to mode[0] at slow and test_sync[1] to test_last at
 fast. The block has 177 cells, among them 26 flip-flops, 5 clock buffers and 37 buffers that the
 resizer added (port buffers, design repair and 9 hold buffers), on a die of 124 um by 124 um at

@@ -109,7 +109,8 @@ The project needs these tools, all found on the machine image of this team: `sig
 project's sign-off), ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, the IHP SG13G2 kit
 under `$PDK_ROOT`, Tcl with tcllib and GNU make, for the layout Magic and the klayout module
 of `$PYTHON_EXE`, and for the logic flow OpenROAD, Yosys and OpenROAD-flow-scripts under
-`$FLOW_HOME`. `.ci/run` installs the Debian packages among them (make, tcl, tcllib) and fails
+`$FLOW_HOME`. `make plots` also needs gnuplot (the Debian package gnuplot-nox), which CI does not
+use. `.ci/run` installs the Debian packages among them (make, tcl, tcllib) and fails
 when one of the others is missing.
 
 Only a `SIGNOFF PASS` on the last line of `signoff run` is signed off. `SIGNOFF OPEN` means that
@@ -125,7 +126,7 @@ make test    # tests: measurement tests, then signoff run whole on every configu
 ```
 
 `.ci/run` runs `make test` and prints its run time. One bench at one corner runs as
-`signoff sim signoff/seiga.toml BENCH --corner typ`. Two make targets run outside CI and their
+`signoff sim signoff/seiga.toml BENCH --corner typ`. These make targets run outside CI and their
 results are recorded in doc/:
 
 | Target | Runs | Record |
@@ -133,6 +134,10 @@ results are recorded in doc/:
 | `make cmfb-poles` | the pole read-outs of the CMFB loop, schematic, fast_cold and slow_hot | doc/cmfb.md |
 | `make crossings` | each short bench at the crossings of passives against transistors | doc/crossings.md |
 | `make core-compare` | pin capacitance and Gm of the core alone at typ, schematic against two extractions | doc/layout.md |
+| `make iip3` | two tones at 2.440 and 2.445 GHz, schematic at typ, IIP3 from line fits over four levels | doc/datasheet.md |
+| `make plots` | the datasheet's curves at typ on the extracted core, drawn by gnuplot into doc/datasheet/ | doc/datasheet.md |
+| `make model-params` | the model bench at typ, its parameter file kept as model/seiga_lnta_typ.params for the logic bench | doc/model.md |
+| `make logic-bench` | the logic bench and reset test outside signoff | doc/logic.md |
 
 The core, lnta_core, is drawn by one Magic script on the kit's device generators, and every row of
 the macro runs on its extraction while the other blocks stay schematic. `make layout` writes
@@ -149,6 +154,8 @@ its picture, doc/lnta_core_layout.png.
 `make flow` places and routes seiga_ctrl with the kit's stock OpenROAD flow and prints its
 violations and its slack at the slow and fast corners, and `make test` runs it as the bench flow.
 
-The design notes are in doc/: the drawn core (layout.md), the CMFB loop (cmfb.md), the crossings (crossings.md), the logic flow (flow.md), the design
-failures met on the way with their causes and fixes (design_failures.md), and the design reviews
-with each failing case and the run that covers it (design_review.rst).
+The datasheet is doc/datasheet.md. The design notes are in doc/: the drawn core (layout.md), the
+CMFB loop (cmfb.md), the crossings (crossings.md), the real-number model (model.md), the logic
+bench (logic.md), the logic flow (flow.md), the design failures met on the way with their causes
+and fixes (design_failures.md), and the design reviews with each failing case and the run that
+covers it (design_review.rst).

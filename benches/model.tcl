@@ -6,9 +6,13 @@ namespace eval model {
     variable decks [file join $root benches model]
     variable frequency 2.44e9
     variable codes {1 2 3 4 5 6 7 8}
+    variable bias_codes {0 1 2 3 4 5 6 7 8}
+    variable balance_codes {1 2 4 8}
     variable pins {gnp gpp gnn gpn op on}
     variable gates {gnp gpp gnn gpn}
     variable outputs {op on}
+    variable lines {vbn vcn vcp vbt}
+    variable branch_nets {vcn0 vcn1 vcn2 vcn3 vcp0 vcp1 vcp2 vcp3}
     variable bias_nets {gnp gpp gnn gpn outp_i outn_i vcn0 vcn1 vcn2 vcn3 vcp0 vcp1 vcp2 vcp3 vbn vbp vcp vbt}
     variable parameters {gu_n gu_p phase_pn_deg hin_np hin_pp hin_nn hin_pn hout_1 hout_2 hout_3 hout_4
         hout_5 hout_6 hout_7 hout_8 in_core in_load vn_gate i_replica}
@@ -38,24 +42,87 @@ proc model::write_file {path text} {
 }
 
 # BIAS
-# The macro's operating point of each code, as a dict of net to the list of its voltages at codes 1 to 8
-proc model::bias {records} {
-    variable codes
-    variable bias_nets
+# The mirror's lines and the supply, as a dict of net to voltage
+proc model::mirror_lines {records} {
+    variable lines
     set result [dict create]
-    foreach net $bias_nets {
+    foreach net [concat $lines vdd] {
+        dict set result $net [measure::record $records line.$net]
+    }
+    return $result
+}
+
+# The switches' branch lines, as a dict of net to the list of its voltages at codes 0 to 8
+proc model::branch_lines {records} {
+    variable bias_codes
+    variable branch_nets
+    set result [dict create]
+    foreach net $branch_nets {
         set values {}
-        foreach code $codes {
-            lappend values [measure::record $records bias$code.$net]
+        foreach code $bias_codes {
+            lappend values [measure::record $records branch$code.$net]
         }
         dict set result $net $values
     }
     return $result
 }
 
+# The vbp of a balance sweep at which the current out of the held outputs crosses zero, between the
+# two points around it. A sweep that crosses never or more than once stops the bench.
+proc model::balance_point {table} {
+    set sweep [measure::column $table v-sweep]
+    set current [measure::column $table current]
+    set found {}
+    for {set index 1} {$index < [llength $sweep]} {incr index} {
+        set before [lindex $current $index-1]
+        set after [lindex $current $index]
+        if {($before < 0) != ($after < 0)} {
+            set start [lindex $sweep $index-1]
+            lappend found [expr {$start + ([lindex $sweep $index] - $start) * $before / double($before - $after)}]
+        }
+    }
+    if {[llength $found] != 1} {
+        error "the current out of the outputs crosses zero [llength $found] times in the vbp sweep"
+    }
+    return [lindex $found 0]
+}
+
+# vbp of each code of the balance run, from its tables in the run folder
+proc model::balance {folder} {
+    variable balance_codes
+    set result [dict create]
+    foreach code $balance_codes {
+        dict set result $code [balance_point [measure::table [file join $folder balance$code.txt]]]
+    }
+    return $result
+}
+
+# Bias of every later deck at codes 0 to 8: the gates on vbn and vbp, the outputs at VDD/2 and the
+# branch lines of the code
+proc model::bias {lines branches vbp} {
+    variable bias_codes
+    variable bias_nets
+    set repeat [llength $bias_codes]
+    set half [expr {[dict get $lines vdd] / 2.0}]
+    set constant [dict create gnp [dict get $lines vbn] gnn [dict get $lines vbn] gpp $vbp gpn $vbp \
+        outp_i $half outn_i $half vbn [dict get $lines vbn] vbp $vbp vcp [dict get $lines vcp] \
+        vbt [dict get $lines vbt]]
+    set result [dict create]
+    foreach net $bias_nets {
+        if {[dict exists $constant $net]} {
+            dict set result $net [lrepeat $repeat [dict get $constant $net]]
+        } else {
+            dict set result $net [dict get $branches $net]
+        }
+    }
+    return $result
+}
+
 # A parameter that follows the code as the decks step it with alterparam code=N
-proc model::code_param {name values} {
-    variable codes
+proc model::code_param {name values {codes {}}} {
+    if {[llength $codes] == 0} {
+        set codes $model::codes
+    }
     if {[llength $values] != [llength $codes]} {
         error "parameter $name needs [llength $codes] values, not [llength $values]"
     }
@@ -66,10 +133,22 @@ proc model::code_param {name values} {
     return ".param $name = {$text}"
 }
 
+# Nets of the same voltage at every code become plain parameters, and the code parameter is set only
+# where a net follows it
 proc model::bias_include {bias} {
-    set lines [list ".param code=8"]
+    variable bias_codes
+    set lines {}
+    set stepped 0
     dict for {net values} $bias {
-        lappend lines [code_param $net $values]
+        if {[llength [lsort -unique -real $values]] == 1} {
+            lappend lines [format ".param %s = %.9g" $net [lindex $values 0]]
+        } else {
+            lappend lines [code_param $net $values $bias_codes]
+            set stepped 1
+        }
+    }
+    if {$stepped} {
+        set lines [linsert $lines 0 ".param code=8"]
     }
     return [join $lines "\n"]
 }
@@ -536,14 +615,21 @@ proc model::main {} {
     set macro [file join $folder macro.spice]
     write_file $macro [macro_subckt [file join $root cells seiga_lnta.spice]]
     set run [list $folder $header $netlist $macro]
-    foreach name {bias core couple core_noise output replica macro macro_noise macro_test} {
+    foreach name {mirror switches balance core couple core_noise output replica macro macro_noise macro_test} {
         set deck($name) [file join $decks $name.sp]
     }
 
-    # BLOCK RUNS
-    set bias [bias [simulate $deck(bias) {*}$run]]
-    write_file [file join $folder bias.inc] [bias_include $bias]
+    # BIAS RUNS
+    set lines [mirror_lines [simulate $deck(mirror) {*}$run]]
+    write_file [file join $folder lines.inc] [bias_include [dict remove $lines vdd]]
+    set branches [branch_lines [simulate $deck(switches) {*}$run]]
+    write_file [file join $folder branches.inc] [bias_include $branches]
+    simulate $deck(balance) {*}$run
+    set balance [balance $folder]
+    set vbp [dict get $balance 8]
+    write_file [file join $folder bias.inc] [bias_include [bias $lines $branches $vbp]]
 
+    # BLOCK RUNS
     set core [simulate $deck(core) {*}$run]
     set values [core_parameters $core]
     write_file [file join $folder admittance.inc] [admittance_include $core [unit_gm $core n] [unit_gm $core p]]
@@ -584,6 +670,13 @@ proc model::main {} {
         measure::print circuit_itest${branch}_ua [expr {$current * 1e6}]
         measure::print itest${branch}_ratio [expr {$modelled / $current}]
     }
+
+    # BIAS FIGURES
+    measure::print vbp_mv [expr {$vbp * 1e3}]
+    set spread [lsort -real [dict values $balance]]
+    measure::print vbp_spread_uv [expr {([lindex $spread end] - [lindex $spread 0]) * 1e6}]
+
+    # PARAMETER FIGURES
     measure::print gu_ms [expr {[dict get $model gu] * 1e3}]
     measure::print hin [dict get $model hin]
     measure::print gu_n_ms [expr {[dict get $values gu_n] * 1e3}]

@@ -10,21 +10,44 @@ proc case_records {name file} {
 }
 
 # BIAS
-set records [dict create]
-foreach code {1 2 3 4 5 6 7 8} {
-    foreach net $model::bias_nets {
-        dict set records bias$code.$net [expr {$code * 0.1}]
-    }
-}
-set bias [model::bias $records]
-near "bias of vbn at code 3" [lindex [dict get $bias vbn] 2] 0.3 1e-12
-near "bias of outp_i at code 8" [lindex [dict get $bias outp_i] end] 0.8 1e-12
-dict unset records bias5.vcp2
-fails "bias with a code missing" {model::bias $records}
+set lines [model::mirror_lines [case_records model_bias_known mirror.txt]]
+near "mirror vcn" [dict get $lines vcn] 0.79 1e-12
+near "mirror supply" [dict get $lines vdd] 1.2 1e-12
+fails "mirror with a line missing" {model::mirror_lines [case_records model_bias_missing_line mirror.txt]}
+set branches [model::branch_lines [case_records model_bias_known switches.txt]]
+near "vcn3 at code 4" [lindex [dict get $branches vcn3] 4] 0.787 1e-12
+near "vcn1 parked at code 2" [lindex [dict get $branches vcn1] 2] 0 1e-12
+near "vcp0 parked at code 0" [lindex [dict get $branches vcp0] 0] 1.2 1e-12
+near "vcp0 at code 8" [lindex [dict get $branches vcp0] 8] 0.44 1e-12
+fails "switches with a code missing" {model::branch_lines [case_records model_bias_missing_code switches.txt]}
+
+set vbp [model::balance [file join $cases model_balance_known]]
+near "balance at code 8" [dict get $vbp 8] 0.7246 1e-7
+near "balance at code 1" [dict get $vbp 1] 0.7243 1e-7
+near "balance rising through zero" \
+    [model::balance_point [dict create v-sweep {0.70 0.71 0.72 0.73} current {-3e-5 -1e-5 3e-5 4e-5}]] 0.7125 1e-12
+fails "balance with a word in a table" {model::balance [file join $cases model_balance_garbled]}
+fails "balance crossing twice" {model::balance [file join $cases model_balance_twice]}
+fails "balance that never crosses" {model::balance_point [dict create v-sweep {0.70 0.71 0.72} current {1e-5 2e-5 3e-5}]}
+fails "balance without its tables" {model::balance [file join $cases model_bias_known]}
+
+set bias [model::bias $lines $branches 0.7246]
+near "pCS gates at vbp" [lindex [dict get $bias gpn] 3] 0.7246 1e-12
+near "nCS gates at vbn" [lindex [dict get $bias gnp] 0] 0.48 1e-12
+near "outputs at VDD/2" [lindex [dict get $bias outn_i] 5] 0.6 1e-12
+near "vcn2 at code 6" [lindex [dict get $bias vcn2] 6] 0.788 1e-12
+near "vbt at code 1" [lindex [dict get $bias vbt] 1] 0.43 1e-12
+set text [model::bias_include $bias]
+report [string match ".param code=8\n*" $text] "bias include sets the code" $text
+report [regexp {\n\.param vbp = 0\.7246\n} $text] "vbp as a plain parameter" $text
+report [regexp {\n\.param vcn1 = \{code == 0 \? 0 : code == 1 \? 0\.789 : code == 2 \? 0 : } $text] "vcn1 by code from 0" $text
+set text [model::bias_include [dict remove $lines vdd]]
+report [expr {$text eq ".param vbn = 0.48\n.param vcn = 0.79\n.param vcp = 0.44\n.param vbt = 0.43"}] "mirror lines alone set no code" $text
 set text [model::code_param vbn {1 2 3 4 5 6 7 8}]
 report [expr {$text eq ".param vbn = {code == 1 ? 1 : code == 2 ? 2 : code == 3 ? 3 : code == 4 ? 4 : code == 5 ? 5 : code == 6 ? 6 : code == 7 ? 7 : 8}"}] \
     "parameter that follows the code" $text
 fails "parameter with seven codes" {model::code_param vbn {1 2 3 4 5 6 7}}
+fails "parameter of codes 0 to 8 with eight values" {model::code_param vbn {1 2 3 4 5 6 7 8} $model::bias_codes}
 
 # CORE
 set core [case_records model_core_known core.txt]

@@ -1,9 +1,9 @@
-Seiga model bench: admittances and transconductance of the extracted core at the macro's bias
+Seiga model bench: admittances and transconductance of the extracted core at the bias of the block runs
 .include bias.inc
 
 * HELD PINS
-* Every pin of the core sits on a source at the macro's operating point of the code. The drive
-* parameters put 1 V of AC on one pin at a time.
+* Every pin of the core sits on a source at the bias that the block runs give for the code. The
+* drive parameters put 1 V of AC on one pin at a time.
 .param agnp=0 agpp=0 agnn=0 agpn=0 aop=0 aon=0
 Vdd vdd 0 {vdd}
 Vgnp gnp 0 dc {gnp} ac {agnp}

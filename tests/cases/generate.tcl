@@ -245,6 +245,51 @@ flow_case flow_route_disagrees [dict create 5_2_route.json [lmap line $route_met
 flow_case flow_unconstrained [dict create timing_slow.log [timing_log 1e+30 0.2345]]
 
 # MODEL
+# Bias: the mirror gives vbn 0.48, vcn 0.79, vcp 0.44 and vbt 0.43 V from a 1.2 V supply. An
+# enabled branch k has vcn at 0.79 - 0.001 k and vcp at 0.44, a disabled one 0 and 1.2 V.
+set lines {"line.vdd 1.2" "line.vbn 0.48" "line.vcn 0.79" "line.vcp 0.44" "line.vbt 0.43"}
+write_case model_bias_known mirror.txt $lines
+write_case model_bias_missing_line mirror.txt [without $lines "line.vcp *"]
+set lines {"codes 0 1 2 3 4 5 6 7 8"}
+foreach code {0 1 2 3 4 5 6 7 8} {
+    set enables [list [expr {$code >= 8}] [expr {$code >= 8 || $code % 2}] [expr {$code >= 8 || ($code / 2) % 2}] \
+        [expr {$code >= 4}]]
+    foreach line {vcn vcp} {
+        foreach branch {0 1 2 3} enabled $enables {
+            if {$line eq "vcn"} {
+                set value [expr {$enabled ? 0.79 - 0.001 * $branch : 0}]
+            } else {
+                set value [expr {$enabled ? 0.44 : 1.2}]
+            }
+            lappend lines "branch$code.$line$branch [number $value]"
+        }
+    }
+}
+write_case model_bias_known switches.txt $lines
+write_case model_bias_missing_code switches.txt [without $lines "branch3.*"]
+
+# Balance: the current out of the outputs falls through zero at a vbp of 0.7243 + 0.0001 k V at
+# code 2^k, 20 mA/V about that point with a curvature that the 1 mV steps make negligible. The
+# garbled case has a word in code 4's table, and the double case crosses twice at code 1.
+proc balance_table {zero {twice 0}} {
+    set lines {" v-sweep         current        "}
+    for {set step 0} {$step <= 1000} {incr step} {
+        set vbp [expr {0.2 + 0.001 * $step}]
+        set current [expr {-0.02 * ($vbp - $zero) - 0.001 * ($vbp - $zero) ** 2}]
+        if {$twice} {
+            set current [expr {$current * ($vbp - 0.9)}]
+        }
+        lappend lines " [format %.8e $vbp] [format %.8e $current]"
+    }
+    return $lines
+}
+foreach code {1 2 4 8} k {0 1 2 3} {
+    set table [balance_table [expr {0.7243 + 0.0001 * $k}]]
+    write_case model_balance_known balance$code.txt $table
+    write_case model_balance_garbled balance$code.txt [expr {$code == 4 ? [lreplace $table 300 300 " 5.00000000e-01 abc"] : $table}]
+    write_case model_balance_twice balance$code.txt [expr {$code == 1 ? [balance_table 0.7243 1] : $table}]
+}
+
 # Core: each gate drives only the output of its own leg. An nCS gate gives 10 mS into its output
 # and a pCS gate 8 mS turned by -30 degrees, so a unit pair has 0.625 and 0.5 mS and the pCS path
 # lags by 30 degrees. The nCS gates load 450 fF with 0.8 mS and the pCS gates 630 fF with 1.3 mS,

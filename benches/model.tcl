@@ -8,14 +8,16 @@ namespace eval model {
     variable codes {1 2 3 4 5 6 7 8}
     variable bias_codes {0 1 2 3 4 5 6 7 8}
     variable balance_codes {1 2 4 8}
+    variable step_codes {1 2 4}
     variable pins {gnp gpp gnn gpn op on}
     variable gates {gnp gpp gnn gpn}
     variable outputs {op on}
     variable lines {vbn vcn vcp vbt}
     variable branch_nets {vcn0 vcn1 vcn2 vcn3 vcp0 vcp1 vcp2 vcp3}
     variable bias_nets {gnp gpp gnn gpn outp_i outn_i vcn0 vcn1 vcn2 vcn3 vcp0 vcp1 vcp2 vcp3 vbn vbp vcp vbt}
-    variable parameters {gu_n gu_p phase_pn_deg hin_np hin_pp hin_nn hin_pn hout_1 hout_2 hout_3 hout_4
-        hout_5 hout_6 hout_7 hout_8 in_core in_load vn_gate i_replica}
+    variable parameters {gu_n gu_p phase_pn_deg g_leak phase_leak_deg hin_np hin_pp hin_nn hin_pn hout_1
+        hout_2 hout_3 hout_4 hout_5 hout_6 hout_7 hout_8 in_core in_load vn_gate i_replica}
+    variable phases {phase_pn_deg phase_leak_deg}
     variable osdi {psp103.osdi psp103_nqs.osdi r3_cmc.osdi mosvar.osdi}
     variable quiet 0
 }
@@ -165,14 +167,37 @@ proc model::currents {records code pin} {
     return $result
 }
 
-# Differential transconductance of one unit pair, i_dm out of the outputs over v_dm across the two
-# gates of a path, for the nCS (n) and pCS (p) paths at code 8
-proc model::unit_gm {records path} {
-    set plus [currents $records 8 g${path}p]
-    set minus [currents $records 8 g${path}n]
+# Differential transconductance of the whole core at the code, i_dm out of the outputs over v_dm
+# across the two gates of a path, for the nCS (n) and pCS (p) paths
+proc model::path_gm {records code path} {
+    set plus [currents $records $code g${path}p]
+    set minus [currents $records $code g${path}n]
     set into [measure::csub [measure::csub [dict get $plus op] [dict get $minus op]] \
         [measure::csub [dict get $plus on] [dict get $minus on]]]
-    cscale $into [expr {-1.0 / 4.0 / 8.0}]
+    cscale $into -0.25
+}
+
+# One unit pair (one unit a leg) at code 8
+proc model::unit_gm {records path} {
+    cscale [path_gm $records 8 $path] 0.125
+}
+
+# One disabled unit pair at code 0
+proc model::leak_gm {records path} {
+    cscale [path_gm $records 0 $path] 0.125
+}
+
+# The two paths together, as the input drives them
+proc model::core_gm {records code} {
+    measure::cadd [path_gm $records $code n] [path_gm $records $code p]
+}
+
+# How far n gu + (8 - n) g_leak lies from the core's own transconductance at code n, in dB
+proc model::core_fit_db {records code} {
+    set unit [measure::cadd [unit_gm $records n] [unit_gm $records p]]
+    set leak [measure::cadd [leak_gm $records n] [leak_gm $records p]]
+    set fitted [measure::cadd [cscale $unit $code] [cscale $leak [expr {8 - $code}]]]
+    gm_error_db [measure::cmag $fitted] [measure::cmag [core_gm $records $code]]
 }
 
 # Short-circuit admittance matrix among the given pins at the code, as a dict of "row column"
@@ -333,12 +358,19 @@ proc model::own_noise {records key} {
 }
 
 # PARAMETERS
+# Phase of b against a in degrees, from -180 to 180
+proc model::phase_between {a b} {
+    set phase [expr {[measure::cphase_deg $b] - [measure::cphase_deg $a]}]
+    expr {$phase - 360.0 * round($phase / 360.0)}
+}
+
 proc model::core_parameters {records} {
     set gu_n [unit_gm $records n]
     set gu_p [unit_gm $records p]
-    set phase [expr {[measure::cphase_deg $gu_p] - [measure::cphase_deg $gu_n]}]
-    set phase [expr {$phase - 360.0 * round($phase / 360.0)}]
-    dict create gu_n [measure::cmag $gu_n] gu_p [measure::cmag $gu_p] phase_pn_deg $phase
+    set leak [measure::cadd [leak_gm $records n] [leak_gm $records p]]
+    dict create gu_n [measure::cmag $gu_n] gu_p [measure::cmag $gu_p] \
+        phase_pn_deg [phase_between $gu_n $gu_p] g_leak [measure::cmag $leak] \
+        phase_leak_deg [phase_between [measure::cadd $gu_n $gu_p] $leak]
 }
 
 proc model::core_noise_parameters {records} {
@@ -387,9 +419,10 @@ proc model::replica_parameters {records} {
     dict create i_replica $current
 }
 
-# Every parameter once, each a finite positive number but the phase
+# Every parameter once, each a finite positive number but the phases
 proc model::check_parameters {values} {
     variable parameters
+    variable phases
     foreach name $parameters {
         if {![dict exists $values $name]} {
             error "parameter $name is missing"
@@ -398,7 +431,7 @@ proc model::check_parameters {values} {
         if {![string is double -strict $value] || $value != $value || abs($value) > 1e30} {
             error "parameter $name is not a number: $value"
         }
-        if {$name ne "phase_pn_deg" && $value <= 0} {
+        if {$name ni $phases && $value <= 0} {
             error "parameter $name is not positive: $value"
         }
     }
@@ -465,11 +498,11 @@ proc model::gm_error_db {model circuit} {
     expr {20.0 * log10(double($model) / $circuit)}
 }
 
-# The model's read-back of its Gm, noise, unit transconductance and divider at code 8, and of its
-# test currents
+# The model's read-back of its Gm, noise, unit transconductance and divider at code 8, of its Gm
+# at codes 1, 2 and 4 and of its test currents
 proc model::model_figures {records} {
     set result [dict create]
-    foreach name {gm vnoise gu hin} {
+    foreach name {gm vnoise gu hin gm1 gm2 gm4} {
         dict set result $name [measure::record $records $name]
     }
     foreach branch {0 1 2 3} {
@@ -605,6 +638,7 @@ proc model::environment {name} {
 proc model::main {} {
     variable root
     variable decks
+    variable step_codes
     set folder [environment SIGNOFF_DIR]
     set header [environment SIGNOFF_HEADER]
     set netlist [environment SIGNOFF_NETLIST]
@@ -659,6 +693,9 @@ proc model::main {} {
     measure::print gm_err_db [gm_error_db $model_gm $circuit_gm]
     measure::print model_gm_ms [expr {$model_gm * 1e3}]
     measure::print circuit_gm_ms [expr {$circuit_gm * 1e3}]
+    foreach code $step_codes {
+        measure::print model_gm${code}_err_db [measure::step_error_db [dict get $model gm$code] $model_gm $code]
+    }
     set model_vn [dict get $model vnoise]
     set circuit_vn [expr {sqrt($circuit_noise) / $circuit_gm}]
     measure::print model_vn_nv [expr {$model_vn * 1e9}]
@@ -682,6 +719,11 @@ proc model::main {} {
     measure::print gu_n_ms [expr {[dict get $values gu_n] * 1e3}]
     measure::print gu_p_ms [expr {[dict get $values gu_p] * 1e3}]
     measure::print phase_pn_deg [dict get $values phase_pn_deg]
+    measure::print g_leak_us [expr {[dict get $values g_leak] * 1e6}]
+    measure::print phase_leak_deg [dict get $values phase_leak_deg]
+    foreach code $step_codes {
+        measure::print core_fit${code}_db [core_fit_db $core $code]
+    }
     foreach name {hin_np hin_pp hin_nn hin_pn hout_1 hout_2 hout_4 hout_8} {
         measure::print $name [dict get $values $name]
     }

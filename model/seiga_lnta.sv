@@ -19,6 +19,8 @@ module seiga_lnta_model #(
     real gu_n;           // nCS path, S
     real gu_p;           // pCS path, S
     real phase_pn_deg;   // phase of the pCS path against the nCS path, degrees
+    real g_leak;         // one disabled unit pair, gate to held output, S
+    real phase_leak_deg; // phase of g_leak against gu, degrees
     real hin_np;         // pin-to-gate divider of each gate line
     real hin_pp;
     real hin_nn;
@@ -29,7 +31,7 @@ module seiga_lnta_model #(
     real vn_gate;        // gate bias noise at the gates, V/sqrt(Hz)
     real i_replica;      // atest current of one replica unit, A
 
-    real gu, hin, hin_n, hin_p, cos_pn;
+    real gu, hin, hin_n, hin_p, cos_pn, leak_re, leak_im;
     integer n;
     logic loaded = 1'b0;
 
@@ -38,7 +40,7 @@ module seiga_lnta_model #(
     initial begin
         reg [8*256-1:0] path, line;
         reg [8*32-1:0]  name, rest;
-        reg [18:0]      seen;
+        reg [20:0]      seen;
         integer fd, count, index;
         real value;
 
@@ -56,25 +58,27 @@ module seiga_lnta_model #(
             if (count <= 0 || name == "#") continue;
             if (count != 2) $fatal(1, "model: unreadable line '%0s' in %0s", line, path);
             case (name)
-                "gu_n":         begin gu_n          = value; index =  0; end
-                "gu_p":         begin gu_p          = value; index =  1; end
-                "phase_pn_deg": begin phase_pn_deg  = value; index =  2; end
-                "hin_np":       begin hin_np        = value; index =  3; end
-                "hin_pp":       begin hin_pp        = value; index =  4; end
-                "hin_nn":       begin hin_nn        = value; index =  5; end
-                "hin_pn":       begin hin_pn        = value; index =  6; end
-                "hout_1":       begin hout[1]       = value; index =  7; end
-                "hout_2":       begin hout[2]       = value; index =  8; end
-                "hout_3":       begin hout[3]       = value; index =  9; end
-                "hout_4":       begin hout[4]       = value; index = 10; end
-                "hout_5":       begin hout[5]       = value; index = 11; end
-                "hout_6":       begin hout[6]       = value; index = 12; end
-                "hout_7":       begin hout[7]       = value; index = 13; end
-                "hout_8":       begin hout[8]       = value; index = 14; end
-                "in_core":      begin in_core       = value; index = 15; end
-                "in_load":      begin in_load       = value; index = 16; end
-                "vn_gate":      begin vn_gate       = value; index = 17; end
-                "i_replica":    begin i_replica     = value; index = 18; end
+                "gu_n":           begin gu_n           = value; index =  0; end
+                "gu_p":           begin gu_p           = value; index =  1; end
+                "phase_pn_deg":   begin phase_pn_deg   = value; index =  2; end
+                "g_leak":         begin g_leak         = value; index =  3; end
+                "phase_leak_deg": begin phase_leak_deg = value; index =  4; end
+                "hin_np":         begin hin_np         = value; index =  5; end
+                "hin_pp":         begin hin_pp         = value; index =  6; end
+                "hin_nn":         begin hin_nn         = value; index =  7; end
+                "hin_pn":         begin hin_pn         = value; index =  8; end
+                "hout_1":         begin hout[1]        = value; index =  9; end
+                "hout_2":         begin hout[2]        = value; index = 10; end
+                "hout_3":         begin hout[3]        = value; index = 11; end
+                "hout_4":         begin hout[4]        = value; index = 12; end
+                "hout_5":         begin hout[5]        = value; index = 13; end
+                "hout_6":         begin hout[6]        = value; index = 14; end
+                "hout_7":         begin hout[7]        = value; index = 15; end
+                "hout_8":         begin hout[8]        = value; index = 16; end
+                "in_core":        begin in_core        = value; index = 17; end
+                "in_load":        begin in_load        = value; index = 18; end
+                "vn_gate":        begin vn_gate        = value; index = 19; end
+                "i_replica":      begin i_replica      = value; index = 20; end
                 default: $fatal(1, "model: unknown parameter %0s in %0s", name, path);
             endcase
             if (seen[index]) $fatal(1, "model: %0s given twice in %0s", name, path);
@@ -90,19 +94,23 @@ module seiga_lnta_model #(
         gu  = $sqrt(gu_n * gu_n + gu_p * gu_p + 2.0 * gu_n * gu_p * cos_pn);
         hin = $sqrt(gu_n * gu_n * hin_n * hin_n + gu_p * gu_p * hin_p * hin_p
                     + 2.0 * gu_n * hin_n * gu_p * hin_p * cos_pn) / gu;
+        leak_re = g_leak * $cos(phase_leak_deg * 3.14159265358979 / 180.0);
+        leak_im = g_leak * $sin(phase_leak_deg * 3.14159265358979 / 180.0);
         loaded = 1'b1;
     end
 
     // TRANSFER
-    // Gm(n) = n gu Hin Hout(n), with n the enabled units of a leg
+    // Gm(n) = |n gu + (8 - n) g_leak| Hin Hout(n), with n the enabled units of a leg
     always @(en or sel or vin or loaded) begin
         n = en[0] + en[1] + 2 * en[2] + 4 * en[3];
 
+        // At code 0 the macro passes only the leak of its disabled units, which no receive
+        // code uses, so Gm is taken as zero there.
         if (!loaded || n == 0) begin
             gm     = 0.0;
             vnoise = 0.0;
         end else begin
-            gm = n * gu * hin * hout[n];
+            gm = $sqrt((n * gu + (8 - n) * leak_re) ** 2 + ((8 - n) * leak_im) ** 2) * hin * hout[n];
 
             // The core's channel noise power scales with the enabled units, and the
             // gate bias noise reaches the gates through the divider.

@@ -58,6 +58,18 @@ near "unit pair, pCS path" [measure::cmag $gu_p] 5e-4 1e-12
 near "unit pair, current out of the outputs" [lindex $gu_n 0] -6.25e-4 1e-12
 set parameters [model::core_parameters $core]
 near "pCS path phase" [dict get $parameters phase_pn_deg] -30 1e-6
+
+# A disabled unit pair is -10j uS on each path, and gu = -(1.0580 - 0.25j) mS
+set leak_n [model::leak_gm $core n]
+near "leak of the nCS path, real" [lindex $leak_n 0] 0 1e-15
+near "leak of the nCS path, imaginary" [lindex $leak_n 1] -1e-5 1e-15
+near "leak of a unit pair" [dict get $parameters g_leak] 2e-5 1e-15
+set gu_angle [expr {180.0 - atan(2.5e-4 / (6.25e-4 + 5e-4 * cos(acos(-1) / 6))) * 180.0 / acos(-1)}]
+near "leak phase against gu" [dict get $parameters phase_leak_deg] [expr {-90.0 - $gu_angle + 360.0}] 1e-6
+near "core fit at code 1" [model::core_fit_db $core 1] 0 1e-7
+near "core fit at code 2" [model::core_fit_db $core 2] 0 1e-7
+near "core fit at code 4, 1 % high" [model::core_fit_db $core 4] [expr {-20 * log10(1.01)}] 1e-7
+fails "core without its leak drive" {model::core_parameters [case_records model_core_missing_leak core.txt]}
 fails "core with a code missing" {model::admittance [case_records model_core_missing_code core.txt] 5 {op on}}
 fails "core garbled" {case_records model_core_garbled core.txt}
 
@@ -132,11 +144,16 @@ set known [file join $cases model_parameters_known seiga_lnta.params]
 set values [model::read_parameters $known]
 near "parameter file, gu_p" [dict get $values gu_p] 5e-4 0
 near "parameter file, hout_3" [dict get $values hout_3] 0.75 1e-12
-foreach case {missing garbled twice} {
+near "parameter file, g_leak" [dict get $values g_leak] 1e-4 0
+foreach case {missing garbled twice no_leak} {
     fails "parameter file $case" [list model::read_parameters [file join $cases model_parameters_$case seiga_lnta.params]]
 }
 set text [model::parameter_text $values {"first line" "second line"}]
 report [string match "# first line\n# second line\ngu_n 0.001\n*" $text] "parameter text" $text
+report [string match "*\nphase_pn_deg 60\ng_leak 0.0001\nphase_leak_deg 60\nhin_np 0.9\n*" $text] "leak after the unit pairs" $text
+set text [model::parameter_text [dict replace $values phase_leak_deg -120] {}]
+report [string match "*\nphase_leak_deg -120\n*" $text] "parameter text with a negative leak phase" $text
+fails "parameter text with a negative leak" {model::parameter_text [dict replace $values g_leak -1e-4] {}}
 fails "parameter text with a negative divider" {model::parameter_text [dict replace $values hin_nn -0.9] {}}
 fails "parameter text with an unknown name" {model::parameter_text [dict replace $values gain 2] {}}
 
@@ -154,7 +171,16 @@ set noise [expr {sqrt((1e-22 * 0.64 + 25e-24) / ($gm * $gm) + (1e-10 * sqrt(1.75
 near "model noise at code 8" [dict get $figures vnoise] $noise 1e-16
 near "model test current of branch 0" [dict get $figures iatest0] 2e-5 1e-15
 near "model test current of branch 3" [dict get $figures iatest3] 8e-5 1e-15
-foreach case {missing garbled twice} {
+
+# At code n the unit pairs give n gu and the disabled ones (8 - n) 0.1 mS 60 degrees ahead
+set gu [expr {sqrt(1.75) * 1e-3}]
+foreach code {1 2 4} {
+    set leak [expr {(8 - $code) * 1e-4}]
+    set sum [expr {hypot($code * $gu + $leak * 0.5, $leak * sqrt(0.75))}]
+    set expected [expr {$sum * $paths / $gu * (0.8 - 0.01 * (8 - $code))}]
+    near "model gm at code $code" [dict get $figures gm$code] $expected 1e-12
+}
+foreach case {missing garbled twice no_leak} {
     set folder [file join $scratch model_$case]
     file mkdir $folder
     fails "model with a parameter file $case" [list model::run_model $folder [file join $cases model_parameters_$case seiga_lnta.params]]

@@ -24,16 +24,20 @@ Vcp3 vcp3 0 {vcp3}
 XCORE gnp gpp gnn gpn outp_i outn_i vcn0 vcn1 vcn2 vcn3 vcp0 vcp1 vcp2 vcp3 vdd 0 lnta_core
 
 .control
-echo "codes 1 2 3 4 5 6 7 8" > core.txt
+echo "codes 0 1 2 3 4 5 6 7 8" > core.txt
 
 * DRIVES
 * A record holds the complex current into each pin, gnp gpp gnn gpn outp_i outn_i, for 1 V on the
 * driven pin. A source's current flows from its + node through it, so the current into a pin is
-* minus the current of the source on it. The gates are driven at code 8 only.
-foreach code 1 2 3 4 5 6 7 8
-  set pins = ( op on )
-  if $code = 8
-    set pins = ( gnp gpp gnn gpn op on )
+* minus the current of the source on it. The gates are driven at codes 0, 1, 2, 4 and 8, the
+* outputs at codes 1 to 8.
+foreach code 0 1 2 3 4 5 6 7 8
+  set pins = ( gnp gpp gnn gpn op on )
+  if $code = 0
+    set pins = ( gnp gpp gnn gpn )
+  end
+  if $code = 3 | $code = 5 | $code = 6 | $code = 7
+    set pins = ( op on )
   end
   foreach pin $pins
     alterparam code=$code

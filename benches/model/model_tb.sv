@@ -1,4 +1,4 @@
-// Reads back the model's Gm and noise at code 8 and its atest current in each test slot.
+// Reads back the model's Gm, noise and atest current for the model bench.
 `timescale 1ns / 1ps
 
 module model_tb;
@@ -22,6 +22,13 @@ module model_tb;
         $fdisplay(fd, "vnoise %.9e", vnoise);
         $fdisplay(fd, "gu %.9e", model.gu);
         $fdisplay(fd, "hin %.9e", model.hin);
+
+        // RECEIVE AT CODES 4, 2 AND 1
+        for (int k = 1; k < 4; k++) begin
+            en = 4'b0001 << k;
+            #1;
+            $fdisplay(fd, "gm%0d %.9e", 1 << (k - 1), gm);
+        end
 
         // TEST SLOTS
         for (int k = 0; k < 4; k++) begin

@@ -292,9 +292,11 @@ foreach code {1 2 4 8} k {0 1 2 3} {
 
 # Core: each gate drives only the output of its own leg. An nCS gate gives 10 mS into its output
 # and a pCS gate 8 mS turned by -30 degrees, so a unit pair has 0.625 and 0.5 mS and the pCS path
-# lags by 30 degrees. The nCS gates load 450 fF with 0.8 mS and the pCS gates 630 fF with 1.3 mS,
-# and gates of the same kind couple by 7 fF across the legs. At code n each output has n times
-# 0.1 mS and 300 + 5n fF, and the outputs couple by 8 fF.
+# lags by 30 degrees. A disabled unit passes 20 uS at +90 degrees from either gate, so a disabled
+# unit pair has 10 uS on each path. At code n a gate gives n of its unit share and 8 - n leaks,
+# but at code 4 the whole current is 1 % high. The nCS gates load 450 fF with 0.8 mS and the pCS
+# gates 630 fF with 1.3 mS, and gates of the same kind couple by 7 fF across the legs. At code n
+# each output has n times 0.1 mS and 300 + 5n fF, and the outputs couple by 8 fF.
 proc complex_text {pair} {
     join [lmap value $pair {number $value}]
 }
@@ -305,17 +307,26 @@ proc core_record {code pin into} {
     }
     return "drive$code.$pin [join $values]"
 }
+proc gate_current {code unit} {
+    set scale [expr {$code == 4 ? 1.01 : 1.0}]
+    list [expr {$scale * $code * [lindex $unit 0] / 8}] [expr {$scale * ($code * [lindex $unit 1] / 8 + (8 - $code) * 2e-5)}]
+}
 set turned [list [expr {0.008 * cos(-acos(-1) / 6)}] [expr {0.008 * sin(-acos(-1) / 6)}]]
 set gate_n [list 8e-4 [expr {$omega * 450e-15}]]
 set gate_p [list 1.3e-3 [expr {$omega * 630e-15}]]
 set across [list 0 [expr {-$omega * 7e-15}]]
-set lines {"codes 1 2 3 4 5 6 7 8"}
-foreach code {1 2 3 4 5 6 7 8} {
-    if {$code == 8} {
-        lappend lines [core_record 8 gnp [dict create gnp $gate_n gnn $across op {0.01 0}]]
-        lappend lines [core_record 8 gpp [dict create gpp $gate_p gpn $across op $turned]]
-        lappend lines [core_record 8 gnn [dict create gnn $gate_n gnp $across on {0.01 0}]]
-        lappend lines [core_record 8 gpn [dict create gpn $gate_p gpp $across on $turned]]
+set lines {"codes 0 1 2 3 4 5 6 7 8"}
+foreach code {0 1 2 3 4 5 6 7 8} {
+    if {$code in {0 1 2 4 8}} {
+        set into_n [gate_current $code {0.01 0}]
+        set into_p [gate_current $code $turned]
+        lappend lines [core_record $code gnp [dict create gnp $gate_n gnn $across op $into_n]]
+        lappend lines [core_record $code gpp [dict create gpp $gate_p gpn $across op $into_p]]
+        lappend lines [core_record $code gnn [dict create gnn $gate_n gnp $across on $into_n]]
+        lappend lines [core_record $code gpn [dict create gpn $gate_p gpp $across on $into_p]]
+    }
+    if {$code == 0} {
+        continue
     }
     set self [list [expr {1e-4 * $code}] [expr {$omega * (300 + 5 * $code) * 1e-15}]]
     set cross [list 0 [expr {-$omega * 8e-15}]]
@@ -324,6 +335,7 @@ foreach code {1 2 3 4 5 6 7 8} {
 }
 write_case model_core_known core.txt $lines
 write_case model_core_missing_code core.txt [without $lines "drive5.on *"]
+write_case model_core_missing_leak core.txt [without $lines "drive0.gpn *"]
 write_case model_core_garbled core.txt [edited $lines "drive8.gpp *" 9 8e-3x]
 
 # Coupling network: 0.4 + 0.1j V on inp and its opposite on inn, with dividers of 0.95, 0.97, 0.94
@@ -376,17 +388,20 @@ write_case model_macro_known macro_noise.txt {"noise8 3e-22 1e-22"}
 write_case model_macro_known macro_test.txt {"branches 0 1 2 3" "itest0 2e-05" "itest1 2e-05" "itest2 4e-05" "itest3 8e-05"}
 write_case model_macro_dead_branch macro_test.txt {"branches 0 1 2 3" "itest0 2e-05" "itest1 0" "itest2 4e-05" "itest3 8e-05"}
 
-# Model parameters: unit pairs of 1 and 0.5 mS with the pCS path 60 degrees off, dividers of 0.9 on
-# the nCS lines and 0.8 on the pCS lines, Hout(n) = 0.8 - 0.01 (8 - n), 10 pA from the core, 5 pA
-# from the load, 0.1 nV at the gates and 20 uA a replica
+# Model parameters: unit pairs of 1 and 0.5 mS with the pCS path 60 degrees off, a disabled unit
+# pair of 0.1 mS 60 degrees ahead of gu, dividers of 0.9 on the nCS lines and 0.8 on the pCS lines,
+# Hout(n) = 0.8 - 0.01 (8 - n), 10 pA from the core, 5 pA from the load, 0.1 nV at the gates and
+# 20 uA a replica
 set lines {"# Known-answer case, written by tests/cases/generate.tcl"}
-lappend lines "gu_n 0.001" "gu_p 0.0005" "phase_pn_deg 60" "hin_np 0.9" "hin_pp 0.8" "hin_nn 0.9" "hin_pn 0.8"
+lappend lines "gu_n 0.001" "gu_p 0.0005" "phase_pn_deg 60" "g_leak 0.0001" "phase_leak_deg 60"
+lappend lines "hin_np 0.9" "hin_pp 0.8" "hin_nn 0.9" "hin_pn 0.8"
 foreach code {1 2 3 4 5 6 7 8} {
     lappend lines "hout_$code [number [expr {0.8 - 0.01 * (8 - $code)}]]"
 }
 lappend lines "in_core 1e-11" "in_load 5e-12" "vn_gate 1e-10" "i_replica 2e-05"
 write_case model_parameters_known seiga_lnta.params $lines
 write_case model_parameters_missing seiga_lnta.params [without $lines "hout_5 *"]
+write_case model_parameters_no_leak seiga_lnta.params [without $lines "g_leak *"]
 write_case model_parameters_garbled seiga_lnta.params [edited $lines "hin_pp *" 1 0.8x]
 write_case model_parameters_twice seiga_lnta.params [concat $lines [list "gu_p 0.0005"]]
 

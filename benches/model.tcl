@@ -1,4 +1,4 @@
-# Model bench: block runs for the model's parameters, the model in Icarus, and the macro at code 8
+# Model bench: block runs for the model's parameters, the model in Icarus, and the macro beside it
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 namespace eval model {
@@ -474,9 +474,14 @@ proc model::read_parameters {path} {
 }
 
 # CIRCUIT
-proc model::circuit_gm {records} {
-    lassign [measure::record $records ac8 8] ipr ipi inr ini vpr vpi vnr vni
+proc model::circuit_gm {records {code 8}} {
+    lassign [measure::record $records ac$code 8] ipr ipi inr ini vpr vpi vnr vni
     measure::gm [list $ipr $ipi] [list $inr $ini] [list $vpr $vpi] [list $vnr $vni]
+}
+
+# The macro's vbp and its output common mode less VDD/2 at the code
+proc model::circuit_bias {records {code 8}} {
+    measure::record $records op$code 2
 }
 
 proc model::test_currents {records} {
@@ -684,7 +689,8 @@ proc model::main {} {
     set model [run_model $folder $parameters]
 
     # CIRCUIT
-    set circuit_gm [circuit_gm [simulate $deck(macro) {*}$run]]
+    set macro_records [simulate $deck(macro) {*}$run]
+    set circuit_gm [circuit_gm $macro_records]
     set circuit_noise [own_noise [simulate $deck(macro_noise) {*}$run] noise8]
     set circuit_test [test_currents [simulate $deck(macro_test) {*}$run]]
 
@@ -695,6 +701,8 @@ proc model::main {} {
     measure::print circuit_gm_ms [expr {$circuit_gm * 1e3}]
     foreach code $step_codes {
         measure::print model_gm${code}_err_db [measure::step_error_db [dict get $model gm$code] $model_gm $code]
+        measure::print circuit_gm${code}_err_db \
+            [measure::step_error_db [circuit_gm $macro_records $code] $circuit_gm $code]
     }
     set model_vn [dict get $model vnoise]
     set circuit_vn [expr {sqrt($circuit_noise) / $circuit_gm}]
@@ -709,7 +717,10 @@ proc model::main {} {
     }
 
     # BIAS FIGURES
+    lassign [circuit_bias $macro_records] circuit_vbp circuit_common
     measure::print vbp_mv [expr {$vbp * 1e3}]
+    measure::print circuit_vbp_mv [expr {$circuit_vbp * 1e3}]
+    measure::print circuit_vocm_mv [expr {$circuit_common * 1e3}]
     set spread [lsort -real [dict values $balance]]
     measure::print vbp_spread_uv [expr {([lindex $spread end] - [lindex $spread 0]) * 1e6}]
 

@@ -1,4 +1,4 @@
-Seiga model bench: Gm of the macro at 2.44 GHz, code 8, as the ac bench takes it
+Seiga model bench: Gm of the macro at 2.44 GHz at codes 8, 4, 2 and 1, as the ac bench takes it
 .include ../gain_code.inc
 
 * SUPPLY AND BIAS
@@ -23,16 +23,29 @@ VALN ln tia 0
 Vtia tia 0 0.3
 
 .control
-op
-ac lin 1 2.44e9 2.44e9
-let ipr = real(i(valp))
-let ipi = imag(i(valp))
-let inr = real(i(valn))
-let ini = imag(i(valn))
-let vpr = real(v(inp))
-let vpi = imag(v(inp))
-let vnr = real(v(inn))
-let vni = imag(v(inn))
-echo "ac8 $&ipr $&ipi $&inr $&ini $&vpr $&vpi $&vnr $&vni" > macro.txt
+echo "codes 8 4 2 1" > macro.txt
+foreach code 8 4 2 1
+  alterparam code=$code
+  reset
+
+  * OPERATING POINT
+  * The macro's own vbp and output common mode, beside those of the block runs
+  op
+  let vbp = v(xdut.vbp)
+  let common = (v(xdut.outp_i) + v(xdut.outn_i)) / 2 - v(vdd) / 2
+  echo "op{$code} $&vbp $&common" >> macro.txt
+
+  * GAIN
+  ac lin 1 2.44e9 2.44e9
+  let ipr = real(i(valp))
+  let ipi = imag(i(valp))
+  let inr = real(i(valn))
+  let ini = imag(i(valn))
+  let vpr = real(v(inp))
+  let vpi = imag(v(inp))
+  let vnr = real(v(inn))
+  let vni = imag(v(inn))
+  echo "ac{$code} $&ipr $&ipi $&inr $&ini $&vpr $&vpi $&vnr $&vni" >> macro.txt
+end
 .endc
 .end

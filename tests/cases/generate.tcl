@@ -374,16 +374,23 @@ lappend lines "noise8 1.21e-23"
 write_case model_output_known output.txt $lines
 write_case model_output_negative_noise output.txt [edited $lines "noise8 *" 1 -1.21e-23]
 
-# Macro: 10 mS at code 8 with every current and voltage turned by 0.7 rad, 3e-22 A2/Hz at the load
-# of which 1e-22 is the front's, and test currents of 20, 20, 40 and 80 uA
+# Macro: 10 mS at code 8 and steps of +0.3, -0.5 and +1.0 dB at codes 4, 2 and 1, with every current
+# and voltage turned by 0.7 rad. vbp is 0.72 V and the output common mode 3 mV above VDD/2 at code
+# 8, and 1 mV less at each lower code. 3e-22 A2/Hz at the load of which 1e-22 is the front's, and
+# test currents of 20, 20, 40 and 80 uA.
 set c [expr {cos(0.7)}]
 set s [expr {sin(0.7)}]
-set values {}
-foreach value [list [expr {0.0025 * $c}] [expr {0.0025 * $s}] [expr {-0.0025 * $c}] [expr {-0.0025 * $s}] \
-        [expr {0.125 * $c}] [expr {0.125 * $s}] [expr {-0.125 * $c}] [expr {-0.125 * $s}]] {
-    lappend values [number $value]
+set lines {"codes 8 4 2 1"}
+foreach code {8 4 2 1} common {0.003 0.002 0.001 0} {
+    set idm [expr {[dict get $gm $code] * 0.25}]
+    set values {}
+    foreach value [list [expr {$idm * $c}] [expr {$idm * $s}] [expr {-$idm * $c}] [expr {-$idm * $s}] \
+            [expr {0.125 * $c}] [expr {0.125 * $s}] [expr {-0.125 * $c}] [expr {-0.125 * $s}]] {
+        lappend values [number $value]
+    }
+    lappend lines "op$code 0.72 $common" "ac$code [join $values]"
 }
-write_case model_macro_known macro.txt [list "ac8 [join $values]"]
+write_case model_macro_known macro.txt $lines
 write_case model_macro_known macro_noise.txt {"noise8 3e-22 1e-22"}
 write_case model_macro_known macro_test.txt {"branches 0 1 2 3" "itest0 2e-05" "itest1 2e-05" "itest2 4e-05" "itest3 8e-05"}
 write_case model_macro_dead_branch macro_test.txt {"branches 0 1 2 3" "itest0 2e-05" "itest1 0" "itest2 4e-05" "itest3 8e-05"}

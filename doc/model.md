@@ -28,7 +28,7 @@ typical corner, written by `make model-params` and read by the logic bench.
 
 With n = en0 + en1 + 2 en2 + 4 en3 units enabled in each leg:
 
-- Gm(n) = n gu Hin Hout(n)
+- Gm(n) = |n gu + (8 - n) g_leak e^(j phase_leak)| Hin Hout(n)
 - gu = |gu_n + gu_p e^(j phase_pn)|, the two paths of a unit pair added as phasors
 - Hin = |gu_n Hin_n + gu_p Hin_p e^(j phase_pn)| / gu, with Hin_n = (hin_np + hin_nn)/2 and
   Hin_p = (hin_pp + hin_pn)/2
@@ -39,12 +39,21 @@ With n = en0 + en1 + 2 en2 + 4 en3 units enabled in each leg:
 Gm and vnoise are zero at code 0. The phase term matters because the pCS path lags the nCS path by
 11 to 16 degrees at 2.44 GHz, which would put a sum of magnitudes 0.04 to 0.09 dB high.
 
+A disabled unit keeps its common-source gates on the input and loses only its cascodes, so its gate
+signal still reaches the output through the capacitances of the stack. This leak is about 2 uS a
+unit pair, 0.13 to 0.16 % of gu, and it runs 5.9 to 9.1 degrees ahead of gu, so it nearly adds in
+phase. Seven disabled pairs raise Gm at code 1 by 0.075 dB at typ. The core's own transconductance
+at codes 1, 2 and 4 lies within 0.0006 dB of n gu + (8 - n) g_leak at every corner (core_fit1_db to
+core_fit4_db), so the leak scales with the number of disabled pairs and needs no further term.
+
 ## Parameters
 
 | Name | Unit | Meaning | Block run |
 |---|---|---|---|
-| gu_n, gu_p | S | differential transconductance of one unit pair (one unit a leg), i_dm out of the outputs over v_dm across the gates of a path, outputs held | core |
+| gu_n, gu_p | S | differential transconductance of one unit pair (one unit a leg), i_dm out of the outputs over v_dm across the gates of a path, outputs held, code 8 | core |
 | phase_pn_deg | deg | phase of gu_p against gu_n | core |
+| g_leak | S | the same for one disabled unit pair at code 0, both paths added as phasors | core |
+| phase_leak_deg | deg | phase of g_leak against gu | core |
 | hin_np, hin_pp, hin_nn, hin_pn | | gate voltage over pin voltage of each gate line | couple |
 | hout_1 to hout_8 | | i_dm in the load over i_dm driven out of the core, at n units | output |
 | in_core | A/sqrt(Hz) | i_dm noise of the core at code 8, outputs held, gates on the admittance of the coupling network and front | core_noise |
@@ -52,19 +61,48 @@ Gm and vnoise are zero at code 0. The phase term matters because the pCS path la
 | vn_gate | V/sqrt(Hz) | gate bias noise as a differential gate voltage, the two paths weighted by gu_n and gu_p | couple |
 | i_replica | A | atest current of one replica stack | replica |
 
+## Bias of the block runs
+
+Every block run is biased from other block runs. The macro's own operating point is used only on
+the circuit side of the comparison, so a bias error in a block shows in gm_err_db.
+
+- mirror.sp runs bias_mirror from the benches' Iref (10 uA iref_scale T/300.15 K) and gives vbn,
+  vcn, vcp and vbt. Its vbp pin only takes the replica current, whose sink sets no other line, so
+  the pin is held at VDD/2.
+- switches.sp runs gain_switches at codes 0 to 8 with en driven as the ac bench drives it and vcn
+  and vcp held at the mirror's values. It gives vcn0 to vcn3 and vcp0 to vcp3 of each code.
+- The gates of the core sit at vbn and vbp, since the gate bias resistors carry no DC current. The
+  core's outputs are held at VDD/2, the target of the common-mode loop.
+- balance.sp holds the core in that way at the branch lines of the code and sweeps vbp from 0.2 to
+  1.2 V in 1 mV steps. vbp is taken where the net current out of the two held outputs crosses zero,
+  interpolated between the two points around it. A sweep that crosses zero never or twice stops
+  the bench. The balance stands for a common-mode loop of infinite gain and no offset.
+
+The CMFB trims vbp at every code in the circuit, so balance.sp finds it at codes 1, 2, 4 and 8.
+Enabled units are identical and disabled ones draw almost nothing, so the balance hardly depends on
+the code. The four points lie within 9 uV of each other at every corner (vbp_spread_uv), which is
+far below anything that moves Gm. At code 0 no unit conducts and there is no balance, while the
+leak drive needs a vbp there. We therefore take the vbp of code 8 for every code.
+
+The balance lies within 62 uV of the macro's own vbp at every corner. In the macro the outputs sit
+-5.3 to +3.4 mV off VDD/2, from the finite gain of the loop, its divider and the level shift's
+current into the sense node. gm_err_db now includes what that common-mode error and the blocks'
+interaction cost, which is under 0.004 dB.
+
 ## Block runs
 
 benches/model.tcl runs the decks of benches/model/ in the run folder that signoff gives it. It
 writes a .spiceinit with the kit's OSDI models there, puts the corner's header, the netlist of the
 listed blocks and the macro's own subcircuit in front of each deck, and runs ngspice on one thread.
 lnta_core is the extracted netlist that the macro is signed off on, and the other blocks are
-schematic.
+schematic. After mirror.sp, switches.sp and balance.sp it writes bias.inc, which holds every pin of
+every later block at the bias above, code by code.
 
-- bias.sp runs the macro at codes 1 to 8 for its operating points only. Every block run holds the
-  pins of its block at these voltages with ideal sources, code by code.
 - core.sp puts 1 V of AC on one pin of the core at a time, all other pins held, and records the
-  current into every pin. This gives gu_n, gu_p and the phase at code 8, the 4 by 4 admittance
-  matrix of the gates at code 8 and the 2 by 2 admittance matrix of the outputs at each code.
+  current into every pin. The gates are driven at codes 0, 1, 2, 4 and 8 and the outputs at codes 1
+  to 8. This gives gu_n, gu_p and the phase at code 8, g_leak and its phase at code 0, the 4 by 4
+  admittance matrix of the gates at code 8 and the 2 by 2 admittance matrix of the outputs at each
+  code. The drives at codes 1, 2 and 4 serve only to check the form of Gm(n).
 - couple.sp drives lnta_couple from a 50 ohm source through the bench front (benches/rf_front.inc),
   with the macro's pin wiring, vbn and vbp held, and the gates loaded by the core's gate admittance.
   It records the four dividers, the noise of the weighted gate voltage less the front's own, and
@@ -74,7 +112,7 @@ schematic.
 - output.sp drives 0.5 A of i_dm into the core outputs beside the core's output admittance of the
   code, through the DC blocks of lnta_couple, the sense and common-mode network of cmfb_ota (its OTA
   output held, so the loop is open), the pin wiring and the mixer switches into 0.3 V.
-- replica.sp biases test_mux from the code-8 vbn and vcn0 with branch 0 selected, the other lines
+- replica.sp biases test_mux from vbn and the code-8 vcn0 with branch 0 selected, the other lines
   parked at vss and atest held at VDD/2.
 
 The measured admittances enter the other runs as R and C in parallel, from each pin to a node held
@@ -85,11 +123,12 @@ gates through their capacitance and partly cancels. With the gates held, the mod
 0.82 dB high at the four corners (a trial run of this bench before revision 2322ebe).
 
 The bench then writes seiga_lnta.params, compiles the model with benches/model/model_tb.sv in
-Icarus, and reads back Gm, vnoise, gu and Hin at code 8 and iatest in each test slot. Last, it runs
-the macro itself: macro.sp with the ac bench's source, load and definition of Gm at code 8,
-macro_noise.sp behind the bench front, and macro_test.sp with en and sel held static as the testdc
-bench holds them. A failed run, a missing or non-positive figure or a model that stops ends the
-bench with exit status 1.
+Icarus, and reads back Gm, vnoise, gu and Hin at code 8, Gm at codes 4, 2 and 1 and iatest in each
+test slot. Last, it runs the macro itself. macro.sp uses the ac bench's source, load and definition
+of Gm at codes 8, 4, 2 and 1 and records the macro's vbp and output common mode at each. Then
+macro_noise.sp runs behind the bench front, and macro_test.sp with en and sel held static as the
+testdc bench holds them. A failed run, a missing or non-positive figure or a model that stops ends
+the bench with exit status 1.
 
 ## Noise definition
 
@@ -102,61 +141,100 @@ The model's is vnoise at code 8 from its own parameters.
 ## Comparison with the circuit
 
 All figures come from `signoff sim signoff/seiga.toml model --corner CORNER --samples 0 -j 1` on
-revision b6ed21f, with the extracted core and the other blocks schematic. Each corner took 19 to
-23 s on one thread, most of it in the bias run (7 to 9 s) and the macro's test currents (4 to 7 s).
+revision 52c1962, with the extracted core and the other blocks schematic. Each corner took 25 to
+32 s on one thread. The three bias runs took 6.2 to 7.4 s, the core drives 4.6 to 5.0 s, the macro
+at four codes 4.8 to 7.8 s and the macro's test currents 4.5 to 7.0 s.
 
 | Corner | Model Gm (mS) | Circuit Gm (mS) | gm_err_db | Model noise (nV/sqrt(Hz)) | Circuit noise (nV/sqrt(Hz)) |
 |---|---|---|---|---|---|
-| typ | 11.879 | 11.877 | +0.0021 | 1.174 | 1.153 |
-| slow_hot | 10.863 | 10.860 | +0.0026 | 1.425 | 1.376 |
-| slow_cold | 9.697 | 9.695 | +0.0019 | 1.138 | 1.111 |
-| fast_cold | 12.294 | 12.292 | +0.0017 | 0.980 | 0.968 |
+| typ | 11.878 | 11.877 | +0.0013 | 1.174 | 1.153 |
+| slow_hot | 10.863 | 10.860 | +0.0024 | 1.424 | 1.376 |
+| slow_cold | 9.699 | 9.695 | +0.0036 | 1.138 | 1.111 |
+| fast_cold | 12.295 | 12.292 | +0.0022 | 0.980 | 0.968 |
 
 The circuit Gm at slow_cold equals the ac bench's gm_ms there (9.695 mS). The model's noise reads
 0.10 to 0.30 dB high.
 
-| Corner | gu (mS) | Hin | Hout(8) | Model atest, 1 unit (uA) | Circuit atest, b0, b1, b2, b3 (uA) |
-|---|---|---|---|---|---|
-| typ | 1.663 | 0.957 | 0.933 | 25.75 | 25.75, 25.75, 51.45, 102.71 |
-| slow_hot | 1.602 | 0.962 | 0.881 | 20.61 | 20.61, 20.61, 41.15, 82.04 |
-| slow_cold | 1.431 | 0.961 | 0.882 | 31.37 | 31.37, 31.37, 62.31, 123.31 |
-| fast_cold | 1.711 | 0.949 | 0.946 | 31.73 | 31.73, 31.73, 63.41, 126.59 |
+| Corner | Block vbp (mV) | Macro vbp (mV) | Macro output common mode less VDD/2 (mV) | vbp_spread_uv |
+|---|---|---|---|---|
+| typ | 724.361 | 724.310 | +3.39 | 1.8 |
+| slow_hot | 582.011 | 581.970 | +2.49 | 9.1 |
+| slow_cold | 506.399 | 506.461 | -5.31 | 0.005 |
+| fast_cold | 870.660 | 870.617 | +2.85 | 0.7 |
+
+| Corner | gu (mS) | g_leak (uS) | phase_leak_deg | Hin | Hout(8) | Model atest, 1 unit (uA) | Circuit atest, b0, b1, b2, b3 (uA) |
+|---|---|---|---|---|---|---|---|
+| typ | 1.663 | 2.08 | +6.8 | 0.957 | 0.933 | 25.75 | 25.75, 25.75, 51.45, 102.71 |
+| slow_hot | 1.602 | 2.02 | +5.9 | 0.962 | 0.881 | 20.61 | 20.61, 20.61, 41.15, 82.04 |
+| slow_cold | 1.432 | 2.29 | +9.1 | 0.961 | 0.882 | 31.37 | 31.37, 31.37, 62.31, 123.31 |
+| fast_cold | 1.711 | 2.14 | +8.1 | 0.949 | 0.946 | 31.73 | 31.73, 31.73, 63.41, 126.59 |
 
 The model's atest current is 1, 1, 2 and 4 times i_replica. The circuit's branches 2 and 3 carry up
 to 0.7 and 1.7 % less, worst at slow_cold. The model leaves out the drop across the mux gate, which
 is the same size for every branch while branch 3 carries four times the current.
 
+## Gain steps
+
+The bench prints the step error of the model (model_gm1_err_db, model_gm2_err_db,
+model_gm4_err_db) beside the macro's (circuit_gm1_err_db and so on), each as the ac bench defines
+it. These are printed figures and no row holds them. The runs are those of the table above.
+
+| Corner | Code 1, model (dB) | Code 1, circuit (dB) | Code 2, model (dB) | Code 2, circuit (dB) | Code 4, model (dB) | Code 4, circuit (dB) |
+|---|---|---|---|---|---|---|
+| typ | +0.222 | +0.276 | +0.158 | +0.203 | +0.095 | +0.125 |
+| slow_hot | +0.389 | +0.435 | +0.301 | +0.340 | +0.190 | +0.216 |
+| slow_cold | +0.342 | +0.380 | +0.253 | +0.289 | +0.155 | +0.180 |
+| fast_cold | +0.172 | +0.233 | +0.115 | +0.167 | +0.066 | +0.101 |
+
+Hout alone gives +0.146 dB at code 1 at typ, and the leak adds 0.075 dB. The model's steps still
+read 0.025 to 0.061 dB under the circuit's, because Hin is taken with the gate load of code 8. A
+disabled unit's gate capacitance is lower (at typ each nCS gate line has 392 fF at code 1 against
+461 fF at code 8, and each pCS line 558 fF against 632 fF), so the divider rises at low codes. We
+repeated couple.sp once by hand in the typ and slow_cold run folders with the core's gate load of
+codes 1, 2 and 4. The gu-weighted Hin rose by 0.051, 0.044 and 0.029 dB at typ and by 0.045, 0.038
+and 0.026 dB at slow_cold, which accounts for the gap within 0.008 dB.
+
 ## Coupling fault
 
 The circuit fault coupling_cap_small enters both leg-P coupling capacitors of lnta_couple ten times
 small. The model reads it through hin_np and hin_pp. We ran the model bench once at slow_cold on a
-patched copy of revision 2322ebe, and the clean figures are from the same revision:
+patched copy of revision afab446, which differs from 52c1962 only in the typical parameter file,
+and the clean figures are those of 52c1962.
 
 | Figure | Clean | Fault |
 |---|---|---|
 | hin_np | 0.954 | 0.673 |
 | hin_pp | 0.968 | 0.755 |
-| Model Gm | 9.697 mS | 8.440 mS |
+| Model Gm | 9.699 mS | 8.442 mS |
 | Circuit Gm | 9.695 mS | 8.351 mS |
-| gm_err_db | +0.002 | +0.093 |
+| gm_err_db | +0.004 | +0.095 |
+| Model step at code 1 | +0.342 dB | +0.342 dB |
+| Circuit step at code 1 | +0.380 dB | +0.539 dB |
 
 About half of the 0.09 dB is the common mode that the ac bench's two sources put on the pins once
 the legs load them unequally, while the coupling run is driven through the balun, which keeps the
 pins differential. Driven through the front, the faulted macro gives 8.398 mS (macro.sp with the
-front in place of the two sources, one run at slow_cold on the same copy). The fault's own row is
-gm, and it adds no fault on model_gm, since the model follows the circuit.
+front in place of the two sources, one run at slow_cold on a patched copy of revision 2322ebe, whose
+circuit is the same). The fault's own row is gm, and it adds no fault on model_gm, since the model
+follows the circuit. With the small capacitors the divider moves more with the gate load, so the
+circuit's steps grow while the model's, which take Hin at code 8, stay as they were.
 
 ## What the model leaves out
 
 - Gm is a magnitude at 2.44 GHz. The output phase, other frequencies, nonlinearity and IIP3 are not
   modelled, and iout follows vin at once.
 - gu and Hin are taken at code 8 and held for every code, so the model sees no difference between
-  branches in the drawn core. Hout is taken at each code.
-- Only Gm at code 8 is compared with the circuit. The gain steps are judged by the ac bench.
+  branches in the drawn core and no change of the gate load with the code. Hout is taken at each
+  code and the leak of the disabled units is scaled with their number.
+- At code 0 the model gives zero, while the macro passes 8 g_leak, about 40 dB under code 1.
+- Only Gm at code 8 is held to a limit. The model's gain steps are printed beside the circuit's and
+  judged by the ac bench on the circuit alone.
 - in_core is scaled by n/8 for other codes, and in_load and vn_gate are the code-8 values.
 - The noise of vbn, vbp and the branch lines is left out, since the block runs hold them with ideal
   sources, and the gate noise weights are magnitudes. The output swing's feedback to the gates is
   left out of both Gm and noise.
+- The block runs hold the outputs at exactly VDD/2 and take one vbp for all codes, so the common
+  mode error of the loop appears only in the comparison.
 - The test currents follow 1:1:2:4 exactly, with no mismatch and no drop in the mux gate. The
   supply current of a test slot is not modelled.
 - Code changes and test slots take effect at once, with no settling of the bias lines or the
@@ -166,7 +244,7 @@ gm, and it adds no fault on model_gm, since the model follows the circuit.
 
 - `signoff sim signoff/seiga.toml model --corner typ` runs the bench at one corner and prints the
   figures above, with the run time of each deck in the command log. The run folder keeps every
-  deck, log, include and the parameter file.
+  deck, log, include, balance table and the parameter file.
 - `make model-params` runs it at typ and copies the parameter file to
   model/seiga_lnta_typ.params. Its first lines name the corner and the revision.
 - `tclsh tests/run.tcl` runs the known-answer tests of the bench's parsing and arithmetic and of

@@ -27,7 +27,7 @@ set wr_vecnames
 echo "codes 1 2 4 8" > balance.txt
 
 * SWEEPS
-* A table a code of the current that the core drives out of both outputs, against vbp
+* One table for each code of the current out of both outputs against vbp
 foreach code 1 2 4 8
   alterparam code=$code
   reset

@@ -1,4 +1,4 @@
-# Model bench: block runs for the model's parameters, the model in Icarus, and the macro at code 8
+# Model bench: block runs for the model's parameters, the model in Icarus, and the macro beside it
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 namespace eval model {
@@ -6,12 +6,18 @@ namespace eval model {
     variable decks [file join $root benches model]
     variable frequency 2.44e9
     variable codes {1 2 3 4 5 6 7 8}
+    variable bias_codes {0 1 2 3 4 5 6 7 8}
+    variable balance_codes {1 2 4 8}
+    variable step_codes {1 2 4}
     variable pins {gnp gpp gnn gpn op on}
     variable gates {gnp gpp gnn gpn}
     variable outputs {op on}
+    variable lines {vbn vcn vcp vbt}
+    variable branch_nets {vcn0 vcn1 vcn2 vcn3 vcp0 vcp1 vcp2 vcp3}
     variable bias_nets {gnp gpp gnn gpn outp_i outn_i vcn0 vcn1 vcn2 vcn3 vcp0 vcp1 vcp2 vcp3 vbn vbp vcp vbt}
-    variable parameters {gu_n gu_p phase_pn_deg hin_np hin_pp hin_nn hin_pn hout_1 hout_2 hout_3 hout_4
-        hout_5 hout_6 hout_7 hout_8 in_core in_load vn_gate i_replica}
+    variable parameters {gu_n gu_p phase_pn_deg g_leak phase_leak_deg hin_np hin_pp hin_nn hin_pn hout_1
+        hout_2 hout_3 hout_4 hout_5 hout_6 hout_7 hout_8 in_core in_load vn_gate i_replica}
+    variable phases {phase_pn_deg phase_leak_deg}
     variable osdi {psp103.osdi psp103_nqs.osdi r3_cmc.osdi mosvar.osdi}
     variable quiet 0
 }
@@ -38,24 +44,87 @@ proc model::write_file {path text} {
 }
 
 # BIAS
-# The macro's operating point of each code, as a dict of net to the list of its voltages at codes 1 to 8
-proc model::bias {records} {
-    variable codes
-    variable bias_nets
+# The mirror's lines and the supply, as a dict of net to voltage
+proc model::mirror_lines {records} {
+    variable lines
     set result [dict create]
-    foreach net $bias_nets {
+    foreach net [concat $lines vdd] {
+        dict set result $net [measure::record $records line.$net]
+    }
+    return $result
+}
+
+# The switches' branch lines, as a dict of net to the list of its voltages at codes 0 to 8
+proc model::branch_lines {records} {
+    variable bias_codes
+    variable branch_nets
+    set result [dict create]
+    foreach net $branch_nets {
         set values {}
-        foreach code $codes {
-            lappend values [measure::record $records bias$code.$net]
+        foreach code $bias_codes {
+            lappend values [measure::record $records branch$code.$net]
         }
         dict set result $net $values
     }
     return $result
 }
 
+# The vbp of a balance sweep at which the current out of the held outputs crosses zero, between the
+# two points around it. A sweep that crosses never or more than once stops the bench.
+proc model::balance_point {table} {
+    set sweep [measure::column $table v-sweep]
+    set current [measure::column $table current]
+    set found {}
+    for {set index 1} {$index < [llength $sweep]} {incr index} {
+        set before [lindex $current $index-1]
+        set after [lindex $current $index]
+        if {($before < 0) != ($after < 0)} {
+            set start [lindex $sweep $index-1]
+            lappend found [expr {$start + ([lindex $sweep $index] - $start) * $before / double($before - $after)}]
+        }
+    }
+    if {[llength $found] != 1} {
+        error "the current out of the outputs crosses zero [llength $found] times in the vbp sweep"
+    }
+    return [lindex $found 0]
+}
+
+# vbp of each code of the balance run, from its tables in the run folder
+proc model::balance {folder} {
+    variable balance_codes
+    set result [dict create]
+    foreach code $balance_codes {
+        dict set result $code [balance_point [measure::table [file join $folder balance$code.txt]]]
+    }
+    return $result
+}
+
+# Bias of every later deck at codes 0 to 8: the gates on vbn and vbp, the outputs at VDD/2 and the
+# branch lines of the code
+proc model::bias {lines branches vbp} {
+    variable bias_codes
+    variable bias_nets
+    set repeat [llength $bias_codes]
+    set half [expr {[dict get $lines vdd] / 2.0}]
+    set constant [dict create gnp [dict get $lines vbn] gnn [dict get $lines vbn] gpp $vbp gpn $vbp \
+        outp_i $half outn_i $half vbn [dict get $lines vbn] vbp $vbp vcp [dict get $lines vcp] \
+        vbt [dict get $lines vbt]]
+    set result [dict create]
+    foreach net $bias_nets {
+        if {[dict exists $constant $net]} {
+            dict set result $net [lrepeat $repeat [dict get $constant $net]]
+        } else {
+            dict set result $net [dict get $branches $net]
+        }
+    }
+    return $result
+}
+
 # A parameter that follows the code as the decks step it with alterparam code=N
-proc model::code_param {name values} {
-    variable codes
+proc model::code_param {name values {codes {}}} {
+    if {[llength $codes] == 0} {
+        set codes $model::codes
+    }
     if {[llength $values] != [llength $codes]} {
         error "parameter $name needs [llength $codes] values, not [llength $values]"
     }
@@ -66,10 +135,22 @@ proc model::code_param {name values} {
     return ".param $name = {$text}"
 }
 
+# Nets of the same voltage at every code become plain parameters, and the code parameter is set only
+# where a net follows it
 proc model::bias_include {bias} {
-    set lines [list ".param code=8"]
+    variable bias_codes
+    set lines {}
+    set stepped 0
     dict for {net values} $bias {
-        lappend lines [code_param $net $values]
+        if {[llength [lsort -unique -real $values]] == 1} {
+            lappend lines [format ".param %s = %.9g" $net [lindex $values 0]]
+        } else {
+            lappend lines [code_param $net $values $bias_codes]
+            set stepped 1
+        }
+    }
+    if {$stepped} {
+        set lines [linsert $lines 0 ".param code=8"]
     }
     return [join $lines "\n"]
 }
@@ -86,14 +167,37 @@ proc model::currents {records code pin} {
     return $result
 }
 
-# Differential transconductance of one unit pair, i_dm out of the outputs over v_dm across the two
-# gates of a path, for the nCS (n) and pCS (p) paths at code 8
-proc model::unit_gm {records path} {
-    set plus [currents $records 8 g${path}p]
-    set minus [currents $records 8 g${path}n]
+# Differential transconductance of the whole core at the code, i_dm out of the outputs over v_dm
+# across the two gates of a path, for the nCS (n) and pCS (p) paths
+proc model::path_gm {records code path} {
+    set plus [currents $records $code g${path}p]
+    set minus [currents $records $code g${path}n]
     set into [measure::csub [measure::csub [dict get $plus op] [dict get $minus op]] \
         [measure::csub [dict get $plus on] [dict get $minus on]]]
-    cscale $into [expr {-1.0 / 4.0 / 8.0}]
+    cscale $into -0.25
+}
+
+# One unit pair (one unit a leg) at code 8
+proc model::unit_gm {records path} {
+    cscale [path_gm $records 8 $path] 0.125
+}
+
+# One disabled unit pair at code 0
+proc model::leak_gm {records path} {
+    cscale [path_gm $records 0 $path] 0.125
+}
+
+# The two paths together, as the input drives them
+proc model::core_gm {records code} {
+    measure::cadd [path_gm $records $code n] [path_gm $records $code p]
+}
+
+# How far n gu + (8 - n) g_leak lies from the core's own transconductance at code n, in dB
+proc model::core_fit_db {records code} {
+    set unit [measure::cadd [unit_gm $records n] [unit_gm $records p]]
+    set leak [measure::cadd [leak_gm $records n] [leak_gm $records p]]
+    set fitted [measure::cadd [cscale $unit $code] [cscale $leak [expr {8 - $code}]]]
+    gm_error_db [measure::cmag $fitted] [measure::cmag [core_gm $records $code]]
 }
 
 # Short-circuit admittance matrix among the given pins at the code, as a dict of "row column"
@@ -254,12 +358,19 @@ proc model::own_noise {records key} {
 }
 
 # PARAMETERS
+# Phase of b against a in degrees, from -180 to 180
+proc model::phase_between {a b} {
+    set phase [expr {[measure::cphase_deg $b] - [measure::cphase_deg $a]}]
+    expr {$phase - 360.0 * round($phase / 360.0)}
+}
+
 proc model::core_parameters {records} {
     set gu_n [unit_gm $records n]
     set gu_p [unit_gm $records p]
-    set phase [expr {[measure::cphase_deg $gu_p] - [measure::cphase_deg $gu_n]}]
-    set phase [expr {$phase - 360.0 * round($phase / 360.0)}]
-    dict create gu_n [measure::cmag $gu_n] gu_p [measure::cmag $gu_p] phase_pn_deg $phase
+    set leak [measure::cadd [leak_gm $records n] [leak_gm $records p]]
+    dict create gu_n [measure::cmag $gu_n] gu_p [measure::cmag $gu_p] \
+        phase_pn_deg [phase_between $gu_n $gu_p] g_leak [measure::cmag $leak] \
+        phase_leak_deg [phase_between [measure::cadd $gu_n $gu_p] $leak]
 }
 
 proc model::core_noise_parameters {records} {
@@ -308,9 +419,10 @@ proc model::replica_parameters {records} {
     dict create i_replica $current
 }
 
-# Every parameter once, each a finite positive number but the phase
+# Every parameter once, each a finite positive number but the phases
 proc model::check_parameters {values} {
     variable parameters
+    variable phases
     foreach name $parameters {
         if {![dict exists $values $name]} {
             error "parameter $name is missing"
@@ -319,7 +431,7 @@ proc model::check_parameters {values} {
         if {![string is double -strict $value] || $value != $value || abs($value) > 1e30} {
             error "parameter $name is not a number: $value"
         }
-        if {$name ne "phase_pn_deg" && $value <= 0} {
+        if {$name ni $phases && $value <= 0} {
             error "parameter $name is not positive: $value"
         }
     }
@@ -362,9 +474,14 @@ proc model::read_parameters {path} {
 }
 
 # CIRCUIT
-proc model::circuit_gm {records} {
-    lassign [measure::record $records ac8 8] ipr ipi inr ini vpr vpi vnr vni
+proc model::circuit_gm {records {code 8}} {
+    lassign [measure::record $records ac$code 8] ipr ipi inr ini vpr vpi vnr vni
     measure::gm [list $ipr $ipi] [list $inr $ini] [list $vpr $vpi] [list $vnr $vni]
+}
+
+# The macro's vbp and its output common mode less VDD/2 at the code
+proc model::circuit_bias {records {code 8}} {
+    measure::record $records op$code 2
 }
 
 proc model::test_currents {records} {
@@ -386,11 +503,11 @@ proc model::gm_error_db {model circuit} {
     expr {20.0 * log10(double($model) / $circuit)}
 }
 
-# The model's read-back of its Gm, noise, unit transconductance and divider at code 8, and of its
-# test currents
+# The model's read-back of its Gm, noise, unit transconductance and divider at code 8, of its Gm
+# at codes 1, 2 and 4 and of its test currents
 proc model::model_figures {records} {
     set result [dict create]
-    foreach name {gm vnoise gu hin} {
+    foreach name {gm vnoise gu hin gm1 gm2 gm4} {
         dict set result $name [measure::record $records $name]
     }
     foreach branch {0 1 2 3} {
@@ -526,6 +643,7 @@ proc model::environment {name} {
 proc model::main {} {
     variable root
     variable decks
+    variable step_codes
     set folder [environment SIGNOFF_DIR]
     set header [environment SIGNOFF_HEADER]
     set netlist [environment SIGNOFF_NETLIST]
@@ -536,14 +654,21 @@ proc model::main {} {
     set macro [file join $folder macro.spice]
     write_file $macro [macro_subckt [file join $root cells seiga_lnta.spice]]
     set run [list $folder $header $netlist $macro]
-    foreach name {bias core couple core_noise output replica macro macro_noise macro_test} {
+    foreach name {mirror switches balance core couple core_noise output replica macro macro_noise macro_test} {
         set deck($name) [file join $decks $name.sp]
     }
 
-    # BLOCK RUNS
-    set bias [bias [simulate $deck(bias) {*}$run]]
-    write_file [file join $folder bias.inc] [bias_include $bias]
+    # BIAS RUNS
+    set lines [mirror_lines [simulate $deck(mirror) {*}$run]]
+    write_file [file join $folder lines.inc] [bias_include [dict remove $lines vdd]]
+    set branches [branch_lines [simulate $deck(switches) {*}$run]]
+    write_file [file join $folder branches.inc] [bias_include $branches]
+    simulate $deck(balance) {*}$run
+    set balance [balance $folder]
+    set vbp [dict get $balance 8]
+    write_file [file join $folder bias.inc] [bias_include [bias $lines $branches $vbp]]
 
+    # BLOCK RUNS
     set core [simulate $deck(core) {*}$run]
     set values [core_parameters $core]
     write_file [file join $folder admittance.inc] [admittance_include $core [unit_gm $core n] [unit_gm $core p]]
@@ -564,7 +689,8 @@ proc model::main {} {
     set model [run_model $folder $parameters]
 
     # CIRCUIT
-    set circuit_gm [circuit_gm [simulate $deck(macro) {*}$run]]
+    set macro_records [simulate $deck(macro) {*}$run]
+    set circuit_gm [circuit_gm $macro_records]
     set circuit_noise [own_noise [simulate $deck(macro_noise) {*}$run] noise8]
     set circuit_test [test_currents [simulate $deck(macro_test) {*}$run]]
 
@@ -573,6 +699,11 @@ proc model::main {} {
     measure::print gm_err_db [gm_error_db $model_gm $circuit_gm]
     measure::print model_gm_ms [expr {$model_gm * 1e3}]
     measure::print circuit_gm_ms [expr {$circuit_gm * 1e3}]
+    foreach code $step_codes {
+        measure::print model_gm${code}_err_db [measure::step_error_db [dict get $model gm$code] $model_gm $code]
+        measure::print circuit_gm${code}_err_db \
+            [measure::step_error_db [circuit_gm $macro_records $code] $circuit_gm $code]
+    }
     set model_vn [dict get $model vnoise]
     set circuit_vn [expr {sqrt($circuit_noise) / $circuit_gm}]
     measure::print model_vn_nv [expr {$model_vn * 1e9}]
@@ -584,11 +715,26 @@ proc model::main {} {
         measure::print circuit_itest${branch}_ua [expr {$current * 1e6}]
         measure::print itest${branch}_ratio [expr {$modelled / $current}]
     }
+
+    # BIAS FIGURES
+    lassign [circuit_bias $macro_records] circuit_vbp circuit_common
+    measure::print vbp_mv [expr {$vbp * 1e3}]
+    measure::print circuit_vbp_mv [expr {$circuit_vbp * 1e3}]
+    measure::print circuit_vocm_mv [expr {$circuit_common * 1e3}]
+    set spread [lsort -real [dict values $balance]]
+    measure::print vbp_spread_uv [expr {([lindex $spread end] - [lindex $spread 0]) * 1e6}]
+
+    # PARAMETER FIGURES
     measure::print gu_ms [expr {[dict get $model gu] * 1e3}]
     measure::print hin [dict get $model hin]
     measure::print gu_n_ms [expr {[dict get $values gu_n] * 1e3}]
     measure::print gu_p_ms [expr {[dict get $values gu_p] * 1e3}]
     measure::print phase_pn_deg [dict get $values phase_pn_deg]
+    measure::print g_leak_us [expr {[dict get $values g_leak] * 1e6}]
+    measure::print phase_leak_deg [dict get $values phase_leak_deg]
+    foreach code $step_codes {
+        measure::print core_fit${code}_db [core_fit_db $core $code]
+    }
     foreach name {hin_np hin_pp hin_nn hin_pn hout_1 hout_2 hout_4 hout_8} {
         measure::print $name [dict get $values $name]
     }

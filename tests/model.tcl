@@ -10,21 +10,44 @@ proc case_records {name file} {
 }
 
 # BIAS
-set records [dict create]
-foreach code {1 2 3 4 5 6 7 8} {
-    foreach net $model::bias_nets {
-        dict set records bias$code.$net [expr {$code * 0.1}]
-    }
-}
-set bias [model::bias $records]
-near "bias of vbn at code 3" [lindex [dict get $bias vbn] 2] 0.3 1e-12
-near "bias of outp_i at code 8" [lindex [dict get $bias outp_i] end] 0.8 1e-12
-dict unset records bias5.vcp2
-fails "bias with a code missing" {model::bias $records}
+set lines [model::mirror_lines [case_records model_bias_known mirror.txt]]
+near "mirror vcn" [dict get $lines vcn] 0.79 1e-12
+near "mirror supply" [dict get $lines vdd] 1.2 1e-12
+fails "mirror with a line missing" {model::mirror_lines [case_records model_bias_missing_line mirror.txt]}
+set branches [model::branch_lines [case_records model_bias_known switches.txt]]
+near "vcn3 at code 4" [lindex [dict get $branches vcn3] 4] 0.787 1e-12
+near "vcn1 parked at code 2" [lindex [dict get $branches vcn1] 2] 0 1e-12
+near "vcp0 parked at code 0" [lindex [dict get $branches vcp0] 0] 1.2 1e-12
+near "vcp0 at code 8" [lindex [dict get $branches vcp0] 8] 0.44 1e-12
+fails "switches with a code missing" {model::branch_lines [case_records model_bias_missing_code switches.txt]}
+
+set vbp [model::balance [file join $cases model_balance_known]]
+near "balance at code 8" [dict get $vbp 8] 0.7246 1e-7
+near "balance at code 1" [dict get $vbp 1] 0.7243 1e-7
+near "balance rising through zero" \
+    [model::balance_point [dict create v-sweep {0.70 0.71 0.72 0.73} current {-3e-5 -1e-5 3e-5 4e-5}]] 0.7125 1e-12
+fails "balance with a word in a table" {model::balance [file join $cases model_balance_garbled]}
+fails "balance crossing twice" {model::balance [file join $cases model_balance_twice]}
+fails "balance that never crosses" {model::balance_point [dict create v-sweep {0.70 0.71 0.72} current {1e-5 2e-5 3e-5}]}
+fails "balance without its tables" {model::balance [file join $cases model_bias_known]}
+
+set bias [model::bias $lines $branches 0.7246]
+near "pCS gates at vbp" [lindex [dict get $bias gpn] 3] 0.7246 1e-12
+near "nCS gates at vbn" [lindex [dict get $bias gnp] 0] 0.48 1e-12
+near "outputs at VDD/2" [lindex [dict get $bias outn_i] 5] 0.6 1e-12
+near "vcn2 at code 6" [lindex [dict get $bias vcn2] 6] 0.788 1e-12
+near "vbt at code 1" [lindex [dict get $bias vbt] 1] 0.43 1e-12
+set text [model::bias_include $bias]
+report [string match ".param code=8\n*" $text] "bias include sets the code" $text
+report [regexp {\n\.param vbp = 0\.7246\n} $text] "vbp as a plain parameter" $text
+report [regexp {\n\.param vcn1 = \{code == 0 \? 0 : code == 1 \? 0\.789 : code == 2 \? 0 : } $text] "vcn1 by code from 0" $text
+set text [model::bias_include [dict remove $lines vdd]]
+report [expr {$text eq ".param vbn = 0.48\n.param vcn = 0.79\n.param vcp = 0.44\n.param vbt = 0.43"}] "mirror lines alone set no code" $text
 set text [model::code_param vbn {1 2 3 4 5 6 7 8}]
 report [expr {$text eq ".param vbn = {code == 1 ? 1 : code == 2 ? 2 : code == 3 ? 3 : code == 4 ? 4 : code == 5 ? 5 : code == 6 ? 6 : code == 7 ? 7 : 8}"}] \
     "parameter that follows the code" $text
 fails "parameter with seven codes" {model::code_param vbn {1 2 3 4 5 6 7}}
+fails "parameter of codes 0 to 8 with eight values" {model::code_param vbn {1 2 3 4 5 6 7 8} $model::bias_codes}
 
 # CORE
 set core [case_records model_core_known core.txt]
@@ -35,6 +58,18 @@ near "unit pair, pCS path" [measure::cmag $gu_p] 5e-4 1e-12
 near "unit pair, current out of the outputs" [lindex $gu_n 0] -6.25e-4 1e-12
 set parameters [model::core_parameters $core]
 near "pCS path phase" [dict get $parameters phase_pn_deg] -30 1e-6
+
+# A disabled unit pair is -10j uS on each path, and gu = -(1.0580 - 0.25j) mS
+set leak_n [model::leak_gm $core n]
+near "leak of the nCS path, real" [lindex $leak_n 0] 0 1e-15
+near "leak of the nCS path, imaginary" [lindex $leak_n 1] -1e-5 1e-15
+near "leak of a unit pair" [dict get $parameters g_leak] 2e-5 1e-15
+set gu_angle [expr {180.0 - atan(2.5e-4 / (6.25e-4 + 5e-4 * cos(acos(-1) / 6))) * 180.0 / acos(-1)}]
+near "leak phase against gu" [dict get $parameters phase_leak_deg] [expr {-90.0 - $gu_angle + 360.0}] 1e-6
+near "core fit at code 1" [model::core_fit_db $core 1] 0 1e-7
+near "core fit at code 2" [model::core_fit_db $core 2] 0 1e-7
+near "core fit at code 4, 1 % high" [model::core_fit_db $core 4] [expr {-20 * log10(1.01)}] 1e-7
+fails "core without its leak drive" {model::core_parameters [case_records model_core_missing_leak core.txt]}
 fails "core with a code missing" {model::admittance [case_records model_core_missing_code core.txt] 5 {op on}}
 fails "core garbled" {case_records model_core_garbled core.txt}
 
@@ -95,7 +130,15 @@ near "load noise" [dict get $parameters in_load] [expr {sqrt(1.21e-23)}] 1e-18
 fails "negative load noise" {model::output_parameters [case_records model_output_negative_noise output.txt]}
 
 # MACRO
-near "circuit gm" [model::circuit_gm [case_records model_macro_known macro.txt]] 0.01 1e-9
+set macro [case_records model_macro_known macro.txt]
+near "circuit gm" [model::circuit_gm $macro] 0.01 1e-9
+near "circuit gm at code 1" [model::circuit_gm $macro 1] [expr {0.00125 * 10 ** (1.0 / 20)}] 1e-11
+near "circuit step at code 2" [measure::step_error_db [model::circuit_gm $macro 2] [model::circuit_gm $macro] 2] -0.5 1e-6
+lassign [model::circuit_bias $macro] circuit_vbp circuit_common
+near "circuit vbp" $circuit_vbp 0.72 1e-12
+near "circuit common mode" $circuit_common 0.003 1e-12
+near "circuit common mode at code 2" [lindex [model::circuit_bias $macro 2] 1] 0.001 1e-12
+fails "circuit gm at a code not run" {model::circuit_gm $macro 3}
 near "circuit noise less the front's" [model::own_noise [case_records model_macro_known macro_noise.txt] noise8] 2e-22 1e-30
 set currents [model::test_currents [case_records model_macro_known macro_test.txt]]
 near "circuit test current of branch 3" [lindex $currents 3] 8e-5 1e-12
@@ -109,11 +152,16 @@ set known [file join $cases model_parameters_known seiga_lnta.params]
 set values [model::read_parameters $known]
 near "parameter file, gu_p" [dict get $values gu_p] 5e-4 0
 near "parameter file, hout_3" [dict get $values hout_3] 0.75 1e-12
-foreach case {missing garbled twice} {
+near "parameter file, g_leak" [dict get $values g_leak] 1e-4 0
+foreach case {missing garbled twice no_leak} {
     fails "parameter file $case" [list model::read_parameters [file join $cases model_parameters_$case seiga_lnta.params]]
 }
 set text [model::parameter_text $values {"first line" "second line"}]
 report [string match "# first line\n# second line\ngu_n 0.001\n*" $text] "parameter text" $text
+report [string match "*\nphase_pn_deg 60\ng_leak 0.0001\nphase_leak_deg 60\nhin_np 0.9\n*" $text] "leak after the unit pairs" $text
+set text [model::parameter_text [dict replace $values phase_leak_deg -120] {}]
+report [string match "*\nphase_leak_deg -120\n*" $text] "parameter text with a negative leak phase" $text
+fails "parameter text with a negative leak" {model::parameter_text [dict replace $values g_leak -1e-4] {}}
 fails "parameter text with a negative divider" {model::parameter_text [dict replace $values hin_nn -0.9] {}}
 fails "parameter text with an unknown name" {model::parameter_text [dict replace $values gain 2] {}}
 
@@ -131,7 +179,16 @@ set noise [expr {sqrt((1e-22 * 0.64 + 25e-24) / ($gm * $gm) + (1e-10 * sqrt(1.75
 near "model noise at code 8" [dict get $figures vnoise] $noise 1e-16
 near "model test current of branch 0" [dict get $figures iatest0] 2e-5 1e-15
 near "model test current of branch 3" [dict get $figures iatest3] 8e-5 1e-15
-foreach case {missing garbled twice} {
+
+# At code n the unit pairs give n gu and the disabled ones (8 - n) 0.1 mS 60 degrees ahead
+set gu [expr {sqrt(1.75) * 1e-3}]
+foreach code {1 2 4} {
+    set leak [expr {(8 - $code) * 1e-4}]
+    set sum [expr {hypot($code * $gu + $leak * 0.5, $leak * sqrt(0.75))}]
+    set expected [expr {$sum * $paths / $gu * (0.8 - 0.01 * (8 - $code))}]
+    near "model gm at code $code" [dict get $figures gm$code] $expected 1e-12
+}
+foreach case {missing garbled twice no_leak} {
     set folder [file join $scratch model_$case]
     file mkdir $folder
     fails "model with a parameter file $case" [list model::run_model $folder [file join $cases model_parameters_$case seiga_lnta.params]]

@@ -245,11 +245,58 @@ flow_case flow_route_disagrees [dict create 5_2_route.json [lmap line $route_met
 flow_case flow_unconstrained [dict create timing_slow.log [timing_log 1e+30 0.2345]]
 
 # MODEL
+# Bias: the mirror gives vbn 0.48, vcn 0.79, vcp 0.44 and vbt 0.43 V from a 1.2 V supply. An
+# enabled branch k has vcn at 0.79 - 0.001 k and vcp at 0.44, a disabled one 0 and 1.2 V.
+set lines {"line.vdd 1.2" "line.vbn 0.48" "line.vcn 0.79" "line.vcp 0.44" "line.vbt 0.43"}
+write_case model_bias_known mirror.txt $lines
+write_case model_bias_missing_line mirror.txt [without $lines "line.vcp *"]
+set lines {"codes 0 1 2 3 4 5 6 7 8"}
+foreach code {0 1 2 3 4 5 6 7 8} {
+    set enables [list [expr {$code >= 8}] [expr {$code >= 8 || $code % 2}] [expr {$code >= 8 || ($code / 2) % 2}] \
+        [expr {$code >= 4}]]
+    foreach line {vcn vcp} {
+        foreach branch {0 1 2 3} enabled $enables {
+            if {$line eq "vcn"} {
+                set value [expr {$enabled ? 0.79 - 0.001 * $branch : 0}]
+            } else {
+                set value [expr {$enabled ? 0.44 : 1.2}]
+            }
+            lappend lines "branch$code.$line$branch [number $value]"
+        }
+    }
+}
+write_case model_bias_known switches.txt $lines
+write_case model_bias_missing_code switches.txt [without $lines "branch3.*"]
+
+# Balance: the current out of the outputs falls through zero at a vbp of 0.7243 + 0.0001 k V at
+# code 2^k, 20 mA/V about that point with a curvature that the 1 mV steps make negligible. The
+# garbled case has a word in code 4's table, and the double case crosses twice at code 1.
+proc balance_table {zero {twice 0}} {
+    set lines {" v-sweep         current        "}
+    for {set step 0} {$step <= 1000} {incr step} {
+        set vbp [expr {0.2 + 0.001 * $step}]
+        set current [expr {-0.02 * ($vbp - $zero) - 0.001 * ($vbp - $zero) ** 2}]
+        if {$twice} {
+            set current [expr {$current * ($vbp - 0.9)}]
+        }
+        lappend lines " [format %.8e $vbp] [format %.8e $current]"
+    }
+    return $lines
+}
+foreach code {1 2 4 8} k {0 1 2 3} {
+    set table [balance_table [expr {0.7243 + 0.0001 * $k}]]
+    write_case model_balance_known balance$code.txt $table
+    write_case model_balance_garbled balance$code.txt [expr {$code == 4 ? [lreplace $table 300 300 " 5.00000000e-01 abc"] : $table}]
+    write_case model_balance_twice balance$code.txt [expr {$code == 1 ? [balance_table 0.7243 1] : $table}]
+}
+
 # Core: each gate drives only the output of its own leg. An nCS gate gives 10 mS into its output
 # and a pCS gate 8 mS turned by -30 degrees, so a unit pair has 0.625 and 0.5 mS and the pCS path
-# lags by 30 degrees. The nCS gates load 450 fF with 0.8 mS and the pCS gates 630 fF with 1.3 mS,
-# and gates of the same kind couple by 7 fF across the legs. At code n each output has n times
-# 0.1 mS and 300 + 5n fF, and the outputs couple by 8 fF.
+# lags by 30 degrees. A disabled unit passes 20 uS at +90 degrees from either gate, so a disabled
+# unit pair has 10 uS on each path. At code n a gate gives n of its unit share and 8 - n leaks,
+# but at code 4 the whole current is 1 % high. The nCS gates load 450 fF with 0.8 mS and the pCS
+# gates 630 fF with 1.3 mS, and gates of the same kind couple by 7 fF across the legs. At code n
+# each output has n times 0.1 mS and 300 + 5n fF, and the outputs couple by 8 fF.
 proc complex_text {pair} {
     join [lmap value $pair {number $value}]
 }
@@ -260,17 +307,26 @@ proc core_record {code pin into} {
     }
     return "drive$code.$pin [join $values]"
 }
+proc gate_current {code unit} {
+    set scale [expr {$code == 4 ? 1.01 : 1.0}]
+    list [expr {$scale * $code * [lindex $unit 0] / 8}] [expr {$scale * ($code * [lindex $unit 1] / 8 + (8 - $code) * 2e-5)}]
+}
 set turned [list [expr {0.008 * cos(-acos(-1) / 6)}] [expr {0.008 * sin(-acos(-1) / 6)}]]
 set gate_n [list 8e-4 [expr {$omega * 450e-15}]]
 set gate_p [list 1.3e-3 [expr {$omega * 630e-15}]]
 set across [list 0 [expr {-$omega * 7e-15}]]
-set lines {"codes 1 2 3 4 5 6 7 8"}
-foreach code {1 2 3 4 5 6 7 8} {
-    if {$code == 8} {
-        lappend lines [core_record 8 gnp [dict create gnp $gate_n gnn $across op {0.01 0}]]
-        lappend lines [core_record 8 gpp [dict create gpp $gate_p gpn $across op $turned]]
-        lappend lines [core_record 8 gnn [dict create gnn $gate_n gnp $across on {0.01 0}]]
-        lappend lines [core_record 8 gpn [dict create gpn $gate_p gpp $across on $turned]]
+set lines {"codes 0 1 2 3 4 5 6 7 8"}
+foreach code {0 1 2 3 4 5 6 7 8} {
+    if {$code in {0 1 2 4 8}} {
+        set into_n [gate_current $code {0.01 0}]
+        set into_p [gate_current $code $turned]
+        lappend lines [core_record $code gnp [dict create gnp $gate_n gnn $across op $into_n]]
+        lappend lines [core_record $code gpp [dict create gpp $gate_p gpn $across op $into_p]]
+        lappend lines [core_record $code gnn [dict create gnn $gate_n gnp $across on $into_n]]
+        lappend lines [core_record $code gpn [dict create gpn $gate_p gpp $across on $into_p]]
+    }
+    if {$code == 0} {
+        continue
     }
     set self [list [expr {1e-4 * $code}] [expr {$omega * (300 + 5 * $code) * 1e-15}]]
     set cross [list 0 [expr {-$omega * 8e-15}]]
@@ -279,6 +335,7 @@ foreach code {1 2 3 4 5 6 7 8} {
 }
 write_case model_core_known core.txt $lines
 write_case model_core_missing_code core.txt [without $lines "drive5.on *"]
+write_case model_core_missing_leak core.txt [without $lines "drive0.gpn *"]
 write_case model_core_garbled core.txt [edited $lines "drive8.gpp *" 9 8e-3x]
 
 # Coupling network: 0.4 + 0.1j V on inp and its opposite on inn, with dividers of 0.95, 0.97, 0.94
@@ -317,31 +374,41 @@ lappend lines "noise8 1.21e-23"
 write_case model_output_known output.txt $lines
 write_case model_output_negative_noise output.txt [edited $lines "noise8 *" 1 -1.21e-23]
 
-# Macro: 10 mS at code 8 with every current and voltage turned by 0.7 rad, 3e-22 A2/Hz at the load
-# of which 1e-22 is the front's, and test currents of 20, 20, 40 and 80 uA
+# Macro: 10 mS at code 8 and steps of +0.3, -0.5 and +1.0 dB at codes 4, 2 and 1, with every current
+# and voltage turned by 0.7 rad. vbp is 0.72 V and the output common mode 3 mV above VDD/2 at code
+# 8, and 1 mV less at each lower code. 3e-22 A2/Hz at the load of which 1e-22 is the front's, and
+# test currents of 20, 20, 40 and 80 uA.
 set c [expr {cos(0.7)}]
 set s [expr {sin(0.7)}]
-set values {}
-foreach value [list [expr {0.0025 * $c}] [expr {0.0025 * $s}] [expr {-0.0025 * $c}] [expr {-0.0025 * $s}] \
-        [expr {0.125 * $c}] [expr {0.125 * $s}] [expr {-0.125 * $c}] [expr {-0.125 * $s}]] {
-    lappend values [number $value]
+set lines {"codes 8 4 2 1"}
+foreach code {8 4 2 1} common {0.003 0.002 0.001 0} {
+    set idm [expr {[dict get $gm $code] * 0.25}]
+    set values {}
+    foreach value [list [expr {$idm * $c}] [expr {$idm * $s}] [expr {-$idm * $c}] [expr {-$idm * $s}] \
+            [expr {0.125 * $c}] [expr {0.125 * $s}] [expr {-0.125 * $c}] [expr {-0.125 * $s}]] {
+        lappend values [number $value]
+    }
+    lappend lines "op$code 0.72 $common" "ac$code [join $values]"
 }
-write_case model_macro_known macro.txt [list "ac8 [join $values]"]
+write_case model_macro_known macro.txt $lines
 write_case model_macro_known macro_noise.txt {"noise8 3e-22 1e-22"}
 write_case model_macro_known macro_test.txt {"branches 0 1 2 3" "itest0 2e-05" "itest1 2e-05" "itest2 4e-05" "itest3 8e-05"}
 write_case model_macro_dead_branch macro_test.txt {"branches 0 1 2 3" "itest0 2e-05" "itest1 0" "itest2 4e-05" "itest3 8e-05"}
 
-# Model parameters: unit pairs of 1 and 0.5 mS with the pCS path 60 degrees off, dividers of 0.9 on
-# the nCS lines and 0.8 on the pCS lines, Hout(n) = 0.8 - 0.01 (8 - n), 10 pA from the core, 5 pA
-# from the load, 0.1 nV at the gates and 20 uA a replica
+# Model parameters: unit pairs of 1 and 0.5 mS with the pCS path 60 degrees off, a disabled unit
+# pair of 0.1 mS 60 degrees ahead of gu, dividers of 0.9 on the nCS lines and 0.8 on the pCS lines,
+# Hout(n) = 0.8 - 0.01 (8 - n), 10 pA from the core, 5 pA from the load, 0.1 nV at the gates and
+# 20 uA a replica
 set lines {"# Known-answer case, written by tests/cases/generate.tcl"}
-lappend lines "gu_n 0.001" "gu_p 0.0005" "phase_pn_deg 60" "hin_np 0.9" "hin_pp 0.8" "hin_nn 0.9" "hin_pn 0.8"
+lappend lines "gu_n 0.001" "gu_p 0.0005" "phase_pn_deg 60" "g_leak 0.0001" "phase_leak_deg 60"
+lappend lines "hin_np 0.9" "hin_pp 0.8" "hin_nn 0.9" "hin_pn 0.8"
 foreach code {1 2 3 4 5 6 7 8} {
     lappend lines "hout_$code [number [expr {0.8 - 0.01 * (8 - $code)}]]"
 }
 lappend lines "in_core 1e-11" "in_load 5e-12" "vn_gate 1e-10" "i_replica 2e-05"
 write_case model_parameters_known seiga_lnta.params $lines
 write_case model_parameters_missing seiga_lnta.params [without $lines "hout_5 *"]
+write_case model_parameters_no_leak seiga_lnta.params [without $lines "g_leak *"]
 write_case model_parameters_garbled seiga_lnta.params [edited $lines "hin_pp *" 1 0.8x]
 write_case model_parameters_twice seiga_lnta.params [concat $lines [list "gu_p 0.0005"]]
 

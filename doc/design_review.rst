@@ -295,6 +295,81 @@ run on the landed circuit (schematic).
      - The landed sizing was run at all four corners.
      - steps at the four corners
 
+Review of the model, logic and flow
+-----------------------------------
+
+The model bench, the logic bench with the controller's new ABORT state, and
+the flow's constraints were reviewed before they landed by a reviewer who had
+no part in them and got the requirements, the plan and the changed files. The
+reviewer ran the logic bench, five randomised runs of 400,000 cycles each
+against the controller (test_en toggled at 0.1 to 10 % a cycle, short pulses,
+818 asynchronous resets a run), a state monitor on the reset test and the
+model bench at typ, and read the SDC and the block decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - Every block run of the model was held at the operating point of the
+       whole macro, with vbp and the output common mode from the closed
+       CMFB loop through the core, so the model and the macro shared one
+       bias and gm_err_db was numerical noise (+0.002 dB at typ). A slip in
+       the mirror, the switches or the loop would move both alike.
+     - medium
+     - The block runs take their bias from block runs: bias_mirror for vbn,
+       vcn, vcp and vbt, gain_switches for the branch lines of each code,
+       and vbp where the core's net output current is zero with its outputs
+       held at VDD/2 (a loop of infinite gain and no offset). The macro's
+       operating point serves only its own side. gm_err_db is +0.001 to
+       +0.004 dB at the four corners, and the block vbp lies within 62 uV
+       of the macro's (revision 52c1962, Real-number model note).
+     - model_gm at the four corners
+   * - M2
+     - The model took gu at code 8 only and left out the disabled units'
+       leak to the outputs, so its code-1 step was +0.15 dB at typ where
+       the ac bench gives +0.28 dB.
+     - low
+     - A disabled unit pair's leak, g_leak with its phase, is taken from a
+       core drive at code 0, and Gm(n) = |n gu + (8 - n) g_leak| Hin Hout(n).
+       The model's code-1 step is now +0.22 dB at typ against +0.28 dB for
+       the circuit. The rest comes from Hin, still taken with the gate load
+       of code 8, and is left as it is, since the locked comparison is at
+       code 8.
+     - model bench (printed steps beside the circuit's)
+   * - M3
+     - The reset test never entered the ABORT state (a monitor on the
+       controller's mode saw RECEIVE, TEST and DONE only), so the new state
+       never ran where unknown outputs are counted.
+     - low
+     - The reset test drops test_en in the second slot at cycle 150 and
+       raises it again at 153 before the full sequence. A monitor then saw
+       all four states, and unknown_outputs stayed 0 of 5090 bits.
+     - logic_reset
+   * - M4
+     - The SDC loaded each output with 10 fF, while the routed block drives
+       the macro over about 50 fF of route into its selector inputs.
+     - low
+     - Each output is loaded with 0.1 pF. The slack barely moved (setup
+       16.80 ns slow, hold 0.134 ns fast, Logic flow note).
+     - flow rows
+
+The reviewer found these points holding. The normal sequence and the receive
+decode match the plan cycle for cycle, and a dropped test pin passes one ABORT
+cycle with sel off before receive, within the bench's bound. In the randomised
+runs (about 32,000 ABORT cycles, 31,000 restarts and 82,000 DONE cycles) sel was
+always zero or one-hot and equal to en, en changed only between two cycles with
+sel off, test_done came only with every output off and no slot ran over 64
+cycles. No transistor bench drops test_en, so none depends on the old return to
+receive. The SDC's derate, its port budgets and the bounds on test_en and rst_n
+hold, and the reset release is timed for recovery and removal. The model's
+arithmetic at code 8 and its atest equation hold.
+
 Checked and held
 ----------------
 

@@ -53,7 +53,7 @@ Every register and input of the reset test starts unknown. rst_n is asserted 5 n
 
 ## Results
 
-From `signoff sim signoff/seiga.toml logic --corner typ` on revision 0a2ec4b, with the model reading model/seiga_lnta_typ.params as the model bench wrote it from the block runs at typ (revision fa02da4). An earlier run on revision f8d7242, with provisional parameters, gave the same counts.
+From `signoff sim signoff/seiga.toml logic --corner typ` on revision ef3bd0c, with the model reading model/seiga_lnta_typ.params as the model bench wrote it from the block runs at typ (revision 52c1962). Earlier runs on revision f8d7242, with provisional parameters, and on revision 0a2ec4b gave the same failure count.
 
 | Figure | Row | Limit | Result |
 | --- | --- | --- | --- |

@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it.
-They worked concrete cases by hand from the kit's model parameters and ran no
+They worked concrete cases from the kit's model parameters and ran no
 circuit simulation. Every finding below was accepted and fixed in the plan
 before the first cell was drawn. The last column names the bench or run that
 now covers each case. A second reading of the plan added the test-mode case

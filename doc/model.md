@@ -189,8 +189,8 @@ it. These are printed figures and no row holds them. The runs are those of the t
 Hout alone gives +0.146 dB at code 1 at typ, and the leak adds 0.075 dB. The model's steps still
 read 0.025 to 0.061 dB under the circuit's, because Hin is taken with the gate load of code 8. A
 disabled unit's gate capacitance is lower (at typ each nCS gate line has 392 fF at code 1 against
-461 fF at code 8, and each pCS line 558 fF against 632 fF), so the divider rises at low codes. We
-repeated couple.sp once by hand in the typ and slow_cold run folders with the core's gate load of
+461 fF at code 8, and each pCS line 558 fF against 632 fF), so the divider rises at low codes. couple.sp
+was rerun once outside the bench in the typ and slow_cold run folders with the core's gate load of
 codes 1, 2 and 4. The gu-weighted Hin rose by 0.051, 0.044 and 0.029 dB at typ and by 0.045, 0.038
 and 0.026 dB at slow_cold, which accounts for the gap within 0.008 dB.
 

@@ -1,15 +1,44 @@
 # Rows table of the datasheet from one sign-off run: each row's limit, status and value at every corner
-# Usage: tclsh benches/datasheet.tcl RUN_DIR DATASHEET REVISION
-# RUN_DIR is build/signoff/NAME of the run. The table replaces the lines between the two rows markers
-# of DATASHEET.
+# Usage: tclsh benches/datasheet.tcl RUN_DIR DATASHEET REVISION CONFIG...
+# RUN_DIR is build/signoff/NAME of the run, and CONFIG the configuration files that name each row's
+# figure. The table replaces the lines between the two rows markers of DATASHEET.
 package require json
 source [file join [file dirname [info script]] measure.tcl]
 
-lassign $argv run datasheet revision
-if {$revision eq ""} {
-    error "usage: datasheet.tcl RUN_DIR DATASHEET REVISION"
+set configs [lassign $argv run datasheet revision]
+if {[llength $configs] == 0} {
+    error "usage: datasheet.tcl RUN_DIR DATASHEET REVISION CONFIG..."
 }
 set corners {typ slow_hot slow_cold fast_cold}
+
+# SOURCES
+# What each figure is simulated on, by figure and then by bench. Every other row is the macro with its
+# extracted core and its other blocks on their schematics.
+set sources {
+    ac.stack_margin_mv "schematic units at the extracted core's bias"
+    model "model against the macro, extracted core"
+    logic "RTL and model in Icarus"
+    flow "routed logic"
+}
+set figures [dict create]
+foreach config $configs {
+    foreach {- name figure} [regexp -all -inline {name = "([^"]+)"\s*\nfigure = "([^"]+)"} [measure::read_text $config]] {
+        dict set figures $name $figure
+    }
+}
+
+proc source_of {name} {
+    if {![dict exists $::figures $name]} {
+        error "no configuration names the figure of row $name"
+    }
+    set figure [dict get $::figures $name]
+    foreach key [list $figure [lindex [split $figure .] 0]] {
+        if {[dict exists $::sources $key]} {
+            return [dict get $::sources $key]
+        }
+    }
+    return "macro, extracted core"
+}
 
 # VALUES
 # One line a row and corner (or mismatch sample): row, where, value, unit, netlist
@@ -52,13 +81,12 @@ proc cell {value unit} {
 }
 
 # TABLE
-set table [list "| Row | Limit | [join $corners { | }] | Other runs | Netlist | Status |" \
+set table [list "| Row | Limit | [join $corners { | }] | Other runs | Source | Status |" \
     "|---|---|[string repeat {---|} [llength $corners]]---|---|---|"]
 foreach row $rows {
     lassign $row name status limit
     set cells {}
     set extra {}
-    set netlists {}
     set unit ""
     if {[dict exists $values $name]} {
         foreach corner $corners {
@@ -73,9 +101,6 @@ foreach row $rows {
         }
         foreach entry [dict get $values $name] {
             lassign $entry where value unit netlist
-            if {$netlist ni $netlists} {
-                lappend netlists $netlist
-            }
             if {$where ni $corners} {
                 lappend extra $entry
             }
@@ -91,7 +116,7 @@ foreach row $rows {
     if {$limit ne ""} {
         set limit "$limit $unit"
     }
-    lappend table "| $name | [string trim $limit] | [join $cells { | }] | $extra_cell | [join $netlists {, }] | $status |"
+    lappend table "| $name | [string trim $limit] | [join $cells { | }] | $extra_cell | [source_of $name] | $status |"
 }
 
 # DATASHEET

@@ -568,9 +568,15 @@ proc datasheet_case {folder values} {
     set handle [open [file join $folder datasheet.md] w]
     puts $handle "Above\n<!-- rows: old -->\nold table\n<!-- end of rows -->\nBelow"
     close $handle
+    set handle [open [file join $folder rows.toml] w]
+    puts $handle "\[\[spec\]\]\nname = \"gm\"\nfigure = \"ac.gm_ms\"\n"
+    puts $handle "\[\[spec\]\]\nname = \"gm1_step\"\nfigure = \"ac.gm1_err_db\"\n"
+    puts $handle "\[\[spec\]\]\nname = \"model_gm\"\nfigure = \"model.gm_err_db\""
+    close $handle
 }
 proc datasheet_run {folder} {
-    exec tclsh [file join $::root benches datasheet.tcl] [file join $folder run] [file join $folder datasheet.md] abc1234
+    exec tclsh [file join $::root benches datasheet.tcl] [file join $folder run] [file join $folder datasheet.md] abc1234 \
+        [file join $folder rows.toml]
     set handle [open [file join $folder datasheet.md]]
     set lines [split [read $handle] "\n"]
     close $handle
@@ -584,11 +590,11 @@ datasheet_case $folder [join {
 set lines [datasheet_run $folder]
 report [expr {[lindex $lines 0] eq "Above" && [lindex $lines end-1] eq "Below"}] "datasheet text around the rows" [join $lines |]
 report [expr {[lsearch -exact $lines "old table"] < 0}] "datasheet old rows replaced" [join $lines |]
-report [expr {[lsearch -exact $lines "| gm | at least 9 mS | 11.88 mS | 10.86 mS | 9.695 mS | 12.29 mS | - | layout | pass |"] >= 0}] \
+report [expr {[lsearch -exact $lines "| gm | at least 9 mS | 11.88 mS | 10.86 mS | 9.695 mS | 12.29 mS | - | macro, extracted core | pass |"] >= 0}] \
     "datasheet row at four corners" [join $lines |]
-report [expr {[lsearch -exact $lines "| gm1_step | at least -1.2, at most 1.2 dB | 0.3 dB | - | - | - | -0.4 dB to 1.5 dB (2 runs) | layout | fail |"] >= 0}] \
+report [expr {[lsearch -exact $lines "| gm1_step | at least -1.2, at most 1.2 dB | 0.3 dB | - | - | - | -0.4 dB to 1.5 dB (2 runs) | macro, extracted core | fail |"] >= 0}] \
     "datasheet row with mismatch samples" [join $lines |]
-report [expr {[lsearch -exact $lines "| model_gm |  | - | - | - | - | - |  | fail |"] >= 0}] "datasheet row with no value" [join $lines |]
+report [expr {[lsearch -exact $lines "| model_gm |  | - | - | - | - | - | model against the macro, extracted core | fail |"] >= 0}] "datasheet row with no value" [join $lines |]
 report [string match "*revision abc1234*" [lindex $lines 1]] "datasheet rows name the revision" [lindex $lines 1]
 set folder [file join $scratch datasheet_garbled]
 datasheet_case $folder "gm,typ,11.8x,mS,layout\n"
@@ -597,6 +603,12 @@ set folder [file join $scratch datasheet_missing]
 datasheet_case $folder "gm,typ,11.88,mS,layout\n"
 file delete [file join $folder run report.json]
 fails "datasheet without the run's report" {datasheet_run $folder}
+set folder [file join $scratch datasheet_unnamed]
+datasheet_case $folder "gm,typ,11.88,mS,layout\n"
+set handle [open [file join $folder rows.toml] w]
+puts $handle "\[\[spec\]\]\nname = \"gm\"\nfigure = \"ac.gm_ms\""
+close $handle
+fails "datasheet with a row that no configuration names" {datasheet_run $folder}
 
 source [file join $root tests logic.tcl]
 source [file join $root tests flow.tcl]

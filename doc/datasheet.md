@@ -59,14 +59,56 @@ fixed-seed samples at typ.
 
 ## Performance
 
-Every row of the specification and of the project, with its value at each corner. The netlist
-column says where a figure comes from: layout is the macro with its extracted core, schematic a
-block simulated from its schematic, and the model, logic and flow rows are marked by their benches
-below the table. Other runs are the mismatch samples, or a row's own condition (stack_fast_hot at
-105 C and 1.08 V). The table is written by `tclsh benches/datasheet.tcl` from the report and
-values of `signoff run signoff/seiga.toml` in the CI run named in its first line.
+Every row of the specification and of the project, with its value at each corner and the source
+of its figure. The macro rows run the whole macro with the extracted core and the other blocks on
+their schematics. The stack rows read Vds - Vdsat from schematic units held at the extracted core's
+bias, and the model, logic and flow rows come from their own benches (notes below the table). Other
+runs are the 30 mismatch samples at typ, or a row's own condition (stack_fast_hot at ff, 105 C and
+1.08 V). The table is written by `tclsh benches/datasheet.tcl` from the report and values of
+`signoff run signoff/seiga.toml` in the CI run of the revision named in its first line, on a fresh
+clone with an empty HOME, where every row was met and the run ended in SIGNOFF PASS.
 
-<!-- rows: -->
+<!-- rows: written by benches/datasheet.tcl from the sign-off run of revision cf428e0 -->
+| Row | Limit | typ | slow_hot | slow_cold | fast_cold | Other runs | Source | Status |
+|---|---|---|---|---|---|---|---|---|
+| nf | at most 6 dB | 3.439 dB | 4.156 dB | 3.211 dB | 2.861 dB | - | macro, extracted core | pass |
+| gm | at least 9 mS | 11.88 mS | 10.86 mS | 9.695 mS | 12.29 mS | - | macro, extracted core | pass |
+| s11 | at most -7 dB | -10.98 dB | -12.18 dB | -11.87 dB | -10.02 dB | - | macro, extracted core | pass |
+| gm1_step | at least -1.2, at most 1.2 dB | 0.2756 dB | 0.4346 dB | 0.3801 dB | 0.2331 dB | - | macro, extracted core | pass |
+| gm2_step | at least -1.2, at most 1.2 dB | 0.2035 dB | 0.3399 dB | 0.2886 dB | 0.1674 dB | - | macro, extracted core | pass |
+| gm4_step | at least -1.2, at most 1.2 dB | 0.1249 dB | 0.2156 dB | 0.1804 dB | 0.101 dB | - | macro, extracted core | pass |
+| gm1_step_mc | at least -1.2, at most 1.2 dB | - | - | - | - | -0.01411 dB to 0.7826 dB (30 runs) | macro, extracted core | pass |
+| gm2_step_mc | at least -1.2, at most 1.2 dB | - | - | - | - | -0.1333 dB to 0.4372 dB (30 runs) | macro, extracted core | pass |
+| gm4_step_mc | at least -1.2, at most 1.2 dB | - | - | - | - | -0.07594 dB to 0.3519 dB (30 runs) | macro, extracted core | pass |
+| cmfb_pm | at least 50 deg | 74.27 deg | 78.53 deg | 76.36 deg | 67.55 deg | - | macro, extracted core | pass |
+| vocm | at least -75, at most 75 mV | 3.386 mV | 2.504 mV | -5.311 mV | 2.848 mV | - | macro, extracted core | pass |
+| startup | at least -75, at most 75 mV | 3.386 mV | 2.487 mV | -5.365 mV | 2.848 mV | - | macro, extracted core | pass |
+| test_b0 | at least -10, at most 10 % | 0.1661 % | 0.2836 % | 1.047 % | 0.1512 % | - | macro, extracted core | pass |
+| test_b1 | at least -10, at most 10 % | 0.1687 % | 0.2886 % | 1.052 % | 0.1514 % | - | macro, extracted core | pass |
+| test_b2 | at least -10, at most 10 % | 0.06924 % | 0.118 % | 0.3487 % | 0.06609 % | - | macro, extracted core | pass |
+| test_b3 | at least -10, at most 10 % | -0.1183 % | -0.2021 % | -0.699 % | -0.1087 % | - | macro, extracted core | pass |
+| test_b0_mc | at least -10, at most 10 % | - | - | - | - | -1.274 % to 1.869 % (30 runs) | macro, extracted core | pass |
+| test_b1_mc | at least -10, at most 10 % | - | - | - | - | -1.385 % to 1.86 % (30 runs) | macro, extracted core | pass |
+| test_b2_mc | at least -10, at most 10 % | - | - | - | - | -1.051 % to 1.901 % (30 runs) | macro, extracted core | pass |
+| test_b3_mc | at least -10, at most 10 % | - | - | - | - | -0.8296 % to 0.5423 % (30 runs) | macro, extracted core | pass |
+| rx_typ | at least 9 mS | 11.87 mS | - | - | - | - | macro, extracted core | pass |
+| rx_corners | at least 9 mS | 11.87 mS | 10.85 mS | 9.688 mS | 12.29 mS | - | macro, extracted core | pass |
+| power | at most 2.6 mW | 2.451 mW | - | - | - | - | macro, extracted core | pass |
+| model_gm | at least -0.5, at most 0.5 dB | 0.001335 dB | 0.002377 dB | 0.003567 dB | 0.002204 dB | - | model against the macro, extracted core | pass |
+| logic_bench | at most 0 count | 0 count | - | - | - | - | RTL and model in Icarus | pass |
+| logic_reset | at most 0 count | 0 count | - | - | - | - | RTL and model in Icarus | pass |
+| flow_violations | at most 0 count | 0 count | - | - | - | - | routed logic | pass |
+| flow_setup_slow | at least 0 ns | 16.8 ns | - | - | - | - | routed logic | pass |
+| flow_hold_slow | at least 0 ns | 0.3928 ns | - | - | - | - | routed logic | pass |
+| flow_setup_fast | at least 0 ns | 17.83 ns | - | - | - | - | routed logic | pass |
+| flow_hold_fast | at least 0 ns | 0.134 ns | - | - | - | - | routed logic | pass |
+| test_supply | at least -10, at most 10 % | -0.2767 % | -0.04773 % | 0.1913 % | -0.4866 % | - | macro, extracted core | pass |
+| stack | at least 50 mV | 85.97 mV | 86.19 mV | 54.88 mV | 69.51 mV | - | schematic units at the extracted core's bias | pass |
+| stack_fast_hot | at least 50 mV | - | - | - | - | 53.12 mV to 53.12 mV (1 runs) | schematic units at the extracted core's bias | pass |
+| vocm_mc | at least -75, at most 75 mV | - | - | - | - | -24.91 mV to 36.6 mV (30 runs) | macro, extracted core | pass |
+| steps_settle | at most 2 us | 0.0957 us | 0.01163 us | 0.6309 us | 0.08062 us | - | macro, extracted core | pass |
+| steps_cm | at least -300, at most 300 mV | -120.4 mV | -77.05 mV | -171.9 mV | -127.5 mV | - | macro, extracted core | pass |
+| steps_supply | at most 1.25 | 1.072  | 1.031  | 1.023  | 1.128  | - | macro, extracted core | pass |
 <!-- end of rows -->
 
 - model_gm compares the real-number model, with its parameters from block runs at the corner, with
@@ -75,8 +117,9 @@ values of `signoff run signoff/seiga.toml` in the CI run named in its first line
 - The flow rows are the routed seiga_ctrl timed at the slow and fast Liberty corners with a 5 %
   derate (Logic flow note). The violations count leaves out the chip-level density rules, which
   the chip's fill must meet.
-- nf_typ_stretch and iip3_stretch are stretch rows, printed and gating nothing. iip3 is not run by
-  CI (see Linearity).
+- The stretch rows are printed and gate nothing, so the table leaves them out. nf_typ_stretch (at
+  most 4.5 dB at typ) is met at 3.44 dB in the same run. iip3_stretch (at least -15 dBm) is met at
+  -4.25 dBm by `make iip3`, which CI does not run (see Linearity), so CI prints it as not measured.
 
 ## Curves
 

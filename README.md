@@ -23,17 +23,18 @@ current to an analog pin so a tester finds a dead branch at wafer sort.
 
 ## Results
 
-All figures are from one run of `.ci/run` on a fresh clone of revision 053cffe, whose circuits,
-layout and benches this revision keeps. The core is simulated from its extraction (the merged-finger
-netlist described below) and every other block from its schematic. The worst corner is named, and
-mismatch rows give the worst of 30 fixed-seed samples at typ.
+All figures are from one run of `.ci/run` on a fresh clone of revision cf428e0 with an empty HOME,
+which ended in SIGNOFF PASS for both configurations in 604 s on 8 cores. The core is simulated from
+its extraction (the merged-finger netlist described below) and every other block from its
+schematic. The worst corner is named, and mismatch rows give the worst of 30 fixed-seed samples at
+typ. The datasheet (doc/datasheet.md) gives every row at each corner from the same run, with the
+main curves.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
 | nf | at most 6 dB | 4.16 dB | slow_hot | extracted core, noise |
 | nf_typ_stretch | at most 4.5 dB | 3.44 dB | typ | extracted core, noise |
 | gm | at least 9 mS | 9.70 mS | slow_cold | extracted core, ac |
-| gm on lnta_core's own configuration | at least 9 mS | 9.70 mS | slow_cold | extracted core, ac |
 | s11 | at most -7 dB | -10.02 dB | fast_cold | extracted core, sparam |
 | gm1_step, gm2_step, gm4_step | within 1.2 dB | 0.43, 0.34, 0.22 dB | slow_hot | extracted core, ac |
 | gm1_step_mc, gm2_step_mc, gm4_step_mc | within 1.2 dB | 0.78, 0.44, 0.35 dB | typ, 30 samples | extracted core, ac |
@@ -45,6 +46,13 @@ mismatch rows give the worst of 30 fixed-seed samples at typ.
 | rx_typ | at least 9 mS | 11.87 mS | typ | extracted core, rx with logic |
 | rx_corners | at least 9 mS | 9.69 mS | slow_cold | extracted core, rx with logic |
 | power | at most 2.6 mW | 2.45 mW | typ | extracted core, rx with logic |
+| model_gm | within 0.5 dB | +0.0036 dB | slow_cold | model against the macro, extracted core |
+| logic_bench | 0 failures | 0 of 2844 checks | one run | RTL and model, Icarus |
+| logic_reset | 0 unknown outputs | 0 of 5090 bits | one run | RTL, Icarus |
+| flow_violations | 0 | 0 | one run | routed seiga_ctrl |
+| flow_setup_slow, flow_hold_slow | at least 0 ns | 16.80, 0.393 ns | slow Liberty, 5 % derate | routed seiga_ctrl |
+| flow_setup_fast, flow_hold_fast | at least 0 ns | 17.83, 0.134 ns | fast Liberty, 5 % derate | routed seiga_ctrl |
+| iip3_stretch | at least -15 dBm | -4.25 dBm | typ | schematic, `make iip3` on 5b9611b, not in CI |
 | test_supply (project row) | within 10 % | -0.49 % | fast_cold | extracted core, testmode with logic |
 | stack (project row) | at least 50 mV | 54.9 mV | slow_cold | schematic reference units at the extracted core's bias, ac |
 | stack_fast_hot (project row) | at least 50 mV | 53.1 mV | ff, 105 C, 1.08 V | schematic reference units at the extracted core's bias, ac |
@@ -52,8 +60,9 @@ mismatch rows give the worst of 30 fixed-seed samples at typ.
 | steps_settle (project row) | at most 2 us | 0.63 us | slow_cold | extracted core, steps with logic |
 | steps_cm (project row) | within 300 mV | -172 mV | slow_cold | extracted core, steps with logic |
 | steps_supply (project row) | at most 1.25 | 1.13 | fast_cold | extracted core, steps with logic |
-| flow_violations, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast | 0, at least 0 ns | not in that run | | doc/flow.md gives a run of its own |
-| model_gm, logic_bench, logic_reset, iip3_stretch | | not built | | pending |
+
+signoff/pending is empty. The flow's violations leave out the kit's chip-level density rules (15
+markers on the bare block), which the chip's fill must meet (Logic flow note).
 
 The steps bench runs the whole circuit with its logic through reset release with gain 8 and the
 changes 8 to 1, 1 to 8, 8 to 4 and 4 to 8. Its rows hold the time until the output common mode is
@@ -62,13 +71,12 @@ and the supply peak after reset release against the settled code-8 current. It h
 samples in CI. Under mismatch, reset release from code 0 swings the common mode further, which the
 CMFB note lists as open.
 
-The planted faults are caught with the core drawn. The branch 2 and 3 selector outputs swapped in
-gain_switches move gm2_step to +6.24 dB, the leg-P coupling capacitors entered ten times small in
-lnta_couple drop Gm to 8.35 mS at slow_cold, and the branch 0 selector's vcp input wired to vdd
-moves test_supply to -91.2 %. Each sits in a block that stays schematic. The nCS of unit XP1 drawn
-without its gate contacts fails lvs of lnta_core. `signoff run signoff/lnta_core.toml` ends in
-SIGNOFF PASS (drc, lvs, its Gm row and its fault), and signoff/seiga.toml in SIGNOFF OPEN with only
-the pending rows failing. The CI run took 435 s on 8 cores.
+The planted faults are caught. The branch 2 and 3 selector outputs swapped in gain_switches fail
+gm2_step, the leg-P coupling capacitors entered ten times small in lnta_couple fail gm and move the
+model's input divider and Gm with the circuit's (signoff/seiga.toml gives the figures), and the
+branch 0 selector's vcp input wired to vdd fails test_supply. Each sits in a block that stays
+schematic. The nCS of unit XP1 drawn without its gate contacts fails lvs of lnta_core, and the test
+slot counter one cycle short fails logic_bench.
 
 ## Blocks and files
 

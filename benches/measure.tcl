@@ -124,6 +124,16 @@ proc measure::csub {a b} {
     list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}]
 }
 
+proc measure::cscale {a factor} {
+    list [expr {[lindex $a 0] * $factor}] [expr {[lindex $a 1] * $factor}]
+}
+
+proc measure::cmul {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
+}
+
 proc measure::cdiv {a b} {
     lassign $a ar ai
     lassign $b br bi
@@ -145,9 +155,14 @@ proc measure::cphase_deg {a} {
 # GAIN
 # Differential Gm: half the difference of the two output currents over the pin voltage difference
 proc measure::gm {ip in vp vn} {
-    set idm [csub $ip $in]
-    set idm [list [expr {[lindex $idm 0] / 2.0}] [expr {[lindex $idm 1] / 2.0}]]
-    cmag [cdiv $idm [csub $vp $vn]]
+    cmag [cdiv [cscale [csub $ip $in] 0.5] [csub $vp $vn]]
+}
+
+# Gm from a record of the two output currents and the two pin voltages, real and imaginary parts:
+# "key ipr ipi inr ini vpr vpi vnr vni"
+proc measure::record_gm {records key} {
+    lassign [record $records $key 8] ipr ipi inr ini vpr vpi vnr vni
+    gm [list $ipr $ipi] [list $inr $ini] [list $vpr $vpi] [list $vnr $vni]
 }
 
 proc measure::step_error_db {gm_n gm_full units} {

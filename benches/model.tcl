@@ -22,17 +22,6 @@ namespace eval model {
     variable quiet 0
 }
 
-# COMPLEX HELPERS
-proc model::cscale {a factor} {
-    list [expr {[lindex $a 0] * $factor}] [expr {[lindex $a 1] * $factor}]
-}
-
-proc model::cmul {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
-}
-
 proc model::pair {values index} {
     list [lindex $values $index] [lindex $values $index+1]
 }
@@ -174,17 +163,17 @@ proc model::path_gm {records code path} {
     set minus [currents $records $code g${path}n]
     set into [measure::csub [measure::csub [dict get $plus op] [dict get $minus op]] \
         [measure::csub [dict get $plus on] [dict get $minus on]]]
-    cscale $into -0.25
+    measure::cscale $into -0.25
 }
 
 # One unit pair (one unit a leg) at code 8
 proc model::unit_gm {records path} {
-    cscale [path_gm $records 8 $path] 0.125
+    measure::cscale [path_gm $records 8 $path] 0.125
 }
 
 # One disabled unit pair at code 0
 proc model::leak_gm {records path} {
-    cscale [path_gm $records 0 $path] 0.125
+    measure::cscale [path_gm $records 0 $path] 0.125
 }
 
 # The two paths together, as the input drives them
@@ -196,7 +185,7 @@ proc model::core_gm {records code} {
 proc model::core_fit_db {records code} {
     set unit [measure::cadd [unit_gm $records n] [unit_gm $records p]]
     set leak [measure::cadd [leak_gm $records n] [leak_gm $records p]]
-    set fitted [measure::cadd [cscale $unit $code] [cscale $leak [expr {8 - $code}]]]
+    set fitted [measure::cadd [measure::cscale $unit $code] [measure::cscale $leak [expr {8 - $code}]]]
     gm_error_db [measure::cmag $fitted] [measure::cmag [core_gm $records $code]]
 }
 
@@ -222,10 +211,10 @@ proc model::network {matrix names} {
             if {$column eq $row} {
                 continue
             }
-            set mutual [cscale [measure::cadd [dict get $matrix "$row $column"] [dict get $matrix "$column $row"]] 0.5]
+            set mutual [measure::cscale [measure::cadd [dict get $matrix "$row $column"] [dict get $matrix "$column $row"]] 0.5]
             set self [measure::cadd $self $mutual]
             if {[lsearch -exact $names $column] > [lsearch -exact $names $row]} {
-                dict set elements "$row $column" [cscale $mutual -1.0]
+                dict set elements "$row $column" [measure::cscale $mutual -1.0]
             }
         }
         dict set elements $row $self
@@ -269,7 +258,7 @@ proc model::invert {matrix names} {
             }
             set factor [lindex $rows $i $column]
             lset rows $i [lmap value [lindex $rows $i] pivot_value [lindex $rows $column] {
-                measure::csub $value [cmul $factor $pivot_value]
+                measure::csub $value [measure::cmul $factor $pivot_value]
             }]
         }
     }
@@ -400,7 +389,7 @@ proc model::output_parameters {records} {
     set result [dict create]
     foreach code $codes {
         lassign [measure::record $records load$code 4] ipr ipi inr ini
-        set idm [cscale [measure::csub [list $ipr $ipi] [list $inr $ini]] 0.5]
+        set idm [measure::cscale [measure::csub [list $ipr $ipi] [list $inr $ini]] 0.5]
         dict set result hout_$code [expr {[measure::cmag $idm] / 0.5}]
     }
     set noise [measure::record $records noise8]
@@ -474,11 +463,6 @@ proc model::read_parameters {path} {
 }
 
 # CIRCUIT
-proc model::circuit_gm {records {code 8}} {
-    lassign [measure::record $records ac$code 8] ipr ipi inr ini vpr vpi vnr vni
-    measure::gm [list $ipr $ipi] [list $inr $ini] [list $vpr $vpi] [list $vnr $vni]
-}
-
 # The macro's vbp and its output common mode less VDD/2 at the code
 proc model::circuit_bias {records {code 8}} {
     measure::record $records op$code 2
@@ -690,7 +674,7 @@ proc model::main {} {
 
     # CIRCUIT
     set macro_records [simulate $deck(macro) {*}$run]
-    set circuit_gm [circuit_gm $macro_records]
+    set circuit_gm [measure::record_gm $macro_records ac8]
     set circuit_noise [own_noise [simulate $deck(macro_noise) {*}$run] noise8]
     set circuit_test [test_currents [simulate $deck(macro_test) {*}$run]]
 
@@ -702,7 +686,7 @@ proc model::main {} {
     foreach code $step_codes {
         measure::print model_gm${code}_err_db [measure::step_error_db [dict get $model gm$code] $model_gm $code]
         measure::print circuit_gm${code}_err_db \
-            [measure::step_error_db [circuit_gm $macro_records $code] $circuit_gm $code]
+            [measure::step_error_db [measure::record_gm $macro_records ac$code] $circuit_gm $code]
     }
     set model_vn [dict get $model vnoise]
     set circuit_vn [expr {sqrt($circuit_noise) / $circuit_gm}]

@@ -79,8 +79,7 @@ set records [measure::records [file join $curves curves_code.txt]]
 set full {}
 set rows {}
 foreach code {8 1 2 3 4 5 6 7} {
-    lassign [measure::record $records code$code 8] ipr ipi inr ini vpr vpi vnr vni
-    set gm [expr {[measure::gm [list $ipr $ipi] [list $inr $ini] [list $vpr $vpi] [list $vnr $vni]] * 1e3}]
+    set gm [expr {[measure::record_gm $records code$code] * 1e3}]
     if {$code == 8} {
         set full $gm
     }

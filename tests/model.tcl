@@ -131,14 +131,14 @@ fails "negative load noise" {model::output_parameters [case_records model_output
 
 # MACRO
 set macro [case_records model_macro_known macro.txt]
-near "circuit gm" [model::circuit_gm $macro] 0.01 1e-9
-near "circuit gm at code 1" [model::circuit_gm $macro 1] [expr {0.00125 * 10 ** (1.0 / 20)}] 1e-11
-near "circuit step at code 2" [measure::step_error_db [model::circuit_gm $macro 2] [model::circuit_gm $macro] 2] -0.5 1e-6
+near "circuit gm" [measure::record_gm $macro ac8] 0.01 1e-9
+near "circuit gm at code 1" [measure::record_gm $macro ac1] [expr {0.00125 * 10 ** (1.0 / 20)}] 1e-11
+near "circuit step at code 2" [measure::step_error_db [measure::record_gm $macro ac2] [measure::record_gm $macro ac8] 2] -0.5 1e-6
 lassign [model::circuit_bias $macro] circuit_vbp circuit_common
 near "circuit vbp" $circuit_vbp 0.72 1e-12
 near "circuit common mode" $circuit_common 0.003 1e-12
 near "circuit common mode at code 2" [lindex [model::circuit_bias $macro 2] 1] 0.001 1e-12
-fails "circuit gm at a code not run" {model::circuit_gm $macro 3}
+fails "circuit gm at a code not run" {measure::record_gm $macro ac3}
 near "circuit noise less the front's" [model::own_noise [case_records model_macro_known macro_noise.txt] noise8] 2e-22 1e-30
 set currents [model::test_currents [case_records model_macro_known macro_test.txt]]
 near "circuit test current of branch 3" [lindex $currents 3] 8e-5 1e-12

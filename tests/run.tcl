@@ -493,6 +493,15 @@ near "complex division of integers, imaginary part" [lindex $ratio 1] 0 1e-12
 set ratio [measure::cdiv {0 3} {0 -2}]
 near "complex division of imaginary integers" [lindex $ratio 0] -1.5 1e-12
 
+# COMPLEX PRODUCTS AND RECORDED GM
+set product [measure::cmul {1 2} {3 -4}]
+near "complex product, real part" [lindex $product 0] 11 1e-12
+near "complex product, imaginary part" [lindex $product 1] 2 1e-12
+near "complex scale" [lindex [measure::cscale {2 -3} -0.5] 1] 1.5 1e-12
+# 6 mA out of outp and 4 mA into outn, turned by 90 degrees, over 0.5 V differential: 10 mS
+near "gm from a record" [measure::record_gm {ac8 {0 0.006 0 -0.004 0.25 0 -0.25 0}} ac8] 0.01 1e-12
+fails "gm from a short record" {measure::record_gm {ac8 {0 0.006 0 -0.004 0.25 0 -0.25}} ac8}
+
 # LINE FITS
 set fit [measure::line_fit {-40 -35 -30 -25} {-82 -77 -72 -67}]
 near "line fit intercept" [lindex $fit 0] -42 1e-9

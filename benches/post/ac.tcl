@@ -5,9 +5,7 @@ set records [measure::records [file join [measure::run_dir $argv] ac.txt]]
 
 # GAIN
 foreach code {8 4 2 1} {
-    set values [measure::record $records ac$code 8]
-    lassign $values ipr ipi inr ini vpr vpi vnr vni
-    set gm($code) [measure::gm [list $ipr $ipi] [list $inr $ini] [list $vpr $vpi] [list $vnr $vni]]
+    set gm($code) [measure::record_gm $records ac$code]
 }
 measure::print gm_ms [expr {$gm(8) * 1e3}]
 foreach code {1 2 4} {

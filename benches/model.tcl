@@ -61,21 +61,11 @@ proc model::branch_lines {records} {
 # The vbp of a balance sweep at which the current out of the held outputs crosses zero, between the
 # two points around it. A sweep that crosses never or more than once stops the bench.
 proc model::balance_point {table} {
-    set sweep [measure::column $table v-sweep]
-    set current [measure::column $table current]
-    set found {}
-    for {set index 1} {$index < [llength $sweep]} {incr index} {
-        set before [lindex $current $index-1]
-        set after [lindex $current $index]
-        if {($before < 0) != ($after < 0)} {
-            set start [lindex $sweep $index-1]
-            lappend found [expr {$start + ([lindex $sweep $index] - $start) * $before / double($before - $after)}]
-        }
-    }
+    set found [measure::level_crossings [measure::column $table v-sweep] [measure::column $table current] 0.0]
     if {[llength $found] != 1} {
         error "the current out of the outputs crosses zero [llength $found] times in the vbp sweep"
     }
-    return [lindex $found 0]
+    lindex $found 0 0
 }
 
 # vbp of each code of the balance run, from its tables in the run folder

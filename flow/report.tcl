@@ -1,4 +1,5 @@
 package require json
+source [file join [file dirname [file dirname [file normalize [info script]]]] benches measure.tcl]
 
 namespace eval flow {
     # Rules that the kit's minimal deck runs under its densityRules switch. They hold the global
@@ -10,16 +11,6 @@ namespace eval flow {
         M1Fil.h/k M2Fil.h/k M3Fil.h/k M4Fil.h/k M5Fil.h/k
         TM1.c/d TM2.c/d LBE.i
     }
-}
-
-proc flow::read_text {path} {
-    if {![file isfile $path]} {
-        error "missing report $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
 }
 
 proc flow::number {value what} {
@@ -132,20 +123,20 @@ proc flow::slacks {text} {
 proc flow::figures {reports logs timing} {
     variable density_rules
 
-    set route [route_violations [read_text [file join $reports 5_route_drc.rpt]]]
-    set metrics [read_text [file join $logs 5_2_route.json]]
+    set route [route_violations [measure::read_text [file join $reports 5_route_drc.rpt]]]
+    set metrics [measure::read_text [file join $logs 5_2_route.json]]
     set counted [count [metric $metrics detailedroute__route__drc_errors] "routing violations"]
     if {$route != $counted} {
         error "the router's report lists $route violations and its metrics $counted"
     }
-    read_text [file join $reports drt_antennas.log]
+    measure::read_text [file join $reports drt_antennas.log]
     set antenna [count [metric $metrics detailedroute__antenna__violating__nets] "antenna violations"]
-    set markers [drc_markers [read_text [file join $reports 6_drc.lyrdb]]]
+    set markers [drc_markers [measure::read_text [file join $reports 6_drc.lyrdb]]]
     set drc [marker_sum $markers $density_rules 0]
 
     set figures [dict create violations [expr {$route + $drc + $antenna}]]
     foreach corner {slow fast} {
-        lassign [slacks [read_text [file join $timing timing_$corner.log]]] setup hold
+        lassign [slacks [measure::read_text [file join $timing timing_$corner.log]]] setup hold
         dict set figures setup_slack_${corner}_ns $setup
         dict set figures hold_slack_${corner}_ns $hold
     }

@@ -37,7 +37,7 @@ set variables_log [file join $work variables.log]
 flow_make $variables_log -s {*}[lmap name $names {string cat print- $name}]
 
 if {[catch {
-    set variables [flow::make_variables [flow::read_text $variables_log] $names]
+    set variables [flow::make_variables [measure::read_text $variables_log] $names]
     set results [dict get $variables RESULTS_DIR]
     set openroad [list [dict get $variables OPENROAD_EXE] -no_init -no_splash -exit]
 

@@ -15,9 +15,9 @@ near "flow hold slack at fast, negative" [dict get $figures hold_slack_fast_ns] 
 near "flow density markers" [dict get $figures density_markers] 2 0
 report [expr {[dict get $figures density_rules] eq {AFil.g/g1 M1.j/k}}] "flow density rules" \
     "got [dict get $figures density_rules]"
-set markers [flow::drc_markers [flow::read_text [file join $cases flow_known 6_drc.lyrdb]]]
+set markers [flow::drc_markers [measure::read_text [file join $cases flow_known 6_drc.lyrdb]]]
 near "flow drc markers with a multiplicity" [dict get $markers Cnt.a] 3 0
-near "flow route violations" [flow::route_violations [flow::read_text [file join $cases flow_known 5_route_drc.rpt]]] 2 0
+near "flow route violations" [flow::route_violations [measure::read_text [file join $cases flow_known 5_route_drc.rpt]]] 2 0
 near "flow empty route report" [flow::route_violations ""] 0 0
 
 fails "flow missing drc report" {flow_figures flow_missing_drc}

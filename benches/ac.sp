@@ -63,7 +63,9 @@ foreach code 8 4 2 1
   echo "out$code $&v(xdut.outp_i) $&v(xdut.outn_i)" >> ac.txt
   if $code = 8
     let idd = -i(vdd)
+    let supply = v(vdd)
     echo "idd8 $&idd" >> ac.txt
+    echo "vdd $&supply" >> ac.txt
 
     * Vds and Vdsat of each reference unit's four devices
     foreach ref xrefp0 xrefp1 xrefp2 xrefp3 xrefn0 xrefn1 xrefn2 xrefn3

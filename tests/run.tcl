@@ -184,6 +184,7 @@ near "ac offset code 1" [figure $figures offset_code1_mv] 10 1e-6
 near "ac offset code 8" [figure $figures offset_code8_mv] 10 1e-6
 near "ac supply code 8" [figure $figures idd_code8_ma] 1.95 1e-9
 near "ac unit current from the supply step" [figure $figures unit_code8_ua] 112 1e-6
+near "ac supply power code 8" [figure $figures p_code8_mw] 2.4375 1e-9
 set figures [post ac [file join $cases ac_stack_first]]
 near "ac stack, worst first" [figure $figures stack_margin_mv] 40 1e-3
 near "ac stack pcs, least of all" [figure $figures stack_pcs_mv] 40 1e-3
@@ -192,6 +193,7 @@ post_fails "ac missing" ac [file join $cases testdc_known]
 post_fails "ac missing device" ac [file join $cases ac_missing_device]
 post_fails "ac zero vdsat" ac [file join $cases ac_zero_vdsat]
 post_fails "ac missing code 0 supply" ac [file join $cases ac_missing_idle]
+post_fails "ac missing supply voltage" ac [file join $cases ac_missing_vdd]
 
 # TESTDC
 set figures [post testdc [file join $cases testdc_known]]

@@ -38,4 +38,5 @@ foreach code {1 8} {
 # A unit's current is the supply's step from code 0 to code 8, over the sixteen units
 set idd8 [measure::record $records idd8]
 measure::print idd_code8_ma [expr {$idd8 * 1e3}]
+measure::print p_code8_mw [expr {$idd8 * [measure::record $records vdd] * 1e3}]
 measure::print unit_code8_ua [expr {($idd8 - [measure::record $records idd0]) / 16.0 * 1e6}]

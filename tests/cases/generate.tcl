@@ -41,8 +41,9 @@ proc edited {lines pattern index value} {
 # Every pin voltage and current is turned by 0.7 rad, which the magnitude must ignore.
 # Each device of the reference units has Vds 0.3 V and a margin of 200 mV, but for the least pcs
 # (70 mV) and ncs (110 mV) in the first unit and the least pcg (90 mV) and ncg (50 mV, the least of
-# all) in the last. Supply current is 1.95 mA at code 8 and 0.158 mA at code 0, so 112 uA a unit.
-set lines {"codes 8 4 2 1 0" "out8 0.6 0.62" "out1 0.61 0.59" "idd8 0.00195" "idd0 0.000158"}
+# all) in the last. Supply current is 1.95 mA at code 8 and 0.158 mA at code 0, so 112 uA a unit,
+# and the supply of 1.25 V gives 2.4375 mW at code 8.
+set lines {"codes 8 4 2 1 0" "out8 0.6 0.62" "out1 0.61 0.59" "idd8 0.00195" "vdd 1.25" "idd0 0.000158"}
 set refs {xrefp0 xrefp1 xrefp2 xrefp3 xrefn0 xrefn1 xrefn2 xrefn3}
 set special {xrefp0.pcs 0.07 xrefn3.ncg 0.05 xrefn3.pcg 0.09 xrefp0.ncs 0.11}
 foreach ref $refs {
@@ -76,10 +77,11 @@ write_case ac_garbled ac.txt [edited $lines "ac4 *" 2 abc]
 write_case ac_stack_first ac.txt [edited $lines "stack8.xrefp0.pcs *" 2 0.26]
 
 # One device of a reference unit left out, one with a saturation voltage of zero, and the code 0
-# supply left out
+# supply and the supply voltage left out
 write_case ac_missing_device ac.txt [without $lines "stack8.xrefn2.pcg *"]
 write_case ac_zero_vdsat ac.txt [edited $lines "stack8.xrefp2.ncs *" 2 0]
 write_case ac_missing_idle ac.txt [without $lines "idd0 *"]
+write_case ac_missing_vdd ac.txt [without $lines "vdd *"]
 
 # TESTDC
 # 10, 12, 20 and 40 uA: the share of one unit is 10.25 uA

@@ -207,3 +207,69 @@ bench counted 8 failures of its break-before-make rule, two from the dropped pin
 pulses. A dropped pin now passes through one ABORT cycle, which keeps the branch enabled with its
 select off, as the last cycle of a slot does. The normal sequence is unchanged cycle for cycle, and
 the return to receive takes one cycle more.
+
+## Bias references moving every unit together
+
+Over 30 mismatch samples on the project seeds (ac, extracted core, other blocks schematic) the
+code-8 supply current had a sigma of 5.3 % at typ, and Gm at slow_cold fell to 8.67 mS. A few small
+reference devices set the current of all sixteen units, so their mismatch never averages.
+
+We found the sources from one-sigma steps of delvto, factuo, dl and dw on one device at a time, in
+operating points of the ac deck at codes 8 and 0 (typ, extracted core, a deck outside the benches).
+A device repeated in the circuit counts once for each copy. The table gives the code-8 supply
+current's sigma in percent.
+
+| Devices | Before | After |
+|---|---|---|
+| vbn diode, nCS fingers | 5.65 (delvto 4.51, dl 3.39) | 2.47 |
+| vbn diode, nCG fingers | 0.55 | 0.27 |
+| Iref mirror, XMI and XMB | 1.27 and 1.30 | 0.36 and 0.36 |
+| pMOS mirror, XMP0 and XMP1 | 0.83 and 0.44 | 0.43 and 0.15 |
+| vcm generator XMC2 and its leg XMP4 | 0.86 and 0.31 | 0.84 and 0.15 |
+| vcn generator XMC1 and its leg XMP2 | 0.47 and 0.18 | 0.45 and 0.09 |
+| vbp replica sink XME0 | 0.20 | 0.20 |
+| core nCS, sixteen units | 1.06 | 1.01 |
+| all of the above, root sum of squares | 6.2 | 2.95 |
+| 30 samples, project seeds | 5.3 | 3.1 |
+
+The dl of the vbn diode (2 nm, 1.5 % of its length) moved the supply by 3.4 %, and one instance
+with four fingers drew it once. The diode is now thirteen separate finger pairs at the unit's
+density, each with its own mid node. The Iref mirror is 8 um long and the pMOS mirror 2 um, which
+costs no current. Each pair carries the unit's finger current, 10.2 uA at typ, so the code-8 supply
+rose by 85 uA, and fourteen pairs would have added about 96 uA, more than the power row leaves to
+the references.
+
+Three steps of the rework failed first, each on the ac or an operating-point run at the named
+corner, extracted core.
+
+- The 2 um XMB gave 6 % more than XMI at typ and 15 % at fast_cold, from its larger Vds (0.61 against
+  0.40 V at typ). The 8 um pair mirrors almost exactly, so the first cut gave 103 uA a unit at typ
+  and the vcn and vcm legs lost 4 %. XMB is now 3 % wider than XMI, which brings XMP2 back to 42.0 uA
+  at typ (41.9 uA before). At the other corners XMP2 now carries 30.0 uA at slow_cold (28.9 before),
+  36.4 uA at fast_cold (37.8) and 45.2 uA at slow_hot (44.0).
+- XMP1 in 1.5 um fingers against the 1 um fingers of XMP0 gave 3.5 % more current per width than in
+  1 um fingers. Every leg of the pMOS mirror now uses one 1 um by 2 um finger.
+- A 1 um wide vbt diode at 5 uA raised the OTA tail, whose fingers are 1.6 um wide, from 16.9 to
+  17.6 uA at typ and from 10.6 to 12.3 uA at slow_cold. The vbt diode is now one tail finger at 8 uA,
+  and the tail carries 16.1 uA at typ and 10.7 uA at slow_cold.
+
+With thirteen pairs the 30 samples give the following (ac, extracted core, other blocks schematic).
+
+| Corner, seeds | Gm mean, sigma, least | Code-8 supply mean, sigma, most | Unit current sigma |
+|---|---|---|---|
+| typ, project | 11.76 mS, 0.35 mS, 11.18 mS | 2.108 mA, 3.1 %, 2.251 mA | 3.6 % |
+| typ, seed 2 | 11.93 mS, 0.32 mS, 10.99 mS | 2.138 mA, 2.7 %, 2.243 mA | 3.1 % |
+| slow_cold, project | 9.84 mS, 0.36 mS, 9.21 mS | 1.490 mA, 3.8 %, 1.617 mA | 4.5 % |
+| slow_cold, seed 2 | 10.01 mS, 0.33 mS, 9.00 mS | 1.518 mA, 3.3 %, 1.612 mA | 3.8 % |
+
+Gm at slow_cold is 9.96 mS without mismatch, against 9.72 mS before, because the 8 um Iref mirror
+keeps more of its typical ratio at the cold corner (XMB 4 % over XMI at slow_cold against 1.7 %
+before, 6 % at typ in both). The least Gm of the seed-2 samples, 9.0012 mS,
+meets gm_mc by 1 uS. Another 10 % off the Gm deviation would need about eighteen diode pairs, 51 uA
+more at typ. The vcm generator's single finger (XMC2) is now the second source, and four fingers
+would halve its share without new current in the references.
+
+The stretch row power_mc is missed. The worst of 30 samples at typ draws 2.70 mW on the project
+seeds (5 of 30 above 2.6 mW) and 2.69 mW on seed 2 (9 of 30), against 2.55 mW without mismatch. At 3 %
+sigma the worst of 30 sits about 0.15 mW above nominal, so every sample would meet 2.6 mW only at
+about 2.45 mW nominal, which is the supply before the larger diode.

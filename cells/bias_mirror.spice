@@ -15,7 +15,7 @@ XMB vpm iref vss vss sg13_lv_nmos w=8.24u l=8u ng=4        ; 3 % wider than XMI,
 * PMOS MIRROR
 * One 1 um by 2 um finger throughout
 XMP0 vpm vpm vdd vdd sg13_lv_pmos w=8u l=2u ng=8           ; 2 um long, 0.4 % of supply current
-XMP1 vbnd vpm vdd vdd sg13_lv_pmos w=98u l=2u ng=98        ; 134 uA, trimmed in simulation for 112.8 uA a unit
+XMP1 vbnd vpm vdd vdd sg13_lv_pmos w=98u l=2u ng=98        ; 130 uA, trimmed in simulation for 112.8 uA a unit
 XMP2 vcn vpm vdd vdd sg13_lv_pmos w=32u l=2u ng=32         ; 42 uA, see VCN
 XMP3 vbt vpm vdd vdd sg13_lv_pmos w=6u l=2u ng=6
 XMP4 vcm vpm vdd vdd sg13_lv_pmos w=8u l=2u ng=8

@@ -235,9 +235,9 @@ current's sigma in percent.
 The dl of the vbn diode (2 nm, 1.5 % of its length) moved the supply by 3.4 %, and one instance
 with four fingers drew it once. The diode is now thirteen separate finger pairs at the unit's
 density, each with its own mid node. The Iref mirror is 8 um long and the pMOS mirror 2 um, which
-costs no current. Each pair carries the unit's finger current, 10.2 uA at typ, so the code-8 supply
-rose by 85 uA, and fourteen pairs would have added about 96 uA, more than the power row leaves to
-the references.
+costs no current. Each pair carries 10.0 uA at typ, as each finger of the old diode did (40.2 uA
+in four, more than the 37.5 uA of its comment), so the code-8 supply rose by 85 uA. Fourteen pairs
+would have added about 96 uA, more than the power row leaves to the references.
 
 Three steps of the rework failed first, each on the ac or an operating-point run at the named
 corner, extracted core.

@@ -8,9 +8,8 @@ XMB vpm iref vss vss sg13_lv_nmos w=4u l=2u ng=2
 * PMOS MIRROR
 XMP0 vpm vpm vdd vdd sg13_lv_pmos w=4u l=1u ng=4
 XMP1 vbnd vpm vdd vdd sg13_lv_pmos w=15u l=1u ng=15        ; 37.5 uA, trimmed in simulation for 110 uA a unit
-XMP2 vcn vpm vdd vdd sg13_lv_pmos w=16u l=1u ng=16        ; 40 uA, see VCN
+XMP2 vcn vpm vdd vdd sg13_lv_pmos w=8u l=1u ng=8          ; 20 uA, see VCN
 XMP3 vbt vpm vdd vdd sg13_lv_pmos w=4u l=1u ng=4
-XMP4 vcm vpm vdd vdd sg13_lv_pmos w=4u l=1u ng=4
 
 * VBN DIODE
 * Low-voltage cascode at the unit's density, four fingers against eleven, so each nCS sees the Vds of its reference
@@ -20,25 +19,32 @@ XRVBN vbnd vbn vss rppd w=0.5u l=20u b=0                   ; 10 kohm with 1 pF k
 XCVBN vbn vss cap_cmim w=26u l=26u
 
 * VCN
-* vcn = I R + Vgs of nCG fingers at their density, so each nCS keeps I R of Vds. Four fingers at
-* 40 uA rather than one at 10 uA settle the lines faster after an enable and match vcn + vcp - vdd
-* more closely, which the parked decaps in gain_switches rely on.
-XMC1 vcn vcn nc vss sg13_lv_nmos w=6.4u l=0.13u ng=4
-XRCN nc vss vss rppd w=2u l=46u b=0                        ; 6 kohm, 0.24 V at 40 uA
+* Each common source's Vds is the drop across XRCN or XRCP, below the replica Vgs of vcn or vcp.
+* Both carry a leg's PTAT current, which follows Vdsat, and the divider current through XRCD. That
+* current is vdd over rppd, so its share of the drop is a resistor ratio of vdd and follows neither
+* the resistor corner nor Iref. A PTAT drop alone moved 2.25 times between ss with bcs at -40 C and
+* ff with wcs at 105 C, more than the pMOS half can take at 1.08 V.
+XMC1 vcn vcn nc vss sg13_lv_nmos w=3.2u l=0.13u ng=2       ; two nCG fingers at the unit's density
+XRCN nc vss vss rppd w=2u l=44.1u b=0                      ; 5.7 kohm, 0.27 V at typ
 XCVCN vcn vss cap_cmim w=20u l=20u
 
-* VCM
-* The mirror's own cascode, kept off vcn, which the branch enables disturb
-XMC2 vcm vcm nm vss sg13_lv_nmos w=1.6u l=0.13u ng=1
-XRCM nm vss vss rppd w=0.5u l=46u b=0
-XCVCM vcm vss cap_cmim w=20u l=20u
+* MARGIN DIVIDER
+* XRCP and XRCN are equal and carry equal currents, so vcp stays about 20 mV from vdd - vcn, which
+* the parked decaps in gain_switches rely on.
+XRCD pc nc vss rppd w=2u l=202.7u b=0                     ; 4.6 times XRCP, 26 uA at typ
 
 * VCP
-XRCP vdd pc vss rppd w=2u l=47.2u b=0                      ; 6.2 kohm, more than vcn since the pCS has the larger Vdsat
-XMD1 vcp vcp pc vdd sg13_lv_pmos w=12.8u l=0.13u ng=4      ; four pCG fingers
-XMD2 vcp vcm nd vss sg13_lv_nmos w=6.4u l=0.13u ng=4
-XMD0 nd vbn vss vss sg13_lv_nmos w=12.8u l=0.13u ng=4      ; 40 uA, four nCS fingers
+XRCP vdd pc vss rppd w=2u l=44.1u b=0
+XMD1 vcp vcp pc vdd sg13_lv_pmos w=6.4u l=0.13u ng=2       ; two pCG fingers
+XMD2 vcp vcm nd vss sg13_lv_nmos w=3.2u l=0.13u ng=2
+XMD0 nd vbn vss vss sg13_lv_nmos w=6.4u l=0.13u ng=2       ; 20 uA, two nCS fingers
 XCVCP vcp vdd cap_cmim w=20u l=20u
+
+* VCM
+* The mirror's cascode follows vcn through 60 ns of RC, so the vbn diode and the sinks keep the nCS
+* Vds while branch enables reach them filtered.
+XRCM vcn vcm vss rhigh w=0.5u l=37u b=0                    ; 100 kohm, no DC current
+XCVCM vcm vss cap_cmim w=20u l=20u
 
 * OTA TAIL BIAS
 XMF0 vbt vbt vss vss sg13_lv_nmos w=2u l=1u ng=1           ; long, so the tail tracks over supply

@@ -25,13 +25,13 @@ XCVBN vbn vss cap_cmim w=26u l=26u
 * the resistor corner nor Iref. A PTAT drop alone moved 2.25 times between ss with bcs at -40 C and
 * ff with wcs at 105 C, more than the pMOS half can take at 1.08 V.
 XMC1 vcn vcn nc vss sg13_lv_nmos w=3.2u l=0.13u ng=2       ; two nCG fingers at the unit's density
-XRCN nc vss vss rppd w=2u l=44.1u b=0                      ; 5.7 kohm, 0.27 V at typ
+XRCN nc vss vss rppd w=2u l=44.1u b=0                      ; 5.7 kohm, 4.0 kohm seen by the leg current
 XCVCN vcn vss cap_cmim w=20u l=20u
 
 * MARGIN DIVIDER
 * XRCP and XRCN are equal and carry equal currents, so vcp stays about 20 mV from vdd - vcn, which
 * the parked decaps in gain_switches rely on.
-XRCD pc nc vss rppd w=2u l=202.7u b=0                     ; 4.6 times XRCP, 26 uA at typ
+XRCD pc nc vss rppd w=2u l=202.7u b=0                     ; 4.6 times XRCP, so 0.152 of vdd, 26 uA at typ
 
 * VCP
 XRCP vdd pc vss rppd w=2u l=44.1u b=0
@@ -41,9 +41,9 @@ XMD0 nd vbn vss vss sg13_lv_nmos w=6.4u l=0.13u ng=2       ; 20 uA, two nCS fing
 XCVCP vcp vdd cap_cmim w=20u l=20u
 
 * VCM
-* The mirror's cascode follows vcn through 60 ns of RC, so the vbn diode and the sinks keep the nCS
+* The mirror's cascode follows vcn through 70 ns of RC, so the vbn diode and the sinks keep the nCS
 * Vds while branch enables reach them filtered.
-XRCM vcn vcm vss rhigh w=0.5u l=37u b=0                    ; 100 kohm, no DC current
+XRCM vcn vcm vss rhigh w=0.5u l=37u b=0                    ; 120 kohm, no DC current
 XCVCM vcm vss cap_cmim w=20u l=20u
 
 * OTA TAIL BIAS

@@ -207,3 +207,39 @@ bench counted 8 failures of its break-before-make rule, two from the dropped pin
 pulses. A dropped pin now passes through one ABORT cycle, which keeps the branch enabled with its
 select off, as the last cycle of a slot does. The normal sequence is unchanged cycle for cycle, and
 the return to receive takes one cycle more.
+
+## Cascode drops at the crossings of passives against transistors
+
+vcn and vcp were I R drops of the PTAT Iref across rppd, so the Vds of each common source followed
+the resistor corner and Iref while its Vdsat followed the devices. With ss devices and bcs passives
+at -40 C and 1.08 V the pCS kept 24.0 mV of Vds - Vdsat, and with ff devices and wcs passives at
+105 C and 1.08 V the pCG kept 7.7 mV (ac at xslow_bcs_cold and at xfast_wcs with the stack_fast_hot
+conditions, extracted core). The drop grows by a factor of 2.25 between the two, while the pMOS half
+has only about 140 mV over its two Vdsat at the hot one, so no single drop serves both.
+
+Each drop now has two shares. The leg current of two replica fingers at the unit's density (20 uA
+at typ) gives a PTAT share, and XRCD between pc and nc adds a divider current of vdd over rppd to
+XRCP and XRCN, which gives a share that is a resistor ratio of vdd. The PTAT share is 4.0 kohm of
+Thevenin resistance, sized so that it rises by about 66 mV from the cold crossing to the hot one,
+as the pCS Vdsat does (69 mV). The vdd share is 0.152 of vdd, and it follows the room of the stack,
+since the CMFB holds each half at VDD/2. The mirror's cascode (vcm) follows vcn through an RC in
+place of a leg of its own, and the cascode generators draw 65 uA at typ instead of 90 uA.
+
+| Case (ac, extracted core) | pCS Vds / Vdsat | pCG Vds / Vdsat | Least margin before | Least margin after |
+|---|---|---|---|---|
+| ss, bcs, -40 C, 1.08 V | 0.198 / 0.114 V | 0.347 / 0.120 V | 24.0 mV (pCS) | 83.2 mV (pCS) |
+| ff, wcs, 105 C, 1.08 V | 0.266 / 0.185 V | 0.260 / 0.198 V | 7.7 mV (pCG) | 62.3 mV (pCG) |
+| ss, bcs, 105 C, 1.08 V | 0.225 / 0.173 V | 0.312 / 0.183 V | 52.0 mV (pCS) | 52.8 mV (pCS) |
+| ff, bcs, 105 C, 1.08 V (stack_fast_hot) | 0.248 / 0.185 V | 0.279 / 0.197 V | 53.1 mV (pCG) | 62.3 mV (pCS) |
+
+The first sizing from the hand estimate (4.0 kohm and 0.143 of vdd) left the pCS 45.0 mV at ss
+devices, bcs passives, 105 C and 1.08 V (operating point of the ac deck at xslow_bcs_hot, extracted
+core), 9.5 mV short of the estimate. There the offset between the Vsg of the replica pCG and the
+unit's grows from 10 to 15 mV, and the vcn leg runs 6 % above the vcp leg, which lifts pc through
+XRCD. The vdd share was raised to 0.152.
+The rppd corner acting on the PTAT share still sets the least margins at 105 C, the pCS with bcs
+and ss devices and the pCG with wcs and ff devices.
+
+At fast_cold the shared lines now sit wider apart (vcn 0.77 V against 0.71 V), so an enable lifts
+each branch line further. The supply peak after reset release rose from 1.13 to 1.16 times the
+settled code-8 current, against 1.25 (steps, fast_cold, extracted core).

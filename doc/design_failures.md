@@ -223,7 +223,7 @@ XRCP and XRCN, which gives a share that is a resistor ratio of vdd. The PTAT sha
 Thevenin resistance, sized so that it rises by about 66 mV from the cold crossing to the hot one,
 as the pCS Vdsat does (69 mV). The vdd share is 0.152 of vdd, and it follows the room of the stack,
 since the CMFB holds each half at VDD/2. The mirror's cascode (vcm) follows vcn through an RC in
-place of a leg of its own, and the cascode generators draw 65 uA at typ instead of 90 uA.
+place of a leg of its own, and the cascode generators draw 66 uA at typ instead of 90 uA.
 
 | Case (ac, extracted core) | pCS Vds / Vdsat | pCG Vds / Vdsat | Least margin before | Least margin after |
 |---|---|---|---|---|
@@ -236,10 +236,9 @@ The first sizing from the hand estimate (4.0 kohm and 0.143 of vdd) left the pCS
 devices, bcs passives, 105 C and 1.08 V (operating point of the ac deck at xslow_bcs_hot, extracted
 core), 9.5 mV short of the estimate. There the offset between the Vsg of the replica pCG and the
 unit's grows from 10 to 15 mV, and the vcn leg runs 6 % above the vcp leg, which lifts pc through
-XRCD. The vdd share was raised to 0.152.
-The rppd corner acting on the PTAT share still sets the least margins at 105 C, the pCS with bcs
+XRCD. The vdd share was raised to 0.152. The rppd corner acting on the PTAT share still sets the least margins at 105 C, the pCS with bcs
 and ss devices and the pCG with wcs and ff devices.
 
-At fast_cold the shared lines now sit wider apart (vcn 0.77 V against 0.71 V), so an enable lifts
-each branch line further. The supply peak after reset release rose from 1.13 to 1.16 times the
+At fast_cold vcn now sits higher and vcp lower (vcn 0.77 V against 0.71 V), so an enable lifts each
+branch line further. The supply peak after reset release rose from 1.13 to 1.16 times the
 settled code-8 current, against 1.25 (steps, fast_cold, extracted core).

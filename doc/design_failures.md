@@ -236,9 +236,9 @@ The first sizing from the hand estimate (4.0 kohm and 0.143 of vdd) left the pCS
 devices, bcs passives, 105 C and 1.08 V (operating point of the ac deck at xslow_bcs_hot, extracted
 core), 9.5 mV short of the estimate. There the offset between the Vsg of the replica pCG and the
 unit's grows from 10 to 15 mV, and the vcn leg runs 6 % above the vcp leg, which lifts pc through
-XRCD. The vdd share was raised to 0.152. The rppd corner acting on the PTAT share still sets the least margins at 105 C, the pCS with bcs
-and ss devices and the pCG with wcs and ff devices.
+XRCD. The vdd share was raised to 0.152. The rppd corner acting on the PTAT share still sets the
+least margins at 105 C, the pCS with bcs and ss devices and the pCG with wcs and ff devices.
 
 At fast_cold vcn now sits higher and vcp lower (vcn 0.77 V against 0.71 V), so an enable lifts each
-branch line further. The supply peak after reset release rose from 1.13 to 1.16 times the
-settled code-8 current, against 1.25 (steps, fast_cold, extracted core).
+branch line further. The supply peak after reset release rose from 1.13 to 1.16 times the settled
+code-8 current, against 1.25 (steps, fast_cold, extracted core).

@@ -335,6 +335,65 @@ puts -nonewline $handle [string map {" v(en3)" ""} [lindex [split $text "\n"] 0]
 close $handle
 post_fails "steps without en3" steps [file join $scratch steps_garbled]
 
+# RELEASE
+# Code 8 to 0 at 1 us and back to 8 at 9 us, each enable edge 1 ns long. Leaving code 8 pulls the
+# common mode 500 mV low, which must not count. After the return it leaves by the first excursion
+# from 9.0 to 9.2 us and by the second from 9.2 to 9.5 us, and is back within 75 mV 0.5 us after
+# the edge. vbp sits at 0.72 V at code 8 and has walked to 0.71 V by the end of code 0.
+proc release_case {folder first second} {
+    file mkdir $folder
+    set handle [open [file join $folder release.txt] w]
+    puts $handle " time v(xdut.outp_i) v(xdut.outn_i) v(vdd) vdd#branch v(en0) v(en1) v(en2) v(en3) v(xdut.vbn) v(xdut.vbp) v(xdut.vcn) v(xdut.vcp) v(xdut.xcmfb.vinp)"
+    set points {0 0.4 0.9 0.999 1.0 1.001 1.1 1.2 1.5 4 8.9 8.98 8.999 9.0 9.001 9.1 9.2 9.201 9.3 9.5 9.501 11 15}
+    foreach t $points {
+        set enable [expr {$t < 1.0 || $t > 9.0 ? 1.0 : 0.0}]
+        if {$t == 1.0 || $t == 9.0} {
+            set enable 0.5
+        }
+        set error 0.0
+        if {$t > 1.0 && $t <= 1.2} {set error -0.5}
+        if {$t > 9.0 && $t <= 9.2} {set error $first}
+        if {$t > 9.2 && $t <= 9.5} {set error $second}
+        set vbp [expr {$t <= 1.0 || $t > 9.0 ? 0.72 : 0.71}]
+        set out [expr {0.6 + $error}]
+        set line " [format %.6e [expr {$t * 1e-6}]] $out $out 1.2 -2e-3"
+        foreach pin {0 1 2 3} {
+            append line " [expr {$enable * 1.2}]"
+        }
+        append line " 0.47 $vbp 0.79 0.44 0.8"
+        puts $handle $line
+    }
+    close $handle
+}
+release_case [file join $scratch release_known] 0.25 -0.1
+set figures [post release [file join $scratch release_known]]
+near "release settle" [figure $figures settle_us] 0.5 1e-3
+near "release excursion, worst first" [figure $figures cm_peak_mv] 250 1e-3
+near "release vbp walk" [figure $figures vbp_walk_mv] -10 1e-6
+release_case [file join $scratch release_last] 0.1 -0.31
+near "release excursion, worst last" [figure [post release [file join $scratch release_last]] cm_peak_mv] -310 1e-3
+post_fails "release missing" release [file join $cases ac_known]
+set handle [open [file join $scratch release_known release.txt]]
+set lines [split [string trim [read $handle]] "\n"]
+close $handle
+file mkdir [file join $scratch release_without_vbp]
+set handle [open [file join $scratch release_without_vbp release.txt] w]
+foreach line $lines {
+    puts $handle " [join [lreplace $line 10 10]]"
+}
+close $handle
+post_fails "release without vbp" release [file join $scratch release_without_vbp]
+file mkdir [file join $scratch release_garbled]
+set handle [open [file join $scratch release_garbled release.txt] w]
+puts $handle [join [lreplace $lines 5 5 [string map {e-06 x-06} [lindex $lines 5]]] "\n"]
+close $handle
+post_fails "release with a garbled row" release [file join $scratch release_garbled]
+file mkdir [file join $scratch release_no_return]
+set handle [open [file join $scratch release_no_return release.txt] w]
+puts $handle [join [lrange $lines 0 13] "\n"]
+close $handle
+post_fails "release without the return to code 8" release [file join $scratch release_no_return]
+
 # CMFB
 # Four codes with a two-pole loop of 100, 200, 400 and 800 at DC (code 8 crosses highest) and
 # settled common modes of +3, -8, +5 and +2 mV; Zclosed is 1 ohm, so Zopen is 1 + T.

@@ -1,6 +1,6 @@
 * Common-mode loop: sense, level shift, lag-compensated OTA and the vbp replica diode
 
-.subckt cmfb_ota outp_i outn_i vbp vcp vbt tmode tmode_b vdd vss
+.subckt cmfb_ota outp_i outn_i vbp vcp vbt tmode tmode_b en0 en1 en2 en3 vdd vss
 * SENSE
 * Also the only differential DC path of the DC-blocked outputs
 XRSP outp_i vsense vss rppd w=1u l=15u b=0       ; 4 kohm
@@ -8,24 +8,56 @@ XRSN outn_i vsense vss rppd w=1u l=15u b=0
 
 * COMMON-MODE LOAD
 * Equal halves to both rails, so no current flows into the outputs at VDD/2
-XRLN vss vsense vss rppd w=0.5u l=39u b=0        ; 20 kohm, puts the code 1 output pole near 1 MHz
-XRLP vsense vdd vss rppd w=0.5u l=39u b=0
+XRLN vss vsense vss rppd w=0.5u l=58u b=0        ; 30 kohm, 20 uA rail to rail
+XRLP vsense vdd vss rppd w=0.5u l=58u b=0
 
 * LEVEL SHIFT
-XRA vsense vinp vss rhigh w=0.5u l=84u b=3       ; 1 Mohm, 0.2 uA into the outputs
-XRB1 vinp rb vss rhigh w=0.5u l=84u b=3          ; two of XRA, vinp = (2 vsense + VDD) / 3
+XRA vsense vshift vss rhigh w=0.5u l=84u b=3     ; 1 Mohm, 0.2 uA into the outputs
+XRB1 vshift rb vss rhigh w=0.5u l=84u b=3        ; two of XRA, vshift = (2 vsense + VDD) / 3
 XRB2 rb vdd vss rhigh w=0.5u l=84u b=3
 
 * LAG
 * The cap returns to vref, which vinp equals at balance, so it starts and settles near 0 V
-XRZ vinp nz vss rhigh w=0.5u l=32u b=0           ; 95 kohm, an eighth of the DC gain above 150 kHz
-XCZ nz vref cap_cmim w=82u l=82u                 ; 10 pF
+XRZ vinp nz vss rhigh w=0.5u l=39.4u b=0         ; 117 kohm, with vref's 178 kohm an eighth of the DC gain above 170 kHz
+XCZ nz vref cap_cmim w=74u l=74u                 ; 8.1 pF
 
 * REFERENCE
-XRR1 vss r1 vss rppd w=0.5u l=50u b=0            ; 26 kohm, vref = 2/3 VDD
-XRR2 r1 vref vss rppd w=0.5u l=50u b=0
-XRR3 vref vdd vss rppd w=0.5u l=50u b=0
+XRR1 vss r1 vss rhigh w=0.5u l=90u b=0           ; 267 kohm, vref = 2/3 VDD at 1.5 uA
+XRR2 r1 vref vss rhigh w=0.5u l=90u b=0
+XRR3 vref vdd vss rhigh w=0.5u l=90u b=0
 XCREF vref vss cap_cmim w=20u l=20u
+
+* TRIM HOLD
+* With every branch off the loop has no gain, so the level shift is let go and vinp floats on the
+* lag capacitor, which keeps the trimmed balance point. Release then starts from the code-8 vbp and
+* lag charge.
+* hold = NOR(en0, en1, en2, en3)
+XMQP0 q1 en0 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMQP1 q2 en1 q1 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMQP2 q3 en2 q2 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMQP3 hold en3 q3 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMQN0 hold en0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMQN1 hold en1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMQN2 hold en2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMQN3 hold en3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+* track = not hold
+XMTN track hold vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMTP track hold vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+
+* SWITCH
+* The lag capacitor is the hold capacitor, so the switch needs no dummies
+XMSN vshift track vinp vss sg13_lv_nmos w=0.3u l=0.13u ng=1   ; in series with the level shift's 0.67 Mohm
+XMSP vshift hold vinp vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+
+* HOLD LEAK
+* Gate leakage alone would take a floating vinp hundreds of mV off over a long code 0. This path
+* returns the lag capacitor to the level shift instead, with a hold time constant near 80 us, so a
+* long code 0 ends where an open loop did before the hold. It ends on the capacitor side of XRZ,
+* where its own capacitance costs the least phase.
+XRK1 vshift k1 vss rhigh w=0.5u l=84u b=9        ; 2.3 Mohm each
+XRK2 k1 k2 vss rhigh w=0.5u l=84u b=9
+XRK3 k2 k3 vss rhigh w=0.5u l=84u b=9
+XRK4 k3 nz vss rhigh w=0.5u l=84u b=9
 
 * OTA
 * Inputs at 2/3 VDD keep the tail and the pair saturated at 1.08 V from -40 C to 105 C

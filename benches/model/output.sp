@@ -29,8 +29,8 @@ Vvbp vbp 0 {vbp}
 
 * COMMON-MODE SENSE
 * The whole CMFB block with its output node held, so the loop is open and only the sense network
-* loads the outputs
-XCMFB outp_i outn_i vbp vcp vbt tmode tmode_b vdd 0 cmfb_ota
+* loads the outputs. Its enables are high, so the OTA input follows the level shift as in receive.
+XCMFB outp_i outn_i vbp vcp vbt tmode tmode_b vdd vdd vdd vdd vdd 0 cmfb_ota
 Vvcp vcp 0 {vcp}
 Vvbt vbt 0 {vbt}
 Vtmode tmode 0 0

@@ -1,8 +1,8 @@
 # Crossings of passives against transistors
 
-The locked corners move the kit's resistors and MIM capacitors with the MOS corner, so ss always meets high resistance and capacitance (wcs) and ff always meets low (bcs). The passives are a separate process step and can land the other way. The cascode voltages of the core are I R drops of the external PTAT Iref across rppd resistors, so the pairing matters here more than in most blocks.
+The locked corners move the kit's resistors and MIM capacitors with the MOS corner, so ss always meets high resistance and capacitance (wcs) and ff always meets low (bcs). The passives are a separate process step and can land the other way. The cascode voltages of the core are drops across rppd resistors, so the pairing matters here more than in most blocks.
 
-We run each short bench once at three crossings, outside CI, with `make crossings`. The target writes its own configuration (build/crossings/seiga_crossings.toml) that includes signoff/seiga.toml and adds the corners below, then runs `signoff sim ... BENCH --corner CROSSING --samples 0 -j 1` for ac, noise, sparam, cmfb, testdc, startup and steps. Every figure here is from the schematic with estimated wire loads, without mismatch.
+We run each short bench once at three crossings, outside CI, with `make crossings`. The target writes its own configuration (build/crossings/seiga_crossings.toml) that includes signoff/seiga.toml and adds the corners below, then runs `signoff sim ... BENCH --corner CROSSING --samples 0 -j 1` for ac, noise, sparam, cmfb, testdc, startup, steps and release. Every figure here is from the macro with its extracted core and its other blocks on their schematics, without mismatch.
 
 ## Corners
 
@@ -16,38 +16,56 @@ In the kit's model library, wcs sets rppd to 286 ohm/sq and rhigh to 1700 ohm/sq
 
 The row stack_fast_hot carries 105 C and 1.08 V of its own, which --corner keeps. So ac also runs once at 105 C and 1.08 V with each crossing's process and passives. At xfast_wcs this is a fourth crossing (ff, wcs, 105 C, 1.08 V), and at the two slow crossings it repeats xslow_bcs_hot.
 
+## Cascode bias at the crossings
+
+Each common source's Vds is the drop across XRCN or XRCP in bias_mirror, below the Vgs of a cascode replica at the unit's density. The drop has two shares. The leg current of two replica fingers (20 uA at typ, PTAT from Iref) gives a share that follows Vdsat, which rises about in proportion to absolute temperature. XRCD between pc and nc adds a current of vdd over rppd, which gives a share that is a resistor ratio of vdd and follows neither the resistor corner nor Iref.
+
+With XRCN = XRCP = R and XRCD = R / beta, each Vds is X I + K vdd, where X = R / (1 + 2 beta) = 4.0 kohm and K = beta / (1 + 2 beta) = 0.152. The hand check below was made before the circuit was built, with the leg current at 20 uA times iref_scale times T / 300.15 K, the rppd corner at 234 or 286 ohm/sq against 260 and the kit's temperature coefficient, a replica offset of -10 mV, and the Vdsat values of the first circuit at the crossings.
+
+| Quantity | ss, bcs, -40 C, 1.08 V | ff, wcs, 105 C, 1.08 V |
+| --- | --- | --- |
+| rppd factor | 0.892 | 1.118 |
+| Leg current | 14.8 uA | 26.5 uA |
+| PTAT share | 52.6 mV | 118.3 mV |
+| vdd share | 164.2 mV | 164.2 mV |
+| pCS Vds | 206.8 mV | 272.5 mV |
+| pCS Vdsat | 116 mV | 185 mV |
+| pCS margin | 90.8 mV | 87.5 mV |
+| pCG margin | 219 mV | 52.0 mV |
+
+Both pCS margins lie between 50 and 93 mV, the window that leaves the pCG 50 mV at the hot crossing, where the pMOS half has about 140 mV over its two Vdsat. A single PTAT drop grows by 2.25 times between these two cases, so it can't hold both. The design failure notes give the attempt before this sizing.
+
 ## Results
 
-From one run of `make crossings` on this revision. It took 6 min 51 s on one core and ended with exit status 2, because two stack rows were missed.
+From one run of `make crossings` on revision 848febc. It took 10 min 26 s on one core and ended with exit status 0. Every row is met at every crossing.
 
 | Row | Limit | xfast_wcs | ff, wcs, 105 C, 1.08 V | xslow_bcs_hot | xslow_bcs_cold |
 | --- | --- | --- | --- | --- | --- |
-| gm | at least 9 mS | 12.84 mS | 13.03 mS | 10.82 mS | 9.59 mS |
-| gm1_step, gm2_step, gm4_step | within 1.2 dB | 0.15, 0.13, 0.09 dB | | 0.35, 0.30, 0.20 dB | 0.30, 0.26, 0.18 dB |
-| stack | at least 50 mV | 110.6 mV | | 52.0 mV | **24.0 mV (pCS), missed** |
-| stack_fast_hot | at least 50 mV | | **7.7 mV (pCG), missed** | 52.0 mV | 52.0 mV |
-| nf | at most 6 dB | 2.75 dB | | 4.07 dB | 3.14 dB |
-| s11 | at most -7 dB | -8.65 dB | | -11.38 dB | -11.14 dB |
-| cmfb_pm | at least 50 deg | 72.5 deg | | 73.5 deg | 72.3 deg |
-| vocm | within 75 mV | +3.1 mV | | +2.0 mV | -5.6 mV |
-| startup | within 75 mV | +3.0 mV | | +1.9 mV | -5.6 mV |
-| test_b0 to test_b3 (testdc) | within 10 % | 0.07 % (b0) | | 0.44 % (b0) | 1.35 % (b0) |
-| steps_settle | at most 2 us | 0.17 us | | 0.02 us | 0.40 us |
-| steps_cm | within 300 mV | -109 mV | | -99 mV | -155 mV |
-| steps_supply | at most 1.25 | 1.15 | | 1.03 | 1.02 |
+| gm | at least 9 mS | 12.25 mS | | 10.84 mS | 9.85 mS |
+| gm1_step, gm2_step, gm4_step | within 1.2 dB | 0.23, 0.16, 0.10 dB | | 0.42, 0.33, 0.21 dB | 0.40, 0.31, 0.19 dB |
+| stack | at least 50 mV | 142.3 mV (pCS) | | 53.6 mV (pCS) | 83.7 mV (pCS) |
+| stack_fast_hot | at least 50 mV | | 63.0 mV (pCG) | 53.6 mV | 53.6 mV |
+| nf | at most 6 dB | 2.86 dB | | 4.16 dB | 3.16 dB |
+| s11 | at most -7 dB | -10.04 dB | | -12.26 dB | -12.31 dB |
+| cmfb_pm | at least 50 deg | 68.6 deg | | 69.3 deg | 67.4 deg |
+| vocm | within 75 mV | +3.4 mV | | +2.3 mV | -4.5 mV |
+| startup | within 75 mV | +3.4 mV | | +2.3 mV | -4.5 mV |
+| test_b0 to test_b3 (testdc) | within 10 % | 0.06 % (b0) | | 0.43 % (b0) | 0.78 % (b0) |
+| steps_settle | at most 2 us | 0.14 us | | 0.01 us | 0.41 us |
+| steps_cm | within 300 mV | -103 mV | | -96 mV | -192 mV |
+| steps_supply | at most 1.25 | 1.16 | | 1.03 | 1.04 |
+| release_settle | at most 2 us | 0.01 us | | 0.01 us | 0.03 us |
+| release_cm | within 300 mV | -104 mV | | -95 mV | -116 mV |
 
 The stack_fast_hot entries at the slow crossings are the xslow_bcs_hot conditions again. The test rows are nominal testdc figures, held to the 10 % of the test-mode rows by rows that the target adds to its own configuration.
 
-## Misses
+The least stack margin of all is 53.6 mV, the pCS at ss devices, bcs passives and 105 C (xslow_bcs_hot). There the low resistance shortens the PTAT share while the hot devices need their largest Vdsat. The pCG at ff devices, wcs passives, 105 C and 1.08 V keeps 63.0 mV, against 7.7 mV with the first bias. At xslow_bcs_cold the pCS keeps 83.7 mV, against 24.0 mV.
 
-Both misses are stack margins, and both come from the cascode bias.
+## Earlier misses
 
-- At xslow_bcs_cold the pCS keeps 24 mV of Vds - Vdsat and the nCS 37 mV, against 55 mV at slow_cold (ac). Low resistance and the cold PTAT current both shrink the I R drops that set vcn and vcp, and so the Vds of the common sources. Gm there is 9.59 mS and every other row is met.
-- At ff, wcs, 105 C and 1.08 V the pCG keeps 8 mV and the nCG 44 mV, against 53 mV with bcs passives (stack_fast_hot). High resistance and the hot PTAT current push vcn up and vcp down, and the cascodes lose what the common sources gain. Gm there is 13.0 mS.
-
-The cascode voltages are I R drops of the external PTAT current across rppd resistors, as the specification sets for the bias mirror, so they follow the resistor corner while the devices follow the MOS corner. Between these two crossings the I R drop changes by about a factor of two, and the stack at 1.08 V has no room to take both ends with 50 mV each. No device leaves saturation at either crossing and every other row is met there, so we list both cases here rather than keep them as rows. A bias whose cascode drops track the rppd corner (a current made from a resistor of the same kind) would close them, and it is not built.
+The first bias made each Vds a PTAT current times one rppd resistor. `make crossings` as recorded at revision be4ea8a (schematic core) and the ac bench at the same crossings on revision 343e60d (extracted core) both missed two stack rows. At xslow_bcs_cold the pCS kept 24.0 mV, and at ff, wcs, 105 C and 1.08 V the pCG kept 7.7 mV (extracted core). The bias above replaced it.
 
 ## Not run
 
 - rx and testmode, which are long co-simulations whose blocks the short benches cover.
-- Mismatch at the crossings, the extracted core (not drawn yet), the model and the logic.
+- Mismatch at the crossings, the model and the logic.

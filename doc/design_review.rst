@@ -266,7 +266,10 @@ run on the landed circuit (schematic).
        B1, reset release leaves 10 samples beyond 300 mV (-387 to +468 mV)
        for up to 1.3 us. It comes from the loop, open at code 0, correcting
        the trim with its lag time constant, as it did before the repair, and
-       is listed in the CMFB note.
+       is listed in the CMFB note. A code 0 after operation is now held by
+       the trim hold (G3, H1). Reset release from the operating point, where
+       no trim exists yet, is still open under mismatch (CMFB note, Open
+       points).
      - steps_cm at the four corners. No row holds the steps under
        mismatch.
    * - B3
@@ -370,10 +373,116 @@ receive. The SDC's derate, its port budgets and the bounds on test_en and rst_n
 hold, and the reset release is timed for recovery and removal. The model's
 arithmetic at code 8 and its atest equation hold.
 
+Review of the drawn core and of the second-phase plan
+-----------------------------------------------------
+
+The landed macro was run again on a fresh clone, with mismatch runs on other
+seeds and crossing runs on the extracted core (G1 to G3). Those findings
+changed the bias and the common-mode loop, so they joined the second-phase
+plan, which one reviewer then read by hand without simulation (H1 to H5).
+The last column names the run on the repaired circuit, with the core
+extracted and the other blocks on their schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - 30 samples at slow_cold on other seeds than the project's gave Gm
+       from 8.75 to 11.34 mS, 4 of them below 9 mS, and the unit current
+       at code 8 a sigma of 8.2 %. At typ 60 samples drew 1.79 to 2.51 mA
+       at code 8, about 3.0 mW for the worst. The four nCS fingers of the
+       vbn diode (1.7 um2) and the mirror legs in front of it set every
+       unit's current, so their mismatch never averages.
+     - high
+     - The vbn diode is thirteen separate finger pairs at the unit's
+       density (5.4 um2 of nCS, 130 uA at typ), each with its own draw of
+       dl, and the Iref and pMOS mirrors are 8 um and 2 um long. Steps of
+       each device's mismatch parameters put the code-8 supply sigma at
+       2.95 % against 6.2 % before (typ, extracted core). The cascode
+       generators and the common-mode load give back 48 uA, so the power
+       row reads 2.48 mW at typ (rx, revision e44a7d9).
+     - the project row gm_mc (ac at slow_cold, 30 samples) and the stretch
+       row power_mc (ac's code-8 supply power at typ, 30 samples)
+   * - G2
+     - At ss MOS with bcs passives, -40 C and 1.08 V the pCS kept 24 mV of
+       Vds - Vdsat, and at ff MOS with wcs passives, 105 C and 1.08 V the
+       pCG kept 7.7 mV, on the extracted core.
+     - medium
+     - See H3.
+     - `make crossings` on the extracted core (Crossings note)
+   * - G3
+     - With mismatch at typ, reset release from code 0 left VDD/2 by -387
+       to +468 mV in 10 of 30 samples, while the nominal steps rows passed.
+       A wake from power-down would start the same way.
+     - medium
+     - See H1.
+     - the project rows release_settle_mc and release_cm_mc (release
+       bench, 30 samples at typ), with release_settle and release_cm at
+       every corner
+   * - H1
+     - Holding vbp on the replica diode alone leaves vbp on the untrimmed
+       replica, whose error (sigma 5.6 to 8.5 mV at vbp, 12 to 18 mV in the
+       worst of 30) is no smaller than the OTA offset it replaces.
+     - high
+     - While every enable is low, a NOR of en0 to en3 opens a
+       transmission gate between the level shift and the OTA input, so the
+       input floats on the 8.1 pF lag capacitor and keeps the trim of the
+       last code. A 9.2 Mohm rhigh path returns the capacitor to the level
+       shift over about 80 us, so the operating point and a long code 0
+       end where the open loop did. Over the 8 us at code 0 of the release
+       bench vbp moves by at most 1.4 mV (typ, 30 samples, two seeds).
+     - the release rows, and cmfb, startup and steps at every corner
+   * - H2
+     - cmfb.sp reads the OTA tail's vds and vdss and breaks the loop at
+       xdut.xcmfb.vinp. Once cmfb_ota is drawn, its devices are renumbered
+       and an unlabelled vinp makes the break ground a floating node.
+     - high
+     - No deck that runs on a drawn block reads its device parameters, and
+       every node that a deck probes or breaks is labelled on metal. This
+       is applied to each block before it is drawn.
+     - the drawing of every remaining block (second phase, Every block
+       drawn). Not covered yet, since only the core is drawn.
+   * - H3
+     - One rppd drop of the PTAT current grows by 2.25 from the cold
+       crossing to the hot one, while the pCS margin must stay between 50
+       and 93 mV, so either the pCG keeps 31 mV or the pCS 41 mV.
+     - high
+     - Each common source's Vds is a PTAT share from the replica
+       leg current (4.0 kohm of Thevenin resistance) and a share of 0.152
+       vdd from a divider current of vdd over rppd (XRCD between the two
+       drop resistors). The hand check gives the pCS 90.8 and 87.5 mV at
+       the cold and hot crossings, and `make crossings` on revision 848febc
+       gives a least margin of 53.6 mV (pCS, ss, bcs, 105 C) with every
+       row met (Crossings note). The generators draw 66 uA at typ against
+       90 uA.
+     - the rows stack and stack_fast_hot at every corner, and `make
+       crossings` (Crossings note)
+   * - H4
+     - A power-down that left the common-mode load (30 uA) and the bench's
+       Iref on would draw 30 to 40 uA.
+     - medium
+     - The load is cut with the dividers at one rail, the benches' Iref
+       follows pd and the iref pin is held at vss in power-down.
+     - the power-down rows that come with power-down (second phase,
+       Power-down and the whole gain table). Not covered yet.
+   * - H5
+     - power_mc on 30 receive runs would add about 4,590 CPU-seconds to CI.
+     - medium
+     - power_mc is the ac bench's code-8 supply power on its 30 samples at
+       typ, and the release bench drives the en pins through kit buffers
+       without co-simulation.
+     - the CI run time printed by `.ci/run`
+
 Checked and held
 ----------------
 
-Both readings of the plan also list points that were checked and found
+Each reading of the plan also lists points that were checked and found
 sound. The table gives what now covers each, or says plainly that nothing
 does yet.
 
@@ -407,6 +516,24 @@ does yet.
    * - Common centroid across legs for Gm(n)/Gm(8) under linear gradients
      - the column order of the layout script. No gradient is simulated,
        since the kit's mismatch model has none.
+   * - The kit's MIM area rule (5625 um2) and the 30 um limit of Magic's
+       cap_cmim generator, netgen merging parallel cap_cmim, and about
+       0.2 pF of bottom plate on each input pin
+     - not covered yet. They come with the drawing of lnta_couple and
+       gain_switches (second phase, Every block drawn).
+   * - A monotonic gain table with a 3-sigma low unit (1.03 dB against
+       0.5 dB)
+     - not covered yet. It comes with the whole gain table (second phase,
+       Power-down and the whole gain table).
+   * - gm_mc at about 3 % current sigma, worst of 30 near 9.1 mS
+     - the project row gm_mc. At slow_cold the least of 30 samples is
+       9.53 mS on the project seeds and 9.41 mS on seed 2, and the code-8
+       supply sigma at typ is 2.2 and 2.4 % (ac, revision e44a7d9,
+       extracted core).
+   * - Leakage of nA in power-down, and a wake-up precharge of 1 to 2 us
+       inside 5 us
+     - not covered yet. They come with power-down (second phase,
+       Power-down and the whole gain table).
    * - CI time with the extracted core
      - the CI run time printed by `.ci/run`, 433 s on 8 cores for revision
        a63fd4e (the signed-off netlist has 68 devices, not one a finger)

@@ -1,8 +1,8 @@
 # Common-mode feedback
 
-The CMFB loop holds the common mode of the core outputs (outp_i, outn_i) at VDD/2. A diode-connected replica of one pCS finger, with one pCG finger as its low-voltage cascode, carries one finger's share, an eleventh of a unit current, which bias_mirror sinks from vbp. This sets vbp close to its final value at every corner. A five-transistor OTA compares the sensed output common mode with a reference and adds or removes current at vbp to trim the rest. vbp reaches the pCS gates through the 50 kohm gate-bias resistors in lnta_couple.
+The CMFB loop holds the common mode of the core outputs (outp_i, outn_i) at VDD/2. A diode-connected replica of one pCS finger, with one pCG finger as its low-voltage cascode, carries one finger's share, an eleventh of a unit current, which bias_mirror sinks from vbp. This sets vbp close to its final value at every corner. A five-transistor OTA compares the sensed output common mode with a reference and adds or removes current at vbp to trim the rest. vbp reaches the pCS gates through the 50 kohm gate-bias resistors in lnta_couple. While every branch is off the loop has no gain, so the OTA input is held on the lag capacitor and the trim of the last enabled code is kept for the next one.
 
-All figures in this note are from schematic simulations. The design notes below come from `signoff sim signoff/seiga.toml BENCH --corner CORNER --samples 0` runs of the first loop, the pole table from `make cmfb-poles`, and the other tables from `signoff run signoff/seiga.toml` of revision be4ea8a, run by `.ci/run` on a fresh clone. Each figure names its bench and corner.
+The design notes of the first loop come from schematic `signoff sim signoff/seiga.toml BENCH --corner CORNER --samples 0` runs, and the pole table from `make cmfb-poles`. The trim hold, the release and the loop-gain and start-up tables come from `signoff sim` runs with the core extracted and every other block schematic, as the rows are signed off. Each figure names its bench and corner.
 
 ## Ports
 
@@ -13,18 +13,53 @@ All figures in this note are from schematic simulations. The design notes below 
 | vcp | in | pCG bias for the replica's cascode finger |
 | vbt | in | OTA tail bias from the bias_mirror diode |
 | tmode, tmode_b | in | Production test mode, opens the OTA output |
+| en0 to en3 | in | Branch enables from the macro pins, all low for the trim hold |
 | vdd, vss | supply | Supply and ground |
 
 ## Signal path
 
 - The sense resistors (4 kohm rppd) tie both outputs to vsense. They are also the only differential DC path of the DC-blocked outputs.
-- Two 20 kohm rppd resistors tie vsense to vdd and to vss. At VDD/2 no current flows from them into the outputs, and they give the output node a 10 kohm common-mode load at vsense.
-- A 1 Mohm and 2 Mohm rhigh divider from vsense to vdd gives vinp = (2 vsense + VDD)/3. Its 0.2 uA into the outputs is negligible.
-- The OTA compares vinp with vref = 2/3 VDD from a 3 x 26 kohm rppd string. Its tail runs at 16 uA (1.6 times the vbt diode) and its pair is in weak inversion.
-- A lag network (95 kohm rhigh and 10 pF MIM) from vinp to vref lowers the mid-band loop gain to an eighth of its DC value. The capacitor returns to vref because vinp equals vref at balance, so it starts and settles near 0 V and needs no charging at power-up.
-- A transmission gate connects the OTA output to vbp. In production test mode (tmode high) it opens, so the replica alone sets every pCS current and a dead pMOS stack shows in the supply current.
+- Two 30 kohm rppd resistors tie vsense to vdd and to vss. At VDD/2 no current flows from them into the outputs, and they give the output node a 15 kohm common-mode load at vsense for 20 uA.
+- A 1 Mohm and 2 Mohm rhigh divider from vsense to vdd gives the level shift vshift = (2 vsense + VDD)/3. Its 0.2 uA into the outputs is negligible.
+- A transmission gate passes vshift to the OTA input vinp while any branch is enabled. A NOR of en0 to en3 opens it at code 0 (see Trim hold).
+- The OTA compares vinp with vref = 2/3 VDD from a 3 x 267 kohm rhigh string (1.5 uA), which matches the level-shift divider in material. Its tail runs at 16 uA (1.6 times the vbt diode) and its pair is in weak inversion.
+- A lag network (117 kohm rhigh and 8.1 pF MIM) from vinp to vref lowers the mid-band loop gain to an eighth of its DC value. The 178 kohm source resistance of vref is part of that division, so the resistor and capacitor were sized with it to keep the zero near 170 kHz and the pole near 20 kHz. The capacitor returns to vref because vinp equals vref at balance, so it starts and settles near 0 V and needs no charging at power-up.
+- A second transmission gate connects the OTA output to vbp. In production test mode (tmode high) it opens, so the replica alone sets every pCS current and a dead pMOS stack shows in the supply current.
 
 The comparison level moved from 3/4 VDD to 2/3 VDD. With the 16 uA tail, 2/3 VDD leaves the tail and the pair saturated at 1.08 V from -40 C to 105 C. The cmfb bench reports the tail at 308 mV of Vds against a Vdsat of 137 mV at slow_cold, and 356 mV against 239 mV at slow_hot (signoff run, schematic).
+
+## Trim hold
+
+At code 0 the outputs sit on the common-mode load at VDD/2 and the loop has no gain. Without a hold the OTA then steered vbp by its own offset and by the divider's, 11 to 18 mV under mismatch, and the next enable started from that vbp. Holding vbp on the replica alone would not help, since the OTA's trim corrects what the replica and its sink leave over.
+
+The hold keeps the OTA's input instead.
+
+- hold is the NOR of en0 to en3, built from minimum lv devices, and opens the transmission gate between vshift and vinp.
+- vinp then floats on the lag capacitor through XRZ. The capacitor holds the balance point of the last code, so the OTA keeps its output current and vbp stays at its code-8 value.
+- The lag capacitor (8.1 pF) is the hold capacitor. The switch adds no pole to the loop, since it sits in series with the level shift's 0.67 Mohm, and its channel charge moves the held input by microvolts, so it has no dummies.
+- The gate leakage of the input pair (about 0.1 pA at typ) would set a floating vinp over a long code 0. On the operating point at code 0 it put vinp at 0.594 V against 0.802 V for vshift (typ). A 9.2 Mohm rhigh path from vshift to the capacitor node sets that level instead, with a hold time constant near 80 us. A code 0 of a few microseconds is held, and a long one ends where the open loop ended before the hold. The steps bench, which starts from the operating point in reset, sees the same.
+- At power-up every enable is low, and vinp rises with vref through the lag capacitor.
+- Test mode opens the OTA output, so the hold changes nothing there. The testmode run at typ gives +0.167 % on branch 0 and -0.49 % for test_supply, and testdc at typ gives +0.168 % on branch 0, the same as without the hold. Over 30 samples at typ testdc spans -2.11 to +2.05 % on branch 0, against -1.27 to +1.87 % before, on reordered draws with a sigma of 0.99 % against 0.87 %.
+
+## Release from code 0
+
+The release bench starts settled at code 8 from the operating point, takes every branch off at 1 us and back on at 9 us through the kit's sg13g2_buf_2 cells with 50 fF on each en pin, and runs to 15 us with a 10 ns step limit (about 1750 points, 9 to 11 s a run on one core). settle_us is timed from the last en edge of the return, and cm_peak_mv is the farthest common-mode excursion after its first edge. vbp_walk_mv is the change of vbp over the code-0 interval. Every figure is from `signoff sim signoff/seiga.toml release`, with the core extracted and the other blocks schematic.
+
+| Run | settle_us | cm_peak_mv | vbp_walk_mv |
+| --- | --- | --- | --- |
+| without hold (revision 343e60d), typ | 0.013 | -120 | -0.61 |
+| without hold, typ, 30 samples | 0.012 to 0.995 | -306 to +362, 4 outside 300 mV | -10.1 to +7.9 |
+| without hold, typ, 30 samples, --seed 2 | 0.012 to 1.075 | -325 to +474, 8 outside | -12.9 to +5.1 |
+| with hold, typ | 0.013 | -120 | -0.07 |
+| with hold, slow_hot | 0.011 | -77 | -0.00 |
+| with hold, slow_cold | 0.017 | -97 | +0.10 |
+| with hold, fast_cold | 0.010 | -127 | -0.06 |
+| with hold, typ, 30 samples | 0.012 to 0.587 | -250 to +229 | -0.83 to +0.94 |
+| with hold, typ, 30 samples, --seed 2 | 0.013 to 0.722 | -276 to +320, 1 outside | -1.10 to +0.67 |
+
+Without the hold the nominal corners gave -77 (slow_hot), -98 (slow_cold) and -128 mV (fast_cold). With it vbp keeps its code-8 value within about 1 mV in every sample, and what is left is the excursion of the enable itself. In the worst sample of the seed-2 draw vbp was 0.4 mV off at the edge, while vcn fell by 86 mV as the branch lines were lifted, and the common mode reached +320 mV. That spread belongs to the branch lines and their bias (Cascode bias collapse at every branch enable, design failure notes). The added devices reorder the mismatch draws, so a sample number names a different circuit before and after the hold (testdc, whose circuit the hold does not touch, gives the same nominal figures with different samples).
+
+A first hold kept only the OTA gate, on a 0.2 pF capacitor, and left the lag network on the level shift. The capacitor then drifted over the code-0 interval and the loop recharged it after release, with up to 1.84 us of settling (design failure notes).
 
 ## Why the first cut sat high at slow_hot
 
@@ -34,7 +69,7 @@ The same first cut had 9 degrees of phase margin at code 8 and 7 degrees at code
 
 ## Loop poles
 
-The loop runs from vbp through the gate-bias resistors to the pCS gates, through the pCS transconductance into the output node, through the sense network and the level shift to the OTA, and back to vbp as current. `make cmfb-poles` is the source of the pole figures. It runs benches/cmfb_poles.sp at fast_cold and slow_hot on the schematic, from a configuration of its own that it writes under build/poles and that signoff/seiga.toml never lists, because the deck reads the device parameters of core units, which the extracted core will not have. Its post script, benches/post/cmfb_poles.tcl, computes each node's resistance and capacitance from the operating point and prints the poles of codes 1, 2, 4 and 8. The table lists codes 1 and 8 from one `make cmfb-poles` run of this revision (schematic). Wire loads are left out.
+The loop runs from vbp through the gate-bias resistors to the pCS gates, through the pCS transconductance into the output node, through the sense network and the level shift to the OTA, and back to vbp as current. `make cmfb-poles` is the source of the pole figures. It runs benches/cmfb_poles.sp at fast_cold and slow_hot on the schematic, from a configuration of its own that it writes under build/poles and that signoff/seiga.toml never lists, because the deck reads the device parameters of core units, which the extracted core will not have. Its post script, benches/post/cmfb_poles.tcl, computes each node's resistance and capacitance from the operating point and prints the poles of codes 1, 2, 4 and 8. The table lists codes 1 and 8 from one `make cmfb-poles` run of the revision before the trim hold (schematic), with the 20 kohm load halves and the 95 kohm and 10 pF lag. Wire loads are left out. The present lag (117 kohm, 8.1 pF, with the 178 kohm source of vref in the division) puts the zero near 170 kHz and the pole near 20 kHz from nominal values. The post script's lag pole leaves out the source resistance of vref, which the rppd string made negligible, so it reads about 4 kHz high now. The target was not rerun.
 
 | Node | Quantity | fast_cold, code 1 | fast_cold, code 8 | slow_hot, code 1 | slow_hot, code 8 |
 | --- | --- | --- | --- | --- | --- |
@@ -58,28 +93,34 @@ Codes 2 and 4 are the tight case rather than code 1. Code 1 has the least gain a
 
 The bench breaks the loop at vbp without a series element, since the loop closes inside the macro. It drives a 1 A AC current into vbp and takes the node impedance twice, once as it is and once with a 1 F bench capacitor holding vinp at AC ground. The loop gain is T = Zopen / Zclosed - 1. Both bench elements are open at DC, so both runs use the closed loop's operating point. Moving the AC ground from vinp to vsense changed the margins by less than 0.5 degrees (fast_cold, schematic, on the first version of this loop).
 
-The settled common mode is the mean of outp_i and outn_i less VDD/2, averaged from 4 to 5 us of a transient that starts from the operating point. All rows below are from the same signoff run, schematic.
+The settled common mode is the mean of outp_i and outn_i less VDD/2, averaged from 4 to 5 us of a transient that starts from the operating point. All rows below are from `signoff sim signoff/seiga.toml cmfb --corner CORNER --samples 0` with the trim hold, the 30 kohm load and the rhigh reference, on the extracted core with the other blocks schematic.
 
 | Corner | Code | DC gain | Unity-gain frequency | Phase margin | Output common mode |
 | --- | --- | --- | --- | --- | --- |
-| typ | 1 | 22.6 dB | 0.21 MHz | 76.7 deg | +3.3 mV |
-| typ | 2 | 26.3 dB | 0.30 MHz | 74.3 deg | +3.4 mV |
-| typ | 4 | 28.9 dB | 0.40 MHz | 74.5 deg | +3.4 mV |
-| typ | 8 | 30.6 dB | 0.46 MHz | 75.6 deg | +3.4 mV |
-| slow_hot | 1 | 20.6 dB | 0.15 MHz | 80.2 deg | +2.5 mV |
-| slow_hot | 2 | 23.8 dB | 0.21 MHz | 78.5 deg | +2.5 mV |
-| slow_hot | 4 | 26.1 dB | 0.26 MHz | 79.2 deg | +2.5 mV |
-| slow_hot | 8 | 27.4 dB | 0.29 MHz | 80.1 deg | +2.5 mV |
-| slow_cold | 1 | 21.8 dB | 0.12 MHz | 80.7 deg | -5.0 mV |
-| slow_cold | 2 | 25.8 dB | 0.19 MHz | 77.3 deg | -5.2 mV |
-| slow_cold | 4 | 28.8 dB | 0.26 MHz | 76.5 deg | -5.3 mV |
-| slow_cold | 8 | 30.9 dB | 0.31 MHz | 76.9 deg | -5.3 mV |
-| fast_cold | 1 | 24.2 dB | 0.30 MHz | 72.5 deg | +2.8 mV |
-| fast_cold | 2 | 28.3 dB | 0.46 MHz | 68.6 deg | +2.8 mV |
-| fast_cold | 4 | 31.4 dB | 0.63 MHz | 67.7 deg | +2.8 mV |
-| fast_cold | 8 | 33.5 dB | 0.75 MHz | 68.7 deg | +2.8 mV |
+| typ | 1 | 25.0 dB | 0.24 MHz | 70.5 deg | +3.2 mV |
+| typ | 2 | 28.1 dB | 0.34 MHz | 70.1 deg | +3.2 mV |
+| typ | 4 | 30.3 dB | 0.43 MHz | 72.3 deg | +3.2 mV |
+| typ | 8 | 31.6 dB | 0.47 MHz | 74.7 deg | +3.2 mV |
+| slow_hot | 1 | 22.8 dB | 0.17 MHz | 74.9 deg | +2.4 mV |
+| slow_hot | 2 | 25.5 dB | 0.23 MHz | 75.3 deg | +2.4 mV |
+| slow_hot | 4 | 27.3 dB | 0.27 MHz | 77.6 deg | +2.4 mV |
+| slow_hot | 8 | 28.3 dB | 0.30 MHz | 79.3 deg | +2.3 mV |
+| slow_cold | 1 | 24.4 dB | 0.15 MHz | 74.8 deg | -4.8 mV |
+| slow_cold | 2 | 27.9 dB | 0.21 MHz | 73.0 deg | -5.0 mV |
+| slow_cold | 4 | 30.4 dB | 0.28 MHz | 74.0 deg | -5.0 mV |
+| slow_cold | 8 | 32.0 dB | 0.32 MHz | 75.8 deg | -5.1 mV |
+| fast_cold | 1 | 26.7 dB | 0.36 MHz | 64.9 deg | +2.7 mV |
+| fast_cold | 2 | 30.4 dB | 0.52 MHz | 62.8 deg | +2.7 mV |
+| fast_cold | 4 | 33.0 dB | 0.68 MHz | 64.1 deg | +2.7 mV |
+| fast_cold | 8 | 34.7 dB | 0.78 MHz | 67.0 deg | +2.7 mV |
 
-The rows hold at least 50 degrees of margin and a common mode within 75 mV. The worst cases are 67.7 degrees at code 4, fast_cold, and -5.3 mV at code 8, slow_cold. The OTA tail keeps at least 308 mV of Vds against a Vdsat of at most 239 mV over the four corners.
+The rows hold at least 50 degrees of margin and a common mode within 75 mV. The worst cases are 62.8 degrees at code 2, fast_cold, and -5.1 mV at code 8, slow_cold. The OTA tail keeps at least 308 mV of Vds against a Vdsat of at most 239 mV over the four corners.
+
+The larger load raised the DC gain at code 1 by about 2.5 dB and moved the crossover up, which took the fast_cold margin from 67.7 degrees (code 4) to 62.8 degrees (code 2). The hold and the new lag values left the rest nearly as it was.
+
+## Static current
+
+The load halves and the reference string drew 45 uA of the block's 61 uA. The load halves are now 30 kohm each (20 uA) and the reference string is 3 x 267 kohm of rhigh (1.5 uA). The macro's code-8 supply current fell from 2041.3 to 2017.1 uA at typ (release bench, settled code 8), a saving of 24.2 uA. The OTA tail stays at 16 uA, because halving it would double the common-mode error that the sink mismatch leaves (see Mismatch). A resistive load of R to VDD/2 made from the rails draws at least VDD/(4 R), so a further cut there means a larger load and more loop gain at the low codes.
 
 ## Start-up and code steps
 
@@ -87,16 +128,31 @@ The startup bench ramps vdd, the logic supply and the Iref source from zero in 1
 
 | Corner | 20 us after the ramp | 5 us after the step back to code 8 |
 | --- | --- | --- |
-| typ | +3.4 mV | +2.6 mV |
-| slow_hot | +2.5 mV | +0.7 mV |
-| slow_cold | -5.4 mV | -7.1 mV |
-| fast_cold | +2.8 mV | +2.6 mV |
+| typ | +3.2 mV | +2.4 mV |
+| slow_hot | +2.3 mV | +0.4 mV |
+| slow_cold | -5.1 mV | -7.2 mV |
+| fast_cold | +2.7 mV | +2.5 mV |
 
-These are from the same signoff run, schematic. Before the enable repair (design failure notes) the branch lines collapsed at the step back to code 8, and slow_cold was still 58 mV off 5 us later. With the repair the loop only trims the change of load, and every corner is within 8 mV. No row limits this figure. The receive bench starts its tone at 20 us.
+These are from `signoff sim` runs of the startup deck with vbp, vinp and vref saved as well, with the trim hold, the core extracted and the other blocks schematic. Before the enable repair (design failure notes) the branch lines collapsed at the step back to code 8, and slow_cold was still 58 mV off 5 us later. With the repair the loop only trims the change of load, and every corner is within 8 mV. No row limits this figure. The receive bench starts its tone at 20 us.
+
+The same runs read at the events, against the same deck on the revision before the hold:
+
+| Corner | Reset release, peak and time out of 75 mV | vbp at release against settled | Step back to code 8, peak | vbp at the step |
+| --- | --- | --- | --- | --- |
+| typ, before | +594 mV, 4.89 us | -50.7 mV | -121 mV | -0.56 mV |
+| typ, with hold | +594 mV, 4.90 us | -56.6 mV | -120 mV | -0.02 mV |
+| slow_hot, before | +535 mV, 6.41 us | -41.0 mV | -77 mV | -0.09 mV |
+| slow_hot, with hold | +535 mV, 6.57 us | -44.8 mV | -76 mV | +0.03 mV |
+| slow_cold, before | +539 mV, 7.55 us | -79.4 mV | -98 mV | +0.91 mV |
+| slow_cold, with hold | +539 mV, 7.65 us | -94.2 mV | -97 mV | +0.06 mV |
+| fast_cold, before | +650 mV, 3.48 us | -54.9 mV | -128 mV | -0.51 mV |
+| fast_cold, with hold | +650 mV, 3.49 us | -64.4 mV | -127 mV | +0.07 mV |
+
+At the step the hold keeps vbp within 0.1 mV. Reset release after power-up is a different case. Reset is let go 0.5 us after the ramp, when vbp is still 41 to 94 mV short of its settled value, and the common mode sits at the supply rail for 3.5 to 7.7 us with or without the hold. vinp follows vref up through the lag capacitor, but it was still 12 to 23 mV below vref at release, against about 9 mV below 2/3 VDD for the tracking input before (typ), so vbp started a little further off. The gates behind the 50 kohm gate-bias resistors set most of the shortfall, and a precharge of the gates at release would be the fix. No row reads this excursion (the startup row samples 20 us after the ramp).
 
 ## Mismatch
 
-The loop trims whatever current the replica diode and its sink leave over at vbp, and the OTA needs an input error of about that current over its transconductance to supply it. A current error dI at vbp therefore leaves about 1.5 dI / gm in the output common mode, where 1.5 undoes the level shift. The row vocm_mc holds the worst code of 30 fixed-seed mismatch samples at typ to the same 75 mV as vocm, and the results table of the README gives its figure.
+The loop trims whatever current the replica diode and its sink leave over at vbp, and the OTA needs an input error of about that current over its transconductance to supply it. A current error dI at vbp therefore leaves about 1.5 dI / gm in the output common mode, where 1.5 undoes the level shift. The row vocm_mc holds the worst code of 30 fixed-seed mismatch samples at typ to the same 75 mV as vocm. With the trim hold and the 30 kohm load it spans -24.6 to +34.0 mV (cmfb, typ, 30 samples, extracted core), against -24.9 to +36.6 mV before.
 
 Before the row existed we ran the cmfb bench with 30 samples at each corner (`signoff sim signoff/seiga.toml cmfb --corner CORNER --samples 30`, schematic, on the revision before the enable repair and the larger input coupling capacitors). Each figure is the worst of codes 1, 2, 4 and 8 in a sample.
 

@@ -207,3 +207,31 @@ bench counted 8 failures of its break-before-make rule, two from the dropped pin
 pulses. A dropped pin now passes through one ABORT cycle, which keeps the branch enabled with its
 select off, as the last cycle of a slot does. The normal sequence is unchanged cycle for cycle, and
 the return to receive takes one cycle more.
+
+## Trim hold on the OTA gate alone
+
+The first trim hold put the transmission gate between vinp and the OTA gate, with half-size dummies
+and a 0.2 pF MIM to vref as the hold capacitor. Over 30 samples at typ (release, extracted core,
+other blocks schematic) vbp stayed within 0.13 mV over the 8 us at code 0, but the common mode took
+up to 1.84 us to settle after the return to code 8, against 1.0 us without any hold. The level
+shift and the lag capacitor stayed on the outputs, which sit on the load at VDD/2 at code 0, so the
+capacitor drifted over its 7.6 us time constant, and after release the loop moved vbp while it
+recharged the capacitor. The 0.2 pF also took the fast_cold margin from 67.7 to 63.9 degrees
+(cmfb). The switch now lets go of the level shift instead, so the lag capacitor is the hold
+capacitor. The worst settling of the same 30 samples fell to 0.48 us, and the switch adds no pole.
+
+## Floating OTA input on the operating point
+
+With the lag capacitor as the hold and no other DC path, vinp on the operating point at code 0 was
+set by gate leakage of the input pair and the switch dummies, at 0.594 V against 0.802 V for the
+level shift (typ, schematic core), and vbp sat at 0.648 V against 0.724 V. The steps bench starts
+from that point in reset, and its reset release drove the common mode to +544 mV for 4.9 us at typ
+and -514 to +613 mV for 3.2 to 4.9 us at the other corners (steps, extracted core). A pMOS with its
+gate on its source was tried first as the DC path. Its off current (0.1 pA at typ, 7 aA at
+slow_cold) did not beat the gate leakage, and vinp still sat 210 mV low at slow_cold. The dummies
+are gone, since the 8.1 pF lag capacitor makes their charge negligible, and 9.2 Mohm of rhigh runs
+from the level shift to the capacitor, which gives the hold a time constant near 80 us. vinp on the
+operating point is now within 0.06 mV of the level shift at all four corners (schematic core), and
+the steps rows hold at every corner (0.68 us and -198 mV at slow_cold). The leak path first ended
+at vinp, where its own capacitance took the fast_cold margin to 59.8 degrees against 62.8 degrees
+on the capacitor side of XRZ (cmfb), where it now ends.

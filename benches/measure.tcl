@@ -453,6 +453,21 @@ proc measure::code_changes {times enables level gap} {
 }
 
 # Time from start until the error stays within bound up to stop; stop - start if it never does
+# Code changes at the macro's en pins of a whole-circuit run, each an en edge within 50 ns of the
+# last, against the count that the bench's stimulus makes
+proc measure::macro_code_changes {table count} {
+    set enables {}
+    foreach pin {en0 en1 en2 en3} {
+        lappend enables [column $table v($pin)]
+    }
+    set level [expr {[largest [column $table v(vdd)]] / 2.0}]
+    set changes [code_changes [column $table time] $enables $level 50e-9]
+    if {[llength $changes] != $count} {
+        error "[llength $changes] code changes, not $count"
+    }
+    return $changes
+}
+
 proc measure::settle_time {times errors start stop bound} {
     if {$stop <= $start} {
         error "empty window"

@@ -269,6 +269,17 @@ near "code changes, first edge" [lindex $changes 0 0] 1.5 1e-12
 near "code changes, last edge of the first" [lindex $changes 0 1] 2.5 1e-12
 near "code changes, second" [lindex $changes 1 0] 4.5 1e-12
 fails "code changes of a short enable" {measure::code_changes {0 1 2} {{0 1}} 0.5 1}
+
+# Enables at the macro pins, read from a run's table: en3 rises at 1.5 us and en0 30 ns later as
+# one change, then both fall at 4.5 us. The level is half the supply.
+set pins [dict create time {0 1e-6 1.99e-6 2.01e-6 2.04e-6 4e-6 5e-6} v(vdd) {1.2 1.2 1.2 1.2 1.2 1.2 1.2} \
+    v(en0) {0 0 0 0 1.2 1.2 0} v(en1) {0 0 0 0 0 0 0} v(en2) {0 0 0 0 0 0 0} v(en3) {0 0 0 1.2 1.2 1.2 0}]
+set changes [measure::macro_code_changes $pins 2]
+near "macro code changes, first edge" [lindex $changes 0 0] 2.0e-6 1e-12
+near "macro code changes, last edge of the first" [lindex $changes 0 1] 2.025e-6 1e-12
+near "macro code changes, second" [lindex $changes 1 0] 4.5e-6 1e-12
+fails "macro code changes, count unlike the stimulus" {measure::macro_code_changes $pins 5}
+fails "macro code changes without en2" {measure::macro_code_changes [dict remove $pins v(en2)] 2}
 near "settle after an excursion" [measure::settle_time {0 1 2 3 4} {0 0.2 -0.1 0.01 0} 1 4 0.075] 1 1e-12
 near "settle of a quiet window" [measure::settle_time {0 1 2 3} {0.1 0 0 0} 1 3 0.075] 0 0
 near "settle never reached" [measure::settle_time {0 1 2 3} {0 0 0.1 0.1} 1 3 0.075] 2 1e-12

@@ -10,15 +10,7 @@ set vbp [measure::column $table v(xdut.vbp)]
 
 # CHANGES
 # 8 to 0, then 0 to 8
-set enables {}
-foreach pin {en0 en1 en2 en3} {
-    lappend enables [measure::column $table v($pin)]
-}
-set level [expr {[measure::largest $supply] / 2.0}]
-set changes [measure::code_changes $time $enables $level 50e-9]
-if {[llength $changes] != 2} {
-    error "[llength $changes] code changes, not 2"
-}
+set changes [measure::macro_code_changes $table 2]
 lassign $changes leave back
 
 # RETURN TO CODE 8

@@ -10,15 +10,7 @@ set idd [measure::drawn_current $table vdd]
 
 # CHANGES
 # 0 to 8 at reset release, then 8 to 1, 1 to 8, 8 to 4 and 4 to 8
-set enables {}
-foreach pin {en0 en1 en2 en3} {
-    lappend enables [measure::column $table v($pin)]
-}
-set level [expr {[measure::largest $supply] / 2.0}]
-set changes [measure::code_changes $time $enables $level 50e-9]
-if {[llength $changes] != 5} {
-    error "[llength $changes] code changes, not 5"
-}
+set changes [measure::macro_code_changes $table 5]
 
 # SETTLING
 # Each change is timed from its last en edge, and its window closes 50 ns before the next one starts

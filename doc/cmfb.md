@@ -22,7 +22,7 @@ The design notes of the first loop come from schematic `signoff sim signoff/seig
 - Two 30 kohm rppd resistors tie vsense to vdd and to vss. At VDD/2 no current flows from them into the outputs, and they give the output node a 15 kohm common-mode load at vsense for 20 uA.
 - A 1 Mohm and 2 Mohm rhigh divider from vsense to vdd gives the level shift vshift = (2 vsense + VDD)/3. Its 0.2 uA into the outputs is negligible.
 - A transmission gate passes vshift to the OTA input vinp while any branch is enabled. A NOR of en0 to en3 opens it at code 0 (see Trim hold).
-- The OTA compares vinp with vref = 2/3 VDD from a 3 x 267 kohm rhigh string (1.5 uA), which matches the level-shift divider in material. Its tail runs at 16 uA (1.6 times the vbt diode) and its pair is in weak inversion.
+- The OTA compares vinp with vref = 2/3 VDD from a 3 x 267 kohm rhigh string (1.5 uA), which matches the level-shift divider in material. Its tail runs at 16 uA (twice the 8 uA vbt diode) and its pair is in weak inversion.
 - A lag network (117 kohm rhigh and 8.1 pF MIM) from vinp to vref lowers the mid-band loop gain to an eighth of its DC value. The 178 kohm source resistance of vref is part of that division, so the resistor and capacitor were sized with it to keep the zero near 170 kHz and the pole near 20 kHz. The capacitor returns to vref because vinp equals vref at balance, so it starts and settles near 0 V and needs no charging at power-up.
 - A second transmission gate connects the OTA output to vbp. In production test mode (tmode high) it opens, so the replica alone sets every pCS current and a dead pMOS stack shows in the supply current.
 
@@ -50,14 +50,16 @@ The release bench starts settled at code 8 from the operating point, takes every
 | without hold (revision 343e60d), typ | 0.013 | -120 | -0.61 |
 | without hold, typ, 30 samples | 0.012 to 0.995 | -306 to +362, 4 outside 300 mV | -10.1 to +7.9 |
 | without hold, typ, 30 samples, --seed 2 | 0.012 to 1.075 | -325 to +474, 8 outside | -12.9 to +5.1 |
-| with hold, typ | 0.013 | -120 | -0.07 |
-| with hold, slow_hot | 0.011 | -77 | -0.00 |
-| with hold, slow_cold | 0.017 | -97 | +0.10 |
-| with hold, fast_cold | 0.010 | -127 | -0.06 |
-| with hold, typ, 30 samples | 0.012 to 0.587 | -250 to +229 | -0.83 to +0.94 |
-| with hold, typ, 30 samples, --seed 2 | 0.013 to 0.722 | -276 to +320, 1 outside | -1.10 to +0.67 |
+| hold alone (revision 4f9369d), typ, 30 samples | 0.012 to 0.587 | -250 to +229 | -0.83 to +0.94 |
+| hold alone, typ, 30 samples, --seed 2 | 0.013 to 0.722 | -276 to +320, 1 outside | -1.10 to +0.67 |
+| with hold and new bias (revision e44a7d9), typ | 0.014 | -118 | -0.09 |
+| with hold and new bias, slow_hot | 0.012 | -79 | -0.02 |
+| with hold and new bias, slow_cold | 0.021 | -100 | +0.09 |
+| with hold and new bias, fast_cold | 0.011 | -124 | -0.08 |
+| with hold and new bias, typ, 30 samples | 0.012 to 0.949 | -161 to +192 | -1.44 to +0.84 |
+| with hold and new bias, typ, 30 samples, --seed 2 | 0.011 to 0.586 | -131 to +217 | -1.29 to +1.11 |
 
-Without the hold the nominal corners gave -77 (slow_hot), -98 (slow_cold) and -128 mV (fast_cold). With it vbp keeps its code-8 value within about 1 mV in every sample, and what is left is the excursion of the enable itself. In the worst sample of the seed-2 draw vbp was 0.4 mV off at the edge, while vcn fell by 86 mV as the branch lines were lifted, and the common mode reached +320 mV. That spread belongs to the branch lines and their bias (Cascode bias collapse at every branch enable, design failure notes). The added devices reorder the mismatch draws, so a sample number names a different circuit before and after the hold (testdc, whose circuit the hold does not touch, gives the same nominal figures with different samples).
+Without the hold the nominal corners gave -77 (slow_hot), -98 (slow_cold) and -128 mV (fast_cold). With it vbp keeps its code-8 value within 1.5 mV in every sample, and what is left is the excursion of the enable itself. With the hold alone, the worst sample of the seed-2 draw had vbp 0.4 mV off at the edge, while vcn fell by 86 mV as the branch lines were lifted, and the common mode reached +320 mV. That spread belongs to the branch lines and their bias (Cascode bias collapse at every branch enable, design failure notes). With the bias of the Crossings note, whose vcn and vcp legs match better, both draws stay within 217 mV. The added devices reorder the mismatch draws, so a sample number names a different circuit before and after the hold (testdc, whose circuit the hold does not touch, gives the same nominal figures with different samples).
 
 A first hold kept only the OTA gate, on a 0.2 pF capacitor, and left the lag network on the level shift. The capacitor then drifted over the code-0 interval and the loop recharged it after release, with up to 1.84 us of settling (design failure notes).
 
@@ -93,34 +95,34 @@ Codes 2 and 4 are the tight case rather than code 1. Code 1 has the least gain a
 
 The bench breaks the loop at vbp without a series element, since the loop closes inside the macro. It drives a 1 A AC current into vbp and takes the node impedance twice, once as it is and once with a 1 F bench capacitor holding vinp at AC ground. The loop gain is T = Zopen / Zclosed - 1. Both bench elements are open at DC, so both runs use the closed loop's operating point. Moving the AC ground from vinp to vsense changed the margins by less than 0.5 degrees (fast_cold, schematic, on the first version of this loop).
 
-The settled common mode is the mean of outp_i and outn_i less VDD/2, averaged from 4 to 5 us of a transient that starts from the operating point. All rows below are from `signoff sim signoff/seiga.toml cmfb --corner CORNER --samples 0` with the trim hold, the 30 kohm load and the rhigh reference, on the extracted core with the other blocks schematic.
+The settled common mode is the mean of outp_i and outn_i less VDD/2, averaged from 4 to 5 us of a transient that starts from the operating point. All rows below are from `signoff sim signoff/seiga.toml cmfb --corner CORNER --samples 0` on revision e44a7d9, with the trim hold, the 30 kohm load, the rhigh reference and the bias of the Crossings note, on the extracted core with the other blocks schematic.
 
 | Corner | Code | DC gain | Unity-gain frequency | Phase margin | Output common mode |
 | --- | --- | --- | --- | --- | --- |
-| typ | 1 | 25.0 dB | 0.24 MHz | 70.5 deg | +3.2 mV |
-| typ | 2 | 28.1 dB | 0.34 MHz | 70.1 deg | +3.2 mV |
-| typ | 4 | 30.3 dB | 0.43 MHz | 72.3 deg | +3.2 mV |
-| typ | 8 | 31.6 dB | 0.47 MHz | 74.7 deg | +3.2 mV |
-| slow_hot | 1 | 22.8 dB | 0.17 MHz | 74.9 deg | +2.4 mV |
-| slow_hot | 2 | 25.5 dB | 0.23 MHz | 75.3 deg | +2.4 mV |
-| slow_hot | 4 | 27.3 dB | 0.27 MHz | 77.6 deg | +2.4 mV |
-| slow_hot | 8 | 28.3 dB | 0.30 MHz | 79.3 deg | +2.3 mV |
-| slow_cold | 1 | 24.4 dB | 0.15 MHz | 74.8 deg | -4.8 mV |
-| slow_cold | 2 | 27.9 dB | 0.21 MHz | 73.0 deg | -5.0 mV |
-| slow_cold | 4 | 30.4 dB | 0.28 MHz | 74.0 deg | -5.0 mV |
-| slow_cold | 8 | 32.0 dB | 0.32 MHz | 75.8 deg | -5.1 mV |
-| fast_cold | 1 | 26.7 dB | 0.36 MHz | 64.9 deg | +2.7 mV |
-| fast_cold | 2 | 30.4 dB | 0.52 MHz | 62.8 deg | +2.7 mV |
-| fast_cold | 4 | 33.0 dB | 0.68 MHz | 64.1 deg | +2.7 mV |
-| fast_cold | 8 | 34.7 dB | 0.78 MHz | 67.0 deg | +2.7 mV |
+| typ | 1 | 24.7 dB | 0.24 MHz | 70.9 deg | +3.7 mV |
+| typ | 2 | 27.9 dB | 0.33 MHz | 70.3 deg | +3.7 mV |
+| typ | 4 | 30.1 dB | 0.42 MHz | 72.3 deg | +3.8 mV |
+| typ | 8 | 31.5 dB | 0.47 MHz | 74.3 deg | +3.8 mV |
+| slow_hot | 1 | 22.6 dB | 0.17 MHz | 75.2 deg | +2.5 mV |
+| slow_hot | 2 | 25.3 dB | 0.22 MHz | 75.6 deg | +2.5 mV |
+| slow_hot | 4 | 27.1 dB | 0.27 MHz | 77.7 deg | +2.5 mV |
+| slow_hot | 8 | 28.1 dB | 0.29 MHz | 79.0 deg | +2.5 mV |
+| slow_cold | 1 | 24.3 dB | 0.15 MHz | 74.9 deg | -4.2 mV |
+| slow_cold | 2 | 27.9 dB | 0.22 MHz | 73.0 deg | -4.3 mV |
+| slow_cold | 4 | 30.4 dB | 0.28 MHz | 73.9 deg | -4.3 mV |
+| slow_cold | 8 | 32.0 dB | 0.32 MHz | 75.5 deg | -4.4 mV |
+| fast_cold | 1 | 26.4 dB | 0.34 MHz | 65.2 deg | +3.2 mV |
+| fast_cold | 2 | 30.1 dB | 0.50 MHz | 62.7 deg | +3.2 mV |
+| fast_cold | 4 | 32.9 dB | 0.67 MHz | 63.6 deg | +3.2 mV |
+| fast_cold | 8 | 34.6 dB | 0.77 MHz | 66.1 deg | +3.3 mV |
 
-The rows hold at least 50 degrees of margin and a common mode within 75 mV. The worst cases are 62.8 degrees at code 2, fast_cold, and -5.1 mV at code 8, slow_cold. The OTA tail keeps at least 308 mV of Vds against a Vdsat of at most 239 mV over the four corners.
+The rows hold at least 50 degrees of margin and a common mode within 75 mV. The worst cases are 62.7 degrees at code 2, fast_cold, and -4.4 mV at code 8, slow_cold. The OTA tail keeps at least 308 mV of Vds against a Vdsat of at most 239 mV over the four corners.
 
-The larger load raised the DC gain at code 1 by about 2.5 dB and moved the crossover up, which took the fast_cold margin from 67.7 degrees (code 4) to 62.8 degrees (code 2). The hold and the new lag values left the rest nearly as it was.
+The larger load raised the DC gain at code 1 by about 2.5 dB and moved the crossover up, which took the fast_cold margin from 67.7 degrees (code 4) to 62.8 degrees (code 2) on the revision of the hold alone (4f9369d), and 62.7 degrees with the new bias. The hold and the new lag values left the rest nearly as it was.
 
 ## Static current
 
-The load halves and the reference string drew 45 uA of the block's 61 uA. The load halves are now 30 kohm each (20 uA) and the reference string is 3 x 267 kohm of rhigh (1.5 uA). The macro's code-8 supply current fell from 2041.3 to 2017.1 uA at typ (release bench, settled code 8), a saving of 24.2 uA. The OTA tail stays at 16 uA, because halving it would double the common-mode error that the sink mismatch leaves (see Mismatch). A resistive load of R to VDD/2 made from the rails draws at least VDD/(4 R), so a further cut there means a larger load and more loop gain at the low codes.
+The load halves and the reference string drew 45 uA of the block's 61 uA. The load halves are now 30 kohm each (20 uA) and the reference string is 3 x 267 kohm of rhigh (1.5 uA). The macro's code-8 supply current fell from 2041.3 to 2017.1 uA at typ (release bench, settled code 8, revisions 343e60d and 4f9369d), a saving of 24.2 uA. The OTA tail stays at 16 uA, because halving it would double the common-mode error that the sink mismatch leaves (see Mismatch). A resistive load of R to VDD/2 made from the rails draws at least VDD/(4 R), so a further cut there means a larger load and more loop gain at the low codes.
 
 ## Start-up and code steps
 
@@ -128,14 +130,14 @@ The startup bench ramps vdd, the logic supply and the Iref source from zero in 1
 
 | Corner | 20 us after the ramp | 5 us after the step back to code 8 |
 | --- | --- | --- |
-| typ | +3.2 mV | +2.4 mV |
-| slow_hot | +2.3 mV | +0.4 mV |
-| slow_cold | -5.1 mV | -7.2 mV |
-| fast_cold | +2.7 mV | +2.5 mV |
+| typ | +3.8 mV | +2.8 mV |
+| slow_hot | +2.5 mV | +0.5 mV |
+| slow_cold | -4.4 mV | -7.1 mV |
+| fast_cold | +3.3 mV | +3.0 mV |
 
-These are from `signoff sim` runs of the startup deck with vbp, vinp and vref saved as well, with the trim hold, the core extracted and the other blocks schematic. Before the enable repair (design failure notes) the branch lines collapsed at the step back to code 8, and slow_cold was still 58 mV off 5 us later. With the repair the loop only trims the change of load, and every corner is within 8 mV. No row limits this figure. The receive bench starts its tone at 20 us.
+These are from `signoff sim signoff/seiga.toml startup --corner CORNER` on revision e44a7d9, with the core extracted and the other blocks schematic. Before the enable repair (design failure notes) the branch lines collapsed at the step back to code 8, and slow_cold was still 58 mV off 5 us later. With the repair the loop only trims the change of load, and every corner is within 8 mV. No row limits this figure. The receive bench starts its tone at 20 us.
 
-The same runs read at the events, against the same deck on the revision before the hold:
+Runs of the startup deck with vbp, vinp and vref saved as well, read at the events, on the revision of the hold alone (4f9369d) and on the revision before it (343e60d):
 
 | Corner | Reset release, peak and time out of 75 mV | vbp at release against settled | Step back to code 8, peak | vbp at the step |
 | --- | --- | --- | --- | --- |
@@ -170,7 +172,6 @@ We also tried a doubled OTA (34 uA tail, larger pair and mirror) with the lag cu
 ## Open points
 
 - The trim hold covers a code-0 interval after operation (see Release from code 0). Reset release after power-up, or after a code 0 much longer than the 80 us hold time constant, still starts from an untrimmed vbp, because no trim exists yet or the leak has returned vinp to the level shift. The steps bench starts from the operating point in reset, which is that second case. In 30 samples of it at typ with the hold (`signoff sim signoff/seiga.toml steps --corner typ --samples 30`, extracted core) vbp sat -14.6 to +16.1 mV from its settled code-8 value before reset release, and the common mode then left VDD/2 by -457 to +451 mV, by more than 300 mV in 18 samples, with all samples back within 75 mV 1.54 us after the release. The peak follows the vbp error sample by sample. The same run on revision 343e60d, without the hold, gave -14.5 to +13.0 mV of vbp error, -408 to +435 mV with 22 samples beyond 300 mV, and 1.36 us, so the operating-point start is neither better nor worse. The later code changes of the samples with the hold reached +318 mV. No row holds the steps under mismatch, and this is open. A precharge of vbp and the gates at wake-up, or a trim kept through power-down, would be needed to close it.
-- One sample of the seed-2 release draw reaches +320 mV against the 300 mV of release_cm_mc, from the lift of the branch lines at the enable rather than from vbp (see Release from code 0). The project's own seeds meet the row.
 - The row vocm_mc samples mismatch at typ only (see Mismatch). The loop leaves part of the pMOS to nMOS current mismatch in the output common mode. In op runs of the cmfb deck at code 1 with delvto altered (schematic, first version of this loop), 21 mV on the bias_mirror sink XME0 moved the common mode by -35 to +44 mV at typ and by -36 to +51 mV at slow_cold, and 8.4 mV on the replica XMR0 moved it by +15 and -16 mV at typ. The sink has since grown from 2.4 um to 3.2 um, and those runs were not repeated.
 - The OTA can steer its whole tail current (16 uA nominal) either way, about three times the 5 uA trim that those runs needed.
 - The loop depends on the gate-bias RC in lnta_couple as its dominant pole. A smaller XRPP/XRPN or XCPP/XCPN raises that pole and costs margin, while a larger one adds margin.

@@ -266,13 +266,25 @@ Gm at slow_cold is 9.96 mS without mismatch, against 9.72 mS before, because the
 keeps more of its typical ratio at the cold corner (XMB 4 % over XMI at slow_cold against 1.7 %
 before, 6 % at typ in both). The least Gm of the seed-2 samples, 9.0012 mS,
 meets gm_mc by 1 uS. Another 10 % off the Gm deviation would need about eighteen diode pairs, 51 uA
-more at typ. The vcm generator's single finger (XMC2) is now the second source, and four fingers
-would halve its share without new current in the references.
+more at typ. The vcm generator's single finger (XMC2) was then the second source.
 
-The stretch row power_mc is missed. The worst of 30 samples at typ draws 2.70 mW on the project
-seeds (5 of 30 above 2.6 mW) and 2.69 mW on seed 2 (9 of 30), against 2.55 mW without mismatch. At 3 %
-sigma the worst of 30 sits about 0.15 mW above nominal, so every sample would meet 2.6 mW only at
-about 2.45 mW nominal, which is the supply before the larger diode.
+The cascode bias of the next note removed that generator, since vcm now follows vcn through an RC,
+so the diode's cascode gate moves with the units' own and XMC2 and XMP4 are gone. On the merged
+circuit (revision e44a7d9, ac, extracted core, other blocks schematic) the 30 samples give:
+
+| Corner, seeds | Gm mean, sigma, least | Code-8 supply mean, sigma, most |
+|---|---|---|
+| typ, project | 11.84 mS, 0.24 mS, 11.42 mS | 2.065 mA, 2.2 %, 2.169 mA |
+| typ, seed 2 | 11.88 mS, 0.26 mS, 11.26 mS | 2.073 mA, 2.4 %, 2.138 mA |
+| slow_cold, project | 9.99 mS, 0.25 mS, 9.53 mS | 1.484 mA, 2.7 %, 1.573 mA |
+| slow_cold, seed 2 | 10.03 mS, 0.28 mS, 9.41 mS | 1.494 mA, 3.0 %, 1.551 mA |
+
+With the references alone the stretch row power_mc was missed by far. The worst of 30 samples at
+typ drew 2.70 mW on the project seeds (5 of 30 above 2.6 mW) and 2.69 mW on seed 2 (9 of 30),
+against 2.55 mW without mismatch. The cascode generators (66 against 90 uA) and the common-mode load
+and reference of cmfb_ota (24 uA less) then gave current back. On the merged circuit the code-8
+power is 2.48 mW at typ without mismatch, and the worst of 30 samples is 2.603 mW on the project
+seeds (1 of 30 above 2.6 mW) and 2.565 mW on seed 2 (ac, revision e44a7d9).
 
 ## Cascode drops at the crossings of passives against transistors
 

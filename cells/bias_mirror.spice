@@ -9,19 +9,19 @@ XMA0 na vbnd vss vss sg13_lv_nmos w=3.2u l=0.13u ng=1     ; nCS finger
 
 .subckt bias_mirror iref vbn vcn vcp vbt vbp vdd vss
 * IREF INPUT
-XMI iref iref vss vss sg13_lv_nmos w=8u l=8u ng=4          ; 8 um long for a low gm/Id, 0.35 % of supply current
+XMI iref iref vss vss sg13_lv_nmos w=8u l=8u ng=4          ; 8 um long for a low gm/Id, 0.36 % sigma of the supply current
 XMB vpm iref vss vss sg13_lv_nmos w=8.24u l=8u ng=4        ; 3 % wider than XMI, 10.6 uA, which the legs are sized for
 
 * PMOS MIRROR
 * One 1 um by 2 um finger throughout
-XMP0 vpm vpm vdd vdd sg13_lv_pmos w=8u l=2u ng=8           ; 2 um long, 0.4 % of supply current
+XMP0 vpm vpm vdd vdd sg13_lv_pmos w=8u l=2u ng=8           ; 2 um long, 0.43 % sigma of the supply current
 XMP1 vbnd vpm vdd vdd sg13_lv_pmos w=98u l=2u ng=98        ; 130 uA, trimmed in simulation for 112.8 uA a unit
 XMP2 vcn vpm vdd vdd sg13_lv_pmos w=16u l=2u ng=16         ; 21 uA, see VCN
 XMP3 vbt vpm vdd vdd sg13_lv_pmos w=6u l=2u ng=6
 
 * VBN DIODE
 * Low-voltage cascode at the unit's density, so each nCS sees the Vds of its reference. Thirteen
-* pairs (5.4 um2 of nCS) bring the sigma of the supply current at code 8 to about 3 %.
+* pairs (5.4 um2 of nCS) bring the sigma of the supply current at code 8 to about 2.3 %.
 XA1 vbnd vcm vss bias_finger
 XA2 vbnd vcm vss bias_finger
 XA3 vbnd vcm vss bias_finger

@@ -404,9 +404,11 @@ extracted and the other blocks on their schematics.
        density (5.4 um2 of nCS, 130 uA at typ), each with its own draw of
        dl, and the Iref and pMOS mirrors are 8 um and 2 um long. Steps of
        each device's mismatch parameters put the code-8 supply sigma at
-       2.95 % against 6.2 % before (typ, extracted core). The cascode
-       generators and the common-mode load give back 48 uA, so the power
-       row reads 2.48 mW at typ (rx, revision e44a7d9).
+       2.95 % against 6.2 % before, and 30 samples give 2.2 % (typ,
+       extracted core). The cascode generators and the common-mode load
+       give back 48 uA, so the power row reads 2.48 mW at typ (rx, CI run
+       of revision f5cea93). The stretch row power_mc misses by 3 uW in 1
+       of 30 samples (2.603 mW).
      - the project row gm_mc (ac at slow_cold, 30 samples) and the stretch
        row power_mc (ac's code-8 supply power at typ, 30 samples)
    * - G2
@@ -527,8 +529,8 @@ does yet.
        Power-down and the whole gain table).
    * - gm_mc at about 3 % current sigma, worst of 30 near 9.1 mS
      - the project row gm_mc. At slow_cold the least of 30 samples is
-       9.53 mS on the project seeds and 9.41 mS on seed 2, and the code-8
-       supply sigma at typ is 2.2 and 2.4 % (ac, revision e44a7d9,
+       9.56 mS on the project seeds and 9.39 mS on seed 2, and the code-8
+       supply sigma at typ is 2.2 and 2.4 % (ac, revision f5cea93,
        extracted core).
    * - Leakage of nA in power-down, and a wake-up precharge of 1 to 2 us
        inside 5 us

@@ -15,7 +15,7 @@ current to an analog pin so a tester finds a dead branch at wafer sort.
  iref ---->[bias_mirror]--- vbn, vcn, vcp, vbt, vbp replica current
             |             +---------------[lnta_core]--- 16 units, 64 devices
  en[3:0] ->[gain_switches]-- vcn0..3, vcp0..3  |   outp_i/outn_i
-            |                                  +--[cmfb_ota]-- trims vbp
+            |                                  +--[cmfb_ota]-- trims vbp, held at code 0
  sel[3:0] >[test_mux]--- replica of branch k --> atest
             |                                        outp/outn --> mixer switches
  clk, rst_n, test_en, gain[3:0] -->[seiga_ctrl]--> en[3:0], sel[3:0]
@@ -23,53 +23,75 @@ current to an analog pin so a tester finds a dead branch at wafer sort.
 
 ## Results
 
-All figures are from one run of `.ci/run` on a fresh clone of revision cf428e0 with an empty HOME,
-which ended in SIGNOFF PASS for both configurations in 604 s on 8 cores. The core is simulated from
+All figures are from one run of `.ci/run` on a fresh clone of revision f5cea93 with an empty HOME,
+which ended in SIGNOFF PASS for both configurations in 624 s on 8 cores. The core is simulated from
 its extraction (the merged-finger netlist described below) and every other block from its
 schematic. The worst corner is named, and mismatch rows give the worst of 30 fixed-seed samples at
-typ. The datasheet (doc/datasheet.md) gives every row at each corner from the same run, with the
-main curves.
+typ, or at slow_cold for gm_mc. The datasheet (doc/datasheet.md) gives every row at each corner from
+the same run, with the main curves.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| nf | at most 6 dB | 4.16 dB | slow_hot | extracted core, noise |
+| nf | at most 6 dB | 4.12 dB | slow_hot | extracted core, noise |
 | nf_typ_stretch | at most 4.5 dB | 3.44 dB | typ | extracted core, noise |
-| gm | at least 9 mS | 9.70 mS | slow_cold | extracted core, ac |
-| s11 | at most -7 dB | -10.02 dB | fast_cold | extracted core, sparam |
-| gm1_step, gm2_step, gm4_step | within 1.2 dB | 0.43, 0.34, 0.22 dB | slow_hot | extracted core, ac |
-| gm1_step_mc, gm2_step_mc, gm4_step_mc | within 1.2 dB | 0.78, 0.44, 0.35 dB | typ, 30 samples | extracted core, ac |
-| cmfb_pm | at least 50 deg | 67.6 deg | fast_cold | extracted core, cmfb |
-| vocm | within 75 mV | -5.3 mV | slow_cold | extracted core, cmfb |
-| startup | within 75 mV | -5.4 mV | slow_cold | extracted core, startup with logic |
-| test_b0 to test_b3 | within 10 % | 1.05 % (b1) | slow_cold | extracted core, testmode with logic |
-| test_b0_mc to test_b3_mc | within 10 % | 1.90 % (b2) | typ, 30 samples | extracted core, testdc |
-| rx_typ | at least 9 mS | 11.87 mS | typ | extracted core, rx with logic |
-| rx_corners | at least 9 mS | 9.69 mS | slow_cold | extracted core, rx with logic |
-| power | at most 2.6 mW | 2.45 mW | typ | extracted core, rx with logic |
-| model_gm | within 0.5 dB | +0.0036 dB | slow_cold | model against the macro, extracted core |
+| gm | at least 9 mS | 10.02 mS | slow_cold | extracted core, ac |
+| s11 | at most -7 dB | -10.41 dB | fast_cold | extracted core, sparam |
+| gm1_step, gm2_step, gm4_step | within 1.2 dB | 0.42, 0.33, 0.21 dB | slow_hot | extracted core, ac |
+| gm1_step_mc, gm2_step_mc, gm4_step_mc | within 1.2 dB | 0.79, 0.44, 0.37 dB | typ, 30 samples | extracted core, ac |
+| cmfb_pm | at least 50 deg | 62.7 deg | fast_cold | extracted core, cmfb |
+| vocm | within 75 mV | -4.4 mV | slow_cold | extracted core, cmfb |
+| startup | within 75 mV | -4.4 mV | slow_cold | extracted core, startup with logic |
+| test_b0 to test_b3 | within 10 % | 0.67 % (b1) | slow_cold | extracted core, testmode with logic |
+| test_b0_mc to test_b3_mc | within 10 % | -2.09 % (b0) | typ, 30 samples | extracted core, testdc |
+| rx_typ | at least 9 mS | 11.85 mS | typ | extracted core, rx with logic |
+| rx_corners | at least 9 mS | 10.01 mS | slow_cold | extracted core, rx with logic |
+| power | at most 2.6 mW | 2.48 mW | typ | extracted core, rx with logic |
+| model_gm | within 0.5 dB | +0.0031 dB | slow_cold | model against the macro, extracted core |
 | logic_bench | 0 failures | 0 of 2844 checks | one run | RTL and model, Icarus |
 | logic_reset | 0 unknown outputs | 0 of 5090 bits | one run | RTL, Icarus |
 | flow_violations | 0 | 0 | one run | routed seiga_ctrl |
 | flow_setup_slow, flow_hold_slow | at least 0 ns | 16.80, 0.393 ns | slow Liberty, 5 % derate | routed seiga_ctrl |
 | flow_setup_fast, flow_hold_fast | at least 0 ns | 17.83, 0.134 ns | fast Liberty, 5 % derate | routed seiga_ctrl |
-| iip3_stretch | at least -15 dBm | -4.25 dBm | typ | schematic, `make iip3` on 5b9611b, not in CI |
-| test_supply (project row) | within 10 % | -0.49 % | fast_cold | extracted core, testmode with logic |
-| stack (project row) | at least 50 mV | 54.9 mV | slow_cold | schematic reference units at the extracted core's bias, ac |
-| stack_fast_hot (project row) | at least 50 mV | 53.1 mV | ff, 105 C, 1.08 V | schematic reference units at the extracted core's bias, ac |
-| vocm_mc (project row) | within 75 mV | +36.6 mV | typ, 30 samples | extracted core, cmfb |
-| steps_settle (project row) | at most 2 us | 0.63 us | slow_cold | extracted core, steps with logic |
-| steps_cm (project row) | within 300 mV | -172 mV | slow_cold | extracted core, steps with logic |
-| steps_supply (project row) | at most 1.25 | 1.13 | fast_cold | extracted core, steps with logic |
+| iip3_stretch | at least -15 dBm | -4.25 dBm | typ | schematic, `make iip3` on 5b9611b, before the bias of this revision, not in CI |
+| test_supply (project row) | within 10 % | -0.84 % | fast_cold | extracted core, testmode with logic |
+| stack (project row) | at least 50 mV | 67.4 mV | slow_hot | schematic reference units at the extracted core's bias, ac |
+| stack_fast_hot (project row) | at least 50 mV | 62.6 mV | ff, 105 C, 1.08 V | schematic reference units at the extracted core's bias, ac |
+| vocm_mc (project row) | within 75 mV | -53.9 mV | typ, 30 samples | extracted core, cmfb |
+| gm_mc (project row) | at least 9 mS | 9.56 mS | slow_cold, 30 samples | extracted core, ac |
+| power_mc (stretch) | at most 2.6 mW | 2.603 mW, missed in 1 of 30 | typ, 30 samples | extracted core, ac operating point at code 8 |
+| steps_settle (project row) | at most 2 us | 0.67 us | slow_cold | extracted core, steps with logic |
+| steps_cm (project row) | within 300 mV | -189 mV | slow_cold | extracted core, steps with logic |
+| steps_supply (project row) | at most 1.25 | 1.15 | fast_cold | extracted core, steps with logic |
+| release_settle (project row) | at most 2 us | 0.021 us | slow_cold | extracted core, release |
+| release_cm (project row) | within 300 mV | -124 mV | fast_cold | extracted core, release |
+| release_settle_mc (project row) | at most 2 us | 0.95 us | typ, 30 samples | extracted core, release |
+| release_cm_mc (project row) | within 300 mV | +192 mV | typ, 30 samples | extracted core, release |
 
-signoff/pending is empty. The flow's violations leave out the kit's chip-level density rules (15
-markers on the bare block), which the chip's fill must meet (Logic flow note).
+signoff/pending is empty. The stretch row power_mc is missed and printed, since a stretch row gates
+nothing. Its 30 samples spread with a sigma of 2.2 %, so the worst lands about 120 uW above the
+2.48 mW of the typical die, and the design failure notes give the analysis. The flow's violations
+leave out the kit's chip-level density rules (15 markers on the bare block), which the chip's fill
+must meet (Logic flow note).
+
+The bias mirror sets every unit's current from thirteen separate finger pairs at the unit's density
+and long Iref and pMOS mirrors, so the code-8 supply current spreads with a sigma of 2.2 % at typ.
+Each cascode bias drop is a PTAT share plus a resistor ratio of vdd, so the stack keeps 50 mV at the
+four corners and at the crossings of passives against transistors (`make crossings`, Crossings
+note).
 
 The steps bench runs the whole circuit with its logic through reset release with gain 8 and the
 changes 8 to 1, 1 to 8, 8 to 4 and 4 to 8. Its rows hold the time until the output common mode is
 back within 75 mV of VDD/2 after each change (timed at the macro's en pins), the farthest excursion,
 and the supply peak after reset release against the settled code-8 current. It has no mismatch
-samples in CI. Under mismatch, reset release from code 0 swings the common mode further, which the
-CMFB note lists as open.
+samples in CI.
+
+The release bench takes a settled code 8 to code 0 for 8 us and back, with the en pins driven
+through kit buffer cells and no co-simulation. While no branch is enabled, cmfb_ota holds the trim
+of its OTA on the lag capacitor, so the return starts from the code-8 vbp. Its rows hold the
+settling and the farthest excursion of the output common mode at every corner and on 30 samples at
+typ. Reset release after power-up, or from the operating point, has no trim to hold yet. Under
+mismatch it still swings the common mode beyond 300 mV in about 20 of 30 samples (steps at typ,
+outside CI), which the CMFB note lists as open.
 
 The planted faults are caught. The branch 2 and 3 selector outputs swapped in gain_switches fail
 gm2_step, the leg-P coupling capacitors entered ten times small in lnta_couple fail gm and move the

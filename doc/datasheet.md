@@ -68,33 +68,33 @@ runs are the 30 mismatch samples at typ, or a row's own condition (stack_fast_ho
 `signoff run signoff/seiga.toml` in the CI run of the revision named in its first line, on a fresh
 clone with an empty HOME, where every row was met and the run ended in SIGNOFF PASS.
 
-<!-- rows: written by benches/datasheet.tcl from the sign-off run of revision cf428e0 -->
+<!-- rows: written by benches/datasheet.tcl from the sign-off run of revision f5cea93 -->
 | Row | Limit | typ | slow_hot | slow_cold | fast_cold | Other runs | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| nf | at most 6 dB | 3.439 dB | 4.156 dB | 3.211 dB | 2.861 dB | - | macro, extracted core | pass |
-| gm | at least 9 mS | 11.88 mS | 10.86 mS | 9.695 mS | 12.29 mS | - | macro, extracted core | pass |
-| s11 | at most -7 dB | -10.98 dB | -12.18 dB | -11.87 dB | -10.02 dB | - | macro, extracted core | pass |
-| gm1_step | at least -1.2, at most 1.2 dB | 0.2756 dB | 0.4346 dB | 0.3801 dB | 0.2331 dB | - | macro, extracted core | pass |
-| gm2_step | at least -1.2, at most 1.2 dB | 0.2035 dB | 0.3399 dB | 0.2886 dB | 0.1674 dB | - | macro, extracted core | pass |
-| gm4_step | at least -1.2, at most 1.2 dB | 0.1249 dB | 0.2156 dB | 0.1804 dB | 0.101 dB | - | macro, extracted core | pass |
-| gm1_step_mc | at least -1.2, at most 1.2 dB | - | - | - | - | -0.01411 dB to 0.7826 dB (30 runs) | macro, extracted core | pass |
-| gm2_step_mc | at least -1.2, at most 1.2 dB | - | - | - | - | -0.1333 dB to 0.4372 dB (30 runs) | macro, extracted core | pass |
-| gm4_step_mc | at least -1.2, at most 1.2 dB | - | - | - | - | -0.07594 dB to 0.3519 dB (30 runs) | macro, extracted core | pass |
-| cmfb_pm | at least 50 deg | 74.27 deg | 78.53 deg | 76.36 deg | 67.55 deg | - | macro, extracted core | pass |
-| vocm | at least -75, at most 75 mV | 3.386 mV | 2.504 mV | -5.311 mV | 2.848 mV | - | macro, extracted core | pass |
-| startup | at least -75, at most 75 mV | 3.386 mV | 2.487 mV | -5.365 mV | 2.848 mV | - | macro, extracted core | pass |
-| test_b0 | at least -10, at most 10 % | 0.1661 % | 0.2836 % | 1.047 % | 0.1512 % | - | macro, extracted core | pass |
-| test_b1 | at least -10, at most 10 % | 0.1687 % | 0.2886 % | 1.052 % | 0.1514 % | - | macro, extracted core | pass |
-| test_b2 | at least -10, at most 10 % | 0.06924 % | 0.118 % | 0.3487 % | 0.06609 % | - | macro, extracted core | pass |
-| test_b3 | at least -10, at most 10 % | -0.1183 % | -0.2021 % | -0.699 % | -0.1087 % | - | macro, extracted core | pass |
-| test_b0_mc | at least -10, at most 10 % | - | - | - | - | -1.274 % to 1.869 % (30 runs) | macro, extracted core | pass |
-| test_b1_mc | at least -10, at most 10 % | - | - | - | - | -1.385 % to 1.86 % (30 runs) | macro, extracted core | pass |
-| test_b2_mc | at least -10, at most 10 % | - | - | - | - | -1.051 % to 1.901 % (30 runs) | macro, extracted core | pass |
-| test_b3_mc | at least -10, at most 10 % | - | - | - | - | -0.8296 % to 0.5423 % (30 runs) | macro, extracted core | pass |
-| rx_typ | at least 9 mS | 11.87 mS | - | - | - | - | macro, extracted core | pass |
-| rx_corners | at least 9 mS | 11.87 mS | 10.85 mS | 9.688 mS | 12.29 mS | - | macro, extracted core | pass |
-| power | at most 2.6 mW | 2.451 mW | - | - | - | - | macro, extracted core | pass |
-| model_gm | at least -0.5, at most 0.5 dB | 0.001335 dB | 0.002377 dB | 0.003567 dB | 0.002204 dB | - | model against the macro, extracted core | pass |
+| nf | at most 6 dB | 3.439 dB | 4.124 dB | 3.142 dB | 2.876 dB | - | macro, extracted core | pass |
+| gm | at least 9 mS | 11.85 mS | 11.04 mS | 10.02 mS | 12.02 mS | - | macro, extracted core | pass |
+| s11 | at most -7 dB | -11.07 dB | -11.96 dB | -11.9 dB | -10.41 dB | - | macro, extracted core | pass |
+| gm1_step | at least -1.2, at most 1.2 dB | 0.2796 dB | 0.4205 dB | 0.3971 dB | 0.2472 dB | - | macro, extracted core | pass |
+| gm2_step | at least -1.2, at most 1.2 dB | 0.2067 dB | 0.3296 dB | 0.3026 dB | 0.1765 dB | - | macro, extracted core | pass |
+| gm4_step | at least -1.2, at most 1.2 dB | 0.1271 dB | 0.2096 dB | 0.1895 dB | 0.1061 dB | - | macro, extracted core | pass |
+| gm1_step_mc | at least -1.2, at most 1.2 dB | - | - | - | - | -0.009418 dB to 0.7877 dB (30 runs) | macro, extracted core | pass |
+| gm2_step_mc | at least -1.2, at most 1.2 dB | - | - | - | - | -0.1176 dB to 0.4423 dB (30 runs) | macro, extracted core | pass |
+| gm4_step_mc | at least -1.2, at most 1.2 dB | - | - | - | - | -0.07378 dB to 0.3665 dB (30 runs) | macro, extracted core | pass |
+| cmfb_pm | at least 50 deg | 70.29 deg | 75.24 deg | 73.01 deg | 62.74 deg | - | macro, extracted core | pass |
+| vocm | at least -75, at most 75 mV | 3.77 mV | 2.541 mV | -4.365 mV | 3.253 mV | - | macro, extracted core | pass |
+| startup | at least -75, at most 75 mV | 3.77 mV | 2.529 mV | -4.392 mV | 3.253 mV | - | macro, extracted core | pass |
+| test_b0 | at least -10, at most 10 % | 0.1361 % | 0.3484 % | 0.6652 % | 0.06076 % | - | macro, extracted core | pass |
+| test_b1 | at least -10, at most 10 % | 0.1381 % | 0.352 % | 0.6717 % | 0.06077 % | - | macro, extracted core | pass |
+| test_b2 | at least -10, at most 10 % | 0.05629 % | 0.1377 % | 0.2623 % | 0.02607 % | - | macro, extracted core | pass |
+| test_b3 | at least -10, at most 10 % | -0.09671 % | -0.2439 % | -0.4654 % | -0.04342 % | - | macro, extracted core | pass |
+| test_b0_mc | at least -10, at most 10 % | - | - | - | - | -2.087 % to 1.899 % (30 runs) | macro, extracted core | pass |
+| test_b1_mc | at least -10, at most 10 % | - | - | - | - | -1.044 % to 1.863 % (30 runs) | macro, extracted core | pass |
+| test_b2_mc | at least -10, at most 10 % | - | - | - | - | -0.8221 % to 0.9358 % (30 runs) | macro, extracted core | pass |
+| test_b3_mc | at least -10, at most 10 % | - | - | - | - | -0.7274 % to 0.4365 % (30 runs) | macro, extracted core | pass |
+| rx_typ | at least 9 mS | 11.85 mS | - | - | - | - | macro, extracted core | pass |
+| rx_corners | at least 9 mS | 11.85 mS | 11.03 mS | 10.01 mS | 12.02 mS | - | macro, extracted core | pass |
+| power | at most 2.6 mW | 2.482 mW | - | - | - | - | macro, extracted core | pass |
+| model_gm | at least -0.5, at most 0.5 dB | 0.00125 dB | 0.002445 dB | 0.003072 dB | 0.001989 dB | - | model against the macro, extracted core | pass |
 | logic_bench | at most 0 count | 0 count | - | - | - | - | RTL and model in Icarus | pass |
 | logic_reset | at most 0 count | 0 count | - | - | - | - | RTL and model in Icarus | pass |
 | flow_violations | at most 0 count | 0 count | - | - | - | - | routed logic | pass |
@@ -102,13 +102,18 @@ clone with an empty HOME, where every row was met and the run ended in SIGNOFF P
 | flow_hold_slow | at least 0 ns | 0.3928 ns | - | - | - | - | routed logic | pass |
 | flow_setup_fast | at least 0 ns | 17.83 ns | - | - | - | - | routed logic | pass |
 | flow_hold_fast | at least 0 ns | 0.134 ns | - | - | - | - | routed logic | pass |
-| test_supply | at least -10, at most 10 % | -0.2767 % | -0.04773 % | 0.1913 % | -0.4866 % | - | macro, extracted core | pass |
-| stack | at least 50 mV | 85.97 mV | 86.19 mV | 54.88 mV | 69.51 mV | - | schematic units at the extracted core's bias | pass |
-| stack_fast_hot | at least 50 mV | - | - | - | - | 53.12 mV to 53.12 mV (1 runs) | schematic units at the extracted core's bias | pass |
-| vocm_mc | at least -75, at most 75 mV | - | - | - | - | -24.91 mV to 36.6 mV (30 runs) | macro, extracted core | pass |
-| steps_settle | at most 2 us | 0.0957 us | 0.01163 us | 0.6309 us | 0.08062 us | - | macro, extracted core | pass |
-| steps_cm | at least -300, at most 300 mV | -120.4 mV | -77.05 mV | -171.9 mV | -127.5 mV | - | macro, extracted core | pass |
-| steps_supply | at most 1.25 | 1.072  | 1.031  | 1.023  | 1.128  | - | macro, extracted core | pass |
+| test_supply | at least -10, at most 10 % | -0.5142 % | -0.1594 % | 0.1234 % | -0.8406 % | - | macro, extracted core | pass |
+| stack | at least 50 mV | 101.3 mV | 67.44 mV | 93.13 mV | 129.7 mV | - | schematic units at the extracted core's bias | pass |
+| stack_fast_hot | at least 50 mV | - | - | - | - | 62.58 mV to 62.58 mV (1 runs) | schematic units at the extracted core's bias | pass |
+| vocm_mc | at least -75, at most 75 mV | - | - | - | - | -53.87 mV to 40.25 mV (30 runs) | macro, extracted core | pass |
+| gm_mc | at least 9 mS | - | - | - | - | 9.561 mS to 10.51 mS (30 runs) | macro, extracted core | pass |
+| steps_settle | at most 2 us | 0.01275 us | 0.01208 us | 0.6729 us | 0.01123 us | - | macro, extracted core | pass |
+| steps_cm | at least -300, at most 300 mV | -118.6 mV | -79.59 mV | -188.9 mV | -123.7 mV | - | macro, extracted core | pass |
+| steps_supply | at most 1.25 | 1.072  | 1.026  | 1.03  | 1.148  | - | macro, extracted core | pass |
+| release_settle | at most 2 us | 0.01364 us | 0.01202 us | 0.02065 us | 0.01111 us | - | macro, extracted core | pass |
+| release_cm | at least -300, at most 300 mV | -118.4 mV | -79.33 mV | -99.94 mV | -123.9 mV | - | macro, extracted core | pass |
+| release_settle_mc | at most 2 us | - | - | - | - | 0.01213 us to 0.9492 us (30 runs) | macro, extracted core | pass |
+| release_cm_mc | at least -300, at most 300 mV | - | - | - | - | -161 mV to 191.8 mV (30 runs) | macro, extracted core | pass |
 <!-- end of rows -->
 
 - model_gm compares the real-number model, with its parameters from block runs at the corner, with

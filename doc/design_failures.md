@@ -270,21 +270,26 @@ more at typ. The vcm generator's single finger (XMC2) was then the second source
 
 The cascode bias of the next note removed that generator, since vcm now follows vcn through an RC,
 so the diode's cascode gate moves with the units' own and XMC2 and XMP4 are gone. On the merged
-circuit (revision e44a7d9, ac, extracted core, other blocks schematic) the 30 samples give:
+circuit with the trim hold (ac, extracted core, other blocks schematic; the project seeds from the
+CI run of revision f5cea93, seed 2 from `signoff sim` on the same revision) the 30 samples give:
 
 | Corner, seeds | Gm mean, sigma, least | Code-8 supply mean, sigma, most |
 |---|---|---|
 | typ, project | 11.84 mS, 0.24 mS, 11.42 mS | 2.065 mA, 2.2 %, 2.169 mA |
 | typ, seed 2 | 11.88 mS, 0.26 mS, 11.26 mS | 2.073 mA, 2.4 %, 2.138 mA |
-| slow_cold, project | 9.99 mS, 0.25 mS, 9.53 mS | 1.484 mA, 2.7 %, 1.573 mA |
-| slow_cold, seed 2 | 10.03 mS, 0.28 mS, 9.41 mS | 1.494 mA, 3.0 %, 1.551 mA |
+| slow_cold, project | 9.98 mS, 0.24 mS, 9.56 mS | 1.464 mA, 2.7 %, 1.552 mA |
+| slow_cold, seed 2 | 10.03 mS, 0.28 mS, 9.39 mS | 1.473 mA, 3.0 %, 1.531 mA |
 
 With the references alone the stretch row power_mc was missed by far. The worst of 30 samples at
 typ drew 2.70 mW on the project seeds (5 of 30 above 2.6 mW) and 2.69 mW on seed 2 (9 of 30),
 against 2.55 mW without mismatch. The cascode generators (66 against 90 uA) and the common-mode load
 and reference of cmfb_ota (24 uA less) then gave current back. On the merged circuit the code-8
 power is 2.48 mW at typ without mismatch, and the worst of 30 samples is 2.603 mW on the project
-seeds (1 of 30 above 2.6 mW) and 2.565 mW on seed 2 (ac, revision e44a7d9).
+seeds (1 of 30 above 2.6 mW) and 2.565 mW on seed 2 (ac, revision f5cea93). With a sigma of 2.2 to
+2.4 % (55 to 60 uW) the worst of 30 lands about 120 uW above nominal, so the stretch row is a coin
+toss at 2.48 mW and would need about 2.45 mW to hold on any draw. That is 25 uA less at typ, which
+the units can't give without Gm at slow_cold (least of 30 samples 9.39 mS on seed 2) and the
+references can't give without a larger sigma. power_mc stays missed, and it gates nothing.
 
 ## Cascode drops at the crossings of passives against transistors
 

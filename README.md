@@ -90,8 +90,9 @@ through kit buffer cells and no co-simulation. While no branch is enabled, cmfb_
 of its OTA on the lag capacitor, so the return starts from the code-8 vbp. Its rows hold the
 settling and the farthest excursion of the output common mode at every corner and on 30 samples at
 typ. Reset release after power-up, or from the operating point, has no trim to hold yet. Under
-mismatch it still swings the common mode beyond 300 mV in about 20 of 30 samples (steps at typ,
-outside CI), which the CMFB note lists as open.
+mismatch it still swings the common mode beyond 300 mV in 13 of 30 samples, by up to 424 mV and for
+at most 1.32 us, while every later change stays within 279 mV (steps, 30 samples at typ, revision
+a7e2f89, outside CI). The CMFB note lists it as open.
 
 The planted faults are caught. The branch 2 and 3 selector outputs swapped in gain_switches fail
 gm2_step, the leg-P coupling capacitors entered ten times small in lnta_couple fail gm and move the

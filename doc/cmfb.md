@@ -171,7 +171,7 @@ We also tried a doubled OTA (34 uA tail, larger pair and mirror) with the lag cu
 
 ## Open points
 
-- The trim hold covers a code-0 interval after operation (see Release from code 0). Reset release after power-up, or after a code 0 much longer than the 80 us hold time constant, still starts from an untrimmed vbp, because no trim exists yet or the leak has returned vinp to the level shift. The steps bench starts from the operating point in reset, which is that second case. In 30 samples of it at typ with the hold (`signoff sim signoff/seiga.toml steps --corner typ --samples 30`, extracted core) vbp sat -14.6 to +16.1 mV from its settled code-8 value before reset release, and the common mode then left VDD/2 by -457 to +451 mV, by more than 300 mV in 18 samples, with all samples back within 75 mV 1.54 us after the release. The peak follows the vbp error sample by sample. The same run on revision 343e60d, without the hold, gave -14.5 to +13.0 mV of vbp error, -408 to +435 mV with 22 samples beyond 300 mV, and 1.36 us, so the operating-point start is neither better nor worse. The later code changes of the samples with the hold reached +318 mV. No row holds the steps under mismatch, and this is open. A precharge of vbp and the gates at wake-up, or a trim kept through power-down, would be needed to close it.
+- The trim hold covers a code-0 interval after operation (see Release from code 0). Reset release after power-up, or after a code 0 much longer than the 80 us hold time constant, still starts from an untrimmed vbp, because no trim exists yet or the leak has returned vinp to the level shift. The steps bench starts from the operating point in reset, which is that second case. In 30 samples of it at typ with the hold (`signoff sim signoff/seiga.toml steps --corner typ --samples 30`, extracted core) vbp sat -14.6 to +16.1 mV from its settled code-8 value before reset release, and the common mode then left VDD/2 by -457 to +451 mV, by more than 300 mV in 18 samples, with all samples back within 75 mV 1.54 us after the release. The peak follows the vbp error sample by sample. The same run on revision 343e60d, without the hold, gave -14.5 to +13.0 mV of vbp error, -408 to +435 mV with 22 samples beyond 300 mV, and 1.36 us, so the operating-point start is neither better nor worse. The later code changes of the samples with the hold reached +318 mV. With the bias of the Crossings note as well (revision a7e2f89, same command), reset release leaves VDD/2 by -402 to +424 mV, by more than 300 mV in 13 of 30 samples, and every sample is back within 75 mV 1.32 us after the release, while the four later changes stay within 279 mV. No row holds the steps under mismatch, and reset release from an untrimmed vbp is open. A precharge of vbp and the gates at wake-up, or a trim kept through power-down, would be needed to close it.
 - The row vocm_mc samples mismatch at typ only (see Mismatch). The loop leaves part of the pMOS to nMOS current mismatch in the output common mode. In op runs of the cmfb deck at code 1 with delvto altered (schematic, first version of this loop), 21 mV on the bias_mirror sink XME0 moved the common mode by -35 to +44 mV at typ and by -36 to +51 mV at slow_cold, and 8.4 mV on the replica XMR0 moved it by +15 and -16 mV at typ. The sink has since grown from 2.4 um to 3.2 um, and those runs were not repeated.
 - The OTA can steer its whole tail current (16 uA nominal) either way, about three times the 5 uA trim that those runs needed.
 - The loop depends on the gate-bias RC in lnta_couple as its dominant pole. A smaller XRPP/XRPN or XCPP/XCPN raises that pole and costs margin, while a larger one adds margin.

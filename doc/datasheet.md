@@ -21,7 +21,7 @@ figure of the macro below is simulated on its extraction, with the other blocks 
 | outp, outn | output | RF current into the mixer switches, DC-blocked inside |
 | iref | input | bias current pushed into the pin, 10 uA at 27 C, proportional to absolute temperature |
 | atest | analog | replica current of the selected branch, drawn from a tester that holds the pin at VDD/2 |
-| en[3:0] | input | branch enables from seiga_ctrl, CMOS levels |
+| en[3:0] | input | branch enables from seiga_ctrl, CMOS levels, all low holds the common-mode trim |
 | sel[3:0] | input | test mux selects from seiga_ctrl, one-hot or zero |
 | vdd, vss | supply | 1.08 V to 1.32 V |
 
@@ -123,8 +123,23 @@ clone with an empty HOME, where every row was met and the run ended in SIGNOFF P
   derate (Logic flow note). The violations count leaves out the chip-level density rules, which
   the chip's fill must meet.
 - The stretch rows are printed and gate nothing, so the table leaves them out. nf_typ_stretch (at
-  most 4.5 dB at typ) is met at 3.44 dB in the same run. iip3_stretch (at least -15 dBm) is met at
-  -4.25 dBm by `make iip3`, which CI does not run (see Linearity), so CI prints it as not measured.
+  most 4.5 dB at typ) is met at 3.44 dB in the same run. power_mc (at most 2.6 mW, the ac bench's
+  code-8 supply power on the 30 samples at typ) is missed, with 2.388 to 2.603 mW and 1 sample of 30
+  above. iip3_stretch (at least -15 dBm) is met at -4.25 dBm by `make iip3`, which CI does not run
+  (see Linearity), so CI prints it as not measured.
+- gm_mc holds Gm at slow_cold, the corner of least Gm, on 30 samples. The release rows take every
+  branch off for 8 us and back on at code 8, with the trim of the common-mode loop held at code 0
+  (see Gain changes).
+
+## Gain changes
+
+A gain change moves only the cascode gates of the branches that change, and the common-mode loop
+trims vbp for the new load. The output common mode comes back within 75 mV of VDD/2 within 0.67 us
+of a change at every corner (steps, slow_cold) and never leaves it by more than 189 mV. While every
+branch is off (code 0) the loop has no gain, so cmfb_ota holds the trim of its OTA on its lag
+capacitor for about 80 us. A return from code 0 to code 8 after operation settles within 0.95 us and
+stays within 192 mV over 30 mismatch samples at typ (release). Reset release after power-up has no
+trim to hold, and it is listed under Limits of the data.
 
 ## Curves
 
@@ -151,19 +166,19 @@ takes the worst of codes 1, 2, 4 and 8.
 The four slots take 256 clock cycles, 8 us at 32 MHz and 32 us at the 8 MHz of the testmode bench. The tester reads two currents in each slot. It must average over the
 second half of a slot (the benches take cycles 32 to 62). When sel rises, the transmission gate
 connects the replica's drain node to the pin, and the pin sees a spike of under 1 ns that grows with
-the branch (196, 196, 279 and 407 uA at typ). When sel falls, the pin sees -60 uA for about 0.1 ns.
+the branch (199, 199, 285 and 414 uA at typ). When sel falls, the pin sees -60 uA for about 0.1 ns.
 Both are in the curve above.
 
 | Slot | Branch | atest share | atest at typ | Supply at typ |
 |---|---|---|---|---|
-| 0 | b0, 1 unit | 1/8 | 25.75 uA | 464.2 uA |
-| 1 | b1, 1 unit | 1/8 | 25.75 uA | 464.3 uA |
-| 2 | b2, 2 units | 2/8 | 51.45 uA | 691.6 uA |
-| 3 | b3, 4 units | 4/8 | 102.71 uA | 1146.5 uA |
-| after test_done | none | 0 | 0 | 238.0 uA |
+| 0 | b0, 1 unit | 1/8 | 25.60 uA | 500.3 uA |
+| 1 | b1, 1 unit | 1/8 | 25.60 uA | 500.4 uA |
+| 2 | b2, 2 units | 2/8 | 51.15 uA | 727.1 uA |
+| 3 | b3, 4 units | 4/8 | 102.14 uA | 1180.7 uA |
+| after test_done | none | 0 | 0 | 275.8 uA |
 
-The figures are from the testmode run of `make plots` at revision c729177 (whole circuit with its
-logic, extracted core, typ).
+The figures are from the testmode run of `make plots` at revision a7e2f89 (whole circuit with its
+logic, extracted core, typ), averaged over cycles 32 to 62 of each slot.
 
 - The atest current of branch k comes from an nMOS replica stack biased from vbn whose cascode gate
   taps the branch line vcn_k at the far end of its run through the core. It therefore screens the
@@ -210,6 +225,10 @@ products, and at -40 dBm a tone the products stood 70.4 and 71.2 dB below the to
   bias, because extracted devices can't be read.
 - ngspice has no periodic noise analysis. The noise figure is from .noise of the macro with its
   switches held on.
-- IIP3 is run at typ on the schematic only.
+- IIP3 is run at typ on the schematic only, on revision 5b9611b, before the bias of this revision.
+- Reset release after power-up, or from the operating point, starts from an untrimmed vbp. Under
+  mismatch the output common mode then leaves VDD/2 by more than 300 mV in 13 of 30 samples, by up
+  to 424 mV, and is back within 75 mV after at most 1.32 us (steps, 30 samples at typ, revision
+  a7e2f89, outside CI). No row holds it, and the common-mode loop note lists it as open.
 - The routed seiga_ctrl has no layout-against-netlist comparison, and its timing uses one
   extraction for both corners (Logic flow note).

@@ -53,7 +53,7 @@ Every register and input of the reset test starts unknown. rst_n is asserted 5 n
 
 ## Results
 
-From `signoff sim signoff/seiga.toml logic --corner typ` on revision ef3bd0c, with the model reading model/seiga_lnta_typ.params as the model bench wrote it from the block runs at typ (revision 52c1962). Earlier runs on revision f8d7242, with provisional parameters, and on revision 0a2ec4b gave the same failure count.
+From `signoff sim signoff/seiga.toml logic --corner typ` on revision ef3bd0c, with the model reading model/seiga_lnta_typ.params as the model bench wrote it from the block runs at typ (revision 52c1962). Earlier runs on revision f8d7242, with provisional parameters, and on revision 0a2ec4b gave the same failure count. After the bias changes of revision 848febc, `make model-params` rewrote the parameter file, and the logic bench on revision 71ec806 and in the CI run of f5cea93 again gave 0 failures of 2844 checks and 0 unknown bits of 5090.
 
 | Figure | Row | Limit | Result |
 | --- | --- | --- | --- |

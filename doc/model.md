@@ -143,7 +143,9 @@ The model's is vnoise at code 8 from its own parameters.
 All figures come from `signoff sim signoff/seiga.toml model --corner CORNER --samples 0 -j 1` on
 revision 52c1962, with the extracted core and the other blocks schematic. Each corner took 25 to
 32 s on one thread. The three bias runs took 6.2 to 7.4 s, the core drives 4.6 to 5.0 s, the macro
-at four codes 4.8 to 7.8 s and the macro's test currents 4.5 to 7.0 s.
+at four codes 4.8 to 7.8 s and the macro's test currents 4.5 to 7.0 s. The bias mirror and the common-mode loop
+changed after that revision (Crossings note, CMFB note), and the CI run of revision f5cea93 gives a
+gm_err_db of +0.0013 to +0.0031 dB at the four corners on the same bench.
 
 | Corner | Model Gm (mS) | Circuit Gm (mS) | gm_err_db | Model noise (nV/sqrt(Hz)) | Circuit noise (nV/sqrt(Hz)) |
 |---|---|---|---|---|---|

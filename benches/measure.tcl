@@ -213,6 +213,11 @@ proc measure::common_mode_error {outp outn vdd} {
 
 # STACK
 # Vds - Vdsat of each device from its pair of Vds and Vdsat
+# Output common mode less VDD/2 of a whole-circuit run, from the core outputs and the supply
+proc measure::macro_common_mode {table} {
+    common_mode_error [column $table v(xdut.outp_i)] [column $table v(xdut.outn_i)] [column $table v(vdd)]
+}
+
 proc measure::stack_margins {pairs} {
     set margins {}
     foreach pair $pairs {

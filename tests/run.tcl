@@ -163,6 +163,10 @@ fails "drawn current of a missing source" {measure::drawn_current [dict create v
 near "common mode, both outputs high" [lindex [measure::common_mode_error {0.62 0.7} {0.60 0.7} {1.2 1.2}] 0] 0.01 1e-12
 near "common mode, one output high" [lindex [measure::common_mode_error {0.62 0.7} {0.60 0.4} {1.2 1.2}] 1] -0.05 1e-12
 fails "common mode of uneven lists" {measure::common_mode_error {0.6} {0.6 0.6} {1.2}}
+set outputs [dict create v(xdut.outp_i) {0.62 0.7} v(xdut.outn_i) {0.60 0.4} v(vdd) {1.2 1.2}]
+near "macro common mode, both outputs high" [lindex [measure::macro_common_mode $outputs] 0] 0.01 1e-12
+near "macro common mode, one output high" [lindex [measure::macro_common_mode $outputs] 1] -0.05 1e-12
+fails "macro common mode without the supply" {measure::macro_common_mode [dict remove $outputs v(vdd)]}
 
 # Records and tables
 fails "missing records" {measure::records [file join $cases nothing.txt]}

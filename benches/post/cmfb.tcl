@@ -13,8 +13,7 @@ foreach code {1 2 4 8} {
     # Mean of the two outputs less VDD/2, averaged over the last microsecond of 5 us
     set table [measure::table [file join $dir cmfb_tran$code.txt]]
     set time [measure::column $table time]
-    set error [measure::common_mode_error [measure::column $table v(xdut.outp_i)] \
-        [measure::column $table v(xdut.outn_i)] [measure::column $table v(vdd)]]
+    set error [measure::macro_common_mode $table]
     set stop [lindex $time end]
     set vocm [expr {[measure::mean $time $error [expr {$stop - 1e-6}] $stop] * 1e3}]
     lappend errors $vocm

@@ -10,8 +10,7 @@ if {$stop > [lindex $time end]} {
 }
 
 set current [measure::drawn_current $table vdd]
-set common [measure::common_mode_error [measure::column $table v(xdut.outp_i)] \
-    [measure::column $table v(xdut.outn_i)] [measure::column $table v(vdd)]]
+set common [measure::macro_common_mode $table]
 
 # GM
 # Both tones over the last 61 periods, 25 ns at 2.44 GHz

@@ -3,8 +3,7 @@ source [file join [file dirname [info script]] .. measure.tcl]
 
 set table [measure::table [file join [measure::run_dir $argv] startup.txt]]
 set time [measure::column $table time]
-set error [measure::common_mode_error [measure::column $table v(xdut.outp_i)] \
-    [measure::column $table v(xdut.outn_i)] [measure::column $table v(vdd)]]
+set error [measure::macro_common_mode $table]
 
 # The step is timed at the macro pin, since the logic registers the gain a few cycles late
 set en3 [measure::column $table v(en3)]

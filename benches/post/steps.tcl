@@ -3,9 +3,7 @@ source [file join [file dirname [info script]] .. measure.tcl]
 
 set table [measure::table [file join [measure::run_dir $argv] steps.txt]]
 set time [measure::column $table time]
-set supply [measure::column $table v(vdd)]
-set error [measure::common_mode_error [measure::column $table v(xdut.outp_i)] \
-    [measure::column $table v(xdut.outn_i)] $supply]
+set error [measure::macro_common_mode $table]
 set idd [measure::drawn_current $table vdd]
 
 # CHANGES

@@ -69,11 +69,11 @@ the same run, with the main curves.
 
 signoff/pending lists only the blocks still to be drawn (lnta_couple, gain_switches, test_mux,
 bias_mirror, cmfb_ota and the whole macro), whose locked rows on their extractions come with their
-layouts. Every row that runs today is met. The stretch row power_mc is missed and printed, since a stretch row gates
-nothing. Its 30 samples spread with a sigma of 2.2 %, so the worst lands about 120 uW above the
-2.48 mW of the typical die, and the design failure notes give the analysis. The flow's violations
-leave out the kit's chip-level density rules (15 markers on the bare block), which the chip's fill
-must meet (Logic flow note).
+layouts. Every row that runs today is met. The stretch row power_mc is missed and printed, since a
+stretch row gates nothing. Its 30 samples spread with a sigma of 2.2 %, so the worst lands about
+120 uW above the 2.48 mW of the typical die, and the design failure notes give the analysis. The flow's
+violations leave out the kit's chip-level density rules (15 markers on the bare block), which the
+chip's fill must meet (Logic flow note).
 
 The bias mirror sets every unit's current from thirteen separate finger pairs at the unit's density
 and long Iref and pMOS mirrors, so the code-8 supply current spreads with a sigma of 2.2 % at typ.

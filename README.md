@@ -24,12 +24,12 @@ current to an analog pin so a tester finds a dead branch at wafer sort.
 ## Results
 
 All figures are from one run of `.ci/run` on a fresh clone of revision f5cea93 with an empty HOME,
-which ended in SIGNOFF PASS for both configurations in 624 s on 8 cores. A second run on revision 34666b4,
-which changed only measurement readers and documents, printed the same figures in 756 s. The core is simulated from
-its extraction (the merged-finger netlist described below) and every other block from its
-schematic. The worst corner is named, and mismatch rows give the worst of 30 fixed-seed samples at
-typ, or at slow_cold for gm_mc. The datasheet (doc/datasheet.md) gives every row at each corner from
-the same run, with the main curves.
+which ended in SIGNOFF PASS for both configurations in 624 s on 8 cores. A second run on revision
+34666b4, which changed only measurement readers, the pending list and documents, printed the same
+figures in 756 s. The core is simulated from its extraction (the merged-finger netlist described
+below) and every other block from its schematic. The worst corner is named, and mismatch rows give
+the worst of 30 fixed-seed samples at typ, or at slow_cold for gm_mc. The datasheet
+(doc/datasheet.md) gives every row at each corner from the same run, with the main curves.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|

@@ -211,13 +211,13 @@ proc measure::common_mode_error {outp outn vdd} {
     return $errors
 }
 
-# STACK
-# Vds - Vdsat of each device from its pair of Vds and Vdsat
 # Output common mode less VDD/2 of a whole-circuit run, from the core outputs and the supply
 proc measure::macro_common_mode {table} {
     common_mode_error [column $table v(xdut.outp_i)] [column $table v(xdut.outn_i)] [column $table v(vdd)]
 }
 
+# STACK
+# Vds - Vdsat of each device from its pair of Vds and Vdsat
 proc measure::stack_margins {pairs} {
     set margins {}
     foreach pair $pairs {
@@ -457,7 +457,6 @@ proc measure::code_changes {times enables level gap} {
     return $changes
 }
 
-# Time from start until the error stays within bound up to stop; stop - start if it never does
 # Code changes at the macro's en pins of a whole-circuit run, each an en edge within 50 ns of the
 # last, against the count that the bench's stimulus makes
 proc measure::macro_code_changes {table count} {
@@ -473,6 +472,7 @@ proc measure::macro_code_changes {table count} {
     return $changes
 }
 
+# Time from start until the error stays within bound up to stop; stop - start if it never does
 proc measure::settle_time {times errors start stop bound} {
     if {$stop <= $start} {
         error "empty window"

@@ -6,11 +6,12 @@ Seiga core bench: pin capacitance and short-circuit Gm of lnta_core at 2.44 GHz,
 * The macro sets every bias of the core at this corner, and its own input is quiet
 Vdd vdd 0 {vdd}
 Biref vdd iref i=10u*{iref_scale}*(temper+273.15)/300.15
+Vpd pd 0 0
 Vatest atest 0 {vdd/2}
 Vsel sel 0 0
 Rsp inp 0 50
 Rsn inn 0 50
-XDUT inp inn outp outn iref atest en0 en1 en2 en3 sel sel sel sel vdd 0 seiga_lnta
+XDUT inp inn outp outn iref atest en0 en1 en2 en3 sel sel sel sel pd vdd 0 seiga_lnta
 
 XMLP outp vdd lp 0 sg13_lv_nmos w=40u l=0.13u ng=8
 XMLN outn vdd ln 0 sg13_lv_nmos w=40u l=0.13u ng=8

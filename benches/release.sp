@@ -6,6 +6,7 @@ Seiga release bench: settled code 8, code 0 for 8 us, then back to code 8 throug
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vdd}
 Biref vdd iref i=10u*{iref_scale}*(temper+273.15)/300.15
+Vpd pd 0 0
 Vatest atest 0 {vdd/2}
 Vsel sel 0 0
 
@@ -30,7 +31,7 @@ Vsn sn 0 0
 Rsp sp inp 50
 Rsn sn inn 50
 
-XDUT inp inn outp outn iref atest en0 en1 en2 en3 sel sel sel sel vdd 0 seiga_lnta
+XDUT inp inn outp outn iref atest en0 en1 en2 en3 sel sel sel sel pd vdd 0 seiga_lnta
 
 * MIXER SWITCH LOAD
 XMLP outp vdd lp 0 sg13_lv_nmos w=40u l=0.13u ng=8

@@ -15,6 +15,7 @@ Seiga rx bench: whole circuit with its logic at maximum code, -40 dBm tone at 2.
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vdd}
 Biref vdd iref i=10u*{iref_scale}*(temper+273.15)/300.15
+Vpd pd 0 0
 
 * TESTER
 Vtester tester 0 {vdd/2}
@@ -45,7 +46,7 @@ XFRONT port inp inn 0 rf_front
 Vpace pace 0 SIN(0 1 {2*ftone} {ton})
 Cpace pace 0 1p
 
-XDUT inp inn outp outn iref atest en0 en1 en2 en3 sel0 sel1 sel2 sel3 vdd 0 seiga_lnta
+XDUT inp inn outp outn iref atest en0 en1 en2 en3 sel0 sel1 sel2 sel3 pd vdd 0 seiga_lnta
 
 * MIXER SWITCH LOAD
 XMLP outp vdd lp 0 sg13_lv_nmos w=40u l=0.13u ng=8

@@ -6,6 +6,7 @@ Seiga sparam bench: S11 at the 50 ohm port, 2.402 to 2.480 GHz, maximum code
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
 Biref vdd iref i=10u*{iref_scale}*(temper+273.15)/300.15
+Vpd pd 0 0
 Vatest atest 0 {vdd/2}
 Vsel sel 0 0
 
@@ -14,7 +15,7 @@ Vsrc src 0 dc 0 ac 1
 Rsrc src port 50
 XFRONT port inp inn 0 rf_front
 
-XDUT inp inn outp outn iref atest en0 en1 en2 en3 sel sel sel sel vdd 0 seiga_lnta
+XDUT inp inn outp outn iref atest en0 en1 en2 en3 sel sel sel sel pd vdd 0 seiga_lnta
 
 * MIXER SWITCH LOAD
 XMLP outp vdd lp 0 sg13_lv_nmos w=40u l=0.13u ng=8

@@ -6,6 +6,7 @@ Seiga testdc bench: branch test currents at DC, one operating point a branch
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
 Biref vdd iref i=10u*{iref_scale}*(temper+273.15)/300.15
+Vpd pd 0 0
 
 * TESTER
 Vtester tester 0 {vdd/2}
@@ -31,7 +32,7 @@ Rsn inn sn 50
 Csn sn 0 2p
 Rln sn 0 1meg
 
-XDUT inp inn outp outn iref atest en0 en1 en2 en3 sel0 sel1 sel2 sel3 vdd 0 seiga_lnta
+XDUT inp inn outp outn iref atest en0 en1 en2 en3 sel0 sel1 sel2 sel3 pd vdd 0 seiga_lnta
 
 * MIXER SWITCH LOAD
 XMLP outp vdd lp 0 sg13_lv_nmos w=40u l=0.13u ng=8

@@ -6,7 +6,7 @@
 .include gain_switches.spice
 .include test_mux.spice
 
-.subckt seiga_lnta inp inn outp outn iref atest en0 en1 en2 en3 sel0 sel1 sel2 sel3 vdd vss
+.subckt seiga_lnta inp inn outp outn iref atest en0 en1 en2 en3 sel0 sel1 sel2 sel3 pd vdd vss
 XCOUPLE inp inn gnp gpp gnn gpn vbn vbp outp_i outn_i outp outn vss lnta_couple
 XCORE gnp gpp gnn gpn outp_i outn_i vcn0 vcn1 vcn2 vcn3 vcp0 vcp1 vcp2 vcp3 vdd vss lnta_core
 XBIAS iref vbn vcn vcp vbt vbp vdd vss bias_mirror

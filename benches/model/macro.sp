@@ -4,6 +4,7 @@ Seiga model bench: Gm of the macro at 2.44 GHz at codes 8, 4, 2 and 1, as the ac
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
 Biref vdd iref i=10u*{iref_scale}*(temper+273.15)/300.15
+Vpd pd 0 0
 Vatest atest 0 {vdd/2}
 Vsel sel 0 0
 
@@ -13,7 +14,7 @@ Vsn sn 0 dc 0 ac 0.5 180
 Rsp sp inp 50
 Rsn sn inn 50
 
-XDUT inp inn outp outn iref atest en0 en1 en2 en3 sel sel sel sel vdd 0 seiga_lnta
+XDUT inp inn outp outn iref atest en0 en1 en2 en3 sel sel sel sel pd vdd 0 seiga_lnta
 
 * MIXER SWITCH LOAD
 XMLP outp vdd lp 0 sg13_lv_nmos w=40u l=0.13u ng=8

@@ -5,6 +5,7 @@ Seiga model bench: output noise of the macro at 2.44 GHz, code 8, behind the ben
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
 Biref vdd iref i=10u*{iref_scale}*(temper+273.15)/300.15
+Vpd pd 0 0
 Vatest atest 0 {vdd/2}
 Vsel sel 0 0
 
@@ -13,7 +14,7 @@ Vsrc src 0 dc 0 ac 1
 Rsrc src port 50 noisy=0
 XFRONT port inp inn 0 rf_front
 
-XDUT inp inn outp outn iref atest en0 en1 en2 en3 sel sel sel sel vdd 0 seiga_lnta
+XDUT inp inn outp outn iref atest en0 en1 en2 en3 sel sel sel sel pd vdd 0 seiga_lnta
 
 * MIXER SWITCH LOAD
 XMLP outp vdd lp 0 sg13_lv_nmos w=40u l=0.13u ng=8

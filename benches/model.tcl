@@ -492,6 +492,15 @@ proc model::model_figures {records} {
             error "model $name is [format %g $value]"
         }
     }
+
+    # Power-down at code 8 with branch 3 selected
+    foreach name {gm_pd vnoise_pd iatest_pd} {
+        set value [measure::record $records $name]
+        if {$value != 0} {
+            error "model $name is [format %g $value] in power-down"
+        }
+        dict set result $name $value
+    }
     return $result
 }
 

@@ -31,8 +31,8 @@ Vgain2 gain2 0 0
 Vgain1 gain1 0 0
 Vgain0 gain0 0 0
 
-XCTRL clk rst_n test_en gain0 gain1 gain2 gain3 en0 en1 en2 en3 sel0 sel1 sel2 sel3
-+ test_busy test_done vddd 0 seiga_ctrl_cosim
+XCTRL clk rst_n pd test_en gain0 gain1 gain2 gain3 en0 en1 en2 en3 sel0 sel1 sel2 sel3
++ test_busy test_done macro_pd vddd 0 seiga_ctrl_cosim
 
 * SOURCE AND MATCH
 Vsrc src 0 SIN(0 {vtone} {ftone} {ton})
@@ -46,7 +46,7 @@ XFRONT port inp inn 0 rf_front
 Vpace pace 0 SIN(0 1 {2*ftone} {ton})
 Cpace pace 0 1p
 
-XDUT inp inn outp outn iref atest en0 en1 en2 en3 sel0 sel1 sel2 sel3 pd vdd 0 seiga_lnta
+XDUT inp inn outp outn iref atest en0 en1 en2 en3 sel0 sel1 sel2 sel3 macro_pd vdd 0 seiga_lnta
 
 * MIXER SWITCH LOAD
 XMLP outp vdd lp 0 sg13_lv_nmos w=40u l=0.13u ng=8

@@ -19,8 +19,8 @@ Vgain2 gain2 0 PWL(0 0 16u 0 16.002u {vdd} 21u {vdd} 21.002u 0)
 Vgain1 gain1 0 0
 Vgain0 gain0 0 PWL(0 0 6u 0 6.002u {vdd} 11u {vdd} 11.002u 0)
 
-XCTRL clk rst_n test_en gain0 gain1 gain2 gain3 en0 en1 en2 en3 sel0 sel1 sel2 sel3
-+ test_busy test_done vddd 0 seiga_ctrl_cosim
+XCTRL clk rst_n pd test_en gain0 gain1 gain2 gain3 en0 en1 en2 en3 sel0 sel1 sel2 sel3
++ test_busy test_done macro_pd vddd 0 seiga_ctrl_cosim
 
 * SOURCE
 Vsp sp 0 0
@@ -28,7 +28,7 @@ Vsn sn 0 0
 Rsp sp inp 50
 Rsn sn inn 50
 
-XDUT inp inn outp outn iref atest en0 en1 en2 en3 sel0 sel1 sel2 sel3 pd vdd 0 seiga_lnta
+XDUT inp inn outp outn iref atest en0 en1 en2 en3 sel0 sel1 sel2 sel3 macro_pd vdd 0 seiga_lnta
 
 * MIXER SWITCH LOAD
 XMLP outp vdd lp 0 sg13_lv_nmos w=40u l=0.13u ng=8

@@ -12,8 +12,8 @@ set_timing_derate -late 1.05 -net_delay
 
 # DRIVERS AND LOADS
 set data_inputs [get_ports {gain[*]}]
-set data_outputs [get_ports {en[*] sel[*] test_busy test_done}]
-set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {clk rst_n test_en gain[*]}]
+set data_outputs [get_ports {en[*] sel[*] test_busy test_done macro_pd}]
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {clk rst_n pd test_en gain[*]}]
 # Each output runs to the macro over about 50 fF of route into its selector or gate inputs, so
 # 0.1 pF covers both.
 set_load 0.1 $data_outputs
@@ -27,9 +27,10 @@ set_output_delay -clock clk -max [expr {0.4 * $period}] $data_outputs
 set_output_delay -clock clk -min 0.0 $data_outputs
 
 # ASYNCHRONOUS PINS
-# test_en is sampled by two flip-flops (test_sync), and rst_n clears the two reset_sync flip-flops,
-# whose own output releases every other register. Neither pin has a clock, so each is only held to
-# reach its first flip-flops within one period, and has no hold check.
-set async_inputs [get_ports {test_en rst_n}]
+# test_en is sampled by two flip-flops (test_sync). rst_n clears the two reset_sync flip-flops, and
+# with pd it sets the two sleep_sync flip-flops, whose outputs release every other register and
+# drive macro_pd. No pin here has a clock, so each is only held to reach its first flip-flops, and
+# through them the outputs, within one period, and has no hold check.
+set async_inputs [get_ports {test_en rst_n pd}]
 set_max_delay -ignore_clock_latency -from $async_inputs $period
 set_false_path -hold -from $async_inputs

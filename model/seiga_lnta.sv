@@ -6,6 +6,7 @@ module seiga_lnta_model #(
 ) (
     input  logic [3:0] en,
     input  logic [3:0] sel,
+    input  logic       pd,
     input  real        vin,     // differential input at the pins, V
     output real        iout,    // differential output current, A
     output real        gm,      // S
@@ -101,12 +102,12 @@ module seiga_lnta_model #(
 
     // TRANSFER
     // Gm(n) = |n gu + (8 - n) g_leak| Hin Hout(n), with n the enabled units of a leg
-    always @(en or sel or vin or loaded) begin
+    always @(en or sel or pd or vin or loaded) begin
         n = en[0] + en[1] + 2 * en[2] + 4 * en[3];
 
         // At code 0 the macro passes only the leak of its disabled units, which no receive
-        // code uses, so Gm is taken as zero there.
-        if (!loaded || n == 0) begin
+        // code uses, so Gm is taken as zero there. An unknown pd counts as power-down.
+        if (!loaded || n == 0 || pd !== 1'b0) begin
             gm     = 0.0;
             vnoise = 0.0;
         end else begin
@@ -121,7 +122,7 @@ module seiga_lnta_model #(
 
         // TEST CURRENT
         // A replica conducts only while its branch's cascode line is biased
-        iatest = loaded ? i_replica * ((en[0] & sel[0]) + (en[1] & sel[1])
+        iatest = loaded && pd === 1'b0 ? i_replica * ((en[0] & sel[0]) + (en[1] & sel[1])
                                        + 2 * (en[2] & sel[2]) + 4 * (en[3] & sel[3])) : 0.0;
     end
 

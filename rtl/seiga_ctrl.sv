@@ -1,15 +1,17 @@
-// Gain decoder and production-test sequencer of the Seiga LNTA.
+// Gain decoder, power-down control and production-test sequencer of the Seiga LNTA.
 `timescale 1ns / 1ps
 
 module seiga_ctrl (
     input  logic       clk,
     input  logic       rst_n,
+    input  logic       pd,
     input  logic       test_en,
     input  logic [3:0] gain,
     output logic [3:0] en,
     output logic [3:0] sel,
     output logic       test_busy,
-    output logic       test_done
+    output logic       test_done,
+    output logic       macro_pd
 );
 
     typedef enum logic [1:0] {
@@ -23,6 +25,9 @@ module seiga_ctrl (
 
     logic [1:0] reset_sync;
     logic       reset_n;
+    logic       sleep;
+    logic [1:0] sleep_sync;
+    logic       awake;
     logic [1:0] test_sync;
     logic       test_level;
     logic       test_last;
@@ -42,7 +47,23 @@ module seiga_ctrl (
 
     assign reset_n = reset_sync[1];
 
+    // POWER-DOWN SYNCHRONISER
+    // Reset powers the macro down as pd does. Both assert at once and release on the second
+    // rising edge, one cycle before the registers below can enable a branch, so the macro's
+    // references start first.
+    assign sleep = pd | ~rst_n;
+
+    always_ff @(posedge clk or posedge sleep) begin
+        if (sleep) sleep_sync <= 2'b11;
+        else       sleep_sync <= {sleep_sync[0], 1'b0};
+    end
+
+    assign macro_pd = sleep_sync[1];
+    assign awake    = ~sleep_sync[1];
+
     // TEST PIN SYNCHRONISER
+    // Cleared by reset alone, so it keeps following test_en through power-down and a level that
+    // is still high at wake-up shows no rising edge.
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             test_sync <= 2'b00;
@@ -113,8 +134,8 @@ module seiga_ctrl (
     end
 
     // REGISTERS
-    always_ff @(posedge clk or negedge reset_n) begin
-        if (!reset_n) begin
+    always_ff @(posedge clk or negedge awake) begin
+        if (!awake) begin
             mode      <= RECEIVE;
             branch    <= 2'd0;
             cycle     <= 6'd0;

@@ -6,51 +6,67 @@ module seiga_ctrl_reset_tb;
     localparam realtime PERIOD = 31.25;      // 32 MHz
     localparam int RESET_CYCLES = 8;
     localparam int AFTER_CYCLES = 500;
+    localparam int WAKE_CYCLE = 10;          // pd of the second controller falls after release
 
     logic       clk = 1'b0;
     logic       rst_n;
     logic       test_en;
     logic [3:0] gain;
-    logic [3:0] en, sel;
-    logic       test_busy, test_done;
+    logic [1:0] pd;                          // held low, and high through reset
+
+    logic [3:0] en [0:1];
+    logic [3:0] sel [0:1];
+    logic       test_busy [0:1];
+    logic       test_done [0:1];
+    logic       macro_pd [0:1];
 
     int unknown = 0;
     int samples = 0;                         // output bits
-    int busy_cycles = 0;
-    int done_cycles = 0;
+    int busy_cycles [0:1] = '{0, 0};
+    int done_cycles [0:1] = '{0, 0};
 
-    seiga_ctrl dut (
-        .clk       (clk),
-        .rst_n     (rst_n),
-        .test_en   (test_en),
-        .gain      (gain),
-        .en        (en),
-        .sel       (sel),
-        .test_busy (test_busy),
-        .test_done (test_done)
-    );
+    for (genvar k = 0; k < 2; k++) begin : controller
+        seiga_ctrl dut (
+            .clk       (clk),
+            .rst_n     (rst_n),
+            .pd        (pd[k]),
+            .test_en   (test_en),
+            .gain      (gain),
+            .en        (en[k]),
+            .sel       (sel[k]),
+            .test_busy (test_busy[k]),
+            .test_done (test_done[k]),
+            .macro_pd  (macro_pd[k])
+        );
+    end
 
     always #(PERIOD / 2) clk = ~clk;
 
     function automatic void sample(input string moment);
-        logic [9:0] outputs;
-        int count = 0;
+        logic [10:0] outputs;
+        string name;
+        int count;
 
-        outputs = {en, sel, test_busy, test_done};
-        for (int k = 0; k < 10; k++)
-            if (outputs[k] !== 1'b0 && outputs[k] !== 1'b1) count++;
-        samples += 10;
-        unknown += count;
-        if (count > 0)
-            $display("UNKNOWN %s: en %b, sel %b, test_busy %b, test_done %b", moment, en, sel,
-                     test_busy, test_done);
-        if (test_busy === 1'b1) busy_cycles++;
-        if (test_done === 1'b1) done_cycles++;
+        for (int k = 0; k < 2; k++) begin
+            outputs = {en[k], sel[k], test_busy[k], test_done[k], macro_pd[k]};
+            name = k ? "pd high in reset" : "pd low";
+            count = 0;
+            for (int b = 0; b < 11; b++)
+                if (outputs[b] !== 1'b0 && outputs[b] !== 1'b1) count++;
+            samples += 11;
+            unknown += count;
+            if (count > 0)
+                $display("UNKNOWN %s, %s: en %b, sel %b, test_busy %b, test_done %b, macro_pd %b",
+                         moment, name, en[k], sel[k], test_busy[k], test_done[k], macro_pd[k]);
+            if (test_busy[k] === 1'b1) busy_cycles[k]++;
+            if (test_done[k] === 1'b1) done_cycles[k]++;
+        end
     endfunction
 
     // STIMULUS
-    // Every register and input starts unknown. gain and test_en stay unknown for most of the
-    // reset, which must hold the outputs all the same.
+    // Every register and input starts unknown. gain, test_en and pd stay unknown for most of the
+    // reset, which must hold the outputs all the same. The second controller's pd goes high in
+    // reset and is released after it.
     initial begin
         #5 rst_n = 1'b0;
         #1 sample("at reset assertion");
@@ -61,6 +77,7 @@ module seiga_ctrl_reset_tb;
             if (k == RESET_CYCLES - 2) begin
                 gain = 4'd3;
                 test_en = 1'b0;
+                pd = 2'b10;
             end
         end
 
@@ -69,13 +86,17 @@ module seiga_ctrl_reset_tb;
         for (int k = 0; k < AFTER_CYCLES; k++) begin
             @(negedge clk);
             sample($sformatf("cycle %0d after release", k));
+            if (k == WAKE_CYCLE) pd[1] = 1'b0;
             if (k == 20) test_en = 1'b1;
             if (k == 150) test_en = 1'b0;
             if (k == 153) test_en = 1'b1;
             if (k == 470) test_en = 1'b0;
         end
 
-        $display("test_busy in %0d cycles and test_done in %0d after release", busy_cycles, done_cycles);
+        $display("pd low: test_busy in %0d cycles and test_done in %0d after release",
+                 busy_cycles[0], done_cycles[0]);
+        $display("pd high in reset: test_busy in %0d cycles and test_done in %0d after release",
+                 busy_cycles[1], done_cycles[1]);
         $display("result unknown_outputs %0d", unknown);
         $display("result samples %0d", samples);
         $finish;

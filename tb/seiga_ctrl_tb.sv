@@ -7,7 +7,7 @@ module seiga_ctrl_tb;
     localparam int SLOT = 64;
     localparam int START_CYCLES = 4;         // test_en rise to test_busy
     localparam int RETURN_CYCLES = 4;        // test_en fall to receive outputs
-    localparam int RELEASE_CYCLES = 2;       // reset synchroniser
+    localparam int RELEASE_CYCLES = 2;       // reset and power-down synchroniser
     localparam real STEP_WINDOW_DB = 1.2;
     localparam real SHARE_WINDOW = 0.10;
     localparam int TRACE = 8192;
@@ -20,12 +20,15 @@ module seiga_ctrl_tb;
 
     logic       clk = 1'b0;
     logic       rst_n;
+    logic       pd;
     logic       test_en;
     logic [3:0] gain;
     logic [3:0] en, sel;
     logic       test_busy, test_done;
+    logic       macro_pd;
     real        vin = 1.0e-3;
     real        iout, gm, vnoise, iatest;
+    real        full_iout, full_gm, full_vnoise, full_iatest;
 
     int    checks = 0;
     int    failures = 0;
@@ -34,22 +37,37 @@ module seiga_ctrl_tb;
     seiga_ctrl dut (
         .clk       (clk),
         .rst_n     (rst_n),
+        .pd        (pd),
         .test_en   (test_en),
         .gain      (gain),
         .en        (en),
         .sel       (sel),
         .test_busy (test_busy),
-        .test_done (test_done)
+        .test_done (test_done),
+        .macro_pd  (macro_pd)
     );
 
     seiga_lnta_model model (
         .en     (en),
         .sel    (sel),
+        .pd     (macro_pd),
         .vin    (vin),
         .iout   (iout),
         .gm     (gm),
         .vnoise (vnoise),
         .iatest (iatest)
+    );
+
+    // Every branch enabled and branch 3 selected, so that only pd can take its outputs to zero
+    seiga_lnta_model full_model (
+        .en     (4'b1111),
+        .sel    (4'b1000),
+        .pd     (macro_pd),
+        .vin    (vin),
+        .iout   (full_iout),
+        .gm     (full_gm),
+        .vnoise (full_vnoise),
+        .iatest (full_iatest)
     );
 
     always #(PERIOD / 2) clk = ~clk;
@@ -77,14 +95,16 @@ module seiga_ctrl_tb;
     endfunction
 
     // TRACE
-    // One sample a cycle at the falling edge. The two rules below hold in every cycle out of
-    // reset, whatever the pins do, and reset alone may switch en and sel off together.
+    // One sample a cycle at the falling edge. The first two rules below hold in every cycle out
+    // of reset and power-down, whatever the pins do, and only reset and pd may switch en and sel
+    // off together. The power-down rules hold in every cycle.
     int         cycle = 0;
     logic [3:0] trace_en [0:TRACE-1];
     logic [3:0] trace_sel [0:TRACE-1];
     logic       trace_busy [0:TRACE-1];
     logic       trace_done [0:TRACE-1];
     logic       trace_reset [0:TRACE-1];
+    logic       trace_asleep [0:TRACE-1];
     real        trace_atest [0:TRACE-1];
 
     always @(negedge clk) begin
@@ -93,9 +113,27 @@ module seiga_ctrl_tb;
         trace_busy[cycle]  = test_busy;
         trace_done[cycle]  = test_done;
         trace_reset[cycle] = rst_n !== 1'b1;
+        trace_asleep[cycle] = macro_pd !== 1'b0;
         trace_atest[cycle] = iatest;
 
-        if (!trace_reset[cycle] && cycle > 0 && !trace_reset[cycle - 1]) begin
+        if (cycle > 0) begin
+            check(macro_pd === 1'b1 || (macro_pd === 1'b0 && pd !== 1'b1),
+                  $sformatf("%s: macro_pd with pd", step),
+                  $sformatf("macro_pd %b with pd %b at cycle %0d", macro_pd, pd, cycle));
+            if (trace_asleep[cycle] || trace_asleep[cycle - 1])
+                check(en === 4'b0000 && sel === 4'b0000,
+                      $sformatf("%s: off until a cycle after macro_pd", step),
+                      $sformatf("en %b, sel %b with macro_pd %b, %b before, at cycle %0d",
+                                en, sel, macro_pd, trace_asleep[cycle - 1], cycle));
+            if (trace_asleep[cycle])
+                check(gm == 0.0 && vnoise == 0.0 && iatest == 0.0 && full_gm == 0.0
+                      && full_vnoise == 0.0 && full_iatest == 0.0 && full_iout == 0.0,
+                      $sformatf("%s: model off in power-down", step),
+                      $sformatf("gm %g, %g S, vnoise %g, %g, iatest %g, %g A at cycle %0d",
+                                gm, full_gm, vnoise, full_vnoise, iatest, full_iatest, cycle));
+        end
+
+        if (!trace_reset[cycle] && !trace_asleep[cycle] && cycle > 0 && !trace_reset[cycle - 1]) begin
             check(sel == 4'b0000 || (sel == en && $onehot(sel)),
                   $sformatf("%s: sel within en", step),
                   $sformatf("sel %b with en %b at cycle %0d", sel, en, cycle));
@@ -199,6 +237,52 @@ module seiga_ctrl_tb;
               $sformatf("en %b, sel %b, test_busy %b, test_done %b", en, sel, test_busy, test_done));
     endtask
 
+    // Called just after pd rises. Every output must be off at once, with macro_pd high, and stay
+    // so for the given cycles.
+    task automatic check_asleep(input string label, input int cycles);
+        int wrong = 0;
+
+        #1 check(en === 4'b0000 && sel === 4'b0000 && test_busy === 1'b0 && test_done === 1'b0
+                 && macro_pd === 1'b1, $sformatf("%s: off at once", label),
+                 $sformatf("en %b, sel %b, test_busy %b, test_done %b, macro_pd %b", en, sel,
+                           test_busy, test_done, macro_pd));
+        repeat (cycles) begin
+            @(negedge clk);
+            if (en !== 4'b0000 || sel !== 4'b0000 || test_busy !== 1'b0 || test_done !== 1'b0
+                || macro_pd !== 1'b1) wrong++;
+        end
+        check(wrong == 0, $sformatf("%s: off in power-down", label),
+              $sformatf("%0d of %0d cycles with an output on", wrong, cycles));
+    endtask
+
+    // Called as pd or rst_n is released, 2 ns or more after a rising edge. macro_pd must fall at
+    // the RELEASE_CYCLES-th rising edge, en must stay off for that cycle, and the receive outputs
+    // must show from the next edge and hold.
+    task automatic check_wake(input string label, input logic [3:0] expected, input int held);
+        int early = 0;
+        int late = 0;
+        int wrong = 0;
+
+        for (int edge_count = 1; edge_count <= RELEASE_CYCLES + held; edge_count++) begin
+            @(posedge clk) @(negedge clk);
+            if (edge_count < RELEASE_CYCLES) begin
+                if (macro_pd !== 1'b1 || en !== 4'b0000) early++;
+            end else if (edge_count == RELEASE_CYCLES) begin
+                if (macro_pd !== 1'b0 || en !== 4'b0000 || !(full_gm > 0.0)) late++;
+            end else if (en !== expected || sel !== 4'b0000 || test_busy !== 1'b0
+                         || test_done !== 1'b0 || macro_pd !== 1'b0 || !(full_gm > 0.0)) begin
+                wrong++;
+            end
+        end
+        check(early == 0, $sformatf("%s: macro_pd held by the synchroniser", label),
+              $sformatf("%0d of %0d cycles before release with macro_pd low or en on", early,
+                        RELEASE_CYCLES - 1));
+        check(late == 0, $sformatf("%s: macro_pd falls a cycle ahead of en", label),
+              "macro_pd high, en on or the model off at the release edge");
+        check(wrong == 0, $sformatf("%s: receive after wake", label),
+              $sformatf("%0d of %0d cycles wrong, expected en %b", wrong, held, expected));
+    endtask
+
     task automatic start_sequence(input logic [3:0] code, output int from);
         @(negedge clk) gain = code;
         repeat (4) @(negedge clk);
@@ -218,6 +302,7 @@ module seiga_ctrl_tb;
         logic [3:0] expected, previous;
 
         #1 rst_n = 1'b0;
+        pd = 1'b0;
         test_en = 1'b0;
         gain = 4'd0;
         repeat (4) @(negedge clk);
@@ -359,6 +444,98 @@ module seiga_ctrl_tb;
             if (count_busy(from) <= 2) seen[count_busy(from)]++;
         end
         $display("short pulses: %0d not caught, %0d busy for one cycle, %0d for two", seen[0], seen[1], seen[2]);
+
+        // POWER-DOWN IN RECEIVE
+        // The gain code changes while the macro is down and must show at wake-up
+        step = "pd in receive";
+        @(negedge clk) gain = 4'd8;
+        repeat (4) @(negedge clk);
+        check(en === 4'b1111 && macro_pd === 1'b0 && full_gm > 0.0, $sformatf("%s: awake before", step),
+              $sformatf("en %b, macro_pd %b, model gm %g S", en, macro_pd, full_gm));
+        @(posedge clk) #11 pd = 1'b1;
+        check_asleep(step, 10);
+        gain = 4'd5;
+        check_asleep(step, 10);
+        @(posedge clk) #9 pd = 1'b0;
+        check_wake(step, receive_enables(5), 16);
+
+        // POWER-DOWN PULSE
+        // A pulse between two rising edges takes every branch off at once all the same
+        step = "pd pulse of 10 ns";
+        @(posedge clk) #4 pd = 1'b1;
+        #10 pd = 1'b0;
+        check(en === 4'b0000 && macro_pd === 1'b1, $sformatf("%s: off at once", step),
+              $sformatf("en %b, macro_pd %b", en, macro_pd));
+        check_wake(step, receive_enables(5), 16);
+
+        // POWER-DOWN IN A SLOT
+        // The sequence is given up, and test_en still high at wake-up must not restart it. Only a
+        // new rising edge of test_en starts a fresh sequence from branch 0.
+        step = "pd in slot 2";
+        start_sequence(4'd6, from);
+        repeat (2 * SLOT + 30) @(negedge clk);
+        check(en == 4'b0100 && sel == en && test_busy === 1'b1, $sformatf("%s: selected before pd", step),
+              $sformatf("en %b, sel %b, test_busy %b", en, sel, test_busy));
+        @(posedge clk) #13 pd = 1'b1;
+        check_asleep(step, 12);
+        @(posedge clk) #7 pd = 1'b0;
+        from = cycle;
+        check_wake(step, receive_enables(6), 4 * SLOT + 20);
+        check(count_busy(from) == 0 && count_done(from) == 0, $sformatf("%s: no restart", step),
+              $sformatf("test_busy in %0d and test_done in %0d cycles after wake with test_en high",
+                        count_busy(from), count_done(from)));
+        @(posedge clk) #21 test_en = 1'b0;
+        check_return(step, receive_enables(6), 8);
+        start_sequence(4'd6, from);
+        repeat (4 * SLOT + 8) @(negedge clk);
+        void'(check_sequence($sformatf("%s, new test_en", step), from, START_CYCLES));
+        @(posedge clk) #21 test_en = 1'b0;
+        check_return(step, receive_enables(6), 16);
+
+        // POWER-DOWN AT A SLOT CHANGE AND WHEN DONE
+        // pd rises 3 ns after en moves to branch 1, ahead of its select
+        step = "pd at the start of slot 1";
+        start_sequence(4'd2, from);
+        repeat (SLOT - 8) @(negedge clk);
+        while (sel !== 4'b0000 && cycle < from + SLOT + START_CYCLES + 4) @(negedge clk);
+        @(posedge clk) #2 check(en === 4'b0010 && sel === 4'b0000, $sformatf("%s: first cycle of the slot", step),
+                                $sformatf("en %b, sel %b", en, sel));
+        #1 pd = 1'b1;
+        check_asleep(step, 6);
+        @(posedge clk) #9 pd = 1'b0;
+        from = cycle;
+        check_wake(step, receive_enables(2), 80);
+        check(count_busy(from) == 0, $sformatf("%s: no restart", step),
+              $sformatf("test_busy in %0d cycles", count_busy(from)));
+        @(posedge clk) #21 test_en = 1'b0;
+        check_return(step, receive_enables(2), 8);
+
+        step = "pd when done";
+        start_sequence(4'd7, from);
+        repeat (4 * SLOT + 10) @(negedge clk);
+        check(test_done === 1'b1 && en === 4'b0000, $sformatf("%s: done before pd", step),
+              $sformatf("test_done %b, en %b", test_done, en));
+        @(posedge clk) #15 pd = 1'b1;
+        check_asleep(step, 6);
+        @(posedge clk) #9 pd = 1'b0;
+        from = cycle;
+        check_wake(step, receive_enables(7), 40);
+        check(count_busy(from) == 0 && count_done(from) == 0, $sformatf("%s: no restart", step),
+              $sformatf("test_busy in %0d and test_done in %0d cycles", count_busy(from), count_done(from)));
+        @(posedge clk) #21 test_en = 1'b0;
+        check_return(step, receive_enables(7), 8);
+
+        // POWER-DOWN ACROSS RESET
+        // pd falls in reset, so the macro wakes only after reset release
+        step = "pd across reset";
+        @(posedge clk) #11 pd = 1'b1;
+        check_asleep(step, 3);
+        @(posedge clk) #20 rst_n = 1'b0;
+        repeat (3) @(negedge clk);
+        @(posedge clk) #5 pd = 1'b0;
+        check_asleep(step, 3);
+        @(posedge clk) #9 rst_n = 1'b1;
+        check_wake(step, receive_enables(7), 16);
 
         $display("result checks %0d", checks);
         $display("result failures %0d", failures);

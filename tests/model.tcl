@@ -179,6 +179,15 @@ set noise [expr {sqrt((1e-22 * 0.64 + 25e-24) / ($gm * $gm) + (1e-10 * sqrt(1.75
 near "model noise at code 8" [dict get $figures vnoise] $noise 1e-16
 near "model test current of branch 0" [dict get $figures iatest0] 2e-5 1e-15
 near "model test current of branch 3" [dict get $figures iatest3] 8e-5 1e-15
+foreach name {gm_pd vnoise_pd iatest_pd} {
+    near "model $name" [dict get $figures $name] 0 0
+}
+set awake [dict create gm 1e-2 vnoise 1e-9 gu 1e-3 hin 0.9 gm1 1e-3 gm2 2e-3 gm4 4e-3 iatest0 1e-5 \
+    iatest1 1e-5 iatest2 2e-5 iatest3 4e-5 gm_pd 0 vnoise_pd 0 iatest_pd 0]
+near "model figures, test current in power-down" [dict get [model::model_figures $awake] iatest_pd] 0 0
+fails "model with gm in power-down" {model::model_figures [dict replace $awake gm_pd 1e-3]}
+fails "model with atest current in power-down" {model::model_figures [dict replace $awake iatest_pd 4e-5]}
+fails "model without its power-down figures" {model::model_figures [dict remove $awake vnoise_pd]}
 
 # At code n the unit pairs give n gu and the disabled ones (8 - n) 0.1 mS 60 degrees ahead
 set gu [expr {sqrt(1.75) * 1e-3}]

@@ -4,10 +4,11 @@
 module model_tb;
     logic [3:0] en;
     logic [3:0] sel;
+    logic       pd;
     real vin, iout, gm, vnoise, iatest;
     integer fd;
 
-    seiga_lnta_model model (.en(en), .sel(sel), .vin(vin), .iout(iout), .gm(gm), .vnoise(vnoise), .iatest(iatest));
+    seiga_lnta_model model (.en(en), .sel(sel), .pd(pd), .vin(vin), .iout(iout), .gm(gm), .vnoise(vnoise), .iatest(iatest));
 
     initial begin
         fd = $fopen("model.txt", "w");
@@ -15,6 +16,7 @@ module model_tb;
 
         // RECEIVE AT CODE 8
         vin = 1.0;
+        pd  = 1'b0;
         en  = 4'b1111;
         sel = 4'b0000;
         #1;
@@ -37,6 +39,14 @@ module model_tb;
             #1;
             $fdisplay(fd, "iatest%0d %.9e", k, iatest);
         end
+
+        // POWER-DOWN AT CODE 8, BRANCH 3 SELECTED
+        pd = 1'b1;
+        en = 4'b1111;
+        #1;
+        $fdisplay(fd, "gm_pd %.9e", gm);
+        $fdisplay(fd, "vnoise_pd %.9e", vnoise);
+        $fdisplay(fd, "iatest_pd %.9e", iatest);
         $fclose(fd);
         $finish;
     end

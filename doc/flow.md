@@ -37,13 +37,14 @@ ports only, since the layout is read flat.
 | clk | 31.25 ns (32 MHz), uncertainty 0.2 ns for setup and 0.05 ns for hold |
 | Derate | 0.95 early and 1.05 late, on cells and nets |
 | gain[3:0] | input delay 12.5 ns (40 % of the period) at most and 0 ns at least, driven by sg13g2_buf_4 |
-| en[3:0], sel[3:0], test_busy, test_done | output delay 12.5 ns at most and 0 ns at least, 0.1 pF load (about 50 fF of route and the macro's selector inputs) |
-| test_en, rst_n | at most one period to their first flip-flops, clock latency ignored, no hold check |
+| en[3:0], sel[3:0], test_busy, test_done, macro_pd | output delay 12.5 ns at most and 0 ns at least, 0.1 pF load (about 50 fF of route and the macro's selector inputs) |
+| test_en, rst_n, pd | at most one period from the pin, clock latency ignored, no hold check |
 
 test_en is sampled by the two test_sync flip-flops before any logic reads it. rst_n asserts
-asynchronously and only clears the two reset_sync flip-flops, whose output then releases every other
-register on a clock edge. Neither pin has a clock of its own, so they get a bound in place of a setup
-and hold check. The recovery and removal checks from reset_sync to the other registers are timed
+asynchronously and clears the two reset_sync flip-flops, and rst_n and pd together set the two
+sleep_sync flip-flops. Their outputs then release every other register on a clock edge, and
+sleep_sync drives macro_pd. No such pin has a clock of its own, so they get a bound in place of a
+setup and hold check, which also covers the paths through the asynchronous set to the outputs. The recovery and removal checks from reset_sync to the other registers are timed
 like any other path.
 
 ## Figures and how they are read
@@ -58,16 +59,20 @@ like any other path.
   a metric or a slack is missing or is not a number. A slack of 1e6 ns or more means that nothing
   was constrained, and fails too.
 
-Run of revision 2a05662, `signoff sim signoff/seiga.toml flow --corner typ`, with the controller's
-ABORT state and the 0.1 pF output load:
+Run of revision afa25e0, `signoff sim signoff/seiga.toml flow --corner typ --samples 0 -j 1`, with
+pd and macro_pd, in 87 s on two threads:
 
 | Figure | Value | Limit |
 |---|---|---|
 | violations | 0 | at most 0 |
-| setup_slack_slow_ns | 16.802 | at least 0 |
-| hold_slack_slow_ns | 0.3928 | at least 0 |
-| setup_slack_fast_ns | 17.827 | at least 0 |
-| hold_slack_fast_ns | 0.1340 | at least 0 |
+| setup_slack_slow_ns | 17.262 | at least 0 |
+| hold_slack_slow_ns | 0.3369 | at least 0 |
+| setup_slack_fast_ns | 18.012 | at least 0 |
+| hold_slack_fast_ns | 0.1099 | at least 0 |
+
+The worst setup path at both corners now runs from sleep_sync[1] to the macro_pd port, inside the
+12.5 ns output budget. Revision 2a05662, before pd, with the ABORT state and the 0.1 pF output load,
+gave 0 violations and 16.802, 0.3928, 17.827 and 0.1340 ns in the same order.
 
 The paths and cell counts below are from the first run, on revision 9b70df0 (before the ABORT state,
 with 10 fF on each output), in 71 s on two threads from a fresh clone. The worst setup path at both corners runs from gain[3] to the en[2] register, inside its 12.5 ns

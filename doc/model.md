@@ -2,10 +2,11 @@
 
 The real-number model of the macro is model/seiga_lnta.sv, module seiga_lnta_model. It gives the
 differential Gm at 2.44 GHz for each gain code, the input-referred noise density and the atest
-current of the selected branch. It holds no circuit values of its own. Every parameter comes from a
-parameter file written by the model bench (`model` in signoff/seiga.toml), which simulates the
-blocks one at a time at the corner it is given and then compares the model's Gm at code 8 with the
-macro's. The locked row model_gm holds that comparison within 0.5 dB at every corner.
+current of the selected branch, and zero for all of them in power-down. It holds no circuit values
+of its own. Every parameter comes from a parameter file written by the model bench (`model` in
+signoff/seiga.toml), which simulates the blocks one at a time at the corner it is given and then
+compares the model's Gm at code 8 with the macro's. The locked row model_gm holds that comparison
+within 0.5 dB at every corner.
 
 ## Ports
 
@@ -13,6 +14,7 @@ macro's. The locked row model_gm holds that comparison within 0.5 dB at every co
 |---|---|---|---|
 | en[3:0] | input | logic | branch enables, as the macro pins |
 | sel[3:0] | input | logic | test mux selects, as the macro pins |
+| pd | input | logic | power-down, as the macro pin, high active |
 | vin | input | real | differential input voltage at the pins (V) |
 | iout | output | real | differential output current, i_dm = gm vin (A) |
 | gm | output | real | Gm of the enabled units (S) |
@@ -36,7 +38,8 @@ With n = en0 + en1 + 2 en2 + 4 en3 units enabled in each leg:
 - iatest = i_replica (w0 s0 + w1 s1 + w2 s2 + w3 s3), where sk is 1 when branch k is both enabled
   and selected, and w = 1, 1, 2, 4
 
-Gm and vnoise are zero at code 0. The phase term matters because the pCS path lags the nCS path by
+Gm and vnoise are zero at code 0. While pd is high, or x or z, gm, iout, vnoise and iatest are all
+zero whatever en and sel are. The phase term matters because the pCS path lags the nCS path by
 11 to 16 degrees at 2.44 GHz, which would put a sum of magnitudes 0.04 to 0.09 dB high.
 
 A disabled unit keeps its common-source gates on the input and loses only its cascodes, so its gate
@@ -124,11 +127,12 @@ gates through their capacitance and partly cancels. With the gates held, the mod
 
 The bench then writes seiga_lnta.params, compiles the model with benches/model/model_tb.sv in
 Icarus, and reads back Gm, vnoise, gu and Hin at code 8, Gm at codes 4, 2 and 1 and iatest in each
-test slot. Last, it runs the macro itself. macro.sp uses the ac bench's source, load and definition
-of Gm at codes 8, 4, 2 and 1 and records the macro's vbp and output common mode at each. Then
-macro_noise.sp runs behind the bench front, and macro_test.sp with en and sel held static as the
-testdc bench holds them. A failed run, a missing or non-positive figure or a model that stops ends
-the bench with exit status 1.
+test slot. With pd set, every branch enabled and branch 3 selected, Gm, vnoise and iatest must read
+zero, or the bench stops. Last, it runs the macro itself. macro.sp uses the ac bench's source, load
+and definition of Gm at codes 8, 4, 2 and 1 and records the macro's vbp and output common mode at
+each. Then macro_noise.sp runs behind the bench front, and macro_test.sp with en and sel held static
+as the testdc bench holds them. A failed run, a missing or non-positive figure or a model that stops
+ends the bench with exit status 1.
 
 ## Noise definition
 
@@ -145,7 +149,9 @@ revision 52c1962, with the extracted core and the other blocks schematic. Each c
 32 s on one thread. The three bias runs took 6.2 to 7.4 s, the core drives 4.6 to 5.0 s, the macro
 at four codes 4.8 to 7.8 s and the macro's test currents 4.5 to 7.0 s. The bias mirror and the common-mode loop
 changed after that revision (Crossings note, CMFB note), and the CI run of revision f5cea93 gives a
-gm_err_db of +0.0013 to +0.0031 dB at the four corners on the same bench.
+gm_err_db of +0.0013 to +0.0031 dB at the four corners on the same bench. With pd added to the
+model, the same bench at typ on revision afa25e0 gives a gm_err_db of +0.0012503 dB (model
+11.854 mS, circuit 11.853 mS), exactly as on revision 1223d0f before it.
 
 | Corner | Model Gm (mS) | Circuit Gm (mS) | gm_err_db | Model noise (nV/sqrt(Hz)) | Circuit noise (nV/sqrt(Hz)) |
 |---|---|---|---|---|---|
@@ -240,7 +246,8 @@ circuit's steps grow while the model's, which take Hin at code 8, stay as they w
 - The test currents follow 1:1:2:4 exactly, with no mismatch and no drop in the mux gate. The
   supply current of a test slot is not modelled.
 - Code changes and test slots take effect at once, with no settling of the bias lines or the
-  common-mode loop.
+  common-mode loop. Power-down and wake-up take effect at once too, and the supply current in
+  power-down is not modelled.
 
 ## Running
 

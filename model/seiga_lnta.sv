@@ -122,8 +122,11 @@ module seiga_lnta_model #(
 
         // TEST CURRENT
         // A replica conducts only while its branch's cascode line is biased
-        iatest = loaded && pd === 1'b0 ? i_replica * ((en[0] & sel[0]) + (en[1] & sel[1])
-                                       + 2 * (en[2] & sel[2]) + 4 * (en[3] & sel[3])) : 0.0;
+        if (loaded && pd === 1'b0)
+            iatest = i_replica * ((en[0] & sel[0]) + (en[1] & sel[1])
+                                  + 2 * (en[2] & sel[2]) + 4 * (en[3] & sel[3]));
+        else
+            iatest = 0.0;
     end
 
 endmodule

@@ -135,6 +135,7 @@ in ngspice through d_cosim and Icarus (benches/ctrl.inc).
 | atest | analog | replica current of the selected branch, into a tester holding VDD/2 |
 | en[3:0] | input | branch enables from seiga_ctrl |
 | sel[3:0] | input | test mux selects from seiga_ctrl, one-hot or zero |
+| pd | input | power-down from seiga_ctrl, high for off (no supply current, iref held at vss) |
 | vdd, vss | supply | 1.08 V to 1.32 V |
 
 ## Tools

@@ -1,4 +1,4 @@
-Seiga ac bench: Gm per code at 2.44 GHz, gain steps, stack and offset margins
+Seiga ac bench: Gm of every code at 2.44 GHz, gain table, stack and offset margins
 .include ../cells/seiga_lnta.spice
 .include gain_code.inc
 
@@ -53,9 +53,9 @@ XREFN3 rgn rgp rcn3 rcp3 ron rdd 0 lnta_unit
 
 .control
 set num_threads=1
-echo "codes 8 4 2 1 0" > ac.txt
+echo "codes 8 7 6 5 4 3 2 1 0" > ac.txt
 
-foreach code 8 4 2 1
+foreach code 8 7 6 5 4 3 2 1
   alterparam code=$code
   reset
 

@@ -172,6 +172,46 @@ proc measure::step_error_db {gm_n gm_full units} {
     expr {20.0 * log10(double($gm_n) / $gm_full) - 20.0 * log10($units / 8.0)}
 }
 
+# Gm of every code from 1 to 8, from the records ac1 to ac8, as a dict of code and Gm
+proc measure::gain_table {records} {
+    set table [dict create]
+    for {set code 1} {$code <= 8} {incr code} {
+        dict set table $code [record_gm $records ac$code]
+    }
+    return $table
+}
+
+proc measure::table_gm {table code} {
+    if {![dict exists $table $code]} {
+        error "gain table has no code $code"
+    }
+    set gm [dict get $table $code]
+    if {$gm <= 0} {
+        error "Gm of code $code is not positive"
+    }
+    return $gm
+}
+
+# Error of each code n from 1 to 7 against n/8 of code 8, in dB, as a dict of code and error
+proc measure::gain_errors_db {table} {
+    set full [table_gm $table 8]
+    set errors [dict create]
+    for {set code 1} {$code <= 7} {incr code} {
+        dict set errors $code [step_error_db [table_gm $table $code] $full $code]
+    }
+    return $errors
+}
+
+# Gain step from each code n to n + 1 for n from 1 to 7, in dB, as a dict of n and step
+proc measure::gain_steps_db {table} {
+    set steps [dict create]
+    for {set code 1} {$code <= 7} {incr code} {
+        set ratio [expr {double([table_gm $table [expr {$code + 1}]]) / [table_gm $table $code]}]
+        dict set steps $code [expr {20.0 * log10($ratio)}]
+    }
+    return $steps
+}
+
 # CAPACITANCE
 # A node's capacitance from the current into it per volt of drive, at one frequency
 proc measure::capacitance {current voltage frequency} {
@@ -260,6 +300,34 @@ proc measure::farthest {values} {
         }
     }
     return $worst
+}
+
+# The dict entry whose value is farthest from zero, as {key value}, the first of equal ones
+proc measure::farthest_entry {entries} {
+    if {[dict size $entries] == 0} {
+        error "no values"
+    }
+    set worst {}
+    dict for {key value} $entries {
+        if {$worst eq {} || abs($value) > abs([lindex $worst 1])} {
+            set worst [list $key $value]
+        }
+    }
+    return $worst
+}
+
+# The dict entry with the smallest value, as {key value}, the first of equal ones
+proc measure::smallest_entry {entries} {
+    if {[dict size $entries] == 0} {
+        error "no values"
+    }
+    set least {}
+    dict for {key value} $entries {
+        if {$least eq {} || $value < [lindex $least 1]} {
+            set least [list $key $value]
+        }
+    }
+    return $least
 }
 
 # LOOP GAIN

@@ -66,6 +66,56 @@ near "gm with a phase turn" [measure::gm {0 0.01} {0 -0.01} {0.5 0} {-0.5 0}] 0.
 near "step error high" [measure::step_error_db 0.0025 0.01 2] 0.0 1e-9
 near "step error sign" [measure::step_error_db [expr {0.005 * 10 ** (0.3 / 20)}] 0.01 4] 0.3 1e-9
 fails "step error of zero Gm" {measure::step_error_db 0 0.01 1}
+
+# Gain table: 10 mS at code 8, and code n off n/8 of it by the error given for n
+proc gain_table_of {errors} {
+    set table [dict create 8 0.01]
+    dict for {code error} $errors {
+        dict set table $code [expr {0.01 * $code / 8.0 * 10 ** ($error / 20.0)}]
+    }
+    return $table
+}
+proc octave_step {code} {
+    expr {20.0 * log10(($code + 1.0) / $code)}
+}
+set table [gain_table_of {1 0.4 2 -0.2 3 0.1 4 0.0 5 -0.7 6 0.3 7 0.2}]
+set errors [measure::gain_errors_db $table]
+near "gain table, error of code 2" [dict get $errors 2] -0.2 1e-9
+near "gain table, error of code 7" [dict get $errors 7] 0.2 1e-9
+lassign [measure::farthest_entry $errors] code error
+near "gain table, farthest error negative in the middle" $error -0.7 1e-9
+near "gain table, code of the farthest error" $code 5 0
+set steps [measure::gain_steps_db $table]
+near "gain table, step from 1 to 2" [dict get $steps 1] [expr {[octave_step 1] - 0.6}] 1e-9
+lassign [measure::smallest_entry $steps] code step
+near "gain table, least step last" $step [expr {[octave_step 7] - 0.2}] 1e-9
+near "gain table, code of the least step last" $code 7 0
+set table [gain_table_of {1 3.0 2 -2.9 3 0 4 0 5 0 6 0 7 0.5}]
+lassign [measure::farthest_entry [measure::gain_errors_db $table]] code error
+near "gain table, farthest error first" $error 3.0 1e-9
+near "gain table, code of the farthest error first" $code 1 0
+lassign [measure::smallest_entry [measure::gain_steps_db $table]] code step
+near "gain table, least step first" $step [expr {[octave_step 1] - 5.9}] 1e-9
+near "gain table, code of the least step first" $code 1 0
+set table [gain_table_of {1 0.5 2 0 3 0 4 0 5 0 6 0.5 7 -0.9}]
+lassign [measure::farthest_entry [measure::gain_errors_db $table]] code error
+near "gain table, farthest error last" $error -0.9 1e-9
+near "gain table, code of the farthest error last" $code 7 0
+lassign [measure::smallest_entry [measure::gain_steps_db $table]] code step
+near "gain table, falling step" $step [expr {[octave_step 6] - 1.4}] 1e-9
+near "gain table, code of the falling step" $code 6 0
+fails "gain table without code 5" {measure::gain_errors_db [dict remove $table 5]}
+fails "gain steps without code 5" {measure::gain_steps_db [dict remove $table 5]}
+fails "gain table without code 8" {measure::gain_errors_db [dict remove $table 8]}
+fails "gain steps with a zero Gm" {measure::gain_steps_db [dict replace $table 3 0.0]}
+near "farthest entry, positive first" [lindex [measure::farthest_entry {a 6 b -1 c -5}] 1] 6 0
+near "farthest entry, negative last" [lindex [measure::farthest_entry {a 3 b -1 c -5}] 1] -5 0
+report [expr {[lindex [measure::farthest_entry {a 3 b -1 c -5}] 0] eq "c"}] "farthest entry, key" "wrong key"
+near "smallest entry, first" [lindex [measure::smallest_entry {a 1 b 2 c 3}] 1] 1 0
+near "smallest entry, last" [lindex [measure::smallest_entry {a 3 b 2 c 1}] 1] 1 0
+report [expr {[lindex [measure::smallest_entry {a 3 b 2 c 1}] 0] eq "c"}] "smallest entry, key" "wrong key"
+fails "farthest entry of nothing" {measure::farthest_entry {}}
+fails "smallest entry of nothing" {measure::smallest_entry {}}
 near "nf of a noiseless amplifier" [measure::nf_db 0.0] 0.0 1e-12
 near "nf at F = 2" [measure::nf_db [expr {4 * 1.380649e-23 * 290 * 50}]] 3.0103 1e-4
 fails "nf of negative noise" {measure::nf_db -1e-18}
@@ -179,6 +229,14 @@ near "ac gm" [figure $figures gm_ms] 10.0 1e-4
 near "ac step 4" [figure $figures gm4_err_db] 0.3 1e-4
 near "ac step 2" [figure $figures gm2_err_db] -0.5 1e-4
 near "ac step 1" [figure $figures gm1_err_db] 1.0 1e-4
+near "ac step 7" [figure $figures gm7_err_db] 0.2 1e-4
+near "ac step 6" [figure $figures gm6_err_db] -0.4 1e-4
+near "ac step 5" [figure $figures gm5_err_db] 0.6 1e-4
+near "ac step 3" [figure $figures gm3_err_db] -0.8 1e-4
+near "ac gain table, farthest first" [figure $figures gain_err_db] 1.0 1e-4
+near "ac gain table, code of the farthest" [figure $figures gain_err_code] 1 0
+near "ac gain table, least step" [figure $figures gain_step_min_db] [expr {[octave_step 5] - 1.0}] 1e-4
+near "ac gain table, code of the least step" [figure $figures gain_step_code] 5 0
 near "ac stack, worst last" [figure $figures stack_margin_mv] 50 1e-3
 near "ac stack pcs, worst first" [figure $figures stack_pcs_mv] 70 1e-3
 near "ac stack pcg, worst last" [figure $figures stack_pcg_mv] 90 1e-3
@@ -192,7 +250,14 @@ near "ac supply power code 8" [figure $figures p_code8_mw] 2.4375 1e-9
 set figures [post ac [file join $cases ac_stack_first]]
 near "ac stack, worst first" [figure $figures stack_margin_mv] 40 1e-3
 near "ac stack pcs, least of all" [figure $figures stack_pcs_mv] 40 1e-3
+set figures [post ac [file join $cases ac_table_last]]
+near "ac gain table, farthest last" [figure $figures gain_err_db] 1.1 1e-4
+near "ac gain table, code of the farthest last" [figure $figures gain_err_code] 7 0
+near "ac gain table, least step last" [figure $figures gain_step_min_db] [expr {[octave_step 7] - 1.1}] 1e-4
+near "ac gain table, code of the least step last" [figure $figures gain_step_code] 7 0
 post_fails "ac garbled" ac [file join $cases ac_garbled]
+post_fails "ac short record" ac [file join $cases ac_short_record]
+post_fails "ac missing code" ac [file join $cases ac_missing_code]
 post_fails "ac missing" ac [file join $cases testdc_known]
 post_fails "ac missing device" ac [file join $cases ac_missing_device]
 post_fails "ac zero vdsat" ac [file join $cases ac_zero_vdsat]

@@ -1,16 +1,24 @@
-# Gm per code at 2.44 GHz, gain steps, stack margins and output offsets
+# Gm of every code at 2.44 GHz, gain table, stack margins and output offsets
 source [file join [file dirname [info script]] .. measure.tcl]
 
 set records [measure::records [file join [measure::run_dir $argv] ac.txt]]
 
 # GAIN
-foreach code {8 4 2 1} {
-    set gm($code) [measure::record_gm $records ac$code]
+set table [measure::gain_table $records]
+measure::print gm_ms [expr {[dict get $table 8] * 1e3}]
+set errors [measure::gain_errors_db $table]
+dict for {code error} $errors {
+    measure::print gm${code}_err_db $error
 }
-measure::print gm_ms [expr {$gm(8) * 1e3}]
-foreach code {1 2 4} {
-    measure::print gm${code}_err_db [measure::step_error_db $gm($code) $gm(8) $code]
-}
+
+# GAIN TABLE
+# Worst error against n/8 of code 8 and least step between neighbouring codes, each with its code
+lassign [measure::farthest_entry $errors] code error
+measure::print gain_err_db $error
+measure::print gain_err_code $code
+lassign [measure::smallest_entry [measure::gain_steps_db $table]] code step
+measure::print gain_step_min_db $step
+measure::print gain_step_code $code
 
 # STACK
 # Vds - Vdsat at code 8 of the four devices of each reference unit (one a leg and branch, at the

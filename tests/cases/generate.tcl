@@ -37,13 +37,14 @@ proc edited {lines pattern index value} {
 }
 
 # AC
-# Gm at code 8 is 10 mS and the steps are +0.3, -0.5 and +1.0 dB at codes 4, 2 and 1.
+# Gm at code 8 is 10 mS, and codes 7 down to 1 lie +0.2, -0.4, +0.6, +0.3, -0.8, -0.5 and +1.0 dB
+# off n/8 of it, so the farthest error is the first (code 1) and the least step is from 5 to 6.
 # Every pin voltage and current is turned by 0.7 rad, which the magnitude must ignore.
 # Each device of the reference units has Vds 0.3 V and a margin of 200 mV, but for the least pcs
 # (70 mV) and ncs (110 mV) in the first unit and the least pcg (90 mV) and ncg (50 mV, the least of
 # all) in the last. Supply current is 1.95 mA at code 8 and 0.158 mA at code 0, so 112 uA a unit,
 # and the supply of 1.25 V gives 2.4375 mW at code 8.
-set lines {"codes 8 4 2 1 0" "out8 0.6 0.62" "out1 0.61 0.59" "idd8 0.00195" "vdd 1.25" "idd0 0.000158"}
+set lines {"codes 8 7 6 5 4 3 2 1 0" "out8 0.6 0.62" "out1 0.61 0.59" "idd8 0.00195" "vdd 1.25" "idd0 0.000158"}
 set refs {xrefp0 xrefp1 xrefp2 xrefp3 xrefn0 xrefn1 xrefn2 xrefn3}
 set special {xrefp0.pcs 0.07 xrefn3.ncg 0.05 xrefn3.pcg 0.09 xrefp0.ncs 0.11}
 foreach ref $refs {
@@ -53,25 +54,41 @@ foreach ref $refs {
         lappend lines "stack8.$key 0.3 [number [expr {0.3 - $margin}]]"
     }
 }
-set gm [dict create 8 0.010 4 [expr {0.005 * 10 ** (0.3 / 20)}] 2 [expr {0.0025 * 10 ** (-0.5 / 20)}] 1 [expr {0.00125 * 10 ** (1.0 / 20)}]]
-set c [expr {cos(0.7)}]
-set s [expr {sin(0.7)}]
-foreach code {8 4 2 1} {
+
+# Gm at code n error_db off n/8 of 10 mS
+proc gain_gm {code error_db} {
+    expr {0.010 * $code / 8.0 * 10 ** ($error_db / 20.0)}
+}
+
+proc gain_line {code gm} {
+    set c [expr {cos(0.7)}]
+    set s [expr {sin(0.7)}]
     set vp [list [expr {0.25 * $c}] [expr {0.25 * $s}]]
     set vn [list [expr {-0.25 * $c}] [expr {-0.25 * $s}]]
-    set idm [expr {[dict get $gm $code] * 0.5}]
+    set idm [expr {$gm * 0.5}]
     set ip [list [expr {$idm * $c}] [expr {$idm * $s}]]
     set in [list [expr {-$idm * $c}] [expr {-$idm * $s}]]
     set values {}
     foreach value [concat $ip $in $vp $vn] {
         lappend values [number $value]
     }
-    lappend lines "ac$code [join $values]"
+    return "ac$code [join $values]"
+}
+
+set gm [dict create]
+dict for {code error} {8 0.0 7 0.2 6 -0.4 5 0.6 4 0.3 3 -0.8 2 -0.5 1 1.0} {
+    dict set gm $code [gain_gm $code $error]
+    lappend lines [gain_line $code [dict get $gm $code]]
 }
 write_case ac_known ac.txt $lines
 
-# The same with one value of code 4 garbled
+# The same with one value of code 4 garbled, code 6 one value short, and code 5 left out
 write_case ac_garbled ac.txt [edited $lines "ac4 *" 2 abc]
+write_case ac_short_record ac.txt [lmap line $lines {expr {[string match "ac6 *" $line] ? [lrange $line 0 7] : $line}}]
+write_case ac_missing_code ac.txt [without $lines "ac5 *"]
+
+# Code 7 at +1.1 dB: the farthest error and the least step (7 to 8, 0.0598 dB) are both the last
+write_case ac_table_last ac.txt [concat [without $lines "ac7 *"] [list [gain_line 7 [gain_gm 7 1.1]]]]
 
 # The least margin of all in the first unit: its pCS at 40 mV
 write_case ac_stack_first ac.txt [edited $lines "stack8.xrefp0.pcs *" 2 0.26]

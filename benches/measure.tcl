@@ -181,7 +181,7 @@ proc measure::gain_table {records} {
     return $table
 }
 
-proc measure::table_gm {table code} {
+proc measure::code_gm {table code} {
     if {![dict exists $table $code]} {
         error "gain table has no code $code"
     }
@@ -194,10 +194,10 @@ proc measure::table_gm {table code} {
 
 # Error of each code n from 1 to 7 against n/8 of code 8, in dB, as a dict of code and error
 proc measure::gain_errors_db {table} {
-    set full [table_gm $table 8]
+    set full [code_gm $table 8]
     set errors [dict create]
     for {set code 1} {$code <= 7} {incr code} {
-        dict set errors $code [step_error_db [table_gm $table $code] $full $code]
+        dict set errors $code [step_error_db [code_gm $table $code] $full $code]
     }
     return $errors
 }
@@ -206,7 +206,7 @@ proc measure::gain_errors_db {table} {
 proc measure::gain_steps_db {table} {
     set steps [dict create]
     for {set code 1} {$code <= 7} {incr code} {
-        set ratio [expr {double([table_gm $table [expr {$code + 1}]]) / [table_gm $table $code]}]
+        set ratio [expr {double([code_gm $table [expr {$code + 1}]]) / [code_gm $table $code]}]
         dict set steps $code [expr {20.0 * log10($ratio)}]
     }
     return $steps

@@ -104,6 +104,11 @@ near "gain table, code of the farthest error last" $code 7 0
 lassign [measure::smallest_entry [measure::gain_steps_db $table]] code step
 near "gain table, falling step" $step [expr {[octave_step 6] - 1.4}] 1e-9
 near "gain table, code of the falling step" $code 6 0
+set records [measure::records [file join $cases ac_known ac.txt]]
+near "gain table from records, code 8" [dict get [measure::gain_table $records] 8] 0.01 1e-11
+near "gain table from records, code 3" [dict get [measure::gain_table $records] 3] [expr {0.00375 * 10 ** (-0.8 / 20)}] 1e-11
+fails "gain table from records without code 5" {measure::gain_table [dict remove $records ac5]}
+fails "gain table from a record one value short" {measure::gain_table [dict replace $records ac6 [lrange [dict get $records ac6] 0 6]]}
 fails "gain table without code 5" {measure::gain_errors_db [dict remove $table 5]}
 fails "gain steps without code 5" {measure::gain_steps_db [dict remove $table 5]}
 fails "gain table without code 8" {measure::gain_errors_db [dict remove $table 8]}

@@ -12,7 +12,8 @@ dict for {code error} $errors {
 }
 
 # GAIN TABLE
-# Worst error against n/8 of code 8 and least step between neighbouring codes, each with its code
+# Worst error against n/8 of code 8 and least step between neighbouring codes, each with its code.
+# A step is printed under the lower of its two codes.
 lassign [measure::farthest_entry $errors] code error
 measure::print gain_err_db $error
 measure::print gain_err_code $code

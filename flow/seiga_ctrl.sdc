@@ -28,9 +28,10 @@ set_output_delay -clock clk -min 0.0 $data_outputs
 
 # ASYNCHRONOUS PINS
 # test_en is sampled by two flip-flops (test_sync). rst_n clears the two reset_sync flip-flops, and
-# with pd it sets the two sleep_sync flip-flops, whose outputs release every other register and
-# drive macro_pd. No pin here has a clock, so each is only held to reach its first flip-flops, and
-# through them the outputs, within one period, and has no hold check.
+# with pd it sets the two sleep_sync flip-flops, whose outputs release every other register. pd is
+# also sampled by the two pd_hold flip-flops and reaches macro_pd through one OR gate. No pin here
+# has a clock, so each is only held to reach its first flip-flops and macro_pd, and through them
+# the outputs, within one period, and has no hold check.
 set async_inputs [get_ports {test_en rst_n pd}]
 set_max_delay -ignore_clock_latency -from $async_inputs $period
 set_false_path -hold -from $async_inputs

@@ -27,6 +27,7 @@ module seiga_ctrl (
     logic       reset_n;
     logic       sleep;
     logic [1:0] sleep_sync;
+    logic [1:0] pd_hold;
     logic       awake;
     logic [1:0] test_sync;
     logic       test_level;
@@ -48,9 +49,8 @@ module seiga_ctrl (
     assign reset_n = reset_sync[1];
 
     // POWER-DOWN SYNCHRONISER
-    // Reset powers the macro down as pd does. Both assert at once and release on the second
-    // rising edge, one cycle before the registers below can enable a branch, so the macro's
-    // references start first.
+    // pd clears the registers below at once, as the reset does, and both release on the second
+    // rising edge, one cycle before a branch can be enabled, so the macro's references start first.
     assign sleep = pd | ~rst_n;
 
     always_ff @(posedge clk or posedge sleep) begin
@@ -58,8 +58,19 @@ module seiga_ctrl (
         else       sleep_sync <= {sleep_sync[0], 1'b0};
     end
 
-    assign macro_pd = sleep_sync[1];
-    assign awake    = ~sleep_sync[1];
+    assign awake = ~sleep_sync[1];
+
+    // MACRO POWER-DOWN
+    // macro_pd follows pd alone, so a reset leaves the macro's bias running with every branch off,
+    // as the common-mode loop expects at reset release. It rises with pd and falls on the second
+    // rising edge after pd, together with the release above. A pd pulse between two edges reaches
+    // the macro as it is.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) pd_hold <= 2'b00;
+        else        pd_hold <= {pd_hold[0], pd};
+    end
+
+    assign macro_pd = pd | pd_hold[1];
 
     // TEST PIN SYNCHRONISER
     // Cleared by reset alone, so it keeps following test_en through power-down and a level that

@@ -64,11 +64,13 @@ module seiga_ctrl_reset_tb;
     endfunction
 
     // STIMULUS
-    // Every register and input starts unknown. gain, test_en and pd stay unknown for most of the
-    // reset, which must hold the outputs all the same. The second controller's pd goes high in
-    // reset and is released after it.
+    // Every register and input starts unknown. gain and test_en stay unknown for most of the
+    // reset, which must hold the outputs all the same. pd is driven from reset assertion, since
+    // macro_pd passes it on through a reset: low for the first controller, and high through the
+    // reset for the second, released after it.
     initial begin
         #5 rst_n = 1'b0;
+        pd = 2'b10;
         #1 sample("at reset assertion");
 
         for (int k = 0; k < RESET_CYCLES; k++) begin
@@ -77,7 +79,6 @@ module seiga_ctrl_reset_tb;
             if (k == RESET_CYCLES - 2) begin
                 gain = 4'd3;
                 test_en = 1'b0;
-                pd = 2'b10;
             end
         end
 

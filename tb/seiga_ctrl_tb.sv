@@ -255,10 +255,11 @@ module seiga_ctrl_tb;
               $sformatf("%0d of %0d cycles with an output on", wrong, cycles));
     endtask
 
-    // Called as pd or rst_n is released, 2 ns or more after a rising edge. macro_pd must fall at
-    // the RELEASE_CYCLES-th rising edge, en must stay off for that cycle, and the receive outputs
-    // must show from the next edge and hold.
-    task automatic check_wake(input string label, input logic [3:0] expected, input int held);
+    // Called as pd or rst_n is released, 2 ns or more after a rising edge. macro_pd, if still high
+    // (asleep), must fall at the RELEASE_CYCLES-th rising edge, en must stay off for that cycle, and
+    // the receive outputs must show from the next edge and hold.
+    task automatic check_wake(input string label, input logic [3:0] expected, input int held,
+                              input logic asleep);
         int early = 0;
         int late = 0;
         int wrong = 0;
@@ -266,7 +267,7 @@ module seiga_ctrl_tb;
         for (int edge_count = 1; edge_count <= RELEASE_CYCLES + held; edge_count++) begin
             @(posedge clk) @(negedge clk);
             if (edge_count < RELEASE_CYCLES) begin
-                if (macro_pd !== 1'b1 || en !== 4'b0000) early++;
+                if (macro_pd !== asleep || en !== 4'b0000) early++;
             end else if (edge_count == RELEASE_CYCLES) begin
                 if (macro_pd !== 1'b0 || en !== 4'b0000 || !(full_gm > 0.0)) late++;
             end else if (en !== expected || sel !== 4'b0000 || test_busy !== 1'b0
@@ -275,7 +276,7 @@ module seiga_ctrl_tb;
             end
         end
         check(early == 0, $sformatf("%s: macro_pd held by the synchroniser", label),
-              $sformatf("%0d of %0d cycles before release with macro_pd low or en on", early,
+              $sformatf("%0d of %0d cycles before release with macro_pd not %b or en on", early, asleep,
                         RELEASE_CYCLES - 1));
         check(late == 0, $sformatf("%s: macro_pd falls a cycle ahead of en", label),
               "macro_pd high, en on or the model off at the release edge");
@@ -306,6 +307,8 @@ module seiga_ctrl_tb;
         test_en = 1'b0;
         gain = 4'd0;
         repeat (4) @(negedge clk);
+        check(macro_pd === 1'b0 && en === 4'b0000, "reset: bias on, branches off",
+              $sformatf("macro_pd %b, en %b", macro_pd, en));
         @(posedge clk) #9 rst_n = 1'b1;
         repeat (RELEASE_CYCLES + 2) @(negedge clk);
         step = "after reset release";
@@ -457,16 +460,19 @@ module seiga_ctrl_tb;
         gain = 4'd5;
         check_asleep(step, 10);
         @(posedge clk) #9 pd = 1'b0;
-        check_wake(step, receive_enables(5), 16);
+        check_wake(step, receive_enables(5), 16, 1'b1);
 
         // POWER-DOWN PULSE
-        // A pulse between two rising edges takes every branch off at once all the same
+        // A pulse between two rising edges takes every branch off at once all the same, and the
+        // macro sees the pulse as it is
         step = "pd pulse of 10 ns";
         @(posedge clk) #4 pd = 1'b1;
-        #10 pd = 1'b0;
-        check(en === 4'b0000 && macro_pd === 1'b1, $sformatf("%s: off at once", step),
-              $sformatf("en %b, macro_pd %b", en, macro_pd));
-        check_wake(step, receive_enables(5), 16);
+        #1 check(en === 4'b0000 && macro_pd === 1'b1, $sformatf("%s: off at once", step),
+                 $sformatf("en %b, macro_pd %b", en, macro_pd));
+        #9 pd = 1'b0;
+        #1 check(en === 4'b0000 && macro_pd === 1'b0, $sformatf("%s: macro_pd ends with it", step),
+                 $sformatf("en %b, macro_pd %b", en, macro_pd));
+        check_wake(step, receive_enables(5), 16, 1'b0);
 
         // POWER-DOWN IN A SLOT
         // The sequence is given up, and test_en still high at wake-up must not restart it. Only a
@@ -480,7 +486,7 @@ module seiga_ctrl_tb;
         check_asleep(step, 12);
         @(posedge clk) #7 pd = 1'b0;
         from = cycle;
-        check_wake(step, receive_enables(6), 4 * SLOT + 20);
+        check_wake(step, receive_enables(6), 4 * SLOT + 20, 1'b1);
         check(count_busy(from) == 0 && count_done(from) == 0, $sformatf("%s: no restart", step),
               $sformatf("test_busy in %0d and test_done in %0d cycles after wake with test_en high",
                         count_busy(from), count_done(from)));
@@ -504,7 +510,7 @@ module seiga_ctrl_tb;
         check_asleep(step, 6);
         @(posedge clk) #9 pd = 1'b0;
         from = cycle;
-        check_wake(step, receive_enables(2), 80);
+        check_wake(step, receive_enables(2), 80, 1'b1);
         check(count_busy(from) == 0, $sformatf("%s: no restart", step),
               $sformatf("test_busy in %0d cycles", count_busy(from)));
         @(posedge clk) #21 test_en = 1'b0;
@@ -519,23 +525,32 @@ module seiga_ctrl_tb;
         check_asleep(step, 6);
         @(posedge clk) #9 pd = 1'b0;
         from = cycle;
-        check_wake(step, receive_enables(7), 40);
+        check_wake(step, receive_enables(7), 40, 1'b1);
         check(count_busy(from) == 0 && count_done(from) == 0, $sformatf("%s: no restart", step),
               $sformatf("test_busy in %0d and test_done in %0d cycles", count_busy(from), count_done(from)));
         @(posedge clk) #21 test_en = 1'b0;
         check_return(step, receive_enables(7), 8);
 
         // POWER-DOWN ACROSS RESET
-        // pd falls in reset, so the macro wakes only after reset release
+        // pd falls in reset, so the macro's bias starts at once and its branches only after
+        // reset release
         step = "pd across reset";
         @(posedge clk) #11 pd = 1'b1;
         check_asleep(step, 3);
         @(posedge clk) #20 rst_n = 1'b0;
         repeat (3) @(negedge clk);
+        check(macro_pd === 1'b1, $sformatf("%s: pd holds through reset", step),
+              $sformatf("macro_pd %b", macro_pd));
         @(posedge clk) #5 pd = 1'b0;
-        check_asleep(step, 3);
+        wrong = 0;
+        #1 repeat (3) begin
+            if (en !== 4'b0000 || sel !== 4'b0000 || macro_pd !== 1'b0) wrong++;
+            @(negedge clk);
+        end
+        check(wrong == 0, $sformatf("%s: bias on and branches off in reset", step),
+              $sformatf("%0d of 3 cycles with macro_pd high or an output on", wrong));
         @(posedge clk) #9 rst_n = 1'b1;
-        check_wake(step, receive_enables(7), 16);
+        check_wake(step, receive_enables(7), 16, 1'b0);
 
         $display("result checks %0d", checks);
         $display("result failures %0d", failures);

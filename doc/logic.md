@@ -17,21 +17,19 @@ Both benches run with `signoff sim signoff/seiga.toml logic --corner typ`, or `m
 | sel[3:0] | output | test mux selects to the macro's sel pins, zero or one-hot |
 | test_busy | output | high while a sequence runs |
 | test_done | output | high after a full sequence until test_en falls |
-| macro_pd | output | to the macro's pd pin, high in power-down and in reset |
+| macro_pd | output | to the macro's pd pin, high from pd rising to the second rising edge after it falls |
 
 ## Power-down
 
-pd and rst_n set the two sleep_sync flip-flops asynchronously, so macro_pd rises at once and every other register except the reset and test pin synchronisers is cleared with it. en, sel, test_busy and test_done therefore fall at once, and a running sequence is given up without its ABORT cycle, the same as in reset. Once both pins are released, macro_pd falls on the second rising edge, and en shows the receive code of the gain pins from the next edge. The macro's references thus start one cycle before any branch is enabled.
+pd and rst_n set the two sleep_sync flip-flops asynchronously, and every other register except the reset, test pin and pd_hold synchronisers is cleared with them. en, sel, test_busy and test_done therefore fall at once, and a running sequence is given up without its ABORT cycle, the same as in reset. macro_pd is pd ORed with the second of two pd_hold flip-flops that sample pd, so it rises with pd and falls on the second rising edge after pd falls, the edge that also releases sleep_sync. en shows the receive code of the gain pins from the next edge, so the macro's references start one cycle before any branch is enabled.
 
-Reset powers the macro down as pd does, because a single set of one polarity keeps every output known from the first moment of reset. After reset release macro_pd falls on the second rising edge and en returns on the third, as it did before pd was added.
+Reset alone leaves macro_pd low, so a reset keeps the macro's bias and common-mode loop running with every branch off, as before pd was added. A reset that powered the macro down would turn every reset release into a wake-up, whose common-mode swing the steps rows do not allow. pd still powers the macro down in reset, and pd_hold is cleared by rst_n, so macro_pd follows pd alone there and is known whenever pd is. A pd pulse between two rising edges reaches the macro as it is, while en and sel stay off until the third edge.
 
 The test pin synchroniser is cleared by reset alone and keeps sampling test_en through power-down. A test_en that is still high at wake-up shows no rising edge, so a sequence given up by pd starts again only on a new rising edge. A rising edge of test_en while the macro is powered down is dropped for the same reason.
 
 ## Co-simulation
 
-The whole-circuit benches rx, steps, startup and testmode run the RTL through d_cosim (benches/ctrl.inc). Each bench's Vpd source (0 V) drives pd, and macro_pd reaches the macro's pd pin through a kit sg13g2_buf_2 and 50 fF of route, like en. Run at typ on revision afa25e0 (`--samples 0 -j 1`, extracted core, other blocks schematic), every figure of the four benches is what it was on revision 1223d0f, before pd was wired.
-
-A copy of the startup deck that also saves macro_pd and the bias lines, run at typ on the same revision, shows macro_pd following vddd from 0.42 V of the supply ramp on. It falls at 1.7267 us, 0.7 ns after the second rising clock edge after reset release, and en rises on the third edge at 1.8517 us. vbp (0.680 V), vbn (0.453 V), vcn (0.814 V) and vcp (0.477 V) do not move across the macro_pd edge, since the macro does not use its pd pin yet.
+The whole-circuit benches rx, steps, startup and testmode run the RTL through d_cosim (benches/ctrl.inc). Each bench's Vpd source (0 V) drives pd, and macro_pd reaches the macro's pd pin through a kit sg13g2_buf_2 and 50 fF of route, like en. Run at typ on revision afa25e0 (`--samples 0 -j 1`, extracted core, other blocks schematic), before the macro used its pd pin, every figure of the four benches was what it had been on revision 1223d0f, before pd was wired.
 
 ## Stimulus
 
@@ -78,47 +76,50 @@ A full sequence passes when test_busy rises within 4 cycles of test_en, the slot
 | Reset, test_en held | rst_n asserted in slot 1, test_en high throughout | outputs low as above, then a full fresh sequence from b0, since the synchroniser restarts low |
 | Short test_en pulses | 32 pulses at gain 7, of 6, 12, 20 and 27 ns (under one period) and 36, 44, 51 and 58 ns (under two), each starting 2, 9, 15 and 23 ns after a rising edge | return to receive, held for 12 cycles, and test_done never |
 | pd in receive | pd for 20 cycles at gain 8, gain 5 set in power-down | off at once and held, then the wake below at code 5 |
-| pd pulse | a 10 ns pulse between two rising edges | en off and macro_pd high at once, then the wake below |
+| pd pulse | a 10 ns pulse between two rising edges | en off and macro_pd high at once, macro_pd low again 1 ns after the pulse, then the wake below with macro_pd low |
 | pd in a slot | pd for 12 cycles in slot 2, test_en held high through it and for 278 cycles after, then dropped and raised again | off at once, the wake below, test_busy and test_done never while test_en stays high, then a full fresh sequence from b0 |
 | pd at a slot change | pd 3 ns after en moves to b1, before its select | as in a slot, held for 80 cycles |
 | pd when done | pd while test_done is held | test_done off at once, the wake below and no restart for 40 cycles |
-| pd across reset | rst_n asserted in power-down, pd released in reset | macro_pd held until the wake below after reset release |
+| pd across reset | rst_n asserted in power-down, pd released in reset | macro_pd high through reset while pd is, low from 1 ns after pd falls with en and sel off, then the wake below with macro_pd low after reset release |
 
-Off at once means en, sel, test_busy and test_done low and macro_pd high 1 ns after pd rises, and held so at every falling edge until pd falls. The wake after pd or rst_n is released requires macro_pd high and en off after the first rising edge, macro_pd low with en still off after the second, and from the third the receive enables with sel, test_busy and test_done low, for 16 cycles or the stated hold. The model instance with every branch enabled must show a Gm above zero from the second edge.
+Off at once means en, sel, test_busy and test_done low and macro_pd high 1 ns after pd rises, and held so at every falling edge until pd falls. The wake after pd or rst_n is released requires en off after the first two rising edges, with macro_pd high after the first and low after the second where pd was held over an edge (low after both otherwise), and from the third the receive enables with sel, test_busy and test_done low, for 16 cycles or the stated hold. The model instance with every branch enabled must show a Gm above zero from the second edge.
 
 A pulse shorter than the synchroniser can be missed, or caught by one or two samples. A caught pulse starts a sequence, which is given up as soon as the synchronised level falls. The design must then return to receive in the bound above, never raise test_done, and keep both rules, so no branch is selected while its en changes. Of the 32 pulses, 10 were not caught, 16 raised test_busy for one cycle and 6 for two cycles, with one selected cycle each.
 
 ## Reset test
 
-Every register and input of the reset test starts unknown. The test runs two controllers on the same clock, rst_n, gain and test_en. The first has pd held low and the second pd high through reset and for 10 cycles after it. rst_n is asserted 5 ns into the run, before the first clock edge, and held for 8 cycles. gain, test_en and both pd inputs stay unknown for the first 6 of them, which must not reach the outputs. The outputs are sampled 1 ns after assertion, at every falling edge in reset and for 500 cycles after release. In these test_en rises at cycle 20, falls at cycle 150 in the second slot, so the sequence passes through its ABORT cycle, rises again at cycle 153 for a full sequence and falls at cycle 470, so every state of the controller is entered. Each bit of en, sel, test_busy, test_done and macro_pd of either controller that is x or z counts in unknown_outputs.
+Every register and input of the reset test starts unknown. The test runs two controllers on the same clock, rst_n, gain and test_en. The first has pd held low and the second pd high through reset and for 10 cycles after it, both from reset assertion, since macro_pd passes pd on through a reset. rst_n is asserted 5 ns into the run, before the first clock edge, and held for 8 cycles. gain and test_en stay unknown for the first 6 of them, which must not reach the outputs. The outputs are sampled 1 ns after assertion, at every falling edge in reset and for 500 cycles after release. In these test_en rises at cycle 20, falls at cycle 150 in the second slot, so the sequence passes through its ABORT cycle, rises again at cycle 153 for a full sequence and falls at cycle 470, so every state of the controller is entered. Each bit of en, sel, test_busy, test_done and macro_pd of either controller that is x or z counts in unknown_outputs.
 
 ## Results
 
 From `signoff sim signoff/seiga.toml logic --corner typ` on revision ef3bd0c, with the model reading model/seiga_lnta_typ.params as the model bench wrote it from the block runs at typ (revision 52c1962). Earlier runs on revision f8d7242, with provisional parameters, and on revision 0a2ec4b gave the same failure count. After the bias changes of revision 848febc, `make model-params` rewrote the parameter file, and the logic bench on revision 71ec806 and in the CI run of f5cea93 again gave 0 failures of 2844 checks and 0 unknown bits of 5090.
 
-With pd, its steps and the rules of every cycle, `signoff sim signoff/seiga.toml logic --corner typ --samples 0 -j 1` on revision afa25e0 gave the figures below. The per-cycle power-down rules account for most of the added checks.
+With pd, its steps and the rules of every cycle, `tclsh tb/logic.tcl` (the logic bench's command) on revision abba35f gave the figures below. The per-cycle power-down rules account for most of the added checks.
 
 | Figure | Row | Limit | Result |
 | --- | --- | --- | --- |
-| failures | logic_bench | 0 | 0 of 8327 checks |
+| failures | logic_bench | 0 | 0 of 8288 checks |
 | unknown_outputs | logic_reset | 0 | 0 of 11198 output bits |
 
-Copies of revision afa25e0 with one change each show what the power-down checks catch (`make logic-bench` on each copy).
+Copies of revision abba35f with one change each show what the power-down checks catch (tb/logic.tcl on each copy).
 
 | Change | failures | unknown_outputs |
 | --- | --- | --- |
-| pd taken at the next clock edge instead of asynchronously | 15 | 0 |
+| pd taken at the next clock edge instead of asynchronously | 19 | 20 |
 | test pin synchroniser cleared in power-down, so a held test_en restarts the sequence | 6 | 0 |
-| one sleep_sync flip-flop, so en returns with macro_pd | 14 | 0 |
-| macro_pd driven by pd directly, without the synchroniser on its fall | 6 | 0 |
-| reset left out of the power-down set | 154 | 1110 |
-| model that ignores pd | 82 | 0 |
+| one sleep_sync flip-flop, so en returns with macro_pd | 10 | 0 |
+| macro_pd driven by pd alone, without pd_hold on its fall | 4 | 0 |
+| macro_pd from pd_hold alone, so it rises two edges late | 26 | 0 |
+| macro_pd held by one pd_hold flip-flop, so it falls with en | 4 | 0 |
+| macro_pd also high in reset | 2 | 0 |
+| reset left out of the power-down set | 153 | 1054 |
+| model that ignores pd | 60 | 0 |
 
 The first run, on revision 16209cc, failed 8 checks of the break-before-make rule. The fix is described in the Design failures note, section Select open while an aborted branch switches.
 
 ## Planted fault
 
-tests/faults/slot_counter_short.patch makes the slot counter wrap at 62, so each slot lasts 63 cycles. On a patched copy of revision 5622424 the bench printed 12 failures (the slot length of each slot in its three full sequences) and no unknown output. On a patched copy of revision afa25e0 (tb/logic.tcl) it printed 16 failures of 8325 checks, the slot lengths of four full sequences, since a fresh sequence now follows the power-down in a slot, and no unknown output. signoff's faults check, run on a copy of revision f8d7242 whose configuration held this fault alone, found it caught by logic_bench.
+tests/faults/slot_counter_short.patch makes the slot counter wrap at 62, so each slot lasts 63 cycles. On a patched copy of revision 5622424 the bench printed 12 failures (the slot length of each slot in its three full sequences) and no unknown output. On a patched copy of revision abba35f (tb/logic.tcl) it printed 16 failures of 8286 checks, the slot lengths of four full sequences, since a fresh sequence now follows the power-down in a slot, and no unknown output. signoff's faults check, run on a copy of revision f8d7242 whose configuration held this fault alone, found it caught by logic_bench.
 
 ## Not checked
 

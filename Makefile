@@ -157,7 +157,7 @@ signoff: logic extracted
 # also runs once at those conditions with each crossing's process and passives.
 CROSS_DIR     := $(BUILD)/crossings
 CROSS_CONFIG  := $(CROSS_DIR)/seiga_crossings.toml
-CROSS_BENCHES := ac noise sparam cmfb testdc startup steps release
+CROSS_BENCHES := ac noise sparam cmfb testdc startup steps release pd
 
 crossings: logic extracted
 	$(TCLSH) benches/crossings.tcl config $(CROSS_CONFIG)

@@ -502,6 +502,19 @@ proc measure::settle_time {times errors start stop bound} {
     return [expr {$last - $start}]
 }
 
+# First time from start on at which the error lies within bound
+proc measure::first_within {times errors start bound} {
+    if {[llength $errors] != [llength $times]} {
+        error "errors differ in length from the time list"
+    }
+    foreach t $times error $errors {
+        if {$t >= $start && abs($error) <= $bound} {
+            return $t
+        }
+    }
+    error "error never within $bound after $start"
+}
+
 # Largest value between start and stop
 proc measure::peak {times values start stop} {
     largest [window $times $values $start $stop]
@@ -511,6 +524,14 @@ proc measure::peak {times values start stop} {
 # Current drawn from a supply source, the opposite of its branch current
 proc measure::drawn_current {table source} {
     lmap current [column $table $source#branch] {expr {-$current}}
+}
+
+# Each value against a reference, as a fraction
+proc measure::relative_errors {values reference} {
+    if {$reference == 0} {
+        error "relative error against zero"
+    }
+    lmap value $values {expr {$value / double($reference) - 1.0}}
 }
 
 # PRODUCTION TEST

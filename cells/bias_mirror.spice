@@ -7,7 +7,7 @@ XMA1 vbnd vcm na vss sg13_lv_nmos w=1.6u l=0.13u ng=1     ; nCG finger
 XMA0 na vbnd vss vss sg13_lv_nmos w=3.2u l=0.13u ng=1     ; nCS finger
 .ends bias_finger
 
-.subckt bias_mirror iref vbn vcn vcp vbt vbp vdd vss
+.subckt bias_mirror iref vbn vcn vcp vbt vbp pd pre vdd vss
 * IREF INPUT
 XMI iref iref vss vss sg13_lv_nmos w=8u l=8u ng=4          ; 8 um long for a low gm/Id, 0.36 % sigma of the supply current
 XMB vpm iref vss vss sg13_lv_nmos w=8.24u l=8u ng=4        ; 3 % wider than XMI, 10.6 uA, which the legs are sized for
@@ -51,7 +51,8 @@ XCVCN vcn vss cap_cmim w=20u l=20u
 * MARGIN DIVIDER
 * XRCP and XRCN are equal and carry equal currents, so vcp stays about 20 mV from vdd - vcn, which
 * the parked decaps in gain_switches rely on.
-XRCD pc nc vss rppd w=2u l=202.7u b=0                     ; 4.6 times XRCP, so 0.152 of vdd, 26 uA at typ
+XRCD pc ns vss rppd w=2u l=202.7u b=0                     ; 4.6 times XRCP, so 0.152 of vdd, 26 uA at typ
+XMCS ns pdb nc vss sg13_lv_nmos w=16u l=0.13u ng=4         ; divider cut, 1.6 to 2.3 mV, so each Vds 0.3 mV low
 
 * VCP
 XRCP vdd pc vss rppd w=2u l=44.1u b=0
@@ -63,7 +64,8 @@ XCVCP vcp vdd cap_cmim w=20u l=20u
 * VCM
 * The mirror's cascode follows vcn through 70 ns of RC, so the vbn diode and the sinks keep the nCS
 * Vds while branch enables reach them filtered.
-XRCM vcn vcm vss rhigh w=0.5u l=37u b=0                    ; 120 kohm, no DC current
+XRCM vcn vcs vss rhigh w=0.5u l=37u b=0                    ; 120 kohm, no DC current
+XMCM vcs pd vcm vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 XCVCM vcm vss cap_cmim w=20u l=20u
 
 * OTA TAIL BIAS
@@ -73,4 +75,41 @@ XMF0 vbt vbt vss vss sg13_lv_nmos w=1.6u l=1u ng=1         ; one tail finger at 
 * One unit finger's share, sunk from the replica diode in the CMFB block
 XME1 vbp vcm ne vss sg13_lv_nmos w=1.6u l=0.13u ng=1
 XME0 ne vbn vss vss sg13_lv_nmos w=3.2u l=0.13u ng=1
+
+* POWER-DOWN
+* The Iref pin and every leg are pulled to the rail that turns them off, so nothing but leakage flows.
+XMDN pdb pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMDP pdb pd vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMZI iref pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMZM vpm pdb vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMZN vbnd pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMZC vcn pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMZG vcm pdb vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMZP vcp pdb vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMZT vbt pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+
+* PRECHARGE SINKS
+* Eight more vbp sinks while pre is high, against the eight precharge replicas in cmfb_ota
+XMWB preb pre vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMWC preb pre vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMWP vcm preb vcmw vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMWN vcmw preb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMWV vbnd pre vbn vss sg13_lv_nmos w=4u l=0.13u ng=1         ; around XRVBN, so the gates charge from the diode itself
+XMWU vbnd preb vbn vdd sg13_lv_pmos w=8u l=0.13u ng=2
+XMEA1 vbp vcmw nea vss sg13_lv_nmos w=1.6u l=0.13u ng=1
+XMEA0 nea vbn vss vss sg13_lv_nmos w=3.2u l=0.13u ng=1
+XMEB1 vbp vcmw neb vss sg13_lv_nmos w=1.6u l=0.13u ng=1
+XMEB0 neb vbn vss vss sg13_lv_nmos w=3.2u l=0.13u ng=1
+XMEC1 vbp vcmw nec vss sg13_lv_nmos w=1.6u l=0.13u ng=1
+XMEC0 nec vbn vss vss sg13_lv_nmos w=3.2u l=0.13u ng=1
+XMED1 vbp vcmw ned vss sg13_lv_nmos w=1.6u l=0.13u ng=1
+XMED0 ned vbn vss vss sg13_lv_nmos w=3.2u l=0.13u ng=1
+XMEE1 vbp vcmw nee vss sg13_lv_nmos w=1.6u l=0.13u ng=1
+XMEE0 nee vbn vss vss sg13_lv_nmos w=3.2u l=0.13u ng=1
+XMEF1 vbp vcmw nef vss sg13_lv_nmos w=1.6u l=0.13u ng=1
+XMEF0 nef vbn vss vss sg13_lv_nmos w=3.2u l=0.13u ng=1
+XMEG1 vbp vcmw neg vss sg13_lv_nmos w=1.6u l=0.13u ng=1
+XMEG0 neg vbn vss vss sg13_lv_nmos w=3.2u l=0.13u ng=1
+XMEH1 vbp vcmw neh vss sg13_lv_nmos w=1.6u l=0.13u ng=1
+XMEH0 neh vbn vss vss sg13_lv_nmos w=3.2u l=0.13u ng=1
 .ends bias_mirror

@@ -1,6 +1,6 @@
 * Common-mode loop: sense, level shift, lag-compensated OTA and the vbp replica diode
 
-.subckt cmfb_ota outp_i outn_i vbp vcp vbt tmode tmode_b en0 en1 en2 en3 vdd vss
+.subckt cmfb_ota outp_i outn_i vbp vcp vbt tmode tmode_b en0 en1 en2 en3 pd pre vdd vss
 * SENSE
 * Also the only differential DC path of the DC-blocked outputs
 XRSP outp_i vsense vss rppd w=1u l=15u b=0       ; 4 kohm
@@ -8,7 +8,7 @@ XRSN outn_i vsense vss rppd w=1u l=15u b=0
 
 * COMMON-MODE LOAD
 * Equal halves to both rails, so no current flows into the outputs at VDD/2
-XRLN vss vsense vss rppd w=0.5u l=58u b=0        ; 30 kohm, 20 uA rail to rail
+XRLN nl vsense vss rppd w=0.5u l=58u b=0        ; 30 kohm, 20 uA rail to rail
 XRLP vsense vdd vss rppd w=0.5u l=58u b=0
 
 * LEVEL SHIFT
@@ -22,7 +22,7 @@ XRZ vinp nz vss rhigh w=0.5u l=39.4u b=0         ; 117 kohm, with vref's 178 koh
 XCZ nz vref cap_cmim w=74u l=74u                 ; 8.1 pF
 
 * REFERENCE
-XRR1 vss r1 vss rhigh w=0.5u l=90u b=0           ; 267 kohm, vref = 2/3 VDD at 1.5 uA
+XRR1 nr r1 vss rhigh w=0.5u l=90u b=0           ; 267 kohm, vref = 2/3 VDD at 1.5 uA
 XRR2 r1 vref vss rhigh w=0.5u l=90u b=0
 XRR3 vref vdd vss rhigh w=0.5u l=90u b=0
 XCREF vref vss cap_cmim w=20u l=20u
@@ -30,19 +30,24 @@ XCREF vref vss cap_cmim w=20u l=20u
 * TRIM HOLD
 * With every branch off the loop has no gain, so the level shift is let go and vinp floats on the
 * lag capacitor, which keeps the trimmed balance point. Release then starts from the code-8 vbp and
-* lag charge.
-* hold = NOR(en0, en1, en2, en3)
+* lag charge. The hold also lasts through the gate precharge after power-down, so the common-mode
+* swing of the wake-up never reaches the lag capacitor.
+* idle = NOR(en0, en1, en2, en3)
 XMQP0 q1 en0 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
 XMQP1 q2 en1 q1 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
 XMQP2 q3 en2 q2 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
-XMQP3 hold en3 q3 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
-XMQN0 hold en0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMQN1 hold en1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMQN2 hold en2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMQN3 hold en3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-* track = not hold
-XMTN track hold vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMTP track hold vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMQP3 idle en3 q3 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMQN0 idle en0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMQN1 idle en1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMQN2 idle en2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMQN3 idle en3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+* track = NOR(idle, pre), hold = not track
+XMUP0 q4 idle vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMUP1 track pre q4 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMUN0 track idle vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMUN1 track pre vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMTN hold track vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMTP hold track vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
 
 * SWITCH
 * The lag capacitor is the hold capacitor, so the switch needs no dummies
@@ -76,4 +81,49 @@ XMHP ota tmode vbp vdd sg13_lv_pmos w=4u l=0.13u ng=1
 * One pCS finger under one pCG finger, low-voltage cascode like the unit
 XMR0 xr vbp vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=1
 XMR1 vbp vcp xr vdd sg13_lv_pmos w=3.2u l=0.13u ng=1
+
+* POWER-DOWN
+* The load and the reference are cut at vss, so the outputs, the level shift, vref and both ends of
+* the lag capacitor all rise to vdd and the capacitor keeps its balance charge of about 0 V.
+XMDN pdb pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMDP pdb pd vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMLC nl pdb vss vss sg13_lv_nmos w=2u l=0.13u ng=1      ; 20 uA, its drop only moves the trim
+XMRC nr pdb vss vss sg13_lv_nmos w=1u l=0.13u ng=1      ; vref 0.6 mV low
+XMZB vbp pdb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+
+* PRECHARGE TIMER
+* pre is high through power-down and for about 1 us after pd falls. It closes the gate precharge
+* switches in lnta_couple and keeps the trim hold.
+XRT pdb td vss rhigh w=0.5u l=84u b=5      ; 1.4 Mohm
+XCT td vss cap_cmim w=26u l=26u            ; 1 pF
+XMTR td pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMIN tq td vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMIP tq td vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMKN tr tq vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMKP tr tq vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMLN pre tr vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMLP pre tr vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+
+* PRECHARGE REPLICAS
+* Eight more replica diodes while pre is high, against eight more sinks in bias_mirror, so vbp
+* pulls the pCS gates and their coupling capacitors down from vdd nine times faster at the same
+* current density and level.
+XMWN vcp pre vcpw vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMWP vcpw pre vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMRA0 xra vbp vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=1
+XMRA1 vbp vcpw xra vdd sg13_lv_pmos w=3.2u l=0.13u ng=1
+XMRB0 xrb vbp vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=1
+XMRB1 vbp vcpw xrb vdd sg13_lv_pmos w=3.2u l=0.13u ng=1
+XMRC0 xrc vbp vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=1
+XMRC1 vbp vcpw xrc vdd sg13_lv_pmos w=3.2u l=0.13u ng=1
+XMRD0 xrd vbp vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=1
+XMRD1 vbp vcpw xrd vdd sg13_lv_pmos w=3.2u l=0.13u ng=1
+XMRE0 xre vbp vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=1
+XMRE1 vbp vcpw xre vdd sg13_lv_pmos w=3.2u l=0.13u ng=1
+XMRF0 xrf vbp vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=1
+XMRF1 vbp vcpw xrf vdd sg13_lv_pmos w=3.2u l=0.13u ng=1
+XMRG0 xrg vbp vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=1
+XMRG1 vbp vcpw xrg vdd sg13_lv_pmos w=3.2u l=0.13u ng=1
+XMRH0 xrh vbp vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=1
+XMRH1 vbp vcpw xrh vdd sg13_lv_pmos w=3.2u l=0.13u ng=1
 .ends cmfb_ota

@@ -159,6 +159,13 @@ fails "window with no point" {measure::window {0 1 2} {5 6 7} 5 6}
 near "drawn current" [lindex [measure::drawn_current [dict create vdd#branch {-0.002 0.001}] vdd] 0] 0.002 0
 near "drawn current, returned" [lindex [measure::drawn_current [dict create vdd#branch {-0.002 0.001}] vdd] 1] -0.001 0
 fails "drawn current of a missing source" {measure::drawn_current [dict create vdd#branch {-0.002}] vcc}
+near "first within, after an excursion" [measure::first_within {0 1 2 3} {0.2 -0.3 0.05 0.01} 0 0.075] 2 0
+near "first within, from a later start" [measure::first_within {0 1 2 3} {0.01 -0.3 0.2 -0.05} 1 0.075] 3 0
+fails "first within, never" {measure::first_within {0 1 2} {0.2 -0.3 0.1} 0 0.075}
+fails "first within of uneven lists" {measure::first_within {0 1 2} {0.2 0.01} 0 0.075}
+near "relative error, high" [lindex [measure::relative_errors {2.2e-3 1.8e-3} 2e-3] 0] 0.1 1e-12
+near "relative error, low" [lindex [measure::relative_errors {2.2e-3 1.8e-3} 2e-3] 1] -0.1 1e-12
+fails "relative error against zero" {measure::relative_errors {1 2} 0}
 
 near "common mode, both outputs high" [lindex [measure::common_mode_error {0.62 0.7} {0.60 0.7} {1.2 1.2}] 0] 0.01 1e-12
 near "common mode, one output high" [lindex [measure::common_mode_error {0.62 0.7} {0.60 0.4} {1.2 1.2}] 1] -0.05 1e-12
@@ -410,6 +417,21 @@ set handle [open [file join $scratch release_no_return release.txt] w]
 puts $handle [join [lrange $lines 0 13] "\n"]
 close $handle
 post_fails "release without the return to code 8" release [file join $scratch release_no_return]
+
+# POWER-DOWN
+# The cases and their answers are described in tests/cases/generate.tcl
+set figures [post pd [file join $cases pd_known]]
+near "pd supply" [figure $figures idd_pd_ua] 0.5 1e-9
+near "pd wake, supply last" [figure $figures wake_us] 1.0 1e-6
+near "pd excursion, negative first" [figure $figures cm_peak_mv] -200 1e-6
+set figures [post pd [file join $cases pd_cm_last]]
+near "pd wake, common mode last" [figure $figures wake_us] 1.6 1e-6
+near "pd excursion, positive last" [figure $figures cm_peak_mv] 250 1e-6
+post_fails "pd missing" pd [file join $cases ac_known]
+post_fails "pd without the pd column" pd [file join $cases pd_missing_pd]
+post_fails "pd with a garbled row" pd [file join $cases pd_garbled]
+post_fails "pd ending 1.5 us after the wake" pd [file join $cases pd_short]
+post_fails "pd that never falls" pd [file join $cases pd_never_wakes]
 
 # CMFB
 # Four codes with a two-pole loop of 100, 200, 400 and 800 at DC (code 8 crosses highest) and

@@ -16,7 +16,8 @@ XCWIN inn 0 cparasitic c=50f
 
 * COUPLING NETWORK
 * The output DC blocks of the same block sit on held nodes and play no part here
-XCOUPLE inp inn gnp gpp gnn gpn vbn vbp outp_i outn_i outp outn 0 lnta_couple
+XCOUPLE inp inn gnp gpp gnn gpn vbn vbp outp_i outn_i outp outn 0 vdd 0 lnta_couple
+Vdd vdd 0 {vdd}
 Vvbn vbn 0 {vbn}
 Vvbp vbp 0 {vbp}
 Vop outp_i 0 {outp_i}

@@ -8,7 +8,7 @@ Biref vdd iref i=10u*{iref_scale}*(temper+273.15)/300.15
 * rather than at the vbp that the balance run finds later.
 Vvbp vbp 0 {vdd/2}
 
-XBIAS iref vbn vcn vcp vbt vbp vdd 0 bias_mirror
+XBIAS iref vbn vcn vcp vbt vbp 0 0 vdd 0 bias_mirror
 
 .control
 op

@@ -21,7 +21,7 @@ Cop_on outp_i outn_i {c_op_on}
 
 * DC BLOCKS
 * The input side of the same block sits on held nodes and plays no part here
-XCOUPLE inp inn gnp gpp gnn gpn vbn vbp outp_i outn_i outp outn 0 lnta_couple
+XCOUPLE inp inn gnp gpp gnn gpn vbn vbp outp_i outn_i outp outn pre vdd 0 lnta_couple
 Vinp inp 0 0
 Vinn inn 0 0
 Vvbn vbn 0 {vbn}
@@ -30,7 +30,7 @@ Vvbp vbp 0 {vbp}
 * COMMON-MODE SENSE
 * The whole CMFB block with its output node held, so the loop is open and only the sense network
 * loads the outputs. Its enables are high, so the OTA input follows the level shift as in receive.
-XCMFB outp_i outn_i vbp vcp vbt tmode tmode_b vdd vdd vdd vdd vdd 0 cmfb_ota
+XCMFB outp_i outn_i vbp vcp vbt tmode tmode_b vdd vdd vdd vdd 0 pre vdd 0 cmfb_ota
 Vvcp vcp 0 {vcp}
 Vvbt vbt 0 {vbt}
 Vtmode tmode 0 0

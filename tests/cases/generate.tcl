@@ -397,6 +397,73 @@ write_case model_macro_known macro_noise.txt {"noise8 3e-22 1e-22"}
 write_case model_macro_known macro_test.txt {"branches 0 1 2 3" "itest0 2e-05" "itest1 2e-05" "itest2 4e-05" "itest3 8e-05"}
 write_case model_macro_dead_branch macro_test.txt {"branches 0 1 2 3" "itest0 2e-05" "itest1 0" "itest2 4e-05" "itest3 8e-05"}
 
+# POWER-DOWN
+# pd rises at 1 us and falls at 8 us, en falls at 1 us and returns at 8.03125 us, on 1.2 V. The
+# supply is 2 mA before pd rises and 0.5 uA from 1.1 us to the wake. After it, the supply is 10 %
+# high at 9.0 us and 4 % high at 9.5 us, so it settles 1.0 us after the wake. The common mode sits
+# 600 mV high in power-down, first comes within 75 mV at 8.2 us, then swings to -200 mV and is last
+# outside at 8.6 us (0.6 us). The late case adds +250 mV at 9.6 us, so the common mode settles last
+# (1.6 us) and the excursion turns positive.
+proc pd_lines {late} {
+    set lines {" time v(xdut.outp_i) v(xdut.outn_i) v(vdd) vdd#branch v(pd) v(en0) v(en1) v(en2) v(en3) v(xdut.vbn) v(xdut.vbp) v(xdut.vcn) v(xdut.vcp) v(xdut.gnp) v(xdut.gpp) v(xdut.xcmfb.vinp) v(xdut.pre)"}
+    set points {
+        0 -2e-3 0 0 1.2
+        0.5 -2e-3 0 0 1.2
+        0.999 -2e-3 0 0 1.2
+        1.0 -2e-3 0 0.6 0.6
+        1.001 -1e-3 0.3 1.2 0
+        1.1 -5e-7 0.6 1.2 0
+        4 -5e-7 0.6 1.2 0
+        7.999 -5e-7 0.6 1.2 0
+        8.0 -5e-7 0.6 0.6 0
+        8.03125 -8e-4 0.4 0 0.6
+        8.1 -1e-3 0.3 0 1.2
+        8.2 -1.5e-3 -0.05 0 1.2
+        8.4 -1.8e-3 -0.2 0 1.2
+        8.6 -1.9e-3 -0.1 0 1.2
+        8.8 -2e-3 0.02 0 1.2
+        9.0 -2.2e-3 0.05 0 1.2
+        9.5 -2.08e-3 0.06 0 1.2
+        9.6 -2e-3 0.01 0 1.2
+        10 -2e-3 0.01 0 1.2
+        12 -2e-3 0.003 0 1.2
+        16 -2e-3 0.003 0 1.2
+    }
+    foreach {t supply error pd enable} $points {
+        if {$late && $t == 9.6} {
+            set error 0.25
+        }
+        set out [number [expr {0.6 + $error}]]
+        set line " [format %.6e [expr {$t * 1e-6}]] $out $out 1.2 $supply $pd"
+        foreach pin {0 1 2 3} {
+            append line " $enable"
+        }
+        append line " 0.47 0.72 0.8 0.42 0.47 0.72 0.8 0"
+        lappend lines $line
+    }
+    return $lines
+}
+set lines [pd_lines 0]
+write_case pd_known pd.txt $lines
+write_case pd_cm_last pd.txt [pd_lines 1]
+set names [lindex $lines 0]
+set column [lsearch -exact $names v(pd)]
+set stripped {}
+foreach line $lines {
+    lappend stripped " [join [lreplace $line $column $column]]"
+}
+write_case pd_missing_pd pd.txt $stripped
+write_case pd_garbled pd.txt [lreplace $lines 8 8 [string map {e-06 x-06} [lindex $lines 8]]]
+write_case pd_short pd.txt [lrange $lines 0 17]
+set awake {}
+foreach line $lines {
+    if {[string is double -strict [lindex $line 0]] && [lindex $line 0] > 7.9e-6} {
+        set line [lreplace $line 5 5 1.2]
+    }
+    lappend awake " [join $line]"
+}
+write_case pd_never_wakes pd.txt $awake
+
 # Model parameters: unit pairs of 1 and 0.5 mS with the pCS path 60 degrees off, a disabled unit
 # pair of 0.1 mS 60 degrees ahead of gu, dividers of 0.9 on the nCS lines and 0.8 on the pCS lines,
 # Hout(n) = 0.8 - 0.01 (8 - n), 10 pA from the core, 5 pA from the load, 0.1 nV at the gates and

@@ -353,3 +353,42 @@ operating point is now within 0.06 mV of the level shift at all four corners (sc
 the steps rows hold at every corner (0.68 us and -198 mV at slow_cold). The leak path first ended
 at vinp, where its own capacitance took the fast_cold margin to 59.8 degrees against 62.8 degrees
 on the capacitor side of XRZ (cmfb), where it now ends.
+
+## Wake-up slewed by the vbp replica
+
+The first power-down circuit closed switches across the gate-bias resistors through power-down and
+for a timed interval after it, so the gates followed vbn and vbp directly. The pCS gates and their
+coupling capacitors then put about 36 pF on vbp, which sat at vdd in power-down. Only the replica
+sink (one finger's share) and the OTA pulled it down, and the OTA, tracking the level shift, wound
+the lag capacitor up while the output common mode sat near ground. On the pd bench (extracted core,
+other blocks schematic) the wake took 2.78 us at typ, 4.47 us at slow_hot and 8.00 us at slow_cold,
+where vbp needed about 2 us to reach its bias and the common mode then overshot by 341 mV. Holding
+the trim through the precharge kept the lag capacitor out of it (7.24 us at slow_cold), and eight
+more replica diodes and sinks at the same density, switched in with the precharge, now pull vbp
+down in about 0.4 us at typ.
+
+## vbn overshoot at wake-up
+
+With vcn pulled to vss in power-down, vcm followed it through XRCM, so the cascode of the vbn
+diode was still off when the mirror came back. vbnd rose until vcm arrived, and vbn reached
+0.79 V against its 0.474 V at typ (pd bench, typ, extracted core). It drove the nCS gates through
+the precharge switches, and the vcp leg pulled vcp down to 0.18 V. vcm is now cut from XRCM and
+held at vdd in power-down, so the cascodes conduct at once, and vbn rises without overshoot.
+
+## Precharge ending on a slow edge
+
+pre first came from one inverter on the timer's slowly rising RC node, and fell over about 150 ns.
+The precharge replicas let go before the sinks, so vbp and the still-connected gates dipped, and the
+common mode rose to +480 mV as the switches opened. The wake took 3.49 us at typ (pd bench,
+extracted core). Three inverters in a row now give pre a sharp edge, and the wake fell to 1.20 us
+at typ. The same bench then stopped at fast_cold with a time step too small at the pre edge under
+a 10 ns step limit, and it now runs with a 5 ns limit.
+
+## Weak precharge switches at slow_cold
+
+Switches of 2 um around the gate-bias resistors and one nMOS around XRVBN pass 0.51 to 0.55 V with
+1.08 V on their gates at slow_cold, which leaves them barely above threshold (about 66 kohm for the
+nCS gate switch). When pre fell, gnp was still 16 mV short of vbn and closed the rest through
+50 kohm, so the supply was 5.2 % low 2.8 us after pd fell (pd bench, slow_cold, extracted core,
+wake 2.85 us). The switches are now 16 um wide with transmission gates on the pCS side and around
+XRVBN, and the wake at slow_cold is 1.85 us.

@@ -65,7 +65,7 @@ XCVCP vcp vdd cap_cmim w=20u l=20u
 * The mirror's cascode follows vcn through 70 ns of RC, so the vbn diode and the sinks keep the nCS
 * Vds while branch enables reach them filtered.
 XRCM vcn vcs vss rhigh w=0.5u l=37u b=0                    ; 120 kohm, no DC current
-XMCM vcs pd vcm vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMCM vcs pd vcm vdd sg13_lv_pmos w=0.3u l=0.13u ng=1         ; open in power-down, see POWER-DOWN
 XCVCM vcm vss cap_cmim w=20u l=20u
 
 * OTA TAIL BIAS
@@ -78,6 +78,8 @@ XME0 ne vbn vss vss sg13_lv_nmos w=3.2u l=0.13u ng=1
 
 * POWER-DOWN
 * The Iref pin and every leg are pulled to the rail that turns them off, so nothing but leakage flows.
+* vcm is held at vdd instead, cut from XRCM, so the cascodes of the vbn diode and the vcp leg conduct
+* as soon as the mirror returns. Following vcn up, they let vbnd overshoot to about 0.8 V.
 XMDN pdb pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 XMDP pdb pd vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
 XMZI iref pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1

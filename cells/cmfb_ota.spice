@@ -92,11 +92,12 @@ XMRC nr pdb vss vss sg13_lv_nmos w=1u l=0.13u ng=1      ; vref 0.6 mV low
 XMZB vbp pdb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * PRECHARGE TIMER
-* pre is high through power-down and for about 1 us after pd falls. It closes the gate precharge
-* switches in lnta_couple and keeps the trim hold.
+* pre is high through power-down and for 0.9 to 1.8 us after pd falls (1.1 us at typ). It closes the
+* gate precharge switches in lnta_couple, adds the precharge replicas and sinks, and keeps the trim
+* hold. Three inverters give it a sharp fall, so the replicas and sinks let go together.
 XRT pdb td vss rhigh w=0.5u l=84u b=5      ; 1.4 Mohm
 XCT td vss cap_cmim w=26u l=26u            ; 1 pF
-XMTR td pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMTR td pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1     ; empties the timer as pd rises
 XMIN tq td vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 XMIP tq td vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
 XMKN tr tq vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1

@@ -91,27 +91,13 @@ XMZP vcp pdb vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
 XMZT vbt pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * PRECHARGE SINKS
-* Eight more vbp sinks while pre is high, against the eight precharge replicas in cmfb_ota
+* Eight vbp sink fingers more while pre is high, against the precharge replicas in cmfb_ota
 XMWB preb pre vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 XMWC preb pre vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
 XMWP vcm preb vcmw vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMWN vcmw preb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 XMWV vbnd pre vbn vss sg13_lv_nmos w=4u l=0.13u ng=1         ; around XRVBN, so the gates charge from the diode itself
 XMWU vbnd preb vbn vdd sg13_lv_pmos w=8u l=0.13u ng=2
-XMEA1 vbp vcmw nea vss sg13_lv_nmos w=1.6u l=0.13u ng=1
-XMEA0 nea vbn vss vss sg13_lv_nmos w=3.2u l=0.13u ng=1
-XMEB1 vbp vcmw neb vss sg13_lv_nmos w=1.6u l=0.13u ng=1
-XMEB0 neb vbn vss vss sg13_lv_nmos w=3.2u l=0.13u ng=1
-XMEC1 vbp vcmw nec vss sg13_lv_nmos w=1.6u l=0.13u ng=1
-XMEC0 nec vbn vss vss sg13_lv_nmos w=3.2u l=0.13u ng=1
-XMED1 vbp vcmw ned vss sg13_lv_nmos w=1.6u l=0.13u ng=1
-XMED0 ned vbn vss vss sg13_lv_nmos w=3.2u l=0.13u ng=1
-XMEE1 vbp vcmw nee vss sg13_lv_nmos w=1.6u l=0.13u ng=1
-XMEE0 nee vbn vss vss sg13_lv_nmos w=3.2u l=0.13u ng=1
-XMEF1 vbp vcmw nef vss sg13_lv_nmos w=1.6u l=0.13u ng=1
-XMEF0 nef vbn vss vss sg13_lv_nmos w=3.2u l=0.13u ng=1
-XMEG1 vbp vcmw neg vss sg13_lv_nmos w=1.6u l=0.13u ng=1
-XMEG0 neg vbn vss vss sg13_lv_nmos w=3.2u l=0.13u ng=1
-XMEH1 vbp vcmw neh vss sg13_lv_nmos w=1.6u l=0.13u ng=1
-XMEH0 neh vbn vss vss sg13_lv_nmos w=3.2u l=0.13u ng=1
+XMEA1 vbp vcmw nea vss sg13_lv_nmos w=12.8u l=0.13u ng=8
+XMEA0 nea vbn vss vss sg13_lv_nmos w=25.6u l=0.13u ng=8
 .ends bias_mirror

@@ -106,25 +106,12 @@ XMLN pre tr vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMLP pre tr vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * PRECHARGE REPLICAS
-* Eight more replica diodes while pre is high, against eight more sinks in bias_mirror, so vbp
-* pulls the pCS gates and their coupling capacitors down from vdd nine times faster at the same
-* current density and level.
+* Eight replica fingers more while pre is high, against eight sink fingers more in bias_mirror, so
+* vbp pulls the pCS gates and their coupling capacitors down from vdd nine times faster at the same
+* current density and level. One wide pair, because eight separate pairs left the operating point
+* without convergence at slow_cold.
 XMWN vcp pre vcpw vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMWP vcpw pre vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
-XMRA0 xra vbp vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=1
-XMRA1 vbp vcpw xra vdd sg13_lv_pmos w=3.2u l=0.13u ng=1
-XMRB0 xrb vbp vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=1
-XMRB1 vbp vcpw xrb vdd sg13_lv_pmos w=3.2u l=0.13u ng=1
-XMRC0 xrc vbp vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=1
-XMRC1 vbp vcpw xrc vdd sg13_lv_pmos w=3.2u l=0.13u ng=1
-XMRD0 xrd vbp vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=1
-XMRD1 vbp vcpw xrd vdd sg13_lv_pmos w=3.2u l=0.13u ng=1
-XMRE0 xre vbp vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=1
-XMRE1 vbp vcpw xre vdd sg13_lv_pmos w=3.2u l=0.13u ng=1
-XMRF0 xrf vbp vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=1
-XMRF1 vbp vcpw xrf vdd sg13_lv_pmos w=3.2u l=0.13u ng=1
-XMRG0 xrg vbp vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=1
-XMRG1 vbp vcpw xrg vdd sg13_lv_pmos w=3.2u l=0.13u ng=1
-XMRH0 xrh vbp vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=1
-XMRH1 vbp vcpw xrh vdd sg13_lv_pmos w=3.2u l=0.13u ng=1
+XMRA0 xra vbp vdd vdd sg13_lv_pmos w=38.4u l=0.13u ng=8
+XMRA1 vbp vcpw xra vdd sg13_lv_pmos w=25.6u l=0.13u ng=8
 .ends cmfb_ota

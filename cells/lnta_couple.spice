@@ -29,12 +29,11 @@ XCON outn_i outn cap_cmim w=80u l=80u
 XMJN preb pre vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 XMJP preb pre vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
 * Wide, because at slow_cold and 1.08 V the bias levels leave each device little over its threshold.
-* Half these widths left the gates short of their bias when pre fell, and the wake at slow_cold took
-* 5.4 us. Twice them cost 0.2 dB of s11 at fast_cold.
-XMSNP vbn pre gnp vss sg13_lv_nmos w=8u l=0.13u ng=2
-XMSNN vbn pre gnn vss sg13_lv_nmos w=8u l=0.13u ng=2
-XMSPP vbp preb gpp vdd sg13_lv_pmos w=8u l=0.13u ng=2
-XMSQP vbp pre gpp vss sg13_lv_nmos w=4u l=0.13u ng=1
-XMSPN vbp preb gpn vdd sg13_lv_pmos w=8u l=0.13u ng=2
-XMSQN vbp pre gpn vss sg13_lv_nmos w=4u l=0.13u ng=1
+* At half these widths the operating point at code 0 and slow_cold lost convergence in the ac bench.
+XMSNP vbn pre gnp vss sg13_lv_nmos w=16u l=0.13u ng=4
+XMSNN vbn pre gnn vss sg13_lv_nmos w=16u l=0.13u ng=4
+XMSPP vbp preb gpp vdd sg13_lv_pmos w=16u l=0.13u ng=4
+XMSQP vbp pre gpp vss sg13_lv_nmos w=8u l=0.13u ng=2
+XMSPN vbp preb gpn vdd sg13_lv_pmos w=16u l=0.13u ng=4
+XMSQN vbp pre gpn vss sg13_lv_nmos w=8u l=0.13u ng=2
 .ends lnta_couple

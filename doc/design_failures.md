@@ -390,5 +390,25 @@ Switches of 2 um around the gate-bias resistors and one nMOS around XRVBN pass 0
 1.08 V on their gates at slow_cold, which leaves them barely above threshold (about 66 kohm for the
 nCS gate switch). When pre fell, gnp was still 16 mV short of vbn and closed the rest through
 50 kohm, so the supply was 5.2 % low 2.8 us after pd fell (pd bench, slow_cold, extracted core,
-wake 2.85 us). The switches are now 16 um wide with transmission gates on the pCS side and around
-XRVBN, and the wake at slow_cold is 1.85 us.
+wake 2.85 us). With 16 um switches, transmission gates on the pCS side and a transmission gate
+around XRVBN, the wake at slow_cold fell to 1.85 us. The next entry brings the gate switches back
+to 8 um.
+
+## Operating point lost with eight precharge pairs
+
+The precharge replicas and sinks were first eight separate pairs, each like the original. The ac
+bench at slow_cold then found no operating point (gmin and source stepping and the transient
+operating point all failed, extracted core), while an operating-point deck of the same macro
+converged once the eight replica pairs were taken out. They are now one pair of eight fingers on
+each side, and the operating point converges at every code. The wide pairs share one mismatch draw
+each, which only matters while pre is high.
+
+## Gate precharge switches and s11
+
+With 16 um switches on the pCS and nCS gates, s11 at fast_cold rose from -10.41 to -9.87 dB
+(sparam, extracted core), since each input pin sees the switches' junctions through the coupling
+capacitors. Halved, they gave -10.09 dB and a wake of 1.95 us at slow_cold (pd bench), against
+1.85 us, but the ac bench at slow_cold then found no operating point at code 0, as with the eight
+separate precharge pairs. Halved once more they gave -10.24 dB, but the gates were still short of
+their bias when pre fell and the wake at slow_cold took 5.44 us. The switches stay at 16 um, and
+s11 keeps 2.9 dB of margin at fast_cold.

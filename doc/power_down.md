@@ -49,8 +49,8 @@ slow for five time constants inside 5 us. The sequence is:
    the cascodes of the vbn diode and the vcp leg conduct at once.
 2. en rises 31.25 ns later, and gain_switches lifts the branch lines as at any enable.
 3. While pre is high, switches across the four gate-bias resistors and around XRVBN tie the gates
-   to the bias lines, so the vbn diode charges the nCS gates directly. Eight more replica diodes
-   in cmfb_ota and eight more sinks in bias_mirror, each at the density of the original pair, join
+   to the bias lines, so the vbn diode charges the nCS gates directly. A replica pair in
+   cmfb_ota and a sink pair in bias_mirror, each eight fingers of the original pair's size, join
    vbp, which then pulls the pCS gates and their coupling capacitors (about 36 pF) down from vdd
    in about 0.4 us at typ. The trim hold stays closed, so the OTA keeps its code-8 output and the
    common-mode swing of the wake never reaches the lag capacitor.
@@ -63,7 +63,7 @@ power-down gets the full precharge too. pre falls 1.12 us after pd at typ, 1.29 
 1.85 us at slow_cold and 0.88 us at fast_cold (pd bench). The spread follows rhigh, which is high
 and cold at slow_cold.
 
-The precharge level is close but not exact. The held OTA output is shared by nine replicas during
+The precharge level is close but not exact. The held OTA output is shared by nine replica fingers during
 the precharge instead of one, so vbp ends 1.4 mV below its settled value at typ and the common
 mode starts +113 mV off when the loop closes. The loop takes it within 75 mV in about 0.25 us.
 As the outputs leave vdd the nMOS half comes up first, so the common mode crosses VDD/2 and sits

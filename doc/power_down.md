@@ -59,15 +59,15 @@ slow for five time constants inside 5 us. The sequence is:
 
 pre comes from a 1.4 Mohm rhigh resistor and a 1 pF MIM capacitor driven by the inverted pd, with
 three inverters behind it for a sharp edge. An nMOS empties the capacitor as pd rises, so a short
-power-down gets the full precharge too. pre falls 1.12 us after pd at typ, 1.29 us at slow_hot,
-1.85 us at slow_cold and 0.88 us at fast_cold (pd bench). The spread follows rhigh, which is high
-and cold at slow_cold.
+power-down gets the full precharge too. pre falls 1.12 us after pd at typ, 1.29 us at slow_hot, 1.85
+us at slow_cold and 0.88 us at fast_cold (pd bench, revision 8c52dba). The spread follows rhigh,
+which is at its highest at slow_cold (wcs and -40 C).
 
-The precharge level is close but not exact. The held OTA output is shared by nine replica fingers during
-the precharge instead of one, so vbp ends 1.4 mV below its settled value at typ and the common
-mode starts +113 mV off when the loop closes. The loop takes it within 75 mV in about 0.25 us.
-As the outputs leave vdd the nMOS half comes up first, so the common mode crosses VDD/2 and sits
-near ground for about 0.2 us before vbp arrives.
+The precharge level is close but not exact. The held OTA output is shared by nine replica fingers
+during the precharge instead of one, so vbp ends 1.4 mV below its settled value and the common mode
+starts +113 mV off when the loop closes (pd bench, typ, revision 8c52dba). The loop takes it within
+75 mV in about 0.25 us. As the outputs leave vdd the nMOS half comes up first, so the common mode
+crosses VDD/2 and sits near ground for about 0.2 us before vbp arrives.
 
 ## pd bench
 
@@ -84,14 +84,14 @@ have their own source, so their gate leakage stays out of the supply.
 | wake_us | time from pd falling at the pin until the supply stays within 5 % of its mean over the last 0.5 us before pd rose, and the output common mode within 75 mV of VDD/2, whichever is later |
 | cm_peak_mv | farthest common-mode excursion after it first comes within 75 mV of VDD/2 on the wake |
 
-Figures from `signoff sim signoff/seiga.toml pd --corner CORNER --samples 0 -j 1`, with the core
-extracted and every other block schematic:
+Figures from `signoff sim signoff/seiga.toml pd --corner CORNER --samples 0 -j 1` on revision
+8c52dba, with the core extracted and every other block schematic:
 
 | Corner | idd_pd_ua | wake_us | cm_peak_mv | pre falls after pd |
 | --- | --- | --- | --- | --- |
 | typ | 0.126 | 1.36 | -599 | 1.12 us |
 | slow_hot | 0.218 | 1.29 | -539 | 1.29 us |
-| slow_cold | 0.098 | 1.85 | -539 | 1.85 us |
+| slow_cold | 0.097 | 1.85 | -539 | 1.85 us |
 | fast_cold | 0.103 | 1.08 | -659 | 0.88 us |
 
 The rows are pd_supply (at most 1 uA at typ) and wake (at most 5 us at every corner).

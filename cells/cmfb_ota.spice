@@ -87,23 +87,30 @@ XMR1 vbp vcp xr vdd sg13_lv_pmos w=3.2u l=0.13u ng=1
 * the lag capacitor all rise to vdd and the capacitor keeps its balance charge of about 0 V.
 XMDN pdb pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 XMDP pdb pd vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
-XMLC nl pdb vss vss sg13_lv_nmos w=2u l=0.13u ng=1      ; 20 uA, its drop only moves the trim
-XMRC nr pdb vss vss sg13_lv_nmos w=1u l=0.13u ng=1      ; vref 0.6 mV low
+XMLC nl pdb vss vss sg13_lv_nmos w=8u l=0.13u ng=2      ; 20 uA, lifts vsense at code 0 by about 1 mV
+XMRC nr pdb vss vss sg13_lv_nmos w=4u l=0.13u ng=1      ; vref 0.15 mV low
 XMZB vbp pdb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * PRECHARGE TIMER
 * pre is high through power-down and for 0.9 to 1.8 us after pd falls (1.1 us at typ). It closes the
 * gate precharge switches in lnta_couple, adds the precharge replicas and sinks, and keeps the trim
-* hold. Three inverters give it a sharp fall, so the replicas and sinks let go together.
-XRT pdb td vss rhigh w=0.5u l=84u b=5      ; 1.4 Mohm
+* hold. The timer node is filled as pd rises and drains to a local copy of pd, so out of power-down
+* it sits at vss on a driven path. Charged from vdd through the resistor instead, it only settled
+* as gmin stepping ended, and the operating point at code 0 failed to converge at slow_cold.
+XMEN pdl pdb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMEP pdl pdb vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+XRT td pdl vss rhigh w=0.5u l=84u b=5      ; 1.4 Mohm
 XCT td vss cap_cmim w=26u l=26u            ; 1 pF
-XMTR td pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1     ; empties the timer as pd rises
+XMTR td pdb vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1     ; fills the timer as pd rises
+* Four inverters give pre a sharp fall, so the replicas and sinks let go together
 XMIN tq td vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 XMIP tq td vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
 XMKN tr tq vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 XMKP tr tq vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
-XMLN pre tr vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMLP pre tr vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMON ts tr vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMOP ts tr vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMLN pre ts vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMLP pre ts vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * PRECHARGE REPLICAS
 * Eight replica fingers more while pre is high, against eight sink fingers more in bias_mirror, so

@@ -92,7 +92,7 @@ XMRC nr pdb vss vss sg13_lv_nmos w=4u l=0.13u ng=1      ; vref 0.15 mV low
 XMZB vbp pdb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * PRECHARGE TIMER
-* pre is high through power-down and for 0.9 to 1.8 us after pd falls (1.1 us at typ). It closes the
+* pre is high through power-down and for 1.0 to 2.0 us after pd falls (1.3 us at typ). It closes the
 * gate precharge switches in lnta_couple, adds the precharge replicas and sinks, and keeps the trim
 * hold. The timer node is filled as pd rises and drains to a local copy of pd, so out of power-down
 * it sits at vss on a driven path. Charged from vdd through the resistor instead, it only settled

@@ -394,21 +394,27 @@ wake 2.85 us). With 16 um switches, transmission gates on the pCS side and a tra
 around XRVBN, the wake at slow_cold fell to 1.85 us. The next entry brings the gate switches back
 to 8 um.
 
-## Operating point lost with eight precharge pairs
+## Operating point lost at code 0
 
-The precharge replicas and sinks were first eight separate pairs, each like the original. The ac
-bench at slow_cold then found no operating point (gmin and source stepping and the transient
-operating point all failed, extracted core), while an operating-point deck of the same macro
-converged once the eight replica pairs were taken out. They are now one pair of eight fingers on
-each side, and the operating point converges at every code. The wide pairs share one mismatch draw
-each, which only matters while pre is high.
+The ac bench at slow_cold found no operating point once the power-down circuit was in (gmin and
+source stepping and the transient operating point all failed, extracted core). The original
+circuit converged there through dynamic gmin stepping, and ours did or did not as small changes
+were made: eight separate precharge pairs failed and one wide pair passed, halved gate switches
+failed, and wider cuts under XRLN and XRR1 failed again (operating-point decks of the macro at
+codes 0, 8 and 1). The precharge timer node was charged from vdd through 1.4 Mohm, so while gmin
+was larger than about 1 uS it sat low, pre was high, the gates were tied to the bias lines and the
+precharge replicas were on. The circuit then had to jump to the other state in the last gmin
+steps. The timer now drains to a local copy of pd and is filled as pd rises, so out of power-down
+its node sits at vss on a driven path, and the same decks converge at slow_cold and fast_cold
+without a failed step. The precharge pairs stay one wide pair on each side, and they share one
+mismatch draw each, which only matters while pre is high.
 
 ## Gate precharge switches and s11
 
 With 16 um switches on the pCS and nCS gates, s11 at fast_cold rose from -10.41 to -9.87 dB
 (sparam, extracted core), since each input pin sees the switches' junctions through the coupling
 capacitors. Halved, they gave -10.09 dB and a wake of 1.95 us at slow_cold (pd bench), against
-1.85 us, but the ac bench at slow_cold then found no operating point at code 0, as with the eight
-separate precharge pairs. Halved once more they gave -10.24 dB, but the gates were still short of
+1.85 us, but the ac bench at slow_cold then found no operating point at code 0 (see the entry
+above, whose timer repair came later and was not tried with the halved switches). Halved once more they gave -10.24 dB, but the gates were still short of
 their bias when pre fell and the wake at slow_cold took 5.44 us. The switches stay at 16 um, and
 s11 keeps 2.9 dB of margin at fast_cold.

@@ -36,8 +36,8 @@ loses the OTA's trim, as a long code 0 does (Common-mode feedback note, Trim hol
 
 XMCS sits at the nc end of XRCD, where an nMOS has the most gate drive. It drops 1.7 mV at typ and
 2.3 mV at slow_hot, which takes about 0.3 mV off each cascode Vds. The switch at the vss end of
-XRLN only moves the load's Thevenin level by millivolts, which the loop trims, and the one under
-XRR1 lowers vref by 0.6 mV.
+XRLN lifts vsense at code 0 by about 1 mV, which the held OTA input sees, and the one under XRR1
+lowers vref by 0.15 mV.
 
 ## Wake-up
 
@@ -57,15 +57,16 @@ slow for five time constants inside 5 us. The sequence is:
 4. pre falls, the switches open, the extra replicas and sinks let go, and the OTA tracks again.
    The loop trims what is left.
 
-pre comes from a 1.4 Mohm rhigh resistor and a 1 pF MIM capacitor driven by the inverted pd, with
-three inverters behind it for a sharp edge. An nMOS empties the capacitor as pd rises, so a short
-power-down gets the full precharge too. pre falls 1.12 us after pd at typ, 1.29 us at slow_hot, 1.85
-us at slow_cold and 0.88 us at fast_cold (pd bench, revision 8c52dba). The spread follows rhigh,
-which is at its highest at slow_cold (wcs and -40 C).
+pre comes from a 1 pF MIM capacitor that a pMOS fills as pd rises and a 1.4 Mohm rhigh resistor
+drains into a local copy of pd, with four inverters behind it for a sharp edge. Out of power-down
+the timer node sits at vss on a driven path, which the operating point needs (design failure notes).
+A short power-down still gets the full precharge, since the capacitor fills at once. pre falls 1.28
+us after pd at typ, 1.46 us at slow_hot, 1.99 us at slow_cold and 1.01 us at fast_cold (pd bench,
+revision ee3089d). The spread follows rhigh, which is at its highest at slow_cold (wcs and -40 C).
 
 The precharge level is close but not exact. The held OTA output is shared by nine replica fingers
 during the precharge instead of one, so vbp ends 1.4 mV below its settled value and the common mode
-starts +113 mV off when the loop closes (pd bench, typ, revision 8c52dba). The loop takes it within
+starts +111 mV off when the loop closes (pd bench, typ, revision ee3089d). The loop takes it within
 75 mV in about 0.25 us. As the outputs leave vdd the nMOS half comes up first, so the common mode
 crosses VDD/2 and sits near ground for about 0.2 us before vbp arrives.
 
@@ -85,14 +86,16 @@ have their own source, so their gate leakage stays out of the supply.
 | cm_peak_mv | farthest common-mode excursion after it first comes within 75 mV of VDD/2 on the wake |
 
 Figures from `signoff sim signoff/seiga.toml pd --corner CORNER --samples 0 -j 1` on revision
-8c52dba, with the core extracted and every other block schematic:
+ee3089d, with the core extracted and every other block schematic:
 
-| Corner | idd_pd_ua | wake_us | cm_peak_mv | pre falls after pd |
-| --- | --- | --- | --- | --- |
-| typ | 0.126 | 1.36 | -599 | 1.12 us |
-| slow_hot | 0.218 | 1.29 | -539 | 1.29 us |
-| slow_cold | 0.097 | 1.85 | -539 | 1.85 us |
-| fast_cold | 0.103 | 1.08 | -659 | 0.88 us |
+| Corner | idd_pd_ua | wake_us | cm_peak_mv | pre falls after pd | Common mode as pre falls |
+| --- | --- | --- | --- | --- | --- |
+| typ | 0.126 | 1.51 | -599 | 1.28 us | +111 mV |
+| slow_hot | 0.220 | 1.46 | -539 | 1.46 us | +42 mV |
+| slow_cold | 0.097 | 1.99 | -539 | 1.99 us | -4 mV |
+| fast_cold | 0.103 | 1.20 | -659 | 1.01 us | +179 mV |
+
+In power-down the branch lines sit at the rails (vcn3 at 0 V and vcp3 at vdd at every corner).
 
 The rows are pd_supply (at most 1 uA at typ) and wake (at most 5 us at every corner).
 

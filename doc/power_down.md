@@ -97,6 +97,12 @@ ee3089d, with the core extracted and every other block schematic:
 
 In power-down the branch lines sit at the rails (vcn3 at 0 V and vcp3 at vdd at every corner).
 
+Over 30 mismatch samples at typ (`--samples 30`, same revision) the wake spans 1.26 to 2.86 us and
+idd_pd_ua 0.126 to 0.127. The precharge replicas dilute the OTA's trim by nine, so the precharge
+ends off by the trim's share of the mismatch. The worst sample ends it with vbp 4.6 mV above its
+settled value and the common mode 269 mV low, and the loop then needs 1.5 us. No row holds the
+wake under mismatch.
+
 The rows are pd_supply (at most 1 uA at typ) and wake (at most 5 us at every corner).
 
 ## Probed nodes

@@ -35,9 +35,11 @@ and the hold leak returns it there over its 80 us time constant. A power-down mu
 loses the OTA's trim, as a long code 0 does (Common-mode feedback note, Trim hold).
 
 XMCS sits at the nc end of XRCD, where an nMOS has the most gate drive. It drops 1.7 mV at typ and
-2.3 mV at slow_hot, which takes about 0.3 mV off each cascode Vds. The switch at the vss end of
-XRLN lifts vsense at code 0 by about 1 mV, which the held OTA input sees, and the one under XRR1
-lowers vref by 0.15 mV.
+2.3 mV at slow_hot (operating point of the macro at code 8, revision 8c52dba), which takes about
+0.3 mV off each cascode Vds. By hand estimate the switch at the vss end of XRLN lifts vsense at
+code 0 by about 1 mV, which the held OTA input sees, and the one under XRR1 lowers vref by 0.15 mV.
+The ac bench at typ gives a stack margin of 101.03 mV against 101.3 mV before (revision ee3089d,
+extracted core).
 
 ## Wake-up
 

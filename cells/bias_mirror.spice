@@ -7,7 +7,7 @@ XMA1 vbnd vcm na vss sg13_lv_nmos w=1.6u l=0.13u ng=1     ; nCG finger
 XMA0 na vbnd vss vss sg13_lv_nmos w=3.2u l=0.13u ng=1     ; nCS finger
 .ends bias_finger
 
-.subckt bias_mirror iref vbn vcn vcp vbt vbp vdd vss
+.subckt bias_mirror iref vbn vcn vcp vbt vbp pd pre vdd vss
 * IREF INPUT
 XMI iref iref vss vss sg13_lv_nmos w=8u l=8u ng=4          ; 8 um long for a low gm/Id, 0.36 % sigma of the supply current
 XMB vpm iref vss vss sg13_lv_nmos w=8.24u l=8u ng=4        ; 3 % wider than XMI, 10.6 uA, which the legs are sized for
@@ -51,7 +51,8 @@ XCVCN vcn vss cap_cmim w=20u l=20u
 * MARGIN DIVIDER
 * XRCP and XRCN are equal and carry equal currents, so vcp stays about 20 mV from vdd - vcn, which
 * the parked decaps in gain_switches rely on.
-XRCD pc nc vss rppd w=2u l=202.7u b=0                     ; 4.6 times XRCP, so 0.152 of vdd, 26 uA at typ
+XRCD pc ns vss rppd w=2u l=202.7u b=0                     ; 4.6 times XRCP, so 0.152 of vdd, 26 uA at typ
+XMCS ns pdb nc vss sg13_lv_nmos w=16u l=0.13u ng=4         ; divider cut, 1.6 to 2.3 mV, so each Vds 0.3 mV low
 
 * VCP
 XRCP vdd pc vss rppd w=2u l=44.1u b=0
@@ -63,7 +64,8 @@ XCVCP vcp vdd cap_cmim w=20u l=20u
 * VCM
 * The mirror's cascode follows vcn through 70 ns of RC, so the vbn diode and the sinks keep the nCS
 * Vds while branch enables reach them filtered.
-XRCM vcn vcm vss rhigh w=0.5u l=37u b=0                    ; 120 kohm, no DC current
+XRCM vcn vcs vss rhigh w=0.5u l=37u b=0                    ; 120 kohm, no DC current
+XMCM vcs pd vcm vdd sg13_lv_pmos w=0.3u l=0.13u ng=1         ; open in power-down, see POWER-DOWN
 XCVCM vcm vss cap_cmim w=20u l=20u
 
 * OTA TAIL BIAS
@@ -73,4 +75,29 @@ XMF0 vbt vbt vss vss sg13_lv_nmos w=1.6u l=1u ng=1         ; one tail finger at 
 * One unit finger's share, sunk from the replica diode in the CMFB block
 XME1 vbp vcm ne vss sg13_lv_nmos w=1.6u l=0.13u ng=1
 XME0 ne vbn vss vss sg13_lv_nmos w=3.2u l=0.13u ng=1
+
+* POWER-DOWN
+* The Iref pin and every leg are pulled to the rail that turns them off, so nothing but leakage flows.
+* vcm is held at vdd instead, cut from XRCM, so the cascodes of the vbn diode and the vcp leg conduct
+* as soon as the mirror returns. Following vcn up, they let vbnd overshoot to about 0.8 V.
+XMDN pdb pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMDP pdb pd vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMZI iref pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMZM vpm pdb vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMZN vbnd pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMZC vcn pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMZG vcm pdb vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMZP vcp pdb vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMZT vbt pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+
+* PRECHARGE SINKS
+* Eight vbp sink fingers more while pre is high, against the precharge replicas in cmfb_ota
+XMWB preb pre vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMWC preb pre vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMWP vcm preb vcmw vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMWN vcmw preb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMWV vbnd pre vbn vss sg13_lv_nmos w=4u l=0.13u ng=1         ; around XRVBN, so the gates charge from the diode itself
+XMWU vbnd preb vbn vdd sg13_lv_pmos w=8u l=0.13u ng=2
+XMEA1 vbp vcmw nea vss sg13_lv_nmos w=12.8u l=0.13u ng=8
+XMEA0 nea vbn vss vss sg13_lv_nmos w=25.6u l=0.13u ng=8
 .ends bias_mirror

@@ -353,3 +353,68 @@ operating point is now within 0.06 mV of the level shift at all four corners (sc
 the steps rows hold at every corner (0.68 us and -198 mV at slow_cold). The leak path first ended
 at vinp, where its own capacitance took the fast_cold margin to 59.8 degrees against 62.8 degrees
 on the capacitor side of XRZ (cmfb), where it now ends.
+
+## Wake-up slewed by the vbp replica
+
+The first power-down circuit closed switches across the gate-bias resistors through power-down and
+for a timed interval after it, so the gates followed vbn and vbp directly. The pCS gates and their
+coupling capacitors then put about 36 pF on vbp, which sat at vdd in power-down. Only the replica
+sink (one finger's share) and the OTA pulled it down, and the OTA, tracking the level shift, wound
+the lag capacitor up while the output common mode sat near ground. On the pd bench (extracted core,
+other blocks schematic) the wake took 2.78 us at typ, 4.47 us at slow_hot and 8.00 us at slow_cold,
+where vbp needed about 2 us to reach its bias and the common mode then overshot by 341 mV. Holding
+the trim through the precharge kept the lag capacitor out of it (7.24 us at slow_cold), and eight
+more replica diodes and sinks at the same density, switched in with the precharge, now pull vbp
+down in about 0.4 us at typ.
+
+## vbn overshoot at wake-up
+
+With vcn pulled to vss in power-down, vcm followed it through XRCM, so the cascode of the vbn
+diode was still off when the mirror came back. vbnd rose until vcm arrived, and vbn reached
+0.79 V against its 0.474 V at typ (pd bench, typ, extracted core). It drove the nCS gates through
+the precharge switches, and the vcp leg pulled vcp down to 0.18 V. vcm is now cut from XRCM and
+held at vdd in power-down, so the cascodes conduct at once, and vbn rises without overshoot.
+
+## Precharge ending on a slow edge
+
+pre first came from one inverter on the timer's slowly rising RC node, and fell over about 150 ns.
+The precharge replicas let go before the sinks, so vbp and the still-connected gates dipped, and the
+common mode rose to +480 mV as the switches opened. The wake took 3.49 us at typ (pd bench,
+extracted core). Three inverters in a row now give pre a sharp edge, and the wake fell to 1.20 us
+at typ. The same bench then stopped at fast_cold with a time step too small at the pre edge under
+a 10 ns step limit, and it now runs with a 5 ns limit.
+
+## Weak precharge switches at slow_cold
+
+Switches of 2 um around the gate-bias resistors and one nMOS around XRVBN pass 0.51 to 0.55 V with
+1.08 V on their gates at slow_cold, which leaves them barely above threshold (about 66 kohm for the
+nCS gate switch). When pre fell, gnp was still 16 mV short of vbn and closed the rest through
+50 kohm, so the supply was 5.2 % low 2.8 us after pd fell (pd bench, slow_cold, extracted core,
+wake 2.85 us). With 16 um switches, transmission gates on the pCS side and a transmission gate
+around XRVBN, the wake at slow_cold fell to 1.85 us. The next entry brings the gate switches back
+to 8 um.
+
+## Operating point lost at code 0
+
+The ac bench at slow_cold found no operating point once the power-down circuit was in (gmin and
+source stepping and the transient operating point all failed, extracted core). The original
+circuit converged there through dynamic gmin stepping, and ours did or did not as small changes
+were made: eight separate precharge pairs failed and one wide pair passed, halved gate switches
+failed, and wider cuts under XRLN and XRR1 failed again (operating-point decks of the macro at
+codes 0, 8 and 1). The precharge timer node was charged from vdd through 1.4 Mohm, so while gmin
+was larger than about 1 uS it sat low, pre was high, the gates were tied to the bias lines and the
+precharge replicas were on. The circuit then had to jump to the other state in the last gmin
+steps. The timer now drains to a local copy of pd and is filled as pd rises, so out of power-down
+its node sits at vss on a driven path, and the same decks converge at slow_cold and fast_cold
+without a failed step. The precharge pairs stay one wide pair on each side, and they share one
+mismatch draw each, which only matters while pre is high.
+
+## Gate precharge switches and s11
+
+With 16 um switches on the pCS and nCS gates, s11 at fast_cold rose from -10.41 to -9.87 dB
+(sparam, extracted core), since each input pin sees the switches' junctions through the coupling
+capacitors. Halved, they gave -10.09 dB and a wake of 1.95 us at slow_cold (pd bench), against
+1.85 us, but the ac bench at slow_cold then found no operating point at code 0 (see the entry
+above, whose timer repair came later and was not tried with the halved switches). Halved once more they gave -10.24 dB, but the gates were still short of
+their bias when pre fell and the wake at slow_cold took 5.44 us. The switches stay at 16 um, and
+s11 keeps 2.9 dB of margin at fast_cold.

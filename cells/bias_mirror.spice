@@ -79,7 +79,8 @@ XME0 ne vbn vss vss sg13_lv_nmos w=3.2u l=0.13u ng=1
 * POWER-DOWN
 * The Iref pin and every leg are pulled to the rail that turns them off, so nothing but leakage flows.
 * vcm is held at vdd instead, cut from XRCM, so the cascodes of the vbn diode and the vcp leg conduct
-* as soon as the mirror returns. Following vcn up, they let vbnd overshoot to about 0.8 V.
+* as soon as the mirror returns. Left to follow vcn up from vss, they let vbnd overshoot to about
+* 0.8 V at wake-up.
 XMDN pdb pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 XMDP pdb pd vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
 XMZI iref pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1

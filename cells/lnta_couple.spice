@@ -24,8 +24,8 @@ XCON outn_i outn cap_cmim w=80u l=80u
 
 * GATE PRECHARGE
 * vbn and vbp sit at the rails in power-down, and the gates behind 50 kohm would take several
-* microseconds to follow them back. These switches stay closed through power-down and while pre is high after it,
-* so the gates are charged by the bias lines themselves.
+* microseconds to follow them back. These switches stay closed through power-down and while pre is
+* high after it, so the gates are charged by the bias lines themselves.
 XMJN preb pre vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 XMJP preb pre vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
 * Wide, because at slow_cold and 1.08 V the bias levels leave each device little over its threshold.

@@ -391,8 +391,8 @@ Switches of 2 um around the gate-bias resistors and one nMOS around XRVBN pass 0
 nCS gate switch). When pre fell, gnp was still 16 mV short of vbn and closed the rest through
 50 kohm, so the supply was 5.2 % low 2.8 us after pd fell (pd bench, slow_cold, extracted core,
 wake 2.85 us). With 16 um switches, transmission gates on the pCS side and a transmission gate
-around XRVBN, the wake at slow_cold fell to 1.85 us. The next entry brings the gate switches back
-to 8 um.
+around XRVBN, the wake at slow_cold fell to 1.85 us. The last entry below tries the gate switches
+at 8 um and smaller.
 
 ## Operating point lost at code 0
 
@@ -415,6 +415,7 @@ With 16 um switches on the pCS and nCS gates, s11 at fast_cold rose from -10.41 
 (sparam, extracted core), since each input pin sees the switches' junctions through the coupling
 capacitors. Halved, they gave -10.09 dB and a wake of 1.95 us at slow_cold (pd bench), against
 1.85 us, but the ac bench at slow_cold then found no operating point at code 0 (see the entry
-above, whose timer repair came later and was not tried with the halved switches). Halved once more they gave -10.24 dB, but the gates were still short of
-their bias when pre fell and the wake at slow_cold took 5.44 us. The switches stay at 16 um, and
+above, whose timer repair came later and was not tried with the halved switches). Halved once more
+they gave -10.24 dB, but the gates were still short of their bias when pre fell and the wake at
+slow_cold took 5.44 us. The switches stay at 16 um, and
 s11 keeps 2.9 dB of margin at fast_cold.

@@ -151,7 +151,9 @@ at four codes 4.8 to 7.8 s and the macro's test currents 4.5 to 7.0 s. The bias 
 changed after that revision (Crossings note, CMFB note), and the CI run of revision f5cea93 gives a
 gm_err_db of +0.0013 to +0.0031 dB at the four corners on the same bench. With pd added to the
 model, the same bench at typ on revision afa25e0 gives a gm_err_db of +0.0012503 dB (model
-11.854 mS, circuit 11.853 mS), exactly as on revision 1223d0f before it.
+11.854 mS, circuit 11.853 mS), exactly as on revision 1223d0f before it. With the macro's
+power-down circuit in, `make model-params` on revision fb1b872 gives +0.0013 dB at typ (model
+11.842 mS, circuit 11.840 mS) and wrote the parameter file that the logic bench now reads.
 
 | Corner | Model Gm (mS) | Circuit Gm (mS) | gm_err_db | Model noise (nV/sqrt(Hz)) | Circuit noise (nV/sqrt(Hz)) |
 |---|---|---|---|---|---|

@@ -103,7 +103,7 @@ iip3:
 	cat $(IIP3)/run/spec/iip3/typ/post.log
 
 # DATASHEET PLOTS
-# The main curves at typ on the extracted core, drawn from the curves, cmfb and testmode runs
+# The main curves at typ on the extracted core, drawn from the curves, cmfb, testmode and pd runs
 # into doc/datasheet/. The label names the revision that the plots come from.
 PLOTS := $(BUILD)/plots
 PLOT_LABEL = typ, extracted core, $(shell git rev-parse --short HEAD)
@@ -115,6 +115,7 @@ plots: logic extracted
 	$(SIGNOFF) sim $(PLOTS)/seiga_plots.toml curves --corner typ --samples 0 -j 1 --out $(PLOTS)/curves
 	$(SIGNOFF) sim $(CONFIG) cmfb --corner typ --samples 0 -j 1 --out $(PLOTS)/cmfb
 	$(SIGNOFF) sim $(CONFIG) testmode --corner typ --samples 0 -j 1 --out $(PLOTS)/testmode
+	$(SIGNOFF) sim $(CONFIG) pd --corner typ --samples 0 -j 1 --out $(PLOTS)/pd
 	$(TCLSH) benches/plots.tcl $(PLOTS) doc/datasheet "$(PLOT_LABEL)"
 
 # FLOW

@@ -1,4 +1,4 @@
-# Datasheet curves: tables from the curves, cmfb and testmode runs at one corner, drawn by gnuplot
+# Datasheet curves: tables from the curves, cmfb, testmode and pd runs at one corner, drawn by gnuplot
 # Usage: tclsh benches/plots.tcl RUNS OUTPUT_DIR LABEL
 source [file join [file dirname [info script]] measure.tcl]
 
@@ -157,3 +157,26 @@ set ytics nomirror
 set key top left
 plot '[file join $data testmode.dat]' using 1:2 with lines lw 2 title 'atest', \
      '' using 1:3 axes x1y2 with lines dashtype 2 title 'supply'"
+
+# POWER-DOWN AND WAKE-UP
+# Supply current of the macro and its output common mode through one power-down
+set table [measure::table [file join $runs pd spec pd typ pd.txt]]
+set rows {}
+foreach t [measure::column $table time] supply [measure::column $table vdd#branch] \
+        outp [measure::column $table v(xdut.outp_i)] outn [measure::column $table v(xdut.outn_i)] \
+        pd [measure::column $table v(pd)] {
+    lappend rows [list [expr {$t * 1e6}] [expr {-$supply * 1e3}] [expr {($outp + $outn) / 2.0}] $pd]
+}
+write_data [file join $data wake.dat] $rows
+
+draw wake "
+set title 'Power-down from 1 to 8 us at code 8, $label'
+set xlabel 'Time (us)'
+set ylabel 'Supply current (mA)'
+set y2label 'Voltage (V)'
+set y2tics
+set ytics nomirror
+set key center right
+plot '[file join $data wake.dat]' using 1:2 with lines lw 2 title 'supply', \
+     '' using 1:3 axes x1y2 with lines lw 2 title 'output common mode', \
+     '' using 1:4 axes x1y2 with lines dashtype 2 title 'pd'"

@@ -176,7 +176,7 @@ set ylabel 'Supply current (mA)'
 set y2label 'Voltage (V)'
 set y2tics
 set ytics nomirror
-set key center right
+set key bottom right
 plot '[file join $data wake.dat]' using 1:2 with lines lw 2 title 'supply', \
      '' using 1:3 axes x1y2 with lines lw 2 title 'output common mode', \
      '' using 1:4 axes x1y2 with lines dashtype 2 title 'pd'"

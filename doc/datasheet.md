@@ -23,22 +23,31 @@ figure of the macro below is simulated on its extraction, with the other blocks 
 | atest | analog | replica current of the selected branch, drawn from a tester that holds the pin at VDD/2 |
 | en[3:0] | input | branch enables from seiga_ctrl, CMOS levels, all low holds the common-mode trim |
 | sel[3:0] | input | test mux selects from seiga_ctrl, one-hot or zero |
+| pd | input | power-down from seiga_ctrl (macro_pd), high for off, the iref pin then held at vss |
 | vdd, vss | supply | 1.08 V to 1.32 V |
 
 | seiga_ctrl port | Direction | Description |
 |---|---|---|
 | clk | input | system or tester clock, 32 MHz at most |
 | rst_n | input | asynchronous reset, active low, released synchronously |
+| pd | input | asynchronous power-down request, high for off |
 | test_en | input | asynchronous test request, synchronised by two flip-flops |
 | gain[3:0] | input | enabled units a leg, 0 to 8 (9 to 15 give 8) |
 | en[3:0], sel[3:0] | output | to the macro |
 | test_busy, test_done | output | sequence running, sequence finished |
+| macro_pd | output | to the macro's pd pin |
 
 In receive, gain is decoded into b3 for 4 units, b2 for 2 and b1 for 1, with b0 added only at 8.
 In test, each branch in turn gets a slot of 64 clock cycles: en alone in the first cycle, sel with
 it in cycles 1 to 62, and en alone again in the last. test_done is held until test_en falls. A
 test_en that falls inside a slot keeps that branch enabled for one more cycle with sel off, then
 returns to receive.
+
+pd clears en, sel, test_busy and test_done at once and raises macro_pd, which gives up a running
+sequence. After pd falls, macro_pd falls on the second rising clock edge and en returns to the gain
+code on the third, so the macro's bias starts one cycle before its branches. A sequence given up by
+pd starts again only on a new rising edge of test_en. A reset alone keeps the macro powered with
+every branch off.
 
 ## Operating conditions
 
@@ -133,6 +142,11 @@ clone with an empty HOME, where every row was met and the run ended in SIGNOFF P
 
 ## Gain changes
 
+Every code from 1 to 8 sets n enabled units a leg, and Gm follows n/8 of code 8 within 1.2 dB at
+every corner and over the mismatch samples (rows gain_table and gain_table_mc), with code 1 the
+farthest. Each step up is at least 0.5 dB (row gain_step), so the table is monotonic. The least
+step is 7 to 8, whose ideal is 1.16 dB.
+
 A gain change moves only the cascode gates of the branches that change, and the common-mode loop
 trims vbp for the new load. The output common mode comes back within 75 mV of VDD/2 within 0.67 us
 of a change at every corner (steps, slow_cold) and never leaves it by more than 189 mV. While every
@@ -141,7 +155,20 @@ capacitor for about 80 us. A return from code 0 to code 8 after operation settle
 stays within 192 mV over 30 mismatch samples at typ (release). Reset release after power-up has no
 trim to hold, and it is listed under Limits of the data.
 
-## Curves
+## Power-down
+
+With pd high every bias leg, the common-mode loop and its dividers are off, vbn and vbp sit at the
+rails that turn the common sources off, the branch lines are parked and the iref pin is held at
+vss. The chip's reference is expected to power down with the macro. What is left is leakage (row
+pd_supply, at typ, printed at every corner).
+
+After pd falls, switches across the gate-bias resistors tie the input gates to their bias lines for
+about 1 to 2 us, timed by an RC inside the macro, while eight extra replica fingers speed up vbp.
+The supply is then within 5 % of its code-8 value and the output common mode within 75 mV of VDD/2
+(row wake, at most 5 us at every corner). On the way, the outputs leave vdd and pass close to vss
+for about 0.2 us before the loop brings them to VDD/2 (wake-up curve below). Over 30 mismatch
+samples at typ the wake takes 1.26 to 2.86 us (pd bench, revision ee3089d, outside CI).
+
 
 Every curve is at typ, maximum code unless stated, on the extracted core, from `make plots` at the
 revision in its title.
@@ -155,6 +182,8 @@ revision in its title.
 ![CMFB loop gain](datasheet/cmfb_loop.png)
 
 ![atest and supply current through the test sequence](datasheet/atest.png)
+
+![Supply and output common mode through a power-down](datasheet/wake.png)
 
 ![The drawn lnta_core](lnta_core_layout.png)
 
@@ -178,7 +207,8 @@ Both are in the curve above.
 | after test_done | none | 0 | 0 | 275.8 uA |
 
 The figures are from the testmode run of `make plots` at revision a7e2f89 (whole circuit with its
-logic, extracted core, typ), averaged over cycles 32 to 62 of each slot.
+logic, extracted core, typ), averaged over cycles 32 to 62 of each slot. The same run at revision
+41cc071, with the power-down circuit in, gives the same supply currents within 0.1 uA.
 
 - The atest current of branch k comes from an nMOS replica stack biased from vbn whose cascode gate
   taps the branch line vcn_k at the far end of its run through the core. It therefore screens the
@@ -230,5 +260,8 @@ products, and at -40 dBm a tone the products stood 70.4 and 71.2 dB below the to
   mismatch the output common mode then leaves VDD/2 by more than 300 mV in 13 of 30 samples, by up
   to 424 mV, and is back within 75 mV after at most 1.32 us (steps, 30 samples at typ, revision
   a7e2f89, outside CI). No row holds it, and the common-mode loop note lists it as open.
+- A power-down much longer than the 80 us hold time constant of the common-mode trim wakes with an
+  untrimmed loop, as reset release does. The pd bench holds pd for 7 us, and no longer power-down
+  is simulated.
 - The routed seiga_ctrl has no layout-against-netlist comparison, and its timing uses one
   extraction for both corners (Logic flow note).

@@ -302,32 +302,29 @@ proc measure::farthest {values} {
     return $worst
 }
 
-# The dict entry whose value is farthest from zero, as {key value}, the first of equal ones
-proc measure::farthest_entry {entries} {
+# The dict entry that beats every other under a comparison lambda {a b}, as {key value}, the first
+# of equal ones
+proc measure::best_entry {entries beats} {
     if {[dict size $entries] == 0} {
         error "no values"
     }
-    set worst {}
+    set best {}
     dict for {key value} $entries {
-        if {$worst eq {} || abs($value) > abs([lindex $worst 1])} {
-            set worst [list $key $value]
+        if {$best eq {} || [apply $beats $value [lindex $best 1]]} {
+            set best [list $key $value]
         }
     }
-    return $worst
+    return $best
 }
 
-# The dict entry with the smallest value, as {key value}, the first of equal ones
+# The dict entry whose value is farthest from zero
+proc measure::farthest_entry {entries} {
+    return [measure::best_entry $entries {{a b} {expr {abs($a) > abs($b)}}}]
+}
+
+# The dict entry with the smallest value
 proc measure::smallest_entry {entries} {
-    if {[dict size $entries] == 0} {
-        error "no values"
-    }
-    set least {}
-    dict for {key value} $entries {
-        if {$least eq {} || $value < [lindex $least 1]} {
-            set least [list $key $value]
-        }
-    }
-    return $least
+    return [measure::best_entry $entries {{a b} {expr {$a < $b}}}]
 }
 
 # LOOP GAIN

@@ -181,6 +181,7 @@ proc measure::gain_table {records} {
     return $table
 }
 
+# Gm of one code of a gain table, which must be there and positive
 proc measure::code_gm {table code} {
     if {![dict exists $table $code]} {
         error "gain table has no code $code"

@@ -469,10 +469,18 @@ extracted and the other blocks on their schematics.
      - A power-down that left the common-mode load (30 uA) and the bench's
        Iref on would draw 30 to 40 uA.
      - medium
-     - The load is cut with the dividers at one rail, the benches' Iref
-       follows pd and the iref pin is held at vss in power-down.
-     - the power-down rows that come with power-down (second phase,
-       Power-down and the whole gain table). Not covered yet.
+     - The load and the reference string of cmfb_ota are cut at vss, so
+       both ends of the lag capacitor rise to vdd together, the vcn and
+       vcp divider is cut by a series switch, every mirror leg and the
+       vbp replica are pulled off, the benches' Iref follows pd and the
+       iref pin is held at vss in power-down. At wake-up a timed
+       precharge ties the input gates to their bias lines (Power-down
+       note).
+     - the project rows pd_supply (pd bench at typ, printed at every
+       corner) and wake (every corner). CI run of revision c130943:
+       0.126 uA at typ (0.220 uA at slow_hot), wake at most 1.99 us
+       (slow_cold). `make crossings` on revision fb1b872: at most
+       0.18 uA and 2.32 us (Crossings note).
    * - H5
      - power_mc on 30 receive runs would add about 4,590 CPU-seconds to CI.
      - medium
@@ -525,8 +533,11 @@ does yet.
        gain_switches (second phase, Every block drawn).
    * - A monotonic gain table with a 3-sigma low unit (1.03 dB against
        0.5 dB)
-     - not covered yet. It comes with the whole gain table (second phase,
-       Power-down and the whole gain table).
+     - the project rows gain_table, gain_table_mc and gain_step (ac, every
+       code from 1 to 8). CI run of revision c130943: the least step is
+       1.11 dB (7 to 8, slow_hot) and the worst error 0.78 dB on the 30
+       samples at typ. Outside CI, 30 samples at slow_cold on revision
+       d80900d give a least step of 1.03 dB and a worst error of 0.99 dB.
    * - gm_mc at about 3 % current sigma, worst of 30 near 9.1 mS
      - the project row gm_mc. At slow_cold the least of 30 samples is
        9.56 mS on the project seeds and 9.39 mS on seed 2, and the code-8
@@ -534,8 +545,12 @@ does yet.
        extracted core).
    * - Leakage of nA in power-down, and a wake-up precharge of 1 to 2 us
        inside 5 us
-     - not covered yet. They come with power-down (second phase,
-       Power-down and the whole gain table).
+     - the rows pd_supply and wake (see H4). The precharge lasts 1.01 to
+       1.99 us over the four corners (pd bench, revision ee3089d), and
+       30 samples at typ wake within 1.26 to 2.86 us (same revision,
+       outside CI).
    * - CI time with the extracted core
      - the CI run time printed by `.ci/run`, 433 s on 8 cores for revision
-       a63fd4e (the signed-off netlist has 68 devices, not one a finger)
+       a63fd4e (the signed-off netlist has 68 devices, not one a finger),
+       and 1045 s for revision c130943 with the power-down bench and every
+       gain code in the ac bench

@@ -18,61 +18,66 @@ current to an analog pin so a tester finds a dead branch at wafer sort.
             |                                  +--[cmfb_ota]-- trims vbp, held at code 0
  sel[3:0] >[test_mux]--- replica of branch k --> atest
             |                                        outp/outn --> mixer switches
- clk, rst_n, test_en, gain[3:0] -->[seiga_ctrl]--> en[3:0], sel[3:0]
+ clk, rst_n, pd, test_en, gain[3:0] -->[seiga_ctrl]--> en[3:0], sel[3:0], macro_pd -> pd
+ pd: bias_mirror and cmfb_ota off, lnta_couple precharges the input gates at wake-up
 ```
 
 ## Results
 
-All figures are from one run of `.ci/run` on a fresh clone of revision f5cea93 with an empty HOME,
-which ended in SIGNOFF PASS for both configurations in 624 s on 8 cores. A second run on revision
-34666b4, which changed only measurement readers, the pending list and documents, printed the same
-figures in 756 s. The core is simulated from its extraction (the merged-finger netlist described
-below) and every other block from its schematic. The worst corner is named, and mismatch rows give
-the worst of 30 fixed-seed samples at typ, or at slow_cold for gm_mc. The datasheet
-(doc/datasheet.md) gives every row at each corner from the same run, with the main curves.
+All figures are from one run of `.ci/run` on a fresh clone of revision c130943 with an empty HOME,
+which ended in SIGNOFF PASS for both configurations in 1045 s on 8 cores. The core is simulated
+from its extraction (the merged-finger netlist described below) and every other block from its
+schematic. The worst corner is named, and mismatch rows give the worst of 30 fixed-seed samples at
+typ, or at slow_cold for gm_mc. The datasheet (doc/datasheet.md) gives every row at each corner
+from the same run, with the main curves.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| nf | at most 6 dB | 4.12 dB | slow_hot | extracted core, noise |
-| nf_typ_stretch | at most 4.5 dB | 3.44 dB | typ | extracted core, noise |
-| gm | at least 9 mS | 10.02 mS | slow_cold | extracted core, ac |
-| s11 | at most -7 dB | -10.41 dB | fast_cold | extracted core, sparam |
+| nf | at most 6 dB | 4.13 dB | slow_hot | extracted core, noise |
+| nf_typ_stretch | at most 4.5 dB | 3.45 dB | typ | extracted core, noise |
+| gm | at least 9 mS | 10.01 mS | slow_cold | extracted core, ac |
+| s11 | at most -7 dB | -9.87 dB | fast_cold | extracted core, sparam |
 | gm1_step, gm2_step, gm4_step | within 1.2 dB | 0.42, 0.33, 0.21 dB | slow_hot | extracted core, ac |
-| gm1_step_mc, gm2_step_mc, gm4_step_mc | within 1.2 dB | 0.79, 0.44, 0.37 dB | typ, 30 samples | extracted core, ac |
-| cmfb_pm | at least 50 deg | 62.7 deg | fast_cold | extracted core, cmfb |
+| gm1_step_mc, gm2_step_mc, gm4_step_mc | within 1.2 dB | 0.78, 0.52, 0.28 dB | typ, 30 samples | extracted core, ac |
+| cmfb_pm | at least 50 deg | 62.6 deg | fast_cold | extracted core, cmfb |
 | vocm | within 75 mV | -4.4 mV | slow_cold | extracted core, cmfb |
 | startup | within 75 mV | -4.4 mV | slow_cold | extracted core, startup with logic |
 | test_b0 to test_b3 | within 10 % | 0.67 % (b1) | slow_cold | extracted core, testmode with logic |
-| test_b0_mc to test_b3_mc | within 10 % | -2.09 % (b0) | typ, 30 samples | extracted core, testdc |
-| rx_typ | at least 9 mS | 11.85 mS | typ | extracted core, rx with logic |
-| rx_corners | at least 9 mS | 10.01 mS | slow_cold | extracted core, rx with logic |
+| test_b0_mc to test_b3_mc | within 10 % | -2.09 % (b1) | typ, 30 samples | extracted core, testdc |
+| rx_typ | at least 9 mS | 11.84 mS | typ | extracted core, rx with logic |
+| rx_corners | at least 9 mS | 10.00 mS | slow_cold | extracted core, rx with logic |
 | power | at most 2.6 mW | 2.48 mW | typ | extracted core, rx with logic |
 | model_gm | within 0.5 dB | +0.0031 dB | slow_cold | model against the macro, extracted core |
-| logic_bench | 0 failures | 0 of 2844 checks | one run | RTL and model, Icarus |
-| logic_reset | 0 unknown outputs | 0 of 5090 bits | one run | RTL, Icarus |
+| logic_bench | 0 failures | 0 of 8288 checks | one run | RTL and model, Icarus |
+| logic_reset | 0 unknown outputs | 0 of 11198 bits | one run | RTL, Icarus |
 | flow_violations | 0 | 0 | one run | routed seiga_ctrl |
-| flow_setup_slow, flow_hold_slow | at least 0 ns | 16.80, 0.393 ns | slow Liberty, 5 % derate | routed seiga_ctrl |
-| flow_setup_fast, flow_hold_fast | at least 0 ns | 17.83, 0.134 ns | fast Liberty, 5 % derate | routed seiga_ctrl |
+| flow_setup_slow, flow_hold_slow | at least 0 ns | 16.89, 0.329 ns | slow Liberty, 5 % derate | routed seiga_ctrl |
+| flow_setup_fast, flow_hold_fast | at least 0 ns | 17.86, 0.109 ns | fast Liberty, 5 % derate | routed seiga_ctrl |
 | iip3_stretch | at least -15 dBm | -4.25 dBm | typ | schematic, `make iip3` on 5b9611b, before the bias of this revision, not in CI |
 | test_supply (project row) | within 10 % | -0.84 % | fast_cold | extracted core, testmode with logic |
-| stack (project row) | at least 50 mV | 67.4 mV | slow_hot | schematic reference units at the extracted core's bias, ac |
-| stack_fast_hot (project row) | at least 50 mV | 62.6 mV | ff, 105 C, 1.08 V | schematic reference units at the extracted core's bias, ac |
-| vocm_mc (project row) | within 75 mV | -53.9 mV | typ, 30 samples | extracted core, cmfb |
-| gm_mc (project row) | at least 9 mS | 9.56 mS | slow_cold, 30 samples | extracted core, ac |
-| power_mc (stretch) | at most 2.6 mW | 2.603 mW, missed in 1 of 30 | typ, 30 samples | extracted core, ac operating point at code 8 |
-| steps_settle (project row) | at most 2 us | 0.67 us | slow_cold | extracted core, steps with logic |
-| steps_cm (project row) | within 300 mV | -189 mV | slow_cold | extracted core, steps with logic |
-| steps_supply (project row) | at most 1.25 | 1.15 | fast_cold | extracted core, steps with logic |
+| stack (project row) | at least 50 mV | 67.2 mV | slow_hot | schematic reference units at the extracted core's bias, ac |
+| stack_fast_hot (project row) | at least 50 mV | 62.3 mV | ff, 105 C, 1.08 V | schematic reference units at the extracted core's bias, ac |
+| vocm_mc (project row) | within 75 mV | +58.8 mV | typ, 30 samples | extracted core, cmfb |
+| gm_mc (project row) | at least 9 mS | 9.36 mS | slow_cold, 30 samples | extracted core, ac |
+| power_mc (stretch) | at most 2.6 mW | 2.629 mW, missed in 2 of 30 | typ, 30 samples | extracted core, ac operating point at code 8 |
+| gain_table (project row) | within 1.2 dB | 0.42 dB (code 1) | slow_hot | extracted core, ac, codes 1 to 8 |
+| gain_table_mc (project row) | within 1.2 dB | 0.78 dB | typ, 30 samples | extracted core, ac, codes 1 to 8 |
+| gain_step (project row) | at least 0.5 dB | 1.11 dB (7 to 8) | slow_hot | extracted core, ac, codes 1 to 8 |
+| steps_settle (project row) | at most 2 us | 0.71 us | slow_cold | extracted core, steps with logic |
+| steps_cm (project row) | within 300 mV | -207 mV | slow_cold | extracted core, steps with logic |
+| steps_supply (project row) | at most 1.25 | 1.14 | fast_cold | extracted core, steps with logic |
 | release_settle (project row) | at most 2 us | 0.021 us | slow_cold | extracted core, release |
-| release_cm (project row) | within 300 mV | -124 mV | fast_cold | extracted core, release |
-| release_settle_mc (project row) | at most 2 us | 0.95 us | typ, 30 samples | extracted core, release |
-| release_cm_mc (project row) | within 300 mV | +192 mV | typ, 30 samples | extracted core, release |
+| release_cm (project row) | within 300 mV | -123 mV | fast_cold | extracted core, release |
+| release_settle_mc (project row) | at most 2 us | 0.52 us | typ, 30 samples | extracted core, release |
+| release_cm_mc (project row) | within 300 mV | +173 mV | typ, 30 samples | extracted core, release |
+| pd_supply (project row) | at most 1 uA | 0.126 uA | typ (0.220 uA at slow_hot) | extracted core, pd |
+| wake (project row) | at most 5 us | 1.99 us | slow_cold | extracted core, pd |
 
 signoff/pending lists only the blocks still to be drawn (lnta_couple, gain_switches, test_mux,
 bias_mirror, cmfb_ota and the whole macro), whose locked rows on their extractions come with their
 layouts. Every row that runs today is met. The stretch row power_mc is missed and printed, since a
-stretch row gates nothing. Its 30 samples spread with a sigma of 2.2 %, so the worst lands about
-120 uW above the 2.48 mW of the typical die, and the design failure notes give the analysis. The flow's
+stretch row gates nothing. Its 30 samples spread with a sigma of 3.1 %, so the worst lands about
+150 uW above the 2.48 mW of the typical die, and the design failure notes give the analysis. The flow's
 violations leave out the kit's chip-level density rules (15 markers on the bare block), which the
 chip's fill must meet (Logic flow note).
 
@@ -96,6 +101,18 @@ typ. Reset release after power-up, or from the operating point, has no trim to h
 mismatch it still swings the common mode beyond 300 mV in 13 of 30 samples, by up to 424 mV and for
 at most 1.32 us, while every later change stays within 279 mV (steps, 30 samples at typ, revision
 a7e2f89, outside CI). The CMFB note lists it as open.
+
+The ac bench takes every gain code from 1 to 8. Each code's Gm stays within 1.2 dB of n/8 of code
+8 at every corner and on 30 samples at typ, and each step up is at least 0.5 dB, so the gain table
+is monotonic (the least step is 7 to 8, whose ideal is 1.16 dB).
+
+With pd high (from seiga_ctrl's macro_pd) every bias leg, the common-mode loop and its dividers are
+off and the iref pin is held at vss, so the macro draws leakage alone. After pd falls, a timer in
+cmfb_ota keeps the input gates tied to their bias lines for 1 to 2 us and adds replica current to
+vbp, so the supply and the output common mode are back at code 8 within 2 us at every corner. The pd
+bench drives pd and the en pins through kit buffer cells, with Iref following pd, and its rows hold
+the power-down current at typ and the wake-up at every corner (Power-down note). A reset alone
+keeps the macro powered with every branch off.
 
 The planted faults are caught. The branch 2 and 3 selector outputs swapped in gain_switches fail
 gm2_step, the leg-P coupling capacitors entered ten times small in lnta_couple fail gm and move the
@@ -135,7 +152,7 @@ in ngspice through d_cosim and Icarus (benches/ctrl.inc).
 | atest | analog | replica current of the selected branch, into a tester holding VDD/2 |
 | en[3:0] | input | branch enables from seiga_ctrl |
 | sel[3:0] | input | test mux selects from seiga_ctrl, one-hot or zero |
-| pd | input | power-down from seiga_ctrl, high for off (no supply current, iref held at vss) |
+| pd | input | power-down from seiga_ctrl's macro_pd, high for off (leakage only, iref held at vss) |
 | vdd, vss | supply | 1.08 V to 1.32 V |
 
 ## Tools
@@ -190,7 +207,8 @@ its picture, doc/lnta_core_layout.png.
 violations and its slack at the slow and fast corners, and `make test` runs it as the bench flow.
 
 The datasheet is doc/datasheet.md. The design notes are in doc/: the drawn core (layout.md), the
-CMFB loop (cmfb.md), the crossings (crossings.md), the real-number model (model.md), the logic
+CMFB loop (cmfb.md), power-down and wake-up (power_down.md), the crossings (crossings.md), the
+real-number model (model.md), the logic
 bench (logic.md), the logic flow (flow.md), the design failures met on the way with their causes
 and fixes (design_failures.md), and the design reviews with each failing case and the run that
 covers it (design_review.rst).

@@ -77,52 +77,57 @@ runs are the 30 mismatch samples at typ, or a row's own condition (stack_fast_ho
 `signoff run signoff/seiga.toml` in the CI run of the revision named in its first line, on a fresh
 clone with an empty HOME, where every row was met and the run ended in SIGNOFF PASS.
 
-<!-- rows: written by benches/datasheet.tcl from the sign-off run of revision f5cea93 -->
+<!-- rows: written by benches/datasheet.tcl from the sign-off run of revision c130943 -->
 | Row | Limit | typ | slow_hot | slow_cold | fast_cold | Other runs | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| nf | at most 6 dB | 3.439 dB | 4.124 dB | 3.142 dB | 2.876 dB | - | macro, extracted core | pass |
-| gm | at least 9 mS | 11.85 mS | 11.04 mS | 10.02 mS | 12.02 mS | - | macro, extracted core | pass |
-| s11 | at most -7 dB | -11.07 dB | -11.96 dB | -11.9 dB | -10.41 dB | - | macro, extracted core | pass |
-| gm1_step | at least -1.2, at most 1.2 dB | 0.2796 dB | 0.4205 dB | 0.3971 dB | 0.2472 dB | - | macro, extracted core | pass |
-| gm2_step | at least -1.2, at most 1.2 dB | 0.2067 dB | 0.3296 dB | 0.3026 dB | 0.1765 dB | - | macro, extracted core | pass |
-| gm4_step | at least -1.2, at most 1.2 dB | 0.1271 dB | 0.2096 dB | 0.1895 dB | 0.1061 dB | - | macro, extracted core | pass |
-| gm1_step_mc | at least -1.2, at most 1.2 dB | - | - | - | - | -0.009418 dB to 0.7877 dB (30 runs) | macro, extracted core | pass |
-| gm2_step_mc | at least -1.2, at most 1.2 dB | - | - | - | - | -0.1176 dB to 0.4423 dB (30 runs) | macro, extracted core | pass |
-| gm4_step_mc | at least -1.2, at most 1.2 dB | - | - | - | - | -0.07378 dB to 0.3665 dB (30 runs) | macro, extracted core | pass |
-| cmfb_pm | at least 50 deg | 70.29 deg | 75.24 deg | 73.01 deg | 62.74 deg | - | macro, extracted core | pass |
-| vocm | at least -75, at most 75 mV | 3.77 mV | 2.541 mV | -4.365 mV | 3.253 mV | - | macro, extracted core | pass |
-| startup | at least -75, at most 75 mV | 3.77 mV | 2.529 mV | -4.392 mV | 3.253 mV | - | macro, extracted core | pass |
-| test_b0 | at least -10, at most 10 % | 0.1361 % | 0.3484 % | 0.6652 % | 0.06076 % | - | macro, extracted core | pass |
-| test_b1 | at least -10, at most 10 % | 0.1381 % | 0.352 % | 0.6717 % | 0.06077 % | - | macro, extracted core | pass |
-| test_b2 | at least -10, at most 10 % | 0.05629 % | 0.1377 % | 0.2623 % | 0.02607 % | - | macro, extracted core | pass |
-| test_b3 | at least -10, at most 10 % | -0.09671 % | -0.2439 % | -0.4654 % | -0.04342 % | - | macro, extracted core | pass |
-| test_b0_mc | at least -10, at most 10 % | - | - | - | - | -2.087 % to 1.899 % (30 runs) | macro, extracted core | pass |
-| test_b1_mc | at least -10, at most 10 % | - | - | - | - | -1.044 % to 1.863 % (30 runs) | macro, extracted core | pass |
-| test_b2_mc | at least -10, at most 10 % | - | - | - | - | -0.8221 % to 0.9358 % (30 runs) | macro, extracted core | pass |
-| test_b3_mc | at least -10, at most 10 % | - | - | - | - | -0.7274 % to 0.4365 % (30 runs) | macro, extracted core | pass |
-| rx_typ | at least 9 mS | 11.85 mS | - | - | - | - | macro, extracted core | pass |
-| rx_corners | at least 9 mS | 11.85 mS | 11.03 mS | 10.01 mS | 12.02 mS | - | macro, extracted core | pass |
+| nf | at most 6 dB | 3.446 dB | 4.128 dB | 3.153 dB | 2.888 dB | - | macro, extracted core | pass |
+| gm | at least 9 mS | 11.84 mS | 11.03 mS | 10.01 mS | 12.01 mS | - | macro, extracted core | pass |
+| s11 | at most -7 dB | -10.48 dB | -11.32 dB | -11.21 dB | -9.869 dB | - | macro, extracted core | pass |
+| gm1_step | at least -1.2, at most 1.2 dB | 0.2789 dB | 0.4197 dB | 0.3962 dB | 0.2463 dB | - | macro, extracted core | pass |
+| gm2_step | at least -1.2, at most 1.2 dB | 0.2064 dB | 0.3291 dB | 0.3021 dB | 0.1761 dB | - | macro, extracted core | pass |
+| gm4_step | at least -1.2, at most 1.2 dB | 0.127 dB | 0.2093 dB | 0.1893 dB | 0.1059 dB | - | macro, extracted core | pass |
+| gm1_step_mc | at least -1.2, at most 1.2 dB | - | - | - | - | -0.2973 dB to 0.7783 dB (30 runs) | macro, extracted core | pass |
+| gm2_step_mc | at least -1.2, at most 1.2 dB | - | - | - | - | -0.09317 dB to 0.5172 dB (30 runs) | macro, extracted core | pass |
+| gm4_step_mc | at least -1.2, at most 1.2 dB | - | - | - | - | -0.03602 dB to 0.2843 dB (30 runs) | macro, extracted core | pass |
+| cmfb_pm | at least 50 deg | 70.21 deg | 75.18 deg | 72.94 deg | 62.63 deg | - | macro, extracted core | pass |
+| vocm | at least -75, at most 75 mV | 3.784 mV | 2.541 mV | -4.376 mV | 3.271 mV | - | macro, extracted core | pass |
+| startup | at least -75, at most 75 mV | 3.784 mV | 2.498 mV | -4.417 mV | 3.271 mV | - | macro, extracted core | pass |
+| test_b0 | at least -10, at most 10 % | 0.1368 % | 0.3498 % | 0.6683 % | 0.06127 % | - | macro, extracted core | pass |
+| test_b1 | at least -10, at most 10 % | 0.1386 % | 0.3533 % | 0.6748 % | 0.06103 % | - | macro, extracted core | pass |
+| test_b2 | at least -10, at most 10 % | 0.05643 % | 0.138 % | 0.2631 % | 0.0261 % | - | macro, extracted core | pass |
+| test_b3 | at least -10, at most 10 % | -0.09707 % | -0.2448 % | -0.4673 % | -0.04362 % | - | macro, extracted core | pass |
+| test_b0_mc | at least -10, at most 10 % | - | - | - | - | -1.896 % to 1.709 % (30 runs) | macro, extracted core | pass |
+| test_b1_mc | at least -10, at most 10 % | - | - | - | - | -2.089 % to 1.893 % (30 runs) | macro, extracted core | pass |
+| test_b2_mc | at least -10, at most 10 % | - | - | - | - | -0.6082 % to 1.785 % (30 runs) | macro, extracted core | pass |
+| test_b3_mc | at least -10, at most 10 % | - | - | - | - | -0.9198 % to 0.7457 % (30 runs) | macro, extracted core | pass |
+| rx_typ | at least 9 mS | 11.84 mS | - | - | - | - | macro, extracted core | pass |
+| rx_corners | at least 9 mS | 11.84 mS | 11.02 mS | 10 mS | 12.01 mS | - | macro, extracted core | pass |
 | power | at most 2.6 mW | 2.482 mW | - | - | - | - | macro, extracted core | pass |
-| model_gm | at least -0.5, at most 0.5 dB | 0.00125 dB | 0.002445 dB | 0.003072 dB | 0.001989 dB | - | model against the macro, extracted core | pass |
+| model_gm | at least -0.5, at most 0.5 dB | 0.001322 dB | 0.002544 dB | 0.003119 dB | 0.002085 dB | - | model against the macro, extracted core | pass |
 | logic_bench | at most 0 count | 0 count | - | - | - | - | RTL and model in Icarus | pass |
 | logic_reset | at most 0 count | 0 count | - | - | - | - | RTL and model in Icarus | pass |
 | flow_violations | at most 0 count | 0 count | - | - | - | - | routed logic | pass |
-| flow_setup_slow | at least 0 ns | 16.8 ns | - | - | - | - | routed logic | pass |
-| flow_hold_slow | at least 0 ns | 0.3928 ns | - | - | - | - | routed logic | pass |
-| flow_setup_fast | at least 0 ns | 17.83 ns | - | - | - | - | routed logic | pass |
-| flow_hold_fast | at least 0 ns | 0.134 ns | - | - | - | - | routed logic | pass |
-| test_supply | at least -10, at most 10 % | -0.5142 % | -0.1594 % | 0.1234 % | -0.8406 % | - | macro, extracted core | pass |
-| stack | at least 50 mV | 101.3 mV | 67.44 mV | 93.13 mV | 129.7 mV | - | schematic units at the extracted core's bias | pass |
-| stack_fast_hot | at least 50 mV | - | - | - | - | 62.58 mV to 62.58 mV (1 runs) | schematic units at the extracted core's bias | pass |
-| vocm_mc | at least -75, at most 75 mV | - | - | - | - | -53.87 mV to 40.25 mV (30 runs) | macro, extracted core | pass |
-| gm_mc | at least 9 mS | - | - | - | - | 9.561 mS to 10.51 mS (30 runs) | macro, extracted core | pass |
-| steps_settle | at most 2 us | 0.01275 us | 0.01208 us | 0.6729 us | 0.01123 us | - | macro, extracted core | pass |
-| steps_cm | at least -300, at most 300 mV | -118.6 mV | -79.59 mV | -188.9 mV | -123.7 mV | - | macro, extracted core | pass |
-| steps_supply | at most 1.25 | 1.072  | 1.026  | 1.03  | 1.148  | - | macro, extracted core | pass |
-| release_settle | at most 2 us | 0.01364 us | 0.01202 us | 0.02065 us | 0.01111 us | - | macro, extracted core | pass |
-| release_cm | at least -300, at most 300 mV | -118.4 mV | -79.33 mV | -99.94 mV | -123.9 mV | - | macro, extracted core | pass |
-| release_settle_mc | at most 2 us | - | - | - | - | 0.01213 us to 0.9492 us (30 runs) | macro, extracted core | pass |
-| release_cm_mc | at least -300, at most 300 mV | - | - | - | - | -161 mV to 191.8 mV (30 runs) | macro, extracted core | pass |
+| flow_setup_slow | at least 0 ns | 16.89 ns | - | - | - | - | routed logic | pass |
+| flow_hold_slow | at least 0 ns | 0.3286 ns | - | - | - | - | routed logic | pass |
+| flow_setup_fast | at least 0 ns | 17.86 ns | - | - | - | - | routed logic | pass |
+| flow_hold_fast | at least 0 ns | 0.1094 ns | - | - | - | - | routed logic | pass |
+| test_supply | at least -10, at most 10 % | -0.5159 % | -0.1525 % | 0.1232 % | -0.8441 % | - | macro, extracted core | pass |
+| stack | at least 50 mV | 101 mV | 67.17 mV | 92.83 mV | 129.5 mV | - | schematic units at the extracted core's bias | pass |
+| stack_fast_hot | at least 50 mV | - | - | - | - | 62.34 mV to 62.34 mV (1 runs) | schematic units at the extracted core's bias | pass |
+| vocm_mc | at least -75, at most 75 mV | - | - | - | - | -18.29 mV to 58.82 mV (30 runs) | macro, extracted core | pass |
+| gm_mc | at least 9 mS | - | - | - | - | 9.361 mS to 10.68 mS (30 runs) | macro, extracted core | pass |
+| gain_table | at least -1.2, at most 1.2 dB | 0.2789 dB | 0.4197 dB | 0.3962 dB | 0.2463 dB | - | macro, extracted core | pass |
+| gain_table_mc | at least -1.2, at most 1.2 dB | - | - | - | - | 0.1603 dB to 0.7783 dB (30 runs) | macro, extracted core | pass |
+| gain_step | at least 0.5 dB | 1.129 dB | 1.109 dB | 1.114 dB | 1.135 dB | - | macro, extracted core | pass |
+| steps_settle | at most 2 us | 0.01291 us | 0.01196 us | 0.708 us | 0.01193 us | - | macro, extracted core | pass |
+| steps_cm | at least -300, at most 300 mV | -118 mV | -78.97 mV | -207.2 mV | -123 mV | - | macro, extracted core | pass |
+| steps_supply | at most 1.25 | 1.067  | 1.024  | 1.029  | 1.142  | - | macro, extracted core | pass |
+| release_settle | at most 2 us | 0.01233 us | 0.01169 us | 0.02065 us | 0.01104 us | - | macro, extracted core | pass |
+| release_cm | at least -300, at most 300 mV | -117.6 mV | -78.67 mV | -99.26 mV | -123.3 mV | - | macro, extracted core | pass |
+| release_settle_mc | at most 2 us | - | - | - | - | 0.01204 us to 0.5177 us (30 runs) | macro, extracted core | pass |
+| release_cm_mc | at least -300, at most 300 mV | - | - | - | - | -147.6 mV to 173.4 mV (30 runs) | macro, extracted core | pass |
+| pd_supply | at most 1 uA | 0.1262 uA | - | - | - | - | macro, extracted core | pass |
+| wake | at most 5 us | 1.512 us | 1.455 us | 1.991 us | 1.196 us | - | macro, extracted core | pass |
 <!-- end of rows -->
 
 - model_gm compares the real-number model, with its parameters from block runs at the corner, with
@@ -132,13 +137,16 @@ clone with an empty HOME, where every row was met and the run ended in SIGNOFF P
   derate (Logic flow note). The violations count leaves out the chip-level density rules, which
   the chip's fill must meet.
 - The stretch rows are printed and gate nothing, so the table leaves them out. nf_typ_stretch (at
-  most 4.5 dB at typ) is met at 3.44 dB in the same run. power_mc (at most 2.6 mW, the ac bench's
-  code-8 supply power on the 30 samples at typ) is missed, with 2.388 to 2.603 mW and 1 sample of 30
-  above. iip3_stretch (at least -15 dBm) is met at -4.25 dBm by `make iip3`, which CI does not run
+  most 4.5 dB at typ) is met at 3.45 dB in the same run. power_mc (at most 2.6 mW, the ac bench's
+  code-8 supply power on the 30 samples at typ) is missed, with 2.341 to 2.629 mW and 2 samples of
+  30 above. iip3_stretch (at least -15 dBm) is met at -4.25 dBm by `make iip3`, which CI does not run
   (see Linearity), so CI prints it as not measured.
 - gm_mc holds Gm at slow_cold, the corner of least Gm, on 30 samples. The release rows take every
   branch off for 8 us and back on at code 8, with the trim of the common-mode loop held at code 0
-  (see Gain changes).
+  (see Gain changes). The gain-table rows take every code from 1 to 8, and gain_table_mc its 30
+  samples at typ.
+- pd_supply holds the typical corner. The same pd runs give 0.220 uA at slow_hot, 0.097 uA at
+  slow_cold and 0.103 uA at fast_cold.
 
 ## Gain changes
 
@@ -148,11 +156,11 @@ farthest. Each step up is at least 0.5 dB (row gain_step), so the table is monot
 step is 7 to 8, whose ideal is 1.16 dB.
 
 A gain change moves only the cascode gates of the branches that change, and the common-mode loop
-trims vbp for the new load. The output common mode comes back within 75 mV of VDD/2 within 0.67 us
-of a change at every corner (steps, slow_cold) and never leaves it by more than 189 mV. While every
+trims vbp for the new load. The output common mode comes back within 75 mV of VDD/2 within 0.71 us
+of a change at every corner (steps, slow_cold) and never leaves it by more than 207 mV. While every
 branch is off (code 0) the loop has no gain, so cmfb_ota holds the trim of its OTA on its lag
-capacitor for about 80 us. A return from code 0 to code 8 after operation settles within 0.95 us and
-stays within 192 mV over 30 mismatch samples at typ (release). Reset release after power-up has no
+capacitor for about 80 us. A return from code 0 to code 8 after operation settles within 0.52 us and
+stays within 174 mV over 30 mismatch samples at typ (release). Reset release after power-up has no
 trim to hold, and it is listed under Limits of the data.
 
 ## Power-down

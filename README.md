@@ -208,7 +208,6 @@ violations and its slack at the slow and fast corners, and `make test` runs it a
 
 The datasheet is doc/datasheet.md. The design notes are in doc/: the drawn core (layout.md), the
 CMFB loop (cmfb.md), power-down and wake-up (power_down.md), the crossings (crossings.md), the
-real-number model (model.md), the logic
-bench (logic.md), the logic flow (flow.md), the design failures met on the way with their causes
-and fixes (design_failures.md), and the design reviews with each failing case and the run that
-covers it (design_review.rst).
+real-number model (model.md), the logic bench (logic.md), the logic flow (flow.md), the design
+failures met on the way with their causes and fixes (design_failures.md), and the design reviews
+with each failing case and the run that covers it (design_review.rst).

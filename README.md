@@ -82,7 +82,8 @@ violations leave out the kit's chip-level density rules (15 markers on the bare 
 chip's fill must meet (Logic flow note).
 
 The bias mirror sets every unit's current from thirteen separate finger pairs at the unit's density
-and long Iref and pMOS mirrors, so the code-8 supply current spreads with a sigma of 2.2 % at typ.
+and long Iref and pMOS mirrors, so the code-8 supply current spreads with a sigma of 3.1 % at typ
+on the project seeds and 2.7 % on seed 2 (ac, 30 samples, revision c130943).
 Each cascode bias drop is a PTAT share plus a resistor ratio of vdd, so the stack keeps 50 mV at the
 four corners and at the crossings of passives against transistors (`make crossings`, Crossings
 note).

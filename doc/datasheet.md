@@ -268,6 +268,10 @@ products, and at -40 dBm a tone the products stood 70.4 and 71.2 dB below the to
   mismatch the output common mode then leaves VDD/2 by more than 300 mV in 13 of 30 samples, by up
   to 424 mV, and is back within 75 mV after at most 1.32 us (steps, 30 samples at typ, revision
   a7e2f89, outside CI). No row holds it, and the common-mode loop note lists it as open.
+- The gain-step rows under mismatch hold the typical corner. At slow_cold, outside CI, 30 samples
+  give a code-1 error of up to 0.99 dB on the project seeds (revision d80900d) and 1.08 dB on seed 2
+  (revision c130943), against 1.2 dB, since the 0.40 dB of nominal error there adds to one unit's
+  mismatch.
 - A power-down much longer than the 80 us hold time constant of the common-mode trim wakes with an
   untrimmed loop, as reset release does. The pd bench holds pd for 7 us, and no longer power-down
   is simulated.

@@ -291,6 +291,12 @@ toss at 2.48 mW and would need about 2.45 mW to hold on any draw. That is 25 uA 
 the units can't give without Gm at slow_cold (least of 30 samples 9.39 mS on seed 2) and the
 references can't give without a larger sigma. power_mc stays missed, and it gates nothing.
 
+The power-down circuit added devices, and so new draws, to every sample. On revision c130943 the 30
+samples at typ draw 2.341 to 2.629 mW with a code-8 supply sigma of 3.1 % on the project seeds (CI
+run, 2 of 30 above 2.6 mW) and 2.329 to 2.591 mW with 2.7 % on seed 2 (`signoff sim`). Neither the
+switches nor the precharge devices carry current at code 8 except the divider switch XMCS (1.7 mV),
+and no cause of the wider spread on the project seeds was isolated beyond the new draws.
+
 ## Cascode drops at the crossings of passives against transistors
 
 vcn and vcp were I R drops of the PTAT Iref across rppd, so the Vds of each common source followed

@@ -537,12 +537,14 @@ does yet.
        code from 1 to 8). CI run of revision c130943: the least step is
        1.11 dB (7 to 8, slow_hot) and the worst error 0.78 dB on the 30
        samples at typ. Outside CI, 30 samples at slow_cold on revision
-       d80900d give a least step of 1.03 dB and a worst error of 0.99 dB.
+       d80900d give a least step of 1.03 dB and a worst error of 0.99 dB,
+       and on seed 2 (revision c130943) 1.03 dB and 1.08 dB.
    * - gm_mc at about 3 % current sigma, worst of 30 near 9.1 mS
      - the project row gm_mc. At slow_cold the least of 30 samples is
        9.56 mS on the project seeds and 9.39 mS on seed 2, and the code-8
        supply sigma at typ is 2.2 and 2.4 % (ac, revision f5cea93,
-       extracted core).
+       extracted core). With the power-down circuit (revision c130943)
+       they are 9.36 and 9.31 mS, and 3.1 and 2.7 %.
    * - Leakage of nA in power-down, and a wake-up precharge of 1 to 2 us
        inside 5 us
      - the rows pd_supply and wake (see H4). The precharge lasts 1.01 to

@@ -160,7 +160,7 @@ trims vbp for the new load. The output common mode comes back within 75 mV of VD
 of a change at every corner (steps, slow_cold) and never leaves it by more than 207 mV. While every
 branch is off (code 0) the loop has no gain, so cmfb_ota holds the trim of its OTA on its lag
 capacitor for about 80 us. A return from code 0 to code 8 after operation settles within 0.52 us and
-stays within 174 mV over 30 mismatch samples at typ (release). Reset release after power-up has no
+stays within 173 mV over 30 mismatch samples at typ (release). Reset release after power-up has no
 trim to hold, and it is listed under Limits of the data.
 
 ## Power-down

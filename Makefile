@@ -30,29 +30,31 @@ rx: logic extracted
 	$(SIGNOFF) sim $(CONFIG) rx --corner typ
 
 # LAYOUT
-# The drawn core from its Magic script, and its picture in doc/. The script writes the GDS itself,
+# Each drawn block from its Magic script, and its picture in doc/. A script writes its GDS itself,
 # and the old one is removed first, so a script that stops early leaves no target behind.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN   := lnta_core
 
-layout: $(BUILD)/layout/lnta_core.gds
+layout: $(DRAWN:%=$(BUILD)/layout/%.gds)
 
-$(BUILD)/layout/lnta_core.gds: layout/lnta_core.tcl
+$(BUILD)/layout/%.gds: layout/%.tcl layout/place.tcl
 	rm -f $@
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 	test -f $@
 
-# The netlist that the drawn core is signed off on: Magic's wiring capacitance from the flattened
-# layout, with each device's fingers merged back and the kit's pre_layout=1 (Drawn core note)
-extracted: $(BUILD)/layout/lnta_core.pex.spice
+# The netlists that the drawn blocks are signed off on: Magic's wiring capacitance from the
+# flattened layout, with each device's fingers merged back and the kit's pre_layout=1 (Drawn core
+# note)
+extracted: $(DRAWN:%=$(BUILD)/layout/%.pex.spice)
 
-$(BUILD)/layout/lnta_core.pex.spice: $(BUILD)/layout/lnta_core.gds layout/extract.tcl cells/lnta_core.spice
+$(BUILD)/layout/%.pex.spice: $(BUILD)/layout/%.gds layout/extract.tcl cells/%.spice
 	rm -f $@
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl < /dev/null
+	CELL=$* $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl < /dev/null
 	test -f $@
 
-layout-png: doc/lnta_core_layout.png
+layout-png: $(DRAWN:%=doc/%_layout.png)
 
-doc/lnta_core_layout.png: $(BUILD)/layout/lnta_core.gds layout/picture.py
+doc/%_layout.png: $(BUILD)/layout/%.gds layout/picture.py
 	$(PYTHON) layout/picture.py $< $@
 
 # CMFB POLES

@@ -67,8 +67,14 @@ foreach code 1 2 4 8
   let a1 = @n.xdut.xcmfb.xrln.nr1[r_dc]
   let a2 = @n.xdut.xcouple.xrpp.nr1[r_dc]
   echo "sense{$code} $&a0 $&a1 $&a2" >> cmfb_poles.txt
-  let a0 = @c.xdut.xcouple.xcpp.c1[capacitance]
-  let a1 = @c.xdut.xcouple.xcop.c1[capacitance]
+  let a0 = 0
+  foreach unit 1 2 3 4 5 6 7 8 9 10 11 12 13
+    let a0 = a0 + @c.xdut.xcouple.xcpp{$unit}.c1[capacitance]
+  end
+  let a1 = 0
+  foreach unit 1 2 3 4 5 6 7
+    let a1 = a1 + @c.xdut.xcouple.xcop{$unit}.c1[capacitance]
+  end
   echo "fixedcap{$code} $&a0 $&a1" >> cmfb_poles.txt
   foreach leg xp0 xp1 xp2a xp2b xp3a xp3b xp3c xp3d
     set lpcs = "@n.xdut.xcore.{$leg}.xmpcs.nsg13_lv_pmos"

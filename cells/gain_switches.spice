@@ -33,7 +33,9 @@ XMNO vcnk park2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 * The far plate is switched to vdd while the branch is on and kept at vcp while it is off. vcp sits
 * about 20 mV from vdd - vcn, so the decap holds nearly the same charge either way. An enable then
 * lifts the line from vdd through the plate switch instead of dumping it onto the shared vcn.
-XCN vcnk tn cap_cmim w=36u l=36u                        ; 2 pF, RF ground for the nCG gates
+* Two units of 25.5 by 25.5 um, 1.96 pF in all, RF ground for the nCG gates
+XCN1 vcnk tn cap_cmim w=25.5u l=25.5u
+XCN2 vcnk tn cap_cmim w=25.5u l=25.5u
 XMNT tn ensb vdd vdd sg13_lv_pmos w=120u l=0.13u ng=30  ; 15 ohm at typ, under half the decap's 33 ohm
 XMNK tn park2 vcp vss sg13_lv_nmos w=0.3u l=2u ng=1      ; weak keeper
 
@@ -43,7 +45,8 @@ XMPP vcp ensb vcpk vdd sg13_lv_pmos w=4u l=0.13u ng=1
 XMPO vcpk parkb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 
 * VCP DECAP
-XCP vcpk tp cap_cmim w=36u l=36u
+XCP1 vcpk tp cap_cmim w=25.5u l=25.5u
+XCP2 vcpk tp cap_cmim w=25.5u l=25.5u
 XMPT tp ens vss vss sg13_lv_nmos w=60u l=0.13u ng=15   ; mirror of XMNT, far plate to vss
 XMPK tp parkb vcn vdd sg13_lv_pmos w=0.6u l=2u ng=1
 .ends gain_branch
@@ -53,8 +56,4 @@ XB0 en0 vcn vcp vcn0 vcp0 vdd vss gain_branch
 XB1 en1 vcn vcp vcn1 vcp1 vdd vss gain_branch
 XB2 en2 vcn vcp vcn2 vcp2 vdd vss gain_branch
 XB3 en3 vcn vcp vcn3 vcp3 vdd vss gain_branch
-
-* WIRE LOADS
-XCW0 vcn vss cparasitic c=100f
-XCW1 vcp vss cparasitic c=100f
 .ends gain_switches

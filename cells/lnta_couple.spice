@@ -2,14 +2,52 @@
 
 .subckt lnta_couple inp inn gnp gpp gnn gpn vbn vbp outp_i outn_i outp outn pre vdd vss
 * INPUT COUPLING
-* About seventeen times the gate capacitance of a leg, for 0.95 of the input on the gates, which
-* buys Gm margin at slow_cold for extraction without more current
-XCNP gnp inp cap_cmim w=77u l=77u     ; 8.8 pF to the nCS gates
-XCPP gpp inp cap_cmim w=108u l=108u   ; 17.4 pF to the pCS gates
-XCNN gnn inn cap_cmim w=77u l=77u
-XCPN gpn inn cap_cmim w=108u l=108u
-
-* Bottom plates face the pins, so their substrate capacitance sits on the driven side
+* Twenty to thirty times the gate capacitance of a leg, for 0.95 of the input on the gates, which
+* buys Gm margin at slow_cold for extraction without more current. Each capacitor is repeated
+* instances of one 30 by 30 um unit of 1.355 pF, the largest that the kit's cap_cmim generator
+* draws: seven units give 9.5 pF to the nCS gates and thirteen 17.6 pF to the pCS gates. The top
+* plate (first node) faces the gate and the bottom plate the pin, so the bottom plate's substrate
+* capacitance sits on the driven side.
+XCNP1 gnp inp cap_cmim w=30u l=30u
+XCNP2 gnp inp cap_cmim w=30u l=30u
+XCNP3 gnp inp cap_cmim w=30u l=30u
+XCNP4 gnp inp cap_cmim w=30u l=30u
+XCNP5 gnp inp cap_cmim w=30u l=30u
+XCNP6 gnp inp cap_cmim w=30u l=30u
+XCNP7 gnp inp cap_cmim w=30u l=30u
+XCPP1 gpp inp cap_cmim w=30u l=30u
+XCPP2 gpp inp cap_cmim w=30u l=30u
+XCPP3 gpp inp cap_cmim w=30u l=30u
+XCPP4 gpp inp cap_cmim w=30u l=30u
+XCPP5 gpp inp cap_cmim w=30u l=30u
+XCPP6 gpp inp cap_cmim w=30u l=30u
+XCPP7 gpp inp cap_cmim w=30u l=30u
+XCPP8 gpp inp cap_cmim w=30u l=30u
+XCPP9 gpp inp cap_cmim w=30u l=30u
+XCPP10 gpp inp cap_cmim w=30u l=30u
+XCPP11 gpp inp cap_cmim w=30u l=30u
+XCPP12 gpp inp cap_cmim w=30u l=30u
+XCPP13 gpp inp cap_cmim w=30u l=30u
+XCNN1 gnn inn cap_cmim w=30u l=30u
+XCNN2 gnn inn cap_cmim w=30u l=30u
+XCNN3 gnn inn cap_cmim w=30u l=30u
+XCNN4 gnn inn cap_cmim w=30u l=30u
+XCNN5 gnn inn cap_cmim w=30u l=30u
+XCNN6 gnn inn cap_cmim w=30u l=30u
+XCNN7 gnn inn cap_cmim w=30u l=30u
+XCPN1 gpn inn cap_cmim w=30u l=30u
+XCPN2 gpn inn cap_cmim w=30u l=30u
+XCPN3 gpn inn cap_cmim w=30u l=30u
+XCPN4 gpn inn cap_cmim w=30u l=30u
+XCPN5 gpn inn cap_cmim w=30u l=30u
+XCPN6 gpn inn cap_cmim w=30u l=30u
+XCPN7 gpn inn cap_cmim w=30u l=30u
+XCPN8 gpn inn cap_cmim w=30u l=30u
+XCPN9 gpn inn cap_cmim w=30u l=30u
+XCPN10 gpn inn cap_cmim w=30u l=30u
+XCPN11 gpn inn cap_cmim w=30u l=30u
+XCPN12 gpn inn cap_cmim w=30u l=30u
+XCPN13 gpn inn cap_cmim w=30u l=30u
 
 * GATE BIAS
 * 50 kohm keeps the bias noise well under the shunt-L loss at the pins
@@ -19,8 +57,21 @@ XRNN vbn gnn vss rhigh w=0.5u l=18.4u b=0
 XRPN vbp gpn vss rhigh w=0.5u l=18.4u b=0
 
 * OUTPUT DC BLOCKS
-XCOP outp_i outp cap_cmim w=80u l=80u   ; 9.6 pF, at least 8 pF for the current split
-XCON outn_i outn cap_cmim w=80u l=80u
+* Seven units, 9.5 pF, at least 8 pF for the current split
+XCOP1 outp_i outp cap_cmim w=30u l=30u
+XCOP2 outp_i outp cap_cmim w=30u l=30u
+XCOP3 outp_i outp cap_cmim w=30u l=30u
+XCOP4 outp_i outp cap_cmim w=30u l=30u
+XCOP5 outp_i outp cap_cmim w=30u l=30u
+XCOP6 outp_i outp cap_cmim w=30u l=30u
+XCOP7 outp_i outp cap_cmim w=30u l=30u
+XCON1 outn_i outn cap_cmim w=30u l=30u
+XCON2 outn_i outn cap_cmim w=30u l=30u
+XCON3 outn_i outn cap_cmim w=30u l=30u
+XCON4 outn_i outn cap_cmim w=30u l=30u
+XCON5 outn_i outn cap_cmim w=30u l=30u
+XCON6 outn_i outn cap_cmim w=30u l=30u
+XCON7 outn_i outn cap_cmim w=30u l=30u
 
 * GATE PRECHARGE
 * vbn and vbp sit at the rails in power-down, and the gates behind 50 kohm would take several

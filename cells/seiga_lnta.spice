@@ -19,4 +19,9 @@ XCWIP inp vss cparasitic c=50f
 XCWIN inn vss cparasitic c=50f
 XCWOP outp vss cparasitic c=50f
 XCWON outn vss cparasitic c=50f
+
+* BLOCK WIRING
+* The vcn and vcp lines from the mirror to the gain switches, an estimate until the macro is drawn
+XCWVN vcn vss cparasitic c=100f
+XCWVP vcp vss cparasitic c=100f
 .ends seiga_lnta

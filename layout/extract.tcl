@@ -1,26 +1,34 @@
+# The drawn block named by the environment's CELL, from build/layout/CELL.gds into
+# build/layout/CELL.pex.spice, with the port order of cells/CELL.spice
 set root [file dirname [file dirname [file normalize [info script]]]]
+if {![info exists env(CELL)] || $env(CELL) eq ""} {
+    puts stderr "CELL names no block"
+    exit 1
+}
+set cell $env(CELL)
 set folder [file join $root build layout]
-set gds_file [file join $folder lnta_core.gds]
-set raw_file [file join $folder lnta_core.magic.spice]
-set netlist_file [file join $folder lnta_core.pex.spice]
-set schematic_file [file join $root cells lnta_core.spice]
+set gds_file [file join $folder $cell.gds]
+set raw_file [file join $folder $cell.magic.spice]
+set netlist_file [file join $folder $cell.pex.spice]
+set schematic_file [file join $root cells $cell.spice]
 
 # FLAT EXTRACTION
-# The drawn cell is renamed and flattened into lnta_core, so coupling between the generator's cells
-# and the wiring is found as on one plane. Capacitance only, down to the smallest coupling.
+# The drawn cell is renamed and flattened into a new cell of its name, so coupling between the
+# generator's cells and the wiring is found as on one plane. Capacitance only, down to the smallest
+# coupling.
 
 file delete -force $raw_file $netlist_file
 gds read $gds_file
-cellname rename lnta_core lnta_drawn
-load lnta_drawn
+cellname rename $cell ${cell}_drawn
+load ${cell}_drawn
 select top cell
-flatten lnta_core
-load lnta_core
+flatten $cell
+load $cell
 extract path $folder
 extract all
 ext2spice lvs
 ext2spice cthresh 0
-ext2spice -p $folder -o $raw_file lnta_core
+ext2spice -p $folder -o $raw_file $cell
 
 # PORTS AND DEVICES
 # The flattened cell keeps its labels as net names but not as ports, so the port list is taken
@@ -53,12 +61,12 @@ proc tally {name path amount} {
 
 set ports {}
 foreach line [split [read_file $schematic_file] "\n"] {
-    if {[regexp -nocase {^\.subckt\s+lnta_core\s+(.*)$} $line -> names]} {
+    if {[regexp -nocase "^\\.subckt\\s+$cell\\s+(.*)\$" $line -> names]} {
         set ports $names
     }
 }
 if {[llength $ports] == 0} {
-    puts stderr "no .subckt lnta_core in $schematic_file"
+    puts stderr "no .subckt $cell in $schematic_file"
     exit 1
 }
 
@@ -67,8 +75,8 @@ set devices [dict create]
 set fingers 0
 set nets {}
 foreach line [split [read_file $raw_file] "\n"] {
-    if {[regexp -nocase {^\.subckt\s+lnta_core\s*$} $line]} {
-        lappend lines ".subckt lnta_core $ports"
+    if {[regexp -nocase "^\\.subckt\\s+$cell\\s*\$" $line]} {
+        lappend lines ".subckt $cell $ports"
     } elseif {[regexp {^X\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos)\s+(.*)$} $line -> drain gate source bulk model values]} {
         set parameters [dict create]
         foreach pair $values {
@@ -94,6 +102,15 @@ foreach line [split [read_file $raw_file] "\n"] {
     } elseif {[regexp {^C\S*\s+(\S+)\s+(\S+)\s} $line -> a b]} {
         lappend nets $a $b
         lappend lines $line
+    } elseif {[regexp {^X} $line]} {
+        # Capacitors and resistors of the kit pass as Magic writes them: nodes, then the model
+        set words [regexp -all -inline {\S+} $line]
+        set first [lsearch -regexp $words {=}]
+        if {$first < 3} {
+            error "unreadable device line: $line"
+        }
+        lappend nets {*}[lrange $words 1 [expr {$first - 2}]]
+        lappend lines $line
     } elseif {![regexp -nocase {^\.ends} $line]} {
         lappend lines $line
     }
@@ -118,10 +135,10 @@ dict for {key device} $devices {
         [expr {[dict get $device area $source] * 1e12}] [expr {[dict get $device area $drain] * 1e12}] \
         [expr {[dict get $device perimeter $source] * 1e6}] [expr {[dict get $device perimeter $drain] * 1e6}]]
 }
-lappend lines ".ends lnta_core"
+lappend lines ".ends $cell"
 
 set handle [open $netlist_file w]
-puts $handle "* lnta_core with Magic's wiring capacitance and the kit's pre_layout=1 devices, written by layout/extract.tcl"
+puts $handle "* $cell with Magic's wiring capacitance and the kit's pre_layout=1 devices, written by layout/extract.tcl"
 puts $handle [join [lrange $lines 1 end] "\n"]
 close $handle
 puts "$fingers fingers merged into $index devices in $netlist_file"

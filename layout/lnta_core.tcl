@@ -5,35 +5,7 @@ drc off
 load lnta_core
 units microns
 
-# GRID AND PAINT
-
-proc lower {value} {
-    return [format %.3f [expr {floor($value / 0.005 + 1e-6) * 0.005}]]
-}
-
-proc upper {value} {
-    return [format %.3f [expr {ceil($value / 0.005 - 1e-6) * 0.005}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [lower $x1] [lower $y1] [upper $x2] [upper $y2]
-    paint $layer
-}
-
-proc via2 {x y} {
-    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-proc middle {band} {
-    return [expr {([lindex $band 0] + [lindex $band 1]) / 2.0}]
-}
-
-# Ports are labels on metal in this cell, numbered in the order of the .subckt line
-proc pin {name layer x y index} {
-    box values [lower $x] [lower $y] [lower $x] [lower $y]
-    label $name c $layer
-    port make $index
-}
+source [file join $root layout place.tcl]
 
 # ROWS
 # Fingers are w/11 wide and 0.13 um long, with gates contacted on one side only. Coverage is the
@@ -213,27 +185,6 @@ set output_link 2.955
 set supply_link 4.9
 
 # DEVICES
-# A device is placed by the lower left corner of its diffusion. Its cell is measured on a free spot
-# first, since the cell outline also holds the well and the gate contacts.
-
-set staging -100
-set diffusion_of {sg13_lv_pmos pdiff sg13_lv_nmos ndiff}
-
-proc device {name kind parameters x y} {
-    global staging diffusion_of
-    box values $staging $staging $staging $staging
-    magic::gencell sg13g2::$kind $name {*}[dict merge [sg13g2::${kind}_defaults] $parameters]
-    select cell $name
-    set outline [box values]
-    select clear
-    box values {*}$outline
-    select area [dict get $diffusion_of $kind]
-    lassign [select bbox] diffusion_x diffusion_y
-    select clear
-    select cell $name
-    move to [expr {$x - ($diffusion_x - [lindex $outline 0])}] [expr {$y - ($diffusion_y - [lindex $outline 1])}]
-    select clear
-}
 
 foreach unit $columns {
     set x [column_left $unit]

@@ -20,4 +20,11 @@ view.show_layout(layout, False)
 view.load_layer_props(os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 1400, 440)
+
+# The longer side is 1400 pixels, and the shorter keeps the block's aspect
+box = top.dbbox()
+if box.width() >= box.height():
+    size = (1400, max(200, round(1400 * box.height() / box.width())))
+else:
+    size = (max(200, round(1400 * box.width() / box.height())), 1400)
+view.save_image(png, *size)

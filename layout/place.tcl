@@ -1,0 +1,56 @@
+# Placement and paint procedures that every block's layout script sources. Units are microns on
+# the 5 nm grid of the kit.
+
+# GRID AND PAINT
+
+proc lower {value} {
+    return [format %.3f [expr {floor($value / 0.005 + 1e-6) * 0.005}]]
+}
+
+proc upper {value} {
+    return [format %.3f [expr {ceil($value / 0.005 - 1e-6) * 0.005}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [lower $x1] [lower $y1] [upper $x2] [upper $y2]
+    paint $layer
+}
+
+# A 0.2 um Via2 centred on x, y
+proc via2 {x y} {
+    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc middle {band} {
+    return [expr {([lindex $band 0] + [lindex $band 1]) / 2.0}]
+}
+
+# Ports are labels on metal in the top cell, numbered in the order of the .subckt line
+proc pin {name layer x y index} {
+    box values [lower $x] [lower $y] [lower $x] [lower $y]
+    label $name c $layer
+    port make $index
+}
+
+# DEVICES
+# A MOS device is placed by the lower left corner of its diffusion. Its cell is made on a free
+# spot first and measured there, since the cell outline also holds the well and the gate contacts.
+
+set staging -100
+set diffusion_of {sg13_lv_pmos pdiff sg13_lv_nmos ndiff}
+
+proc device {name kind parameters x y} {
+    global staging diffusion_of
+    box values $staging $staging $staging $staging
+    magic::gencell sg13g2::$kind $name {*}[dict merge [sg13g2::${kind}_defaults] $parameters]
+    select cell $name
+    set outline [box values]
+    select clear
+    box values {*}$outline
+    select area [dict get $diffusion_of $kind]
+    lassign [select bbox] diffusion_x diffusion_y
+    select clear
+    select cell $name
+    move to [expr {$x - ($diffusion_x - [lindex $outline 0])}] [expr {$y - ($diffusion_y - [lindex $outline 1])}]
+    select clear
+}

@@ -73,7 +73,7 @@ from the same run, with the main curves.
 | pd_supply (project row) | at most 1 uA | 0.126 uA | typ (0.220 uA at slow_hot) | extracted core, pd |
 | wake (project row) | at most 5 us | 1.99 us | slow_cold | extracted core, pd |
 
-signoff/pending lists only the blocks still to be drawn (lnta_couple, gain_switches, test_mux,
+signoff/pending lists only the blocks still to be drawn (lnta_couple, gain_switches,
 bias_mirror, cmfb_ota and the whole macro), whose locked rows on their extractions come with their
 layouts. Every row that runs today is met. The stretch row power_mc is missed and printed, since a
 stretch row gates nothing. Its 30 samples spread with a sigma of 3.1 %, so the worst lands about
@@ -136,6 +136,7 @@ slot counter one cycle short fails logic_bench.
 | seiga_lnta (macro) | cells/seiga_lnta.spice |
 | seiga_ctrl (logic) | rtl/seiga_ctrl.sv |
 | lnta_core layout | layout/lnta_core.tcl |
+| test_mux layout | layout/test_mux.tcl |
 | seiga_ctrl flow | flow/seiga_ctrl.tcl, flow/config.mk, flow/seiga_ctrl.sdc |
 
 The benches are plain ngspice decks in benches/. Each writes its raw vectors in its run folder, and

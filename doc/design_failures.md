@@ -425,3 +425,14 @@ above, whose timer repair came later and was not tried with the halved switches)
 they gave -10.24 dB, but the gates were still short of their bias when pre fell and the wake at
 slow_cold took 5.44 us. The switches stay at 16 um, and
 s11 keeps 2.9 dB of margin at fast_cold.
+
+## vbn strap and dummy gate pads in the drawn test mux
+
+The first layout of test_mux failed drc with 14 M2.b violations (Metal2 space 0.21 um) and 2 M1.b
+violations (`signoff run signoff/test_mux.toml --only drc,lvs,pex`, lvs clean). The vbn strap was
+drawn at the height of the generator's gate pads, whose top lies only 0.105 um below the Metal2 of
+the source strips. Inside one pad the strips are clear of it, but the strap runs on between the pads
+and passed straight under every outer strip. It now spans from 0.58 to 0.18 um below the diffusion,
+which still overlaps the pads and keeps 0.21 um to the strips. The dummy cascodes had no Metal1
+strap over their two gate pads, which sit 0.08 um apart as in the core, and now get the same strap
+as the active stacks. drc is clean since.

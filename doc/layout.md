@@ -99,3 +99,114 @@ revision a63fd4e. On a patched copy of revision b2b86ec (`make layout`, then
 - Wire resistance is not extracted (the configurations keep parasitics "c"), so neither the rails'
   drop nor the gate lines' series resistance is in the signed-off netlist.
 - Antenna and density rules are not run by the sign-off.
+
+# Drawn test mux
+
+test_mux is drawn by layout/test_mux.tcl from the kit's sg13_lv_nmos and sg13_lv_pmos generators,
+and `make layout` writes build/layout/test_mux.gds. The block is 87.21 um by 26.80 um (2337.2 um2,
+the area figure of `signoff run signoff/test_mux.toml --only drc,lvs,pex`), and its picture is
+doc/test_mux_layout.png.
+
+![test_mux](test_mux_layout.png)
+
+## Floorplan
+
+The replica array takes the left 59.4 um and the logic the rest. Each replica stack is one column,
+with its current source XMS (two 2.6 um fingers at l = 2 um, gates contacted at the bottom) under
+its cascode XMC (two 2 um fingers at l = 0.13 um, gates contacted at the top). The middle strips of
+the two devices are the stack's inner node and are joined by a short Metal1 bar. The ten columns
+sit at a 5.6 um pitch, from the left:
+
+| Column | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Stack | dummy | XR3A | XR2A | XR3B | XR0 | XR1 | XR3C | XR2B | XR3D | dummy |
+
+The four branch-3 stacks sit at 8.4 and 19.6 um on either side of the array centre and the two
+branch-2 stacks at 14 um, so their centroids fall on the centre. The branch-0 and branch-1 stacks
+are the two columns next to it, 2.8 um to the left and right. A linear gradient therefore leaves
+branches 2 and 3 at the centre's current and moves branches 0 and 1 by equal and opposite amounts,
+which is the least that a single stack allows. The dummy stacks at both ends have the same devices
+with gate, source and drain under one Metal2 plate on vss, so every active column has a neighbour
+on both sides.
+
+- vbn is one Metal2 strap under the XMS gate contacts of the eight stacks. It stays 0.21 um below
+  the source strips' Metal2, since it passes under them between the gate pads.
+- A Metal2 strap over the lower part of each XMS joins its two outer strips and runs the whole row
+  as the vss rail, into substrate-tap frames on both sides of the array and the vss strip along the
+  bottom. The XMS and XMC middle strips carry no Via1, so the vss and rep straps cross them.
+- vcn0 to vcn3 run on Metal2 above the array, from the left edge to their last stack, in the same
+  order from the bottom as the core's channel. The core's vcn lines end on its right-hand edge on
+  Metal2, so the mux is placed to its right.
+- rep0 to rep3 run on Metal2 above the vcn lines and continue into the logic channel. Each stack
+  reaches its vcn and rep line with a Metal3 link.
+
+The logic is thirteen columns at a 2 um pitch, an nMOS row under a pMOS row with a channel of ten
+Metal2 tracks between them. Each select has three columns (the selb inverter, the transmission
+gate, and its input of the NOR, whose pMOS are in series), and the tmode inverter is last. Every
+device is one finger at the schematic width. Supply strips reach the vss strip or the vdd strip on
+Metal1, and every other strip and gate reaches its track on Metal3. The series nodes s0 to s2
+alternate between two tracks, because one column carries two of them. An n-well tap strip under the
+vdd rail runs along the top of the logic.
+
+## Ports
+
+| Port | Layer | Place |
+|---|---|---|
+| vbn | Metal2 | the strap under the XMS gates, y 2.62 um |
+| vcn0 to vcn3 | Metal2 | left edge, y 9.27, 10.07, 10.87 and 11.67 um |
+| sel0 to sel3 | Metal2 | channel tracks of the logic, each also on the Metal3 gate link of its inverter column |
+| atest, tmode, tmode_b | Metal2 | channel tracks at the right end of the logic |
+| vdd | Metal2 | strip along the top of the logic |
+| vss | Metal2 | strip along the bottom of the whole block, and the array frames |
+
+The rep, selb and s nodes are labelled on their tracks, so the extracted netlist keeps their
+names.
+
+## Extraction
+
+`make extracted` writes build/layout/test_mux.pex.spice with layout/extract.tcl, as for the core.
+The 66 fingers merge back into the schematic's 42 devices and two dummy devices with all four nodes
+on vss. Every size agrees with cells/test_mux.spice, and lvs passes. The wiring of the main nets,
+summed from the capacitors of the netlist on revision 2aa46bd, is:
+
+| Net | Wiring (fF) |
+|---|---|
+| vcn0, vcn1, vcn2, vcn3 | 6.1, 8.2, 11.5, 11.7 |
+| vbn | 27.6 |
+| rep0, rep1, rep2, rep3 | 15.1, 18.1, 24.2, 27.0 |
+| atest | 31.9 |
+| tmode, tmode_b | 2.1, 11.0 |
+
+The vcn figures add to the core's own vcn wiring on each line.
+
+## Test currents
+
+The branch test currents are DC figures, so the extraction changes none of them: testdc gives
+b0_err_pct = 0.138 % at typ on the schematic and on the extracted mux alike. From
+`signoff sim signoff/test_mux.toml testdc` on revision 2aa46bd (extracted mux, every other block
+schematic, no mismatch), the locked row test_b0 holds at every corner:
+
+| Corner | b0_err_pct (%) | itest0 (uA) |
+|---|---|---|
+| typ | 0.138 | 25.60 |
+| slow_hot | 0.353 | 20.89 |
+| slow_cold | 0.675 | 33.52 |
+| fast_cold | 0.060 | 30.95 |
+
+On the whole macro with the extracted core and mux (`signoff sim signoff/seiga.toml testdc
+--corner typ --samples 30 -j 2`, project seeds, revision 2aa46bd), the worst samples were
+2.01 % (b0, sample 22), 1.52 % (b1), -1.16 % (b2) and -0.69 % (b3), with a sigma of 0.85 % on b0.
+
+`signoff run signoff/test_mux.toml -j 2` ended in SIGNOFF PASS on revision 2aa46bd (drc, lvs, pex
+and test_b0 at the four corners).
+
+tmode and tmode_b switch the CMFB output, so the cmfb bench was run at typ on the macro with the
+extracted core and mux (revision 2aa46bd). It gave cmfb_pm = 70.38 deg and vocm = 3.78 mV, the same
+as with the schematic mux to the printed digits, and the model bench at typ gave model_gm =
++0.0009 dB with itest0 = 25.597 uA on both sides.
+
+The testmode bench (the whole circuit with its logic through the four test slots, typ, extracted
+core and mux, revision 2aa46bd) gave test_b0 to test_b3 = 0.137, 0.138, 0.056 and -0.097 % and
+test_supply = -0.52 %. At each slot change the atest current swings by up to 420 uA for a few
+hundred nanoseconds, while the branch lines and the gates switch, and it is within 1 % of its slot
+value 0.36 to 0.52 us after the change, long before the slot's sample.

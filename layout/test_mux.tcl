@@ -60,7 +60,6 @@ set pitch 5.6
 set first_stack [expr {$frame + 0.6}]
 set source_width 5.06    ;# two 2 um fingers at a 2.38 um pitch with 0.3 um of ends
 set cascode_offset 1.87  ;# puts the cascode's middle strip over the source's
-set cascode_width 1.32
 
 proc stack_left {index} {
     global first_stack pitch
@@ -75,19 +74,12 @@ proc branch {stack} {
 # alone, so the vss and rep straps cross them on Metal2.
 foreach stack $stacks index [lsearch -all $stacks *] {
     set x [stack_left $index]
-    if {[string match DUMMY* $stack]} {
-        set source_vias {viasrc 100 viadrn 100}
-        set cascode_vias {viasrc 100 viadrn 100}
-    } else {
-        set source_vias {viasrc 0 viadrn 100}
-        set cascode_vias {viasrc 0 viadrn 100}
-    }
-    device ${stack}_XMS sg13_lv_nmos [list w $source_w l 2 nf 2 topc 0 botc 1 {*}$source_vias] $x $source_bottom
-    device ${stack}_XMC sg13_lv_nmos [list w $cascode_w l 0.13 nf 2 topc 1 botc 0 {*}$cascode_vias] \
+    set middle_vias [expr {[string match DUMMY* $stack] ? 100 : 0}]
+    device ${stack}_XMS sg13_lv_nmos [list w $source_w l 2 nf 2 topc 0 botc 1 viasrc $middle_vias] $x $source_bottom
+    device ${stack}_XMC sg13_lv_nmos [list w $cascode_w l 0.13 nf 2 topc 1 botc 0 viasrc $middle_vias] \
         [expr {$x + $cascode_offset}] $cascode_bottom
 }
 
-set source_gate [expr {$source_bottom - 0.22}]
 # The vbn strap stays 0.21 um below the source strips' Metal2, which it passes between the pads
 set source_gate_band [list [expr {$source_bottom - 0.58}] [expr {$source_bottom - 0.18}]]
 set cascode_gate [expr {$cascode_bottom + $cascode_w + 0.22}]
@@ -103,7 +95,6 @@ foreach stack $stacks index [lsearch -all $stacks *] {
     set cascode [expr {$x + $cascode_offset}]
 
     # The generator leaves 0.08 um between the Metal1 pads of the two gate contacts
-    lassign $cascode_gate_band low high
     rect m1 [expr {$cascode + 0.19}] [expr {$cascode_gate - 0.105}] [expr {$cascode + 1.13}] [expr {$cascode_gate + 0.105}]
 
     if {[string match DUMMY* $stack]} {
@@ -171,9 +162,8 @@ set nmos_gate [expr {$nmos_top + 0.22}]
 set nmos_gate_band [list [expr {$nmos_gate - 0.145}] [expr {$nmos_gate + 0.245}]]
 set pmos_gate [expr {$pmos_bottom - 0.22}]
 set pmos_gate_band [list [expr {$pmos_gate - 0.245}] [expr {$pmos_gate + 0.145}]]
-set pmos_top [expr {$pmos_bottom + 8.0}]
+set pmos_top [expr {$pmos_bottom + 8.0}]   ;# the 8 um pass pMOS
 set vdd_strip [expr {$pmos_top + 0.6}]
-set height [expr {$vdd_strip + $supply_strip}]
 
 # The s nodes of the series pMOS alternate between two tracks, since one column carries two of them
 proc track_of {net} {

@@ -136,7 +136,8 @@ on both sides.
   bottom. The XMS and XMC middle strips carry no Via1, so the vss and rep straps cross them.
 - vcn0 to vcn3 run on Metal2 above the array, from the left edge to their last stack, in the same
   order from the bottom as the core's channel. The core's vcn lines end on its right-hand edge on
-  Metal2, so the mux is placed to its right.
+  Metal2, so the mux is placed to its right. Both keep a 0.8 um pitch, and with the mux's bottom
+  edge 2.6 um above the core's the four lines meet straight.
 - rep0 to rep3 run on Metal2 above the vcn lines and continue into the logic channel. Each stack
   reaches its vcn and rep line with a Metal3 link.
 

@@ -6,7 +6,7 @@
 .param ratio=2.6       ; secondary to primary turns
 .param lhalf={ratio*ratio*lpri/4}
 .param cser=4.7p       ; large, so its loss stays under 1.5 ohm
-.param lshunt=22n      ; far above the 8 nH that would tune the pins, so its loss stays small
+.param lshunt=15n      ; far above the 7 nH that would tune the pins, so its loss stays small
 
 * BALUN
 * The halves are one winding, so they couple with k = 1 and the whole winding couples to the primary with 0.85

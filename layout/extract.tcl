@@ -74,6 +74,7 @@ set lines {}
 set devices [dict create]
 set fingers 0
 set nets {}
+set wired {}
 foreach line [split [read_file $raw_file] "\n"] {
     if {[regexp -nocase "^\\.subckt\\s+$cell\\s*\$" $line]} {
         lappend lines ".subckt $cell $ports"
@@ -99,6 +100,7 @@ foreach line [split [read_file $raw_file] "\n"] {
         tally devices [list $key fingers] 1
         incr fingers
         lappend nets $drain $gate $source $bulk
+        lappend wired $drain $gate $source $bulk
     } elseif {[regexp {^C\S*\s+(\S+)\s+(\S+)\s} $line -> a b]} {
         lappend nets $a $b
         lappend lines $line
@@ -110,6 +112,7 @@ foreach line [split [read_file $raw_file] "\n"] {
             error "unreadable device line: $line"
         }
         lappend nets {*}[lrange $words 1 [expr {$first - 2}]]
+        lappend wired {*}[lrange $words 1 [expr {$first - 2}]]
         lappend lines $line
     } elseif {![regexp -nocase {^\.ends} $line]} {
         lappend lines $line
@@ -121,6 +124,21 @@ foreach port $ports {
         exit 1
     }
 }
+# FLOATING NODES
+# Magic gives each rhigh body a node of its own that only capacitors reach, which leaves the
+# simulator a singular matrix. Capacitors on a node that no device or port touches are dropped.
+
+set kept {}
+set dropped 0.0
+foreach line $lines {
+    if {[regexp {^C\S*\s+(\S+)\s+(\S+)\s+(\S+)} $line -> a b value] && ($a ni $wired && $a ni $ports || $b ni $wired && $b ni $ports)} {
+        set dropped [expr {$dropped + [number $value]}]
+    } else {
+        lappend kept $line
+    }
+}
+set lines $kept
+
 if {[dict size $devices] == 0} {
     puts stderr "no MOS in $raw_file"
     exit 1
@@ -142,4 +160,5 @@ puts $handle "* $cell with Magic's wiring capacitance and the kit's pre_layout=1
 puts $handle [join [lrange $lines 1 end] "\n"]
 close $handle
 puts "$fingers fingers merged into $index devices in $netlist_file"
+puts [format "%.2f fF on floating nodes dropped" [expr {$dropped * 1e15}]]
 quit -noprompt

@@ -425,3 +425,23 @@ above, whose timer repair came later and was not tried with the halved switches)
 they gave -10.24 dB, but the gates were still short of their bias when pre fell and the wake at
 slow_cold took 5.44 us. The switches stay at 16 um, and
 s11 keeps 2.9 dB of margin at fast_cold.
+
+## Input capacitance of the drawn coupling network
+
+With lnta_couple drawn and extracted, each input pin gained 158 fF of bottom-plate capacitance to
+the substrate and about 60 fF of plate fringe to its own gates. On the bench match of the core's
+sign-off (22 nH shunt L) s11 at fast_cold rose from -9.87 to -6.55 dB, past the -7 dB limit, and NF
+at typ rose from 3.45 to 3.82 dB (sparam and noise, lnta_core and lnta_couple extracted, other
+blocks schematic). A smaller shunt L cancels the added capacitance. 16 nH gave -8.61 dB at
+fast_cold and 4.46 dB at slow_hot, and 13 nH gave -11.58 dB and 4.56 dB, since the shunt's loss
+grows as its inductance falls. The bench now uses 15 nH, which gives -9.32 dB at fast_cold and
+4.47 dB at slow_hot, against -9.87 dB and 4.13 dB with the schematic coupling network.
+
+## Floating resistor bodies in the extracted coupling network
+
+Magic's extraction of lnta_couple gave each rhigh body a node of its own, reached only by
+capacitors (1.6 to 2.3 fF to vss each). The noise and sparam benches ran, but the pd bench found no
+operating point at typ, since gmin and source stepping stopped on a singular matrix at those
+nodes (lnta_core and lnta_couple extracted, other blocks schematic). layout/extract.tcl now drops
+capacitors on nodes that no device or port touches, 13.7 fF in all for lnta_couple and none for
+lnta_core.

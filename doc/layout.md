@@ -99,3 +99,72 @@ revision a63fd4e. On a patched copy of revision b2b86ec (`make layout`, then
 - Wire resistance is not extracted (the configurations keep parasitics "c"), so neither the rails'
   drop nor the gate lines' series resistance is in the signed-off netlist.
 - Antenna and density rules are not run by the sign-off.
+
+# Drawn coupling network
+
+lnta_couple is drawn by layout/lnta_couple.tcl from the kit's cap_cmim, rhigh, sg13_lv_nmos and
+sg13_lv_pmos generators. The block is 282.0 um by 267.2 um (75350 um2, the area figure of
+`signoff run signoff/lnta_couple.toml --only drc,lvs,pex`), and its picture is
+doc/lnta_couple_layout.png.
+
+![lnta_couple](lnta_couple_layout.png)
+
+## Floorplan
+
+The 54 capacitor units sit in eight rows of seven 30 um units on a 31.8 um pitch. Leg P lies above
+the block's horizontal centre line and leg N below it, each the mirror image of the other, so both
+legs see the same parasitics. From the centre line outwards each leg holds its nCS coupling row
+(7 units), two pCS coupling rows (7 and 6 units, the gap at the pin edge) and, 5 um further out,
+its output DC block (7 units), which keeps the outputs off the gate rows.
+
+- The bottom plates (Metal5) are joined by a Metal5 bridge below each row centre and leave at the
+  left edge, which is the pin side: inp and inn on a Metal5 strap that joins the three input rows
+  of a leg, outp and outn on their own rows.
+- The top plates are joined by a TopMetal1 bridge above each row centre, so the two bridges never
+  overlap between units. It runs on to the right edge, which faces the core, and drops there to a
+  Metal2 pin for gnp, gpp, gnn, gpn, outp_i and outn_i.
+- Between the array and the right edge each gate row also drops to a Metal3 riser that runs to the
+  bias resistors and precharge switches at the centre line.
+- The four rhigh resistors lie in one group of six across the centre line, from the top a dummy,
+  gpp, gnp, gnn, gpn and a dummy, inside one substrate guard ring. Their gate ends face the array
+  and their bias ends face the core. The dummies are tied to the ring at both ends.
+- The precharge switches are stacked above the resistors for leg P and mirrored below them for leg
+  N, each in its own guard ring. Shared Metal3 lines for vbn, vbp, pre, preb, vss and vdd run
+  through both stacks, and vbn, vbp, pre, vdd and vss leave on Metal2 at the right edge beside the
+  centre line. The inverter for preb is drawn without rings (its 0.15 um devices leave no room for
+  Via1 inside one) and has a 1 um tap beside each device.
+
+Magic writes rhigh without its nSD and EXTBlock layers, so layout/rhigh_layers.py adds both over
+the resistor bodies in the GDS after `gds write`, grown by 0.18 um as the kit's own output rules
+draw them. Without them neither KLayout's DRC nor Magic's extraction of the GDS sees a resistor.
+
+## Extraction
+
+The pin and gate capacitances, summed from the capacitors of the netlist that `make extracted`
+wrote on revision 1cae33d, are (the floating resistor-body nodes described below aside):
+
+| Net | Wiring (fF) | To vss (fF) | Largest couplings (fF) |
+|---|---|---|---|
+| inp, inn | 224.3 | 158.5 | 39.9 to gpp, 20.9 to gnp |
+| gnp, gnn | 58.8 | 13.0 | 20.9 to inp, 14.4 to gpp, 6.2 between gnp and gnn |
+| gpp, gpn | 87.3 | 23.9 | 39.9 to inp, 14.4 to gnp, 4.1 to vbp |
+| outp, outn | 81.8 | 60.7 | 19.3 to outp_i |
+| outp_i, outn_i | 42.8 | 19.6 | 19.3 to outp, 3.8 to gpp |
+| vbn, vbp, pre | 27.2, 47.7, 39.7 | 8.1, 10.4, 13.6 | |
+
+The two legs extract to the same values. The input pins carry the bottom plates' substrate
+capacitance that the kit's cap_cmim model leaves to the extraction, and the couplings from each
+input to its own gates are plate fringe in parallel with the coupling capacitors. Every capacitor line is a 30 um cap_cmim as in the schematic, the resistors are rhigh of
+w = 0.5 um and l = 18.4 um (the kit's b defaults to 0), and the MOS sizes are those of the
+schematic. Magic also gives each resistor body a node of its own that only capacitors reach (about
+2 fF to vss each, 13.7 fF in all), which left the pd bench without an operating point, so
+layout/extract.tcl drops capacitors on nodes that no device or port touches. The core's netlist
+keeps the same capacitors.
+
+## Match network
+
+The bottom plates add about 0.16 pF to each input pin, so with the bench match of the core's
+sign-off (22 nH shunt L) s11 at fast_cold rose to -6.55 dB against the limit of -7 dB (sparam,
+fast_cold, lnta_core and lnta_couple extracted). The shunt L of benches/rf_front.inc is now 15 nH,
+which cancels the added pin capacitance (design failure notes, section Input capacitance of the
+drawn coupling network).

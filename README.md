@@ -73,8 +73,8 @@ from the same run, with the main curves.
 | pd_supply (project row) | at most 1 uA | 0.126 uA | typ (0.220 uA at slow_hot) | extracted core, pd |
 | wake (project row) | at most 5 us | 1.99 us | slow_cold | extracted core, pd |
 
-signoff/pending lists only the blocks still to be drawn (lnta_couple, gain_switches, test_mux,
-bias_mirror, cmfb_ota and the whole macro), whose locked rows on their extractions come with their
+signoff/pending lists only the blocks still to be drawn (gain_switches, test_mux, bias_mirror,
+cmfb_ota and the whole macro), whose locked rows on their extractions come with their
 layouts. Every row that runs today is met. The stretch row power_mc is missed and printed, since a
 stretch row gates nothing. Its 30 samples spread with a sigma of 3.1 %, so the worst lands about
 150 uW above the 2.48 mW of the typical die, and the design failure notes give the analysis. The flow's
@@ -136,6 +136,7 @@ slot counter one cycle short fails logic_bench.
 | seiga_lnta (macro) | cells/seiga_lnta.spice |
 | seiga_ctrl (logic) | rtl/seiga_ctrl.sv |
 | lnta_core layout | layout/lnta_core.tcl |
+| lnta_couple layout | layout/lnta_couple.tcl |
 | seiga_ctrl flow | flow/seiga_ctrl.tcl, flow/config.mk, flow/seiga_ctrl.sdc |
 
 The benches are plain ngspice decks in benches/. Each writes its raw vectors in its run folder, and
@@ -192,8 +193,11 @@ results are recorded in doc/:
 | `make model-params` | the model bench at typ, its parameter file kept as model/seiga_lnta_typ.params for the logic bench | doc/model.md |
 | `make logic-bench` | the logic bench and reset test outside signoff | doc/logic.md |
 
-The core, lnta_core, is drawn by one Magic script on the kit's device generators, and every row of
-the macro runs on its extraction while the other blocks stay schematic. `make layout` writes
+The core, lnta_core, and the coupling network, lnta_couple, are drawn by Magic scripts on the
+kit's device generators, and every row of the macro runs on their extractions while the other
+blocks stay schematic. The coupling network's bottom plates add about 0.16 pF to each input pin,
+so the bench match (benches/rf_front.inc) has a 15 nH shunt L in place of the 22 nH that the
+figures above were taken with (Drawn coupling network note). `make layout` writes
 build/layout/lnta_core.gds, and `make extracted` writes the netlist that the core is signed off on.
 That netlist is Magic's wiring capacitance from the flattened layout, with each device's fingers
 merged back into one device and the kit's pre_layout=1. signoff's own extraction (one device a

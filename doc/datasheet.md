@@ -77,6 +77,11 @@ runs are the 30 mismatch samples at typ, or a row's own condition (stack_fast_ho
 `signoff run signoff/seiga.toml` in the CI run of the revision named in its first line, on a fresh
 clone with an empty HOME, where every row was met and the run ended in SIGNOFF PASS.
 
+That run simulated lnta_couple from its schematic with a 22 nH shunt L in the bench match. With
+lnta_couple drawn and extracted the bench uses 15 nH, which brings s11 at fast_cold back from -6.55
+to -9.32 dB and gives an NF of 4.47 dB at slow_hot (sparam and noise, lnta_core and lnta_couple
+extracted, revision 1cae33d), so the nf and s11 rows change with the next sign-off run.
+
 <!-- rows: written by benches/datasheet.tcl from the sign-off run of revision c130943 -->
 | Row | Limit | typ | slow_hot | slow_cold | fast_cold | Other runs | Source | Status |
 |---|---|---|---|---|---|---|---|---|

@@ -168,3 +168,18 @@ sign-off (22 nH shunt L) s11 at fast_cold rose to -6.55 dB against the limit of 
 fast_cold, lnta_core and lnta_couple extracted). The shunt L of benches/rf_front.inc is now 15 nH,
 which cancels the added pin capacitance (design failure notes, section Input capacitance of the
 drawn coupling network).
+
+## Own row
+
+`signoff run signoff/lnta_couple.toml -j 2` on revision 77b2223 (lnta_couple extracted, the core
+and the other blocks schematic) passed drc, lvs, pex and the nf row, with 3.55 dB at typ, 4.26 dB
+at slow_hot, 3.23 dB at slow_cold and 2.96 dB at fast_cold.
+
+## Coupling fault
+
+tests/faults/coupling_cap_small.patch enters the leg-P coupling units at 9.5 um in the schematic
+and sets the layout script's coupling_unit to 9.5 um, and its entry in signoff/seiga.toml rebuilds
+the extraction. On a patched copy of revision 77b2223, `make extracted` wrote 20 units of 9.5 um on
+gnp and gpp, lvs of lnta_couple passed, and Gm at slow_cold fell to 8.33 mS against 9.75 mS clean
+(ac, slow_cold, lnta_core and lnta_couple extracted).
+

@@ -15,7 +15,7 @@ set unit 30.0
 set coupling_unit 30.0
 set pitch 31.8          ;# a 30 um unit's Metal5 plate and the 0.6 um Metal5 space
 set axis_gap 4.0
-set output_gap 5.0      ;# keeps the output row off the gate rows
+set output_gap 15.0     ;# keeps the output row off the gate rows
 
 # Rows of each leg from the axis outwards: top plate net, bottom plate net, instance prefix,
 # first index, columns

@@ -33,7 +33,7 @@ rx: logic extracted
 # Each drawn block from its Magic script, and its picture in doc/. A script writes its GDS itself,
 # and the old one is removed first, so a script that stops early leaves no target behind.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN   := lnta_core
+DRAWN   := lnta_core gain_switches
 
 layout: $(DRAWN:%=$(BUILD)/layout/%.gds)
 

@@ -1,0 +1,430 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+set gds_file [file join $root build layout gain_switches.gds]
+
+drc off
+units microns
+
+source [file join $root layout place.tcl]
+
+# BRANCH CONNECTIONS
+# Each branch's enable, inputs and output lines, by the bus or line that each one lands on. Any
+# entry can name any bus of the connection band.
+
+set connections {
+    0 {en en0 vcn vcn vcp vcp vcnk vcn0 vcpk vcp0}
+    1 {en en1 vcn vcn vcp vcp vcnk vcn1 vcpk vcp1}
+    2 {en en2 vcn vcn vcp vcp vcnk vcn2 vcpk vcp2}
+    3 {en en3 vcn vcn vcp vcp vcnk vcn3 vcpk vcp3}
+}
+
+# The band under the branches, from the top. The lines leave on the right in the core's channel
+# order and the inputs enter on the left.
+set band {vcp0 vcp1 vcp2 vcp3 vcn3 vcn2 vcn1 vcn0 vcn vcp en0 en1 en2 en3 vdd vss}
+
+# BRANCH ROW
+# One row of devices, each given by its left strip, gate and right strip nets. Multi-finger
+# devices give drain, gate and source, and are strapped on Metal2 as in the core. Supply nets drop
+# to the rails under the row and every other net rises to its track in the channel above it.
+
+set devices {
+    XMIN  {kind sg13_lv_nmos w 0.5 l 0.13 nets {enb en vss}}
+    XMSN  {kind sg13_lv_nmos w 0.3 l 3.3  nets {ensb en vss}}
+    XMTN  {kind sg13_lv_nmos w 2   l 0.13 nets {ens enb vss}}
+    XMQN1 {kind sg13_lv_nmos w 1   l 0.13 nets {park en vss}}
+    XMQN2 {kind sg13_lv_nmos w 1   l 0.13 nets {park ens vss}}
+    XMRN  {kind sg13_lv_nmos w 0.3 l 3.3  nets {parkb park vss}}
+    XMUN  {kind sg13_lv_nmos w 1   l 0.13 nets {park2 parkb vss}}
+    XMNO  {kind sg13_lv_nmos w 2   l 0.13 nets {vcnk park2 vss}}
+    XMNN  {kind sg13_lv_nmos w 2   l 0.13 nets {vcn ens vcnk}}
+    XMNK  {kind sg13_lv_nmos w 0.3 l 2    nets {tn park2 vcp}}
+    XMIP  {kind sg13_lv_pmos w 1   l 0.13 nets {enb en vdd}}
+    XMSP  {kind sg13_lv_pmos w 2   l 0.13 nets {ensb en vdd}}
+    XMTP  {kind sg13_lv_pmos w 1   l 3.3  nets {ens enb vdd}}
+    XMQP1 {kind sg13_lv_pmos w 0.5 l 3.3  nets {pq en vdd}}
+    XMQP2 {kind sg13_lv_pmos w 0.5 l 3.3  nets {park ens pq}}
+    XMRP  {kind sg13_lv_pmos w 2   l 0.13 nets {parkb park vdd}}
+    XMUP  {kind sg13_lv_pmos w 2   l 0.13 nets {park2 parkb vdd}}
+    XMNP  {kind sg13_lv_pmos w 4   l 0.13 nets {vcn ensb vcnk}}
+    XMNT  {kind sg13_lv_pmos w 4   l 0.13 nf 30 nets {tn ensb vdd}}
+    XMPK  {kind sg13_lv_pmos w 0.6 l 2    nets {tp parkb vcn}}
+    XMPO  {kind sg13_lv_pmos w 4   l 0.13 nets {vcpk parkb vdd}}
+    XMPP  {kind sg13_lv_pmos w 4   l 0.13 nets {vcp ensb vcpk}}
+    XMPN  {kind sg13_lv_nmos w 2   l 0.13 nets {vcp ens vcpk}}
+    XMPT  {kind sg13_lv_nmos w 4   l 0.13 nf 15 nets {tp ens vss}}
+}
+
+# Channel tracks from the bottom. The cap lines lie on top, under the capacitor tabs.
+set tracks {en enb ens ensb pq park parkb park2 vcn vcp tp vcpk tn vcnk}
+
+# Branch ports, which leave the cell at its bottom edge on Metal3 columns at the left
+set ports {en vcn vcp vcnk vcpk}
+
+proc value {name key} {
+    global devices
+    set device [dict get $devices $name]
+    if {[dict exists $device $key]} {
+        return [dict get $device $key]
+    }
+    return [dict get {nf 1} $key]
+}
+
+# The generator's strips are 0.3 um wide at a pitch of l + 0.38 um, from 0.15 um inside the
+# diffusion
+proc strip_pitch {name} {
+    return [expr {[value $name l] + 0.38}]
+}
+
+proc diffusion_width {name} {
+    return [expr {0.3 + [value $name nf] * [strip_pitch $name]}]
+}
+
+# VERTICAL STACK
+
+set vss_rail {0.0 1.0}
+set vdd_rail {1.4 2.4}
+set tap_strip {2.9 4.1}
+set row_bottom 5.0
+set channel_bottom 9.8
+set track_pitch 0.7
+set track_width 0.3
+set channel_top [expr {$channel_bottom + [llength $tracks] * $track_pitch}]
+set cap_bottom [expr {$channel_top + 1.0}]
+
+proc track_middle {net} {
+    global tracks channel_bottom track_pitch track_width
+    set index [lsearch $tracks $net]
+    if {$index < 0} {
+        error "no track for $net"
+    }
+    return [expr {$channel_bottom + $index * $track_pitch + $track_width / 2.0}]
+}
+
+proc rail_middle {net} {
+    global vss_rail vdd_rail
+    return [middle [set ${net}_rail]]
+}
+
+# METAL3 BOOKKEEPING
+# Every Metal3 shape is kept with its net, and shapes of two nets closer than the Metal3 space
+# stop the script, so a placement change cannot short two nets unseen.
+
+set metal3 {}
+
+proc m3 {net x1 y1 x2 y2} {
+    global metal3
+    rect m3 $x1 $y1 $x2 $y2
+    lappend metal3 [list $net [lower $x1] [lower $y1] [upper $x2] [upper $y2]]
+}
+
+proc check_metal3 {} {
+    global metal3
+    set count [llength $metal3]
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $metal3 $i] net ax1 ay1 ax2 ay2
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            lassign [lindex $metal3 $j] other bx1 by1 bx2 by2
+            if {$net eq $other} {
+                continue
+            }
+            set dx [expr {max($bx1 - $ax2, $ax1 - $bx2, 0)}]
+            set dy [expr {max($by1 - $ay2, $ay1 - $by2, 0)}]
+            if {hypot($dx, $dy) < 0.22} {
+                puts stderr "Metal3 of $net and $other too close near $ax1 $ay1"
+                exit 1
+            }
+        }
+    }
+}
+
+# A Metal3 column from y to y2 at x, with Via2 at both ends
+proc column {net x y1 y2} {
+    m3 $net [expr {$x - 0.15}] [expr {min($y1, $y2) - 0.15}] [expr {$x + 0.15}] [expr {max($y1, $y2) + 0.15}]
+    via2 $x $y1
+    via2 $x $y2
+}
+
+set reach {}
+
+# Joins a terminal on Metal2 at x, y to its rail or track
+proc connect {net x y} {
+    global reach
+    if {$net in {vdd vss}} {
+        column $net $x $y [rail_middle $net]
+    } else {
+        column $net $x $y [track_middle $net]
+        dict lappend reach $net $x
+    }
+}
+
+# BRANCH CELL
+
+load gain_branch
+set cursor 0.5
+foreach net $ports {
+    set x [expr {$cursor + 0.15}]
+    m3 $net [expr {$x - 0.15}] 0 [expr {$x + 0.15}] [expr {[track_middle $net] + 0.15}]
+    via2 $x [track_middle $net]
+    dict lappend reach $net $x
+    set cursor [expr {$cursor + $track_width + 0.4}]
+}
+set cursor [expr {$cursor + 1.5}]
+
+set group_kind ""
+set groups {}
+
+# Single-finger devices take their strips out sideways on Metal2 jogs at the bottom of the
+# diffusion, so the three columns of a device never share a track. The gate column stands on the
+# generator's gate pad, which gets a wider top to meet the Metal2 area rule. Short gates get
+# Metal1 jogs and no strip vias, since the generator's strip pads of a 0.5 um finger lie closer
+# than the Metal2 space to its gate pad.
+proc short_strips {name} {
+    return [expr {[value $name w] < 0.58 && [value $name l] < 0.42}]
+}
+
+proc single {name x} {
+    global row_bottom
+    set width [diffusion_width $name]
+    set top [expr {$row_bottom + [value $name w]}]
+    lassign [value $name nets] left gate right
+    set jog_top [expr {$row_bottom + 0.29}]
+    set jog_middle [expr {$row_bottom + 0.145}]
+    if {[short_strips $name]} {
+        foreach inner [list [expr {$x + 0.3}] [expr {$x + $width - 0.3}]] outer [list [expr {$x - 0.55}] [expr {$x + $width + 0.55}]] {
+            rect m1 [expr {min($inner, $outer - 0.2)}] [expr {$row_bottom - 0.05}] [expr {max($inner, $outer + 0.2)}] [expr {$row_bottom + 0.34}]
+            rect m2 [expr {$outer - 0.25}] [expr {$row_bottom - 0.05}] [expr {$outer + 0.25}] [expr {$row_bottom + 0.35}]
+            rect via1 [expr {$outer - 0.1}] [expr {$jog_middle - 0.1}] [expr {$outer + 0.1}] [expr {$jog_middle + 0.1}]
+        }
+    } else {
+        rect m2 [expr {$x - 0.75}] $row_bottom [expr {$x + 0.25}] $jog_top
+        rect m2 [expr {$x + $width - 0.25}] $row_bottom [expr {$x + $width + 0.75}] $jog_top
+    }
+    if {[value $name w] < 0.45} {
+        rect m1 [expr {$x - 0.2}] [expr {$row_bottom + 0.045}] [expr {$x + 0.3}] [expr {$row_bottom + 0.255}]
+        rect m1 [expr {$x + $width - 0.3}] [expr {$row_bottom + 0.045}] [expr {$x + $width + 0.2}] [expr {$row_bottom + 0.255}]
+    }
+    if {[value $name l] < 0.42} {
+        rect m2 [expr {$x + 0.005}] [expr {$top + 0.3}] [expr {$x + 0.805}] [expr {$top + 0.55}]
+    }
+    connect $left [expr {$x - 0.55}] $jog_middle
+    connect $right [expr {$x + $width + 0.55}] $jog_middle
+    connect $gate [expr {$x + $width / 2.0}] [expr {$top + 0.22}]
+}
+
+# The generator's via coverage is either centred or anchored at the top of the strips, so the
+# drains take its top 40 % and the source vias are drawn here over the bottom 40 %.
+proc multiple {name x} {
+    global row_bottom
+    set width [diffusion_width $name]
+    set fingers [value $name nf]
+    set top [expr {$row_bottom + [value $name w]}]
+    set span [expr {0.4 * ([value $name w] - 0.36)}]
+    lassign [value $name nets] drain gate source
+    set last_drain [expr {$fingers - $fingers % 2}]
+    set last_source [expr {$fingers - 1 + $fingers % 2}]
+    set source_band [list [expr {$row_bottom + 0.23}] [expr {$row_bottom + 0.33 + $span}]]
+    set drain_band [list [expr {$top - 0.33 - $span}] [expr {$top - 0.23}]]
+    rect m2 [expr {$x + 0.05}] [lindex $drain_band 0] [expr {$x + 0.25 + $last_drain * 0.51}] [lindex $drain_band 1]
+    rect m2 [expr {$x + 0.56}] [lindex $source_band 0] [expr {$x + 0.25 + $last_source * 0.51}] [lindex $source_band 1]
+    for {set strip 1} {$strip <= $last_source} {incr strip 2} {
+        set centre [expr {$x + 0.15 + $strip * 0.51}]
+        rect via1 [expr {$centre - 0.1}] [expr {[lindex $source_band 0] + 0.05}] [expr {$centre + 0.1}] [expr {[lindex $source_band 1] - 0.05}]
+    }
+
+    set centre [expr {$top + 0.22}]
+    rect m2 [expr {$x + 0.305}] [expr {$centre - 0.13}] [expr {$x + $width - 0.305}] [expr {$centre + 0.26}]
+    rect m1 [expr {$x + 0.19}] [expr {$centre - 0.105}] [expr {$x + $width - 0.19}] [expr {$centre + 0.105}]
+
+    # The plate switches carry a line's whole decap current, so each strap has several columns
+    foreach share {0.2 0.5 0.8} {
+        connect $source [expr {$x + $share * $width}] [middle $source_band]
+    }
+    foreach share {0.35 0.65} {
+        connect $drain [expr {$x + $share * $width}] [middle $drain_band]
+    }
+    connect $gate [expr {$x + 0.5 * $width}] [expr {$centre + 0.05}]
+}
+
+dict for {name device} $devices {
+    set kind [dict get $device kind]
+    if {$kind ne $group_kind} {
+        if {$group_kind ne ""} {
+            lappend groups [list $group_kind $group_left [expr {$cursor - 0.35}]]
+            set cursor [expr {$cursor + 2.5}]
+        }
+        set group_kind $kind
+        set group_left $cursor
+    }
+    set fingers [value $name nf]
+    set parameters [list w [value $name w] l [value $name l] nf $fingers topc 1 botc 0 doports 0]
+    if {$fingers == 1 && [short_strips $name]} {
+        lappend parameters viasrc 0 viadrn 0
+    }
+    if {$fingers > 1} {
+        lappend parameters viasrc 0 viadrn -40
+        set x [expr {$cursor + 0.5}]
+        device $name $kind $parameters $x $row_bottom
+        multiple $name $x
+        set cursor [expr {$x + [diffusion_width $name] + 0.5}]
+    } else {
+        set x [expr {$cursor + 0.75}]
+        device $name $kind $parameters $x $row_bottom
+        single $name $x
+        set cursor [expr {$x + [diffusion_width $name] + 0.75 + 0.35}]
+    }
+}
+lappend groups [list $group_kind $group_left [expr {$cursor - 0.35}]]
+set row_right $cursor
+
+# CAPACITORS
+# Each line's two units abut, so their bottom plates join, and one TopMetal1 plate spans both.
+# The bottom plate drops to its track on a Metal5 tab. The top plate reaches its track through
+# TopVia1 on a Metal5 island below the bottom plate's edge, clear of the Via4 keep-out of the MIM.
+
+set unit 25.5
+set cap_cell [expr {$unit + 1.2}]
+set pair_width [expr {2 * $cap_cell}]
+set pair_gap 2.0
+set width [expr {max($row_right, 2 * $pair_width + $pair_gap + 2.0)}]
+set cap_left [expr {($width - 2 * $pair_width - $pair_gap) / 2.0}]
+
+proc stack {net x y top} {
+    m3 $net [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect via4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    if {$top eq "m6"} {
+        rect via5 [expr {$x - 0.35}] [expr {$y - 0.35}] [expr {$x + 0.35}] [expr {$y + 0.35}]
+    }
+}
+
+foreach line {n p} index {0 1} {
+    set left [expr {$cap_left + $index * ($pair_width + $pair_gap)}]
+    foreach copy {1 2} {
+        box values [expr {$left + ($copy - 1) * $cap_cell}] $cap_bottom [expr {$left + ($copy - 1) * $cap_cell}] $cap_bottom
+        magic::gencell sg13g2::cap_cmim XC[string toupper $line]$copy {*}[dict merge [sg13g2::cap_cmim_defaults] [list w $unit l $unit doports 0]]
+    }
+    rect m6 [expr {$left + 0.8}] [expr {$cap_bottom + 0.8}] [expr {$left + $pair_width - 0.8}] [expr {$cap_bottom + $cap_cell - 0.8}]
+
+    set plate t$line
+    set x [expr {$left + 3.0}]
+    set y [track_middle $plate]
+    stack $plate $x $y m5
+    rect m5 [expr {$x - 0.35}] [expr {$y - 0.35}] [expr {$x + 0.35}] [expr {$cap_bottom + 0.1}]
+    dict lappend reach $plate $x
+
+    set line_net vc${line}k
+    set x [expr {$left + 8.0}]
+    set y [track_middle $line_net]
+    stack $line_net $x $y m6
+    rect m6 [expr {$x - 0.9}] [expr {$y - 0.67}] [expr {$x + 0.9}] [expr {$cap_bottom + 1.5}]
+    dict lappend reach $line_net $x
+}
+
+# TRACKS
+
+dict for {net points} $reach {
+    set points [lsort -real $points]
+    set y [track_middle $net]
+    rect m2 [expr {[lindex $points 0] - 0.25}] [expr {$y - $track_width / 2.0}] [expr {[lindex $points end] + 0.25}] [expr {$y + $track_width / 2.0}]
+}
+
+# RAILS, WELLS AND TAPS
+# The taps under each group reach their rail on Metal1, passing under the other rail.
+
+foreach net {vss vdd} {
+    rect m2 0 [lindex [set ${net}_rail] 0] $width [lindex [set ${net}_rail] 1]
+}
+
+lassign $tap_strip tap_low tap_high
+foreach group $groups {
+    lassign $group kind left right
+    if {$kind eq "sg13_lv_pmos"} {
+        rect nwell [expr {$left - 0.5}] [expr {$tap_low - 0.3}] [expr {$right + 0.5}] [expr {$channel_bottom - 0.1}]
+        set implant nsd
+        set contact nsc
+        set rail vdd
+    } else {
+        set implant psd
+        set contact psc
+        set rail vss
+    }
+    set left [expr {$left + 0.2}]
+    set right [expr {$right - 0.2}]
+    rect $implant $left $tap_low $right $tap_high
+    rect m1 [expr {$left + 0.05}] [expr {[lindex [set ${rail}_rail] 0] + 0.1}] [expr {$right - 0.05}] [expr {$tap_high - 0.05}]
+    rect $contact [expr {$left + 0.1}] [expr {[middle $tap_strip] - 0.08}] [expr {$right - 0.1}] [expr {[middle $tap_strip] + 0.08}]
+    set y [rail_middle $rail]
+    rect via1 [expr {$left + 0.1}] [expr {$y - 0.1}] [expr {$right - 0.1}] [expr {$y + 0.1}]
+}
+
+check_metal3
+set branch_width $width
+
+# MACRO
+
+load gain_switches
+set metal3 {}
+set margin 2.0
+set band_pitch 0.7
+set band_top -1.0
+set block_width [expr {2 * $margin + 4 * $branch_width}]
+
+proc bus_middle {net} {
+    global band band_top band_pitch track_width
+    set index [lsearch $band $net]
+    if {$index < 0} {
+        error "no bus $net"
+    }
+    return [expr {$band_top - $index * $band_pitch - $track_width / 2.0}]
+}
+
+foreach branch {0 1 2 3} {
+    set left [expr {$margin + $branch * $branch_width}]
+    box values $left 0 $left 0
+    getcell gain_branch child 0 0 parent $left 0
+}
+
+foreach net $band {
+    set y [bus_middle $net]
+    rect m2 0 [expr {$y - $track_width / 2.0}] $block_width [expr {$y + $track_width / 2.0}]
+}
+foreach net {vss vdd} {
+    rect m2 0 [lindex [set ${net}_rail] 0] $block_width [lindex [set ${net}_rail] 1]
+}
+
+# The supply buses join the rails in the left margin
+foreach net {vdd vss} x {0.6 1.3} {
+    column $net $x [rail_middle $net] [bus_middle $net]
+}
+
+dict for {branch entries} $connections {
+    set cursor [expr {$margin + $branch * $branch_width + 0.5}]
+    foreach port $ports {
+        set x [expr {$cursor + 0.15}]
+        m3 [dict get $entries $port] [expr {$x - 0.15}] [expr {[bus_middle [dict get $entries $port]] - 0.15}] [expr {$x + 0.15}] 0.2
+        via2 $x [bus_middle [dict get $entries $port]]
+        set cursor [expr {$cursor + $track_width + 0.4}]
+    }
+}
+check_metal3
+
+# PORTS
+
+set index 0
+foreach name {en0 en1 en2 en3 vcn vcp} {
+    pin $name metal2 0.1 [bus_middle $name] [incr index]
+}
+foreach name {vcn0 vcn1 vcn2 vcn3 vcp0 vcp1 vcp2 vcp3} {
+    pin $name metal2 [expr {$block_width - 0.1}] [bus_middle $name] [incr index]
+}
+foreach name {vdd vss} {
+    pin $name metal2 [expr {$block_width / 2.0}] [rail_middle $name] [incr index]
+}
+
+# OUTPUT
+
+file mkdir [file dirname $gds_file]
+select top cell
+gds write $gds_file
+quit -noprompt

@@ -18,8 +18,9 @@ set connections {
 }
 
 # The band under the branches, from the top. The lines leave on the right in the core's channel
-# order and the inputs enter on the left.
-set band {vcp0 vcp1 vcp2 vcp3 vcn3 vcn2 vcn1 vcn0 vcn vcp en0 en1 en2 en3 vdd vss}
+# order and the inputs enter on the left. vss lies above vcp0, so every line has two neighbours
+# at the band pitch.
+set band {vss vcp0 vcp1 vcp2 vcp3 vcn3 vcn2 vcn1 vcn0 vcn vcp en0 en1 en2 en3 vdd}
 
 # BRANCH ROW
 # One row of devices, each given by its left strip, gate and right strip nets. Multi-finger

@@ -28,6 +28,11 @@ set band {vss vcp0 vcp1 vcp2 vcp3 vcn3 vcn2 vcn1 vcn0 vcn vcp en0 en1 en2 en3 vd
 # to the rails under the row and every other net rises to its track in the channel above it.
 
 set devices {
+    XMNT  {kind sg13_lv_pmos w 4   l 0.13 nf 30 nets {tn ensb vdd}}
+    XMNP  {kind sg13_lv_pmos w 4   l 0.13 nets {vcn ensb vcnk}}
+    XMNN  {kind sg13_lv_nmos w 2   l 0.13 nets {vcn ens vcnk}}
+    XMNO  {kind sg13_lv_nmos w 2   l 0.13 nets {vcnk park2 vss}}
+    XMNK  {kind sg13_lv_nmos w 0.3 l 2    nets {tn park2 vcp}}
     XMIN  {kind sg13_lv_nmos w 0.5 l 0.13 nets {enb en vss}}
     XMSN  {kind sg13_lv_nmos w 0.3 l 3.3  nets {ensb en vss}}
     XMTN  {kind sg13_lv_nmos w 2   l 0.13 nets {ens enb vss}}
@@ -35,9 +40,8 @@ set devices {
     XMQN2 {kind sg13_lv_nmos w 1   l 0.13 nets {park ens vss}}
     XMRN  {kind sg13_lv_nmos w 0.3 l 3.3  nets {parkb park vss}}
     XMUN  {kind sg13_lv_nmos w 1   l 0.13 nets {park2 parkb vss}}
-    XMNO  {kind sg13_lv_nmos w 2   l 0.13 nets {vcnk park2 vss}}
-    XMNN  {kind sg13_lv_nmos w 2   l 0.13 nets {vcn ens vcnk}}
-    XMNK  {kind sg13_lv_nmos w 0.3 l 2    nets {tn park2 vcp}}
+    XMPN  {kind sg13_lv_nmos w 2   l 0.13 nets {vcp ens vcpk}}
+    XMPT  {kind sg13_lv_nmos w 4   l 0.13 nf 15 nets {tp ens vss}}
     XMIP  {kind sg13_lv_pmos w 1   l 0.13 nets {enb en vdd}}
     XMSP  {kind sg13_lv_pmos w 2   l 0.13 nets {ensb en vdd}}
     XMTP  {kind sg13_lv_pmos w 1   l 3.3  nets {ens enb vdd}}
@@ -45,14 +49,11 @@ set devices {
     XMQP2 {kind sg13_lv_pmos w 0.5 l 3.3  nets {park ens pq}}
     XMRP  {kind sg13_lv_pmos w 2   l 0.13 nets {parkb park vdd}}
     XMUP  {kind sg13_lv_pmos w 2   l 0.13 nets {park2 parkb vdd}}
-    XMNP  {kind sg13_lv_pmos w 4   l 0.13 nets {vcn ensb vcnk}}
-    XMNT  {kind sg13_lv_pmos w 4   l 0.13 nf 30 nets {tn ensb vdd}}
     XMPK  {kind sg13_lv_pmos w 0.6 l 2    nets {tp parkb vcn}}
     XMPO  {kind sg13_lv_pmos w 4   l 0.13 nets {vcpk parkb vdd}}
     XMPP  {kind sg13_lv_pmos w 4   l 0.13 nets {vcp ensb vcpk}}
-    XMPN  {kind sg13_lv_nmos w 2   l 0.13 nets {vcp ens vcpk}}
-    XMPT  {kind sg13_lv_nmos w 4   l 0.13 nf 15 nets {tp ens vss}}
 }
+
 
 # Channel tracks from the bottom. The cap lines lie on top, under the capacitor tabs.
 set tracks {en enb ens ensb pq park parkb park2 vcn vcp tp vcpk tn vcnk}
@@ -86,7 +87,7 @@ set vdd_rail {1.4 2.4}
 set tap_strip {2.9 4.1}
 set row_bottom 5.0
 set channel_bottom 9.8
-set track_pitch 0.7
+set track_pitch 0.8
 set track_width 0.3
 set channel_top [expr {$channel_bottom + [llength $tracks] * $track_pitch}]
 set cap_bottom [expr {$channel_top + 1.0}]
@@ -172,6 +173,7 @@ set cursor [expr {$cursor + 1.5}]
 
 set group_kind ""
 set groups {}
+set placed {}
 
 # Single-finger devices take their strips out sideways on Metal2 jogs at the bottom of the
 # diffusion, so the three columns of a device never share a track. The gate column stands on the
@@ -236,10 +238,10 @@ proc multiple {name x} {
     rect m1 [expr {$x + 0.19}] [expr {$centre - 0.105}] [expr {$x + $width - 0.19}] [expr {$centre + 0.105}]
 
     # The plate switches carry a line's whole decap current, so each strap has several columns
-    foreach share {0.2 0.5 0.8} {
+    foreach share {0.1 0.3 0.5 0.7 0.9} {
         connect $source [expr {$x + $share * $width}] [middle $source_band]
     }
-    foreach share {0.35 0.65} {
+    foreach share {0.2 0.4 0.6 0.8} {
         connect $drain [expr {$x + $share * $width}] [middle $drain_band]
     }
     connect $gate [expr {$x + 0.5 * $width}] [expr {$centre + 0.05}]
@@ -265,6 +267,7 @@ dict for {name device} $devices {
         set x [expr {$cursor + 0.5}]
         device $name $kind $parameters $x $row_bottom
         multiple $name $x
+        dict set placed $name [list $x [diffusion_width $name]]
         set cursor [expr {$x + [diffusion_width $name] + 0.5}]
     } else {
         set x [expr {$cursor + 0.75}]
@@ -277,9 +280,10 @@ lappend groups [list $group_kind $group_left [expr {$cursor - 0.35}]]
 set row_right $cursor
 
 # CAPACITORS
-# Each line's two units abut, so their bottom plates join, and one TopMetal1 plate spans both.
-# The bottom plate drops to its track on a Metal5 tab. The top plate reaches its track through
-# TopVia1 on a Metal5 island below the bottom plate's edge, clear of the Via4 keep-out of the MIM.
+# Each line's two units abut, so their bottom plates join, and one TopMetal1 plate spans both. Both
+# plates reach their tracks straight above the line's plate switch, so its current stays off the
+# tracks. The bottom plate drops on a Metal5 tab, and the top plate through TopVia1 on a Metal5
+# island below the bottom plate's edge, clear of the Via4 keep-out of the MIM.
 
 set unit 25.5
 set cap_cell [expr {$unit + 1.2}]
@@ -288,37 +292,41 @@ set pair_gap 2.0
 set width [expr {max($row_right, 2 * $pair_width + $pair_gap + 2.0)}]
 set cap_left [expr {($width - 2 * $pair_width - $pair_gap) / 2.0}]
 
+# Via2 to Via4 of four cuts each from a track to Metal5, and TopVia1 on top for a top plate
 proc stack {net x y top} {
-    m3 $net [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    rect via4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect m2 [expr {$x - 0.36}] [expr {$y - 0.36}] [expr {$x + 0.36}] [expr {$y + 0.36}]
+    m3 $net [expr {$x - 0.36}] [expr {$y - 0.36}] [expr {$x + 0.36}] [expr {$y + 0.36}]
+    rect m4 [expr {$x - 0.36}] [expr {$y - 0.36}] [expr {$x + 0.36}] [expr {$y + 0.36}]
+    foreach via {via2 via3 via4} {
+        rect $via [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+    }
     if {$top eq "m6"} {
-        rect via5 [expr {$x - 0.35}] [expr {$y - 0.35}] [expr {$x + 0.35}] [expr {$y + 0.35}]
+        rect via5 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
     }
 }
 
-foreach line {n p} index {0 1} {
+foreach line {n p} index {0 1} switch {XMNT XMPT} offset {1.5 0.6} {
     set left [expr {$cap_left + $index * ($pair_width + $pair_gap)}]
     foreach copy {1 2} {
         box values [expr {$left + ($copy - 1) * $cap_cell}] $cap_bottom [expr {$left + ($copy - 1) * $cap_cell}] $cap_bottom
         magic::gencell sg13g2::cap_cmim XC[string toupper $line]$copy {*}[dict merge [sg13g2::cap_cmim_defaults] [list w $unit l $unit doports 0]]
     }
     rect m6 [expr {$left + 0.8}] [expr {$cap_bottom + 0.8}] [expr {$left + $pair_width - 0.8}] [expr {$cap_bottom + $cap_cell - 0.8}]
+    lassign [dict get $placed $switch] switch_x switch_width
 
     set plate t$line
-    set x [expr {$left + 3.0}]
+    set x [expr {$switch_x + $switch_width / 2.0}]
     set y [track_middle $plate]
     stack $plate $x $y m5
-    rect m5 [expr {$x - 0.35}] [expr {$y - 0.35}] [expr {$x + 0.35}] [expr {$cap_bottom + 0.1}]
+    rect m5 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$cap_bottom + 0.1}]
     dict lappend reach $plate $x
 
+    # The top plate's stack stands clear of the drain columns, which end just under its track
     set line_net vc${line}k
-    set x [expr {$left + 8.0}]
+    set x [expr {$switch_x + $offset}]
     set y [track_middle $line_net]
     stack $line_net $x $y m6
-    rect m6 [expr {$x - 0.9}] [expr {$y - 0.67}] [expr {$x + 0.9}] [expr {$cap_bottom + 1.5}]
+    rect m6 [expr {$x - 0.9}] [expr {$y - 0.75}] [expr {$x + 0.9}] [expr {$cap_bottom + 1.5}]
     dict lappend reach $line_net $x
 }
 
@@ -367,17 +375,25 @@ set branch_width $width
 load gain_switches
 set metal3 {}
 set margin 2.0
-set band_pitch 0.7
 set band_top -1.0
 set block_width [expr {2 * $margin + 4 * $branch_width}]
 
+# The output lines are 1 um wide to keep the series resistance of the decaps down. Buses are
+# 0.4 um apart.
+set buses {}
+set cursor $band_top
+foreach net $band {
+    set bus_width [expr {[string match vc?? $net] ? 1.0 : $track_width}]
+    dict set buses $net [list [expr {$cursor - $bus_width}] $cursor]
+    set cursor [expr {$cursor - $bus_width - 0.4}]
+}
+
 proc bus_middle {net} {
-    global band band_top band_pitch track_width
-    set index [lsearch $band $net]
-    if {$index < 0} {
+    global buses
+    if {![dict exists $buses $net]} {
         error "no bus $net"
     }
-    return [expr {$band_top - $index * $band_pitch - $track_width / 2.0}]
+    return [middle [dict get $buses $net]]
 }
 
 foreach branch {0 1 2 3} {
@@ -386,9 +402,8 @@ foreach branch {0 1 2 3} {
     getcell gain_branch child 0 0 parent $left 0
 }
 
-foreach net $band {
-    set y [bus_middle $net]
-    rect m2 0 [expr {$y - $track_width / 2.0}] $block_width [expr {$y + $track_width / 2.0}]
+dict for {net span} $buses {
+    rect m2 0 [lindex $span 0] $block_width [lindex $span 1]
 }
 foreach net {vss vdd} {
     rect m2 0 [lindex [set ${net}_rail] 0] $block_width [lindex [set ${net}_rail] 1]

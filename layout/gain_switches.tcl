@@ -18,9 +18,10 @@ set connections {
 }
 
 # The band under the branches, from the top. The lines leave on the right in the core's channel
-# order and the inputs enter on the left. vss lies above vcp0, so every line has two neighbours
-# at the band pitch.
-set band {vss vcp0 vcp1 vcp2 vcp3 vcn3 vcn2 vcn1 vcn0 vcn vcp en0 en1 en2 en3 vdd}
+# order and the inputs enter on the left. Supply buses lie above vcp0 and on both sides of the
+# vcn and vcp inputs, so every line has two neighbours at the same spacing and the inputs see
+# neither a line nor an enable.
+set band {vss vcp0 vcp1 vcp2 vcp3 vcn3 vcn2 vcn1 vcn0 vdd vcn vcp vss en0 en1 en2 en3}
 
 # BRANCH ROW
 # One row of devices, each given by its left strip, gate and right strip nets. Multi-finger
@@ -56,10 +57,12 @@ set devices {
 
 
 # Channel tracks from the bottom. The cap lines lie on top, under the capacitor tabs.
-set tracks {en enb ens ensb pq park parkb park2 vcn vcp tp vcpk tn vcnk}
+# The vcn and vcp inputs have a free track on each side, away from the switching nets.
+set tracks {en enb ens ensb pq park parkb park2 - vcn vcp - tp vcpk tn vcnk}
 
-# Branch ports, which leave the cell at its bottom edge on Metal3 columns at the left
-set ports {en vcn vcp vcnk vcpk}
+# Branch ports, which leave the cell at its bottom edge on Metal3 columns at the left. The line
+# ports are wider, with four-cut vias, since they are in series with the decaps.
+set ports {vcn 0.3 vcp 0.3 en 0.3 vcnk 0.72 vcpk 0.72}
 
 proc value {name key} {
     global devices
@@ -161,13 +164,26 @@ proc connect {net x y} {
 # BRANCH CELL
 
 load gain_branch
+# A Via2 of four cuts on a Metal2 pad, or a single one for a narrow column
+proc port_via {x y column_width} {
+    if {$column_width > 0.5} {
+        rect m2 [expr {$x - 0.36}] [expr {$y - 0.36}] [expr {$x + 0.36}] [expr {$y + 0.36}]
+        rect via2 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+    } else {
+        via2 $x $y
+    }
+}
+
 set cursor 0.5
-foreach net $ports {
-    set x [expr {$cursor + 0.15}]
-    m3 $net [expr {$x - 0.15}] 0 [expr {$x + 0.15}] [expr {[track_middle $net] + 0.15}]
-    via2 $x [track_middle $net]
+set port_x {}
+dict for {net column_width} $ports {
+    set x [expr {$cursor + $column_width / 2.0}]
+    dict set port_x $net $x
+    set y [track_middle $net]
+    m3 $net [expr {$x - $column_width / 2.0}] 0 [expr {$x + $column_width / 2.0}] [expr {$y + $column_width / 2.0}]
+    port_via $x $y $column_width
     dict lappend reach $net $x
-    set cursor [expr {$cursor + $track_width + 0.4}]
+    set cursor [expr {$cursor + $column_width + ($net eq "vcp" ? 1.0 : 0.4)}]
 }
 set cursor [expr {$cursor + 1.5}]
 
@@ -384,16 +400,23 @@ set buses {}
 set cursor $band_top
 foreach net $band {
     set bus_width [expr {[string match vc?? $net] ? 1.0 : $track_width}]
-    dict set buses $net [list [expr {$cursor - $bus_width}] $cursor]
+    lappend buses [list $net [expr {$cursor - $bus_width}] $cursor]
     set cursor [expr {$cursor - $bus_width - 0.4}]
 }
 
-proc bus_middle {net} {
+# A route lands on the first bus of its net
+proc bus_span {net} {
     global buses
-    if {![dict exists $buses $net]} {
-        error "no bus $net"
+    foreach bus $buses {
+        if {[lindex $bus 0] eq $net} {
+            return [lrange $bus 1 2]
+        }
     }
-    return [middle [dict get $buses $net]]
+    error "no bus $net"
+}
+
+proc bus_middle {net} {
+    return [middle [bus_span $net]]
 }
 
 foreach branch {0 1 2 3} {
@@ -402,25 +425,33 @@ foreach branch {0 1 2 3} {
     getcell gain_branch child 0 0 parent $left 0
 }
 
-dict for {net span} $buses {
-    rect m2 0 [lindex $span 0] $block_width [lindex $span 1]
+foreach bus $buses {
+    lassign $bus net low high
+    rect m2 0 $low $block_width $high
 }
 foreach net {vss vdd} {
     rect m2 0 [lindex [set ${net}_rail] 0] $block_width [lindex [set ${net}_rail] 1]
 }
 
 # The supply buses join the rails in the left margin
-foreach net {vdd vss} x {0.6 1.3} {
-    column $net $x [rail_middle $net] [bus_middle $net]
+set x 0.4
+foreach bus $buses {
+    lassign $bus net low high
+    if {$net in {vdd vss}} {
+        column $net $x [rail_middle $net] [middle [list $low $high]]
+        set x [expr {$x + 0.6}]
+    }
 }
 
 dict for {branch entries} $connections {
-    set cursor [expr {$margin + $branch * $branch_width + 0.5}]
-    foreach port $ports {
-        set x [expr {$cursor + 0.15}]
-        m3 [dict get $entries $port] [expr {$x - 0.15}] [expr {[bus_middle [dict get $entries $port]] - 0.15}] [expr {$x + 0.15}] 0.2
-        via2 $x [bus_middle [dict get $entries $port]]
-        set cursor [expr {$cursor + $track_width + 0.4}]
+    dict for {port column_width} $ports {
+        set bus [dict get $entries $port]
+        set x [expr {$margin + $branch * $branch_width + [dict get $port_x $port]}]
+        set y [bus_middle $bus]
+        lassign [bus_span $bus] low high
+        set half [expr {min($column_width, $high - $low) / 2.0}]
+        m3 $bus [expr {$x - $column_width / 2.0}] [expr {$y - $half}] [expr {$x + $column_width / 2.0}] 0.2
+        port_via $x $y [expr {2 * $half}]
     }
 }
 check_metal3

@@ -141,29 +141,6 @@ proc check_metal3 {} {
     }
 }
 
-# A Metal3 column from y to y2 at x, with Via2 at both ends
-proc column {net x y1 y2} {
-    m3 $net [expr {$x - 0.15}] [expr {min($y1, $y2) - 0.15}] [expr {$x + 0.15}] [expr {max($y1, $y2) + 0.15}]
-    via2 $x $y1
-    via2 $x $y2
-}
-
-set reach {}
-
-# Joins a terminal on Metal2 at x, y to its rail or track
-proc connect {net x y} {
-    global reach
-    if {$net in {vdd vss}} {
-        column $net $x $y [rail_middle $net]
-    } else {
-        column $net $x $y [track_middle $net]
-        dict lappend reach $net $x
-    }
-}
-
-# BRANCH CELL
-
-load gain_branch
 # A Via2 of four cuts on a Metal2 pad, or a single one for a narrow column
 proc port_via {x y column_width} {
     if {$column_width > 0.5} {
@@ -174,6 +151,30 @@ proc port_via {x y column_width} {
     }
 }
 
+# A Metal3 column from y1 to y2 at x, with Via2 at both ends
+proc column {net x y1 y2 {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    m3 $net [expr {$x - $half}] [expr {min($y1, $y2) - $half}] [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
+    port_via $x $y1 $width
+    port_via $x $y2 $width
+}
+
+set reach {}
+
+# Joins a terminal on Metal2 at x, y to its rail or track
+proc connect {net x y {width 0.3}} {
+    global reach
+    if {$net in {vdd vss}} {
+        column $net $x $y [rail_middle $net] $width
+    } else {
+        column $net $x $y [track_middle $net] $width
+        dict lappend reach $net $x
+    }
+}
+
+# BRANCH CELL
+
+load gain_branch
 set cursor 0.5
 set port_x {}
 dict for {net column_width} $ports {
@@ -253,12 +254,12 @@ proc multiple {name x} {
     rect m2 [expr {$x + 0.305}] [expr {$centre - 0.13}] [expr {$x + $width - 0.305}] [expr {$centre + 0.26}]
     rect m1 [expr {$x + 0.19}] [expr {$centre - 0.105}] [expr {$x + $width - 0.19}] [expr {$centre + 0.105}]
 
-    # The plate switches carry a line's whole decap current, so each strap has several columns
+    # The plate switches carry a line's whole decap current, so each strap has several wide columns
     foreach share {0.1 0.3 0.5 0.7 0.9} {
-        connect $source [expr {$x + $share * $width}] [middle $source_band]
+        connect $source [expr {$x + $share * $width}] [middle $source_band] 0.72
     }
     foreach share {0.2 0.4 0.6 0.8} {
-        connect $drain [expr {$x + $share * $width}] [middle $drain_band]
+        connect $drain [expr {$x + $share * $width}] [middle $drain_band] 0.72
     }
     connect $gate [expr {$x + 0.5 * $width}] [expr {$centre + 0.05}]
 }
@@ -297,9 +298,10 @@ set row_right $cursor
 
 # CAPACITORS
 # Each line's two units abut, so their bottom plates join, and one TopMetal1 plate spans both. Both
-# plates reach their tracks straight above the line's plate switch, so its current stays off the
-# tracks. The bottom plate drops on a Metal5 tab, and the top plate through TopVia1 on a Metal5
-# island below the bottom plate's edge, clear of the Via4 keep-out of the MIM.
+# plates reach their tracks straight above the line's plate switch, the bottom plate on one of its
+# drain columns, so its current stays off the tracks. The bottom plate drops on a Metal5 tab, and
+# the top plate through TopVia1 on a Metal5 island below the bottom plate's edge, clear of the
+# Via4 keep-out of the MIM.
 
 set unit 25.5
 set cap_cell [expr {$unit + 1.2}]
@@ -331,7 +333,7 @@ foreach line {n p} index {0 1} switch {XMNT XMPT} offset {1.5 0.6} {
     lassign [dict get $placed $switch] switch_x switch_width
 
     set plate t$line
-    set x [expr {$switch_x + $switch_width / 2.0}]
+    set x [expr {$switch_x + 0.6 * $switch_width}]
     set y [track_middle $plate]
     stack $plate $x $y m5
     rect m5 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$cap_bottom + 0.1}]

@@ -57,8 +57,10 @@ set devices {
 
 
 # Channel tracks from the bottom. The cap lines lie on top, under the capacitor tabs.
-# The vcn and vcp inputs have a free track on each side, away from the switching nets.
-set tracks {en enb ens ensb pq park parkb park2 - vcn vcp - tp vcpk tn vcnk}
+# Neighbouring tracks move the same way at an enable (en, ens and parkb rise, enb, ensb, park and
+# park2 fall), since a neighbour swinging the other way slows the timed edges. Free tracks part
+# the two groups, the inputs and the cap nets.
+set tracks {en ens parkb - enb ensb park park2 pq - vcn vcp - tp vcpk - tn vcnk}
 
 # Branch ports, which leave the cell at its bottom edge on Metal3 columns at the left. The line
 # ports are wider, with four-cut vias, since they are in series with the decaps.

@@ -55,11 +55,10 @@ set devices {
     XMPP  {kind sg13_lv_pmos w 4   l 0.13 nets {vcp ensb vcpk}}
 }
 
-
-# Channel tracks from the bottom. The cap lines lie on top, under the capacitor tabs.
-# Neighbouring tracks move the same way at an enable (en, ens and parkb rise, enb, ensb, park and
-# park2 fall), since a neighbour swinging the other way slows the timed edges. Free tracks part
-# the two groups, the inputs and the cap nets.
+# Channel tracks from the bottom, with the cap nets on top under the capacitor tabs. Neighbouring
+# tracks move the same way at an enable (en, ens and parkb rise, enb, ensb, park and park2 fall),
+# since a neighbour swinging the other way slows the timed edges. Free tracks ("-") part the two
+# groups, the inputs and the cap nets.
 set tracks {en ens parkb - enb ensb park park2 pq - vcn vcp - tp vcpk - tn vcnk}
 
 # Branch ports, which leave the cell at its bottom edge on Metal3 columns at the left. The line
@@ -195,7 +194,7 @@ set groups {}
 set placed {}
 
 # Single-finger devices take their strips out sideways on Metal2 jogs at the bottom of the
-# diffusion, so the three columns of a device never share a track. The gate column stands on the
+# diffusion, so the three columns of a device never meet. The gate column stands on the
 # generator's gate pad, which gets a wider top to meet the Metal2 area rule. Short gates get
 # Metal1 jogs and no strip vias, since the generator's strip pads of a 0.5 um finger lie closer
 # than the Metal2 space to its gate pad.

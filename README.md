@@ -73,9 +73,9 @@ from the same run, with the main curves.
 | pd_supply (project row) | at most 1 uA | 0.126 uA | typ (0.220 uA at slow_hot) | extracted core, pd |
 | wake (project row) | at most 5 us | 1.99 us | slow_cold | extracted core, pd |
 
-signoff/pending lists only the blocks still to be drawn (lnta_couple, gain_switches, test_mux,
-bias_mirror, cmfb_ota and the whole macro), whose locked rows on their extractions come with their
-layouts. Every row that runs today is met. The stretch row power_mc is missed and printed, since a
+signoff/pending lists only the blocks still to be drawn (lnta_couple, test_mux, bias_mirror,
+cmfb_ota and the whole macro), whose locked rows on their extractions come with their layouts.
+Every row that runs today is met. The stretch row power_mc is missed and printed, since a
 stretch row gates nothing. Its 30 samples spread with a sigma of 3.1 %, so the worst lands about
 150 uW above the 2.48 mW of the typical die, and the design failure notes give the analysis. The flow's
 violations leave out the kit's chip-level density rules (15 markers on the bare block), which the
@@ -118,8 +118,9 @@ keeps the macro powered with every branch off.
 The planted faults are caught. The branch 2 and 3 selector outputs swapped in gain_switches fail
 gm2_step, the leg-P coupling capacitors entered ten times small in lnta_couple fail gm and move the
 model's input divider and Gm with the circuit's (signoff/seiga.toml gives the figures), and the
-branch 0 selector's vcp input wired to vdd fails test_supply. Each sits in a block that stays
-schematic. The nCS of unit XP1 drawn without its gate contacts fails lvs of lnta_core, and the test
+branch 0 selector's vcp input wired to vdd fails test_supply. The two gain_switches faults patch its
+schematic and its layout's connection table alike, so LVS still matches and the slip reaches the
+extraction. The nCS of unit XP1 drawn without its gate contacts fails lvs of lnta_core, and the test
 slot counter one cycle short fails logic_bench.
 
 ## Blocks and files
@@ -136,6 +137,7 @@ slot counter one cycle short fails logic_bench.
 | seiga_lnta (macro) | cells/seiga_lnta.spice |
 | seiga_ctrl (logic) | rtl/seiga_ctrl.sv |
 | lnta_core layout | layout/lnta_core.tcl |
+| gain_switches layout | layout/gain_switches.tcl |
 | seiga_ctrl flow | flow/seiga_ctrl.tcl, flow/config.mk, flow/seiga_ctrl.sdc |
 
 The benches are plain ngspice decks in benches/. Each writes its raw vectors in its run folder, and
@@ -193,7 +195,7 @@ results are recorded in doc/:
 | `make logic-bench` | the logic bench and reset test outside signoff | doc/logic.md |
 
 The core, lnta_core, is drawn by one Magic script on the kit's device generators, and every row of
-the macro runs on its extraction while the other blocks stay schematic. `make layout` writes
+the macro runs on its extraction while the blocks not yet drawn stay schematic. `make layout` writes
 build/layout/lnta_core.gds, and `make extracted` writes the netlist that the core is signed off on.
 That netlist is Magic's wiring capacitance from the flattened layout, with each device's fingers
 merged back into one device and the kit's pre_layout=1. signoff's own extraction (one device a
@@ -202,7 +204,10 @@ each pCS gate pin, where the merged netlist shows 631.9 fF, and Gm of the core a
 against 13.31 mS on the merged netlist (`make core-compare` at typ, revision 50d81e1). The figures
 below are from the merged netlist. `signoff run signoff/lnta_core.toml` checks the drawn core on
 its own (drc, lvs, its Gm row at every corner and the layout fault), and `make layout-png` redraws
-its picture, doc/lnta_core_layout.png.
+its picture, doc/lnta_core_layout.png. gain_switches is drawn the same way, from four copies of one
+branch cell with a connection band under them, and every macro bench runs on its extraction as well
+(Drawn gain switches note). `signoff run signoff/gain_switches.toml` checks it on its own (drc, lvs
+and its gm1_step row at every corner).
 
 `make flow` places and routes seiga_ctrl with the kit's stock OpenROAD flow and prints its
 violations and its slack at the slow and fast corners, and `make test` runs it as the bench flow.

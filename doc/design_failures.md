@@ -425,3 +425,62 @@ above, whose timer repair came later and was not tried with the halved switches)
 they gave -10.24 dB, but the gates were still short of their bias when pre fell and the wake at
 slow_cold took 5.44 us. The switches stay at 16 um, and
 s11 keeps 2.9 dB of margin at fast_cold.
+
+## Plate switch strips shorted in the drawn gain switches
+
+The first extraction of gain_switches joined every plate switch's drain to its source, so each
+decap ran from its line to vdd or vss and XMNT showed vdd on its drain. The script had asked the
+generator for source vias over 40 % of the strips from the bottom (viasrc 40) and drain vias over
+40 % from the top (viadrn -40), as the core's script describes its coverage. The kit's generator
+centres a positive coverage on the strip and anchors only a negative one at the top, so on the
+4 um fingers the two Metal2 straps overlapped the other node's pads by about 0.5 um. The netlist
+was read before LVS ran, and LVS then failed the same way. The script now draws the source Via1
+itself over the bottom 40 % and leaves the drains at -40.
+
+## Metal spacing and area at small devices in the drawn gain switches
+
+The first layout of gain_switches that passed LVS failed drc (`signoff run
+signoff/gain_switches.toml --only drc,lvs,pex`) on four rules:
+
+- M2.b, 100 times: the plate switches' gate strap lay 0.205 um above the drain pads, which the
+  generator anchors 0.13 um under the top of the diffusion. The strap now starts 0.015 um higher.
+- M2.b at XMIN: on a 0.5 um finger at l = 0.13 um the generator's strip pads come within 0.12 um
+  of its own gate pad. XMIN is drawn without strip vias and leaves on Metal1 jogs with Via1 at
+  their ends. The first such jogs overlapped and joined enb to vss, which LVS found.
+- M2.d, 60 times: the gate pad of a single-finger device at l = 0.13 um is 0.058 um2. Each gets a
+  wider Metal2 top above the strips.
+- M1.d, 24 times: the strip pads of the 0.3 um fingers are 0.063 um2. Each is widened away from
+  the gate.
+
+Later the four-cut stacks on 0.3 um tracks failed V2.c1 (Metal2 end enclosure of Via2), since a
+contact of Magic carries no enclosure of its own. The channel pitch went from 0.7 to 0.8 um to hold
+a Metal2 pad around each. A bottom-plate stack 0.8 um from a drain column of XMPT then left a notch
+that failed M2.b, M3.b and V2.b, and the stack now stands on the drain column.
+
+## Enable edges slowed by the channel of the drawn gain switches
+
+On revision 18afd65 of the drawn gain_switches (its extraction and the extracted core), the output
+common mode reached -160.6 mV at reset release (steps bench, typ) and -161.2 mV (release bench, typ),
+against -119.2 and -118.7 mV with the same tree and the switches' schematic. The rows hold at
+300 mV, but the branch lines and vcn and vcp showed where it came from. At reset release vcn fell
+to 0.740 V against 0.758 V and vcp rose to 0.462 V against 0.449 V. The inputs were not the cause.
+Revision 8c4054a had en0 51 fF from vcp and vcn0 54 fF from vcn in the band and gave -156.1 mV.
+Revision 18afd65 has supply buses on both sides of the inputs, which brought those couplings under
+5 fF, and gave -160.6 mV.
+
+We ran the steps bench at typ on copies of the 18afd65 netlist with some capacitors removed:
+
+| Capacitors removed | cm_peak_mv |
+|---|---|
+| none | -160.6 |
+| those on the eight lines | -167.2 |
+| all but those on the lines, vcn and vcp | -112.9 |
+| those on ens and ensb | -102.3 |
+| those on park, parkb, park2, pq and enb | -103.2 |
+
+The branch's own timed nets were the cause. The channel had complementary nets side by side (enb
+beside ens, ens beside ensb, park, parkb and park2 in a row), so each slow edge ran beside an edge
+of the other sign and both were slowed and skewed. The tracks are now grouped by the direction
+they move at an enable (en, ens and parkb, then enb, ensb, park, park2 and pq), with a free track
+between groups. On revision d3704d4 the peak is -124.1 mV on the steps bench and -124.8 mV on the
+release bench at typ (extracted core and switches), with about the same wiring on each net.

@@ -99,3 +99,147 @@ revision a63fd4e. On a patched copy of revision b2b86ec (`make layout`, then
 - Wire resistance is not extracted (the configurations keep parasitics "c"), so neither the rails'
   drop nor the gate lines' series resistance is in the signed-off netlist.
 - Antenna and density rules are not run by the sign-off.
+
+# Drawn gain switches
+
+gain_switches is drawn by one Magic script, layout/gain_switches.tcl, from the kit's sg13_lv_nmos,
+sg13_lv_pmos and cap_cmim generators. `make layout` writes build/layout/gain_switches.gds. The block
+is 466.40 um by 70.00 um (32648 um2, the area figure of `signoff run signoff/gain_switches.toml`
+on revision d3704d4), and its picture is doc/gain_switches_layout.png.
+
+![gain_switches](gain_switches_layout.png)
+
+## Floorplan
+
+One Magic cell, gain_branch, holds a whole branch and is placed four times side by side, branch 0
+on the left. From the bottom, a branch cell holds the vss and vdd rails, a tap strip, one row of
+devices, a channel of Metal2 tracks (one for each inner net and port) and the four decap units.
+The row is, from the left:
+
+| Group | Devices |
+|---|---|
+| pMOS | XMNT, XMNP |
+| nMOS | XMNN, XMNO, XMNK, XMIN, XMSN, XMTN, XMQN1, XMQN2, XMRN, XMUN, XMPN, XMPT |
+| pMOS | XMIP, XMSP, XMTP, XMQP1, XMQP2, XMRP, XMUP, XMPK, XMPO, XMPP |
+
+- The two vcnk units lie over the left half of the cell and the two vcpk units over the right
+  half. Each line's plate switch (XMNT, XMPT) sits under its own units, and both plates of the
+  units reach their tracks straight above it, so the decap current does not run along a track.
+- Every device terminal is one Metal3 column. vdd and vss terminals drop to the rails, and every
+  other terminal rises to its track. Single-finger devices take their source and drain out
+  sideways on short jogs at the bottom of the diffusion, so the three columns of a device never
+  meet. The plate switches are strapped as the core's devices are, with the drains over the top
+  40 % of the fingers and the sources over the bottom 40 % (Via1 drawn by the script, since the
+  generator's coverage is centred or anchored at the top). They have five source and four drain
+  columns of 0.72 um with four-cut vias, and the bottom plate's stack stands on a drain column.
+- The two units of a line abut, so their Metal5 bottom plates (tn, tp) join, and one TopMetal1
+  plate spans both top plates. The top plate is the line (the first node of the schematic's
+  cap_cmim), so the switched bottom plate lies between the line and the substrate. The bottom plate
+  drops to its track on a Metal5 tab. The top plate comes down through TopVia1 on a Metal5 island
+  below the bottom plate's edge, clear of the MIM's Via4 keep-out, and Via2 to Via4 have four cuts.
+- The n-well of each pMOS group reaches down over an n tap, and each nMOS group has a substrate
+  tap. Both taps reach their rail on Metal1 under the other rail.
+
+The channel holds, from the bottom, en, ens and parkb, then enb, ensb, park, park2 and pq, then
+vcn and vcp, then tp and vcpk, then tn and vcnk, with a free track between groups. Each group moves
+one way at an enable, so no timed edge runs beside an edge of the other sign (Gain steps below).
+
+## Connection band
+
+A band of Metal2 buses runs the whole width under the four cells. From the top it holds vss,
+vcp0 to vcp3, vcn3 to vcn0, vdd, vcn, vcp, vss and en0 to en3. The eight lines are 1 um wide and
+the other buses 0.3 um, all 0.4 um apart. The five ports of a branch (vcn, vcp, en, vcnk, vcpk)
+leave its cell at the left on Metal3 columns, which cross the whole band and land on the bus
+that the connection table at the top of the script names for them. Any port can land on any bus,
+the supplies included, so a wiring slip between the blocks is one entry of the table. The line
+ports are 0.72 um wide with four-cut vias at both ends.
+
+The lines leave on the right edge in the order of the core's channel (vcp0 at the top, vcn0 at the
+bottom), and vcn, vcp and en0 to en3 enter on the left. vdd and vss are labelled on the rails,
+which join the supply buses in the left margin.
+
+## Matching and wiring
+
+The four branches are one cell, so every line sees the same selector, decap and channel. Every line
+runs the whole band between two neighbours at the same spacing (vss lies above vcp0 and vdd below
+vcn0), and the vcn and vcp inputs lie between supply buses, away from the lines and the enables.
+The wiring of the main nets, summed from the capacitors of the netlist that `make extracted` wrote
+on revision d3704d4, is:
+
+| Net | Wiring (fF) |
+|---|---|
+| vcn0 to vcn3 | 144.2 to 144.5 |
+| vcp0 to vcp3 | 152.8 to 153.1 |
+| vcn, vcp | 219.3, 222.6 |
+| en0 to en2, en3 | 133.5 to 133.7, 96.6 |
+| tn, tp of each branch | 55.1 to 55.2, 43.7 to 43.9 |
+| ens, ensb of each branch | 25.4, 32.6 |
+| park, parkb, park2 of each branch | 16.8, 14.0, 15.9 |
+
+About 104 fF of the input wiring lies between vcn and vcp, and most of the rest goes to the supply
+buses beside them. Each line couples about 52 fF to each neighbour in the band. en3 is the lowest
+bus and has one neighbour.
+
+## Extraction
+
+layout/extract.tcl is used as it stands. The cap_cmim units pass as Magic writes them, top plate
+first, with w = l = 25.5 um as in the schematic, and the 268 MOS fingers merge back into the
+schematic's 96 devices with the same w, l and ng.
+
+## Gain steps and code changes
+
+The row of the block's own configuration, gm1_step, holds at every corner on the extraction
+(ac bench, no mismatch, revision d3704d4, the other blocks from their schematics):
+
+| Corner | gm1_err_db |
+|---|---|
+| typ | 0.201 |
+| slow_hot | 0.341 |
+| slow_cold | 0.306 |
+| fast_cold | 0.165 |
+
+On the whole macro at typ (signoff/seiga.toml, no mismatch, revision d3704d4, extracted core) we
+ran each bench that the block touches once with the extracted switches and once with their
+schematic:
+
+| Figure | Extracted | Schematic |
+|---|---|---|
+| ac gm (mS), gm1_err_db, gm2_err_db | 11.857, 0.277, 0.205 | 11.857, 0.277, 0.205 |
+| steps settle_us, cm_peak_mv, idd_peak_ratio | 0.014, -124.1, 1.035 | 0.013, -119.2, 1.067 |
+| release settle_us, cm_peak_mv | 0.013, -124.8 | 0.012, -118.7 |
+| pd idd_pd_ua, wake_us | 0.128, 1.502 | 0.127, 1.502 |
+| testmode idd_err_pct (test_supply) | -0.53 | (not run) |
+| testdc b0_err_pct to b3_err_pct | 0.138 to -0.097 | (not run) |
+
+The steps and release waveforms were read at every en edge with vcn, vcp and the saved branch
+lines. The extracted switches pull vcn and vcp a little further at each enable. At reset release
+vcn falls to 0.741 V against 0.758 V and vcp rises to 0.458 V against 0.449 V, and both are back
+within 1 mV of their settled 0.806 and 0.419 V long before the next change. The lines of the
+switches now undershoot less when they park or lift (vcn0 dips to -54 mV against -125 mV at
+enable, and vcp0 to 0.349 V against 0.264 V when branch 0 is turned off at 8 to 1). The design
+failure notes give the channel order that brought the common-mode peak within about 6 mV of the
+schematic's.
+
+## Circuit faults
+
+Both circuit faults of the block change one entry of the connection table and the matching line
+of the schematic, so lvs still passes and the slip reaches the extraction. The configuration
+rebuilds the block with `make extracted` (and `make logic` for the testmode bench). On patched
+copies of revision d3704d4, `make extracted` rebuilt gain_switches alone, `signoff run
+signoff/gain_switches.toml --only lvs -j 1` passed, and at typ:
+
+- branch_selectors_swapped (branch 2 and 3 lines exchanged) gave gm2_step +6.15 dB and gm4_step
+  -5.82 dB on the ac bench.
+- vcp0_parked (branch 0's vcp input on vdd) gave test_supply -92.5 % on the testmode bench.
+
+## Not covered
+
+- Wire and via resistance is not extracted. From the kit's typical figures in Magic's extraction
+  rules (88 mohm a square on Metal2 to Metal5, 9 ohm a Via1 to Via4 cut and 2.2 ohm a TopVia1
+  cut), a decap sees about 19 ohm from its top plate to the band and about 8 ohm from its bottom
+  plate to the plate switch, besides the switch's own 15 ohm. The band line adds about 10 ohm for
+  branch 3 and 41 ohm for branch 0, which has the longest run to the right edge. At 2.44 GHz the
+  decap is 33 ohm, so the RF ground of the cascode gates is weaker than the signed-off netlist
+  shows, most of all on branch 0.
+- The block is long (466 um) because the four branches sit side by side under their decaps. The
+  macro's floorplan decides where the lines meet the core's channel.

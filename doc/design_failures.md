@@ -513,3 +513,21 @@ of the other sign and both were slowed and skewed. The tracks are now grouped by
 they move at an enable (en, ens and parkb, then enb, ensb, park, park2 and pq), with a free track
 between groups. On revision d3704d4 the peak is -124.1 mV on the steps bench and -124.8 mV on the
 release bench at typ (extracted core and switches), with about the same wiring on each net.
+
+## Gate coupling to the outputs in the drawn coupling network
+
+With lnta_couple drawn and extracted, gm1_err_db at slow_cold rose from 0.394 dB (its schematic) to
+0.546 dB, and gm1_step_mc to 1.10 dB in the worst of 30 samples against the 1.2 dB limit (ac,
+slow_cold, lnta_core and lnta_couple extracted, revision e4b62b0). The output DC-block rows lay
+5 um beyond the pCS rows, and their TopMetal1 top plates (outp_i) faced those of gpp over the
+whole row, 3.8 fF in all. The gate voltage drives a current through it into the output that no
+code switches off, so it weighs most at code 1. Removing those two capacitors from a copy of the
+netlist gave 0.453 dB. The output rows now lie 15 um out, which costs 5600 um2 and leaves no
+coupling above 0.1 fF between a gate or input net and an output. gm1_err_db is 0.403 dB and
+gm1_step_mc 0.99 dB (revision 9709295, the same runs).
+
+The same runs show Gm at code 8 about 3 % lower than with the coupling network's schematic (9.72
+against 10.02 mS at slow_cold) at the same bias, and gm_mc at 9.14 mS against 9 mS. Removing the
+capacitors to vss on outp and outp_i from a copy of the netlist restored 10.00 mS. This is the
+DC blocks' plate capacitance to the substrate, which the schematic did not carry. It is kept, and
+the margin is written down in the layout note (Gm and the output plates).

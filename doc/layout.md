@@ -214,8 +214,8 @@ value 0.36 to 0.52 us after the change, long before the slot's sample.
 # Drawn coupling network
 
 lnta_couple is drawn by layout/lnta_couple.tcl from the kit's cap_cmim, rhigh, sg13_lv_nmos and
-sg13_lv_pmos generators. The block is 282.0 um by 267.2 um (75350 um2, the area figure of
-`signoff run signoff/lnta_couple.toml --only drc,lvs,pex`), and its picture is
+sg13_lv_pmos generators. The block is 282.0 um by 287.2 um (80990 um2, the area figure of
+`signoff run signoff/lnta_couple.toml --only drc,lvs,pex` on revision 9709295), and its picture is
 doc/lnta_couple_layout.png.
 
 ![lnta_couple](lnta_couple_layout.png)
@@ -225,8 +225,9 @@ doc/lnta_couple_layout.png.
 The 54 capacitor units sit in eight rows of seven 30 um units on a 31.8 um pitch. Leg P lies above
 the block's horizontal centre line and leg N below it, each the mirror image of the other, so both
 legs see the same parasitics. From the centre line outwards each leg holds its nCS coupling row
-(7 units), two pCS coupling rows (7 and 6 units, the gap at the pin edge) and, 5 um further out,
-its output DC block (7 units), which keeps the outputs off the gate rows.
+(7 units), two pCS coupling rows (7 and 6 units, the gap at the pin edge) and, 15 um further out,
+its output DC block (7 units), which keeps the outputs off the gate rows (Gate coupling to the
+outputs, below).
 
 - The bottom plates (Metal5) are joined by a Metal5 bridge below each row centre and leave at the
   left edge, which is the pin side: inp and inn on a Metal5 strap that joins the three input rows
@@ -252,16 +253,16 @@ draw them. Without them neither KLayout's DRC nor Magic's extraction of the GDS 
 ## Extraction
 
 The pin and gate capacitances, summed from the capacitors of the netlist that `make extracted`
-wrote on revision 1cae33d, are (the floating resistor-body nodes described below aside):
+wrote on revision 9709295, are (the floating resistor-body nodes described below aside):
 
 | Net | Wiring (fF) | To vss (fF) | Largest couplings (fF) |
 |---|---|---|---|
-| inp, inn | 224.3 | 158.5 | 39.9 to gpp, 20.9 to gnp |
-| gnp, gnn | 58.8 | 13.0 | 20.9 to inp, 14.4 to gpp, 6.2 between gnp and gnn |
-| gpp, gpn | 87.3 | 23.9 | 39.9 to inp, 14.4 to gnp, 4.1 to vbp |
-| outp, outn | 81.8 | 60.7 | 19.3 to outp_i |
-| outp_i, outn_i | 42.8 | 19.6 | 19.3 to outp, 3.8 to gpp |
-| vbn, vbp, pre | 27.2, 47.7, 39.7 | 8.1, 10.4, 13.6 | |
+| inp, inn | 225.4 | 161.4 | 39.9 to gpp, 20.9 to gnp |
+| gnp, gnn | 58.8 | 13.0 | 20.9 to inp, 14.4 to gpp, 6.1 between gnp and gnn |
+| gpp, gpn | 87.3 | 27.8 | 39.9 to inp, 14.4 to gnp, 4.1 to vbp |
+| outp, outn | 82.9 | 63.6 | 19.3 to outp_i |
+| outp_i, outn_i | 42.8 | 23.5 | 19.3 to outp, none above 0.1 to a gate or input |
+| vbn, vbp, pre | 27.1, 47.6, 39.7 | 8.1, 10.4, 13.6 | |
 
 The two legs extract to the same values. The input pins carry the bottom plates' substrate
 capacitance that the kit's cap_cmim model leaves to the extraction, and the couplings from each
@@ -271,6 +272,28 @@ schematic. Magic also gives each resistor body a node of its own that only capac
 2 fF to vss each, 13.7 fF in all), which left the pd bench without an operating point, so
 layout/extract.tcl drops capacitors on nodes that no device or port touches. The core's netlist
 keeps the same capacitors.
+
+## Gate coupling to the outputs
+
+With the output rows 5 um beyond the pCS rows, the TopMetal1 of the gpp and outp_i plates faced
+each other over the whole row and coupled 3.8 fF. The gate voltage then drives a current into the
+output that no code switches off, so it weighs most at code 1: gm1_err_db at slow_cold rose from
+0.394 dB with the schematic coupling network to 0.546 dB, and gm1_step_mc reached 1.10 dB in the
+worst of 30 samples against 1.2 dB (ac, slow_cold, lnta_core and lnta_couple extracted, revision
+e4b62b0). The output rows now lie 15 um out, which leaves no coupling above 0.1 fF between a gate
+or input net and an output, and gives 0.403 dB and 0.99 dB (revision 9709295, the same runs).
+
+## Gm and the output plates
+
+Gm at code 8 falls by about 3 % with the drawn coupling network, from 10.02 mS with its schematic
+to 9.72 mS at slow_cold (ac, lnta_core extracted, revision 9709295). The gate dividers hardly move
+(the model bench at slow_cold read hin_pp 0.966 on revision 77b2223, against 0.968 with the
+schematic coupling network on revision afab446). The loss is the DC blocks' plate capacitance to
+the substrate: with the 63.6 fF on outp and the 23.5 fF on outp_i removed from a copy of the
+netlist, Gm returns to 10.00 mS, and each on its own is worth about 1.9 % and 0.8 %. The bottom
+plates sit on the pin side as planned, and placing them on outp_i instead would move the same
+capacitance to a node of about the same weight. gm_mc keeps 9.14 mS in the worst of 30 samples at
+slow_cold against 9 mS (revision 9709295).
 
 ## Match network
 

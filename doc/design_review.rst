@@ -448,8 +448,14 @@ extracted and the other blocks on their schematics.
      - No deck that runs on a drawn block reads its device parameters, and
        every node that a deck probes or breaks is labelled on metal. This
        is applied to each block before it is drawn.
-     - the drawing of every remaining block (second phase, Every block
-       drawn). Not covered yet, since only the core is drawn.
+     - the drawn blocks so far: lnta_core, lnta_couple, gain_switches
+       and test_mux. Before each was drawn the decks were searched for
+       its inner nodes and device parameters. None probes an inner node
+       of the last three, and only cmfb_poles.sp reads their device
+       parameters, which runs on the schematic alone (`make
+       cmfb-poles`). Every macro bench runs on their extractions. The
+       tail read and the labelled vinp of cmfb.sp come with the drawn
+       cmfb_ota, which is not drawn yet.
    * - H3
      - One rppd drop of the PTAT current grows by 2.25 from the cold
        crossing to the hot one, while the pCS margin must stay between 50

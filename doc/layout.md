@@ -313,9 +313,10 @@ at slow_hot, 3.23 dB at slow_cold and 2.96 dB at fast_cold.
 
 tests/faults/coupling_cap_small.patch enters the leg-P coupling units at 9.5 um in the schematic
 and sets the layout script's coupling_unit to 9.5 um, and its entry in signoff/seiga.toml rebuilds
-the extraction. On a patched copy of revision 77b2223, `make extracted` wrote 20 units of 9.5 um on
-gnp and gpp, lvs of lnta_couple passed, and Gm at slow_cold fell to 8.33 mS against 9.75 mS clean
-(ac, slow_cold, lnta_core and lnta_couple extracted).
+the extraction. On a patched copy of revision a53bdbb, `make extracted` wrote 20 units of 9.5 um on
+gnp and gpp, lvs of lnta_couple passed, and Gm at slow_cold fell to 8.32 mS against 9.72 mS clean
+(ac, slow_cold, every drawn block extracted). The model bench on the same copy read hin_np 0.674
+and hin_pp 0.739 (0.954 and 0.966 clean) and a model Gm of 8.44 mS.
 
 # Drawn gain switches
 

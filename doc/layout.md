@@ -292,8 +292,12 @@ schematic coupling network on revision afab446). The loss is the DC blocks' plat
 the substrate: with the 63.6 fF on outp and the 23.5 fF on outp_i removed from a copy of the
 netlist, Gm returns to 10.00 mS, and each on its own is worth about 1.9 % and 0.8 %. The bottom
 plates sit on the pin side as planned, and placing them on outp_i instead would move the same
-capacitance to a node of about the same weight. gm_mc keeps 9.14 mS in the worst of 30 samples at
-slow_cold against 9 mS (revision 9709295).
+capacitance to a node of about the same weight. The model bench at slow_cold puts the loss in the
+output split, Hout(8) 0.855 against 0.880 with the network's schematic, while Hin moves by 0.2 %
+(revision 0950f59). gm_mc keeps 9.14 mS in the worst of 30 samples at slow_cold against 9 mS
+(revision 9709295), and 9.04 mS on seed 2 (revision 0950f59), so the row now has under 2 % of
+margin under mismatch. The macro's own wiring to outp and outn will take more of it, so the output
+capacitance is an input to the macro's floorplan.
 
 ## Match network
 

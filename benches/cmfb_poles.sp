@@ -1,6 +1,6 @@
 Seiga CMFB poles: device and element values of the loop's nodes, codes 1, 2, 4 and 8, schematic only
-* It reads core devices by name, which the extracted core renumbers, so `make cmfb-poles` runs it on
-* the schematic from a configuration of its own, and signoff/seiga.toml never lists it.
+* It reads core and coupling devices by name, which extraction renumbers, so `make cmfb-poles` runs
+* it on the schematic from a configuration of its own, and signoff/seiga.toml never lists it.
 .include ../cells/seiga_lnta.spice
 .include gain_code.inc
 

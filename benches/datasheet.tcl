@@ -13,10 +13,10 @@ set corners {typ slow_hot slow_cold fast_cold}
 
 # SOURCES
 # What each figure is simulated on, by figure and then by bench. Every other row is the macro with its
-# extracted core and its other blocks on their schematics.
+# drawn blocks extracted and the others on their schematics.
 set sources {
-    ac.stack_margin_mv "schematic units at the extracted core's bias"
-    model "model against the macro, extracted core"
+    ac.stack_margin_mv "schematic units at the extracted macro's bias"
+    model "model against the macro, drawn blocks extracted"
     logic "RTL and model in Icarus"
     flow "routed logic"
 }
@@ -37,7 +37,7 @@ proc source_of {name} {
             return [dict get $::sources $key]
         }
     }
-    return "macro, extracted core"
+    return "macro, drawn blocks extracted"
 }
 
 # VALUES

@@ -767,11 +767,11 @@ datasheet_case $folder [join {
 set lines [datasheet_run $folder]
 report [expr {[lindex $lines 0] eq "Above" && [lindex $lines end-1] eq "Below"}] "datasheet text around the rows" [join $lines |]
 report [expr {[lsearch -exact $lines "old table"] < 0}] "datasheet old rows replaced" [join $lines |]
-report [expr {[lsearch -exact $lines "| gm | at least 9 mS | 11.88 mS | 10.86 mS | 9.695 mS | 12.29 mS | - | macro, extracted core | pass |"] >= 0}] \
+report [expr {[lsearch -exact $lines "| gm | at least 9 mS | 11.88 mS | 10.86 mS | 9.695 mS | 12.29 mS | - | macro, drawn blocks extracted | pass |"] >= 0}] \
     "datasheet row at four corners" [join $lines |]
-report [expr {[lsearch -exact $lines "| gm1_step | at least -1.2, at most 1.2 dB | 0.3 dB | - | - | - | -0.4 dB to 1.5 dB (2 runs) | macro, extracted core | fail |"] >= 0}] \
+report [expr {[lsearch -exact $lines "| gm1_step | at least -1.2, at most 1.2 dB | 0.3 dB | - | - | - | -0.4 dB to 1.5 dB (2 runs) | macro, drawn blocks extracted | fail |"] >= 0}] \
     "datasheet row with mismatch samples" [join $lines |]
-report [expr {[lsearch -exact $lines "| model_gm |  | - | - | - | - | - | model against the macro, extracted core | fail |"] >= 0}] "datasheet row with no value" [join $lines |]
+report [expr {[lsearch -exact $lines "| model_gm |  | - | - | - | - | - | model against the macro, drawn blocks extracted | fail |"] >= 0}] "datasheet row with no value" [join $lines |]
 report [string match "*revision abc1234*" [lindex $lines 1]] "datasheet rows name the revision" [lindex $lines 1]
 set folder [file join $scratch datasheet_garbled]
 datasheet_case $folder "gm,typ,11.8x,mS,layout\n"

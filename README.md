@@ -118,10 +118,10 @@ keeps the macro powered with every branch off.
 The planted faults are caught. The branch 2 and 3 selector outputs swapped in gain_switches fail
 gm2_step, the leg-P coupling capacitors entered ten times small in lnta_couple fail gm and move the
 model's input divider and Gm with the circuit's (signoff/seiga.toml gives the figures), and the
-branch 0 selector's vcp input wired to vdd fails test_supply. The two gain_switches faults patch its
-schematic and its layout's connection table alike, so LVS still matches and the slip reaches the
-extraction. The nCS of unit XP1 drawn without its gate contacts fails lvs of lnta_core, and the test
-slot counter one cycle short fails logic_bench.
+branch 0 selector's vcp input wired to vdd fails test_supply. Each of these patches its block's
+schematic and layout script alike and rebuilds the extraction, so LVS still matches and the slip
+reaches the simulated netlist. The nCS of unit XP1 drawn without its gate contacts fails lvs of
+lnta_core, and the test slot counter one cycle short fails logic_bench.
 
 ## Blocks and files
 
@@ -196,23 +196,23 @@ results are recorded in doc/:
 | `make model-params` | the model bench at typ, its parameter file kept as model/seiga_lnta_typ.params for the logic bench | doc/model.md |
 | `make logic-bench` | the logic bench and reset test outside signoff | doc/logic.md |
 
-The core, lnta_core, and the coupling network, lnta_couple, are drawn by Magic scripts on the
-kit's device generators, and every row of the macro runs on their extractions while the other
-blocks stay schematic. The coupling network's bottom plates add about 0.16 pF to each input pin,
-so the bench match (benches/rf_front.inc) has a 15 nH shunt L in place of the 22 nH that the
-figures above were taken with (Drawn coupling network note). `make layout` writes
-build/layout/lnta_core.gds, and `make extracted` writes the netlist that the core is signed off on.
-That netlist is Magic's wiring capacitance from the flattened layout, with each device's fingers
-merged back into one device and the kit's pre_layout=1. signoff's own extraction (one device a
-finger, pre_layout=0) showed less gate capacitance than the schematic, 512.7 fF against 594.6 fF on
-each pCS gate pin, where the merged netlist shows 631.9 fF, and Gm of the core alone 13.45 mS
-against 13.31 mS on the merged netlist (`make core-compare` at typ, revision 50d81e1). The figures
-below are from the merged netlist. `signoff run signoff/lnta_core.toml` checks the drawn core on
-its own (drc, lvs, its Gm row at every corner and the layout fault), and `make layout-png` redraws
-its picture, doc/lnta_core_layout.png. gain_switches is drawn the same way, from four copies of one
-branch cell with a connection band under them, and every macro bench runs on its extraction as well
-(Drawn gain switches note). `signoff run signoff/gain_switches.toml` checks it on its own (drc, lvs
-and its gm1_step row at every corner).
+Four blocks are drawn by Magic scripts on the kit's device generators: the core (lnta_core), the
+coupling network (lnta_couple), the gain switches (gain_switches) and the test mux (test_mux).
+Every row of the macro runs on their extractions, while bias_mirror and cmfb_ota stay schematic.
+`make layout` writes their GDS into build/layout, and `make extracted` writes the netlists that
+they are signed off on. Each netlist is Magic's wiring capacitance from the flattened layout, with
+each device's fingers merged back into one device and the kit's pre_layout=1. signoff's own
+extraction of the core (one device a finger, pre_layout=0) showed less gate capacitance than the
+schematic, 512.7 fF against 594.6 fF on each pCS gate pin, where the merged netlist shows 631.9 fF,
+and Gm of the core alone 13.45 mS against 13.31 mS on the merged netlist (`make core-compare` at
+typ, revision 50d81e1). Each drawn block has its own configuration in signoff/ (drc, lvs and its
+own row at every corner on its extraction), and `make layout-png` redraws the pictures in doc/.
+The Layout note gives each block's floorplan, matching and wiring.
+
+The coupling network's bottom plates add about 0.16 pF to each input pin, so the bench's match
+(benches/rf_front.inc) now has a shunt L of 15 nH in place of 22 nH, which brings s11 at fast_cold
+back within its limit. The DC blocks' plate capacitance on the outputs costs 0.7 to 2.9 % of
+Gm, the most at slow_cold (Layout note, Gm and the output plates).
 
 `make flow` places and routes seiga_ctrl with the kit's stock OpenROAD flow and prints its
 violations and its slack at the slow and fast corners, and `make test` runs it as the bench flow.

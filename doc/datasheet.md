@@ -10,8 +10,9 @@ common-mode loop holds the outputs at VDD/2, and in production test a sequencer 
 at a time and routes a replica of its current to the atest pin.
 
 The macro (cells/seiga_lnta.spice) holds the analog blocks, and seiga_ctrl (rtl/seiga_ctrl.sv)
-decodes the gain code and runs the test sequence. The unit array, lnta_core, is drawn and every
-figure of the macro below is simulated on its extraction, with the other blocks on their schematics.
+decodes the gain code and runs the test sequence. Four blocks are drawn (the unit array lnta_core,
+the coupling network lnta_couple, gain_switches and test_mux), and every figure of the macro below
+is simulated on their extractions, with bias_mirror and cmfb_ota on their schematics.
 
 ## Ports
 
@@ -69,46 +70,48 @@ fixed-seed samples at typ.
 ## Performance
 
 Every row of the specification and of the project, with its value at each corner and the source
-of its figure. The macro rows run the whole macro with the extracted core and the other blocks on
-their schematics. The stack rows read Vds - Vdsat from schematic units held at the extracted core's
-bias, and the model, logic and flow rows come from their own benches (notes below the table). Other
+of its figure. The macro rows run the whole macro with the four drawn blocks extracted and the
+other two on their schematics. The stack rows read Vds - Vdsat from schematic units held at the
+extracted macro's bias, and the model, logic and flow rows come from their own benches (notes below the table). Other
 runs are the 30 mismatch samples at typ, or a row's own condition (stack_fast_hot at ff, 105 C and
 1.08 V). The table is written by `tclsh benches/datasheet.tcl` from the report and values of
 `signoff run signoff/seiga.toml` in the CI run of the revision named in its first line, on a fresh
 clone with an empty HOME, where every row was met and the run ended in SIGNOFF PASS.
 
-That run simulated lnta_couple from its schematic with a 22 nH shunt L in the bench match. With
-lnta_couple drawn and extracted the bench uses 15 nH, which brings s11 at fast_cold back from -6.55
-to -9.32 dB and gives an NF of 4.47 dB at slow_hot (sparam and noise, lnta_core and lnta_couple
-extracted, revision 1cae33d), so the nf and s11 rows change with the next sign-off run.
+The bench match has a shunt L of 15 nH (benches/rf_front.inc). The drawn coupling network's
+bottom plates add about 0.16 pF to each input pin, and with the 22 nH of the earlier sign-off runs
+s11 at fast_cold read -6.55 dB (sparam, lnta_core and lnta_couple extracted, revision 1cae33d).
+Against the run with the coupling network on its schematic and 22 nH (revision c130943), the drawn
+blocks and the retuned match cost 0.25 to 0.35 dB of NF and 0.7 to 2.9 % of Gm (the most at
+slow_cold). The Gm is lost in the output split to the DC blocks' plate capacitance (Layout note).
 
-<!-- rows: written by benches/datasheet.tcl from the sign-off run of revision c130943 -->
+<!-- rows: written by benches/datasheet.tcl from the sign-off run of revision 6fc8d9c -->
 | Row | Limit | typ | slow_hot | slow_cold | fast_cold | Other runs | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| nf | at most 6 dB | 3.446 dB | 4.128 dB | 3.153 dB | 2.888 dB | - | macro, extracted core | pass |
-| gm | at least 9 mS | 11.84 mS | 11.03 mS | 10.01 mS | 12.01 mS | - | macro, extracted core | pass |
-| s11 | at most -7 dB | -10.48 dB | -11.32 dB | -11.21 dB | -9.869 dB | - | macro, extracted core | pass |
-| gm1_step | at least -1.2, at most 1.2 dB | 0.2789 dB | 0.4197 dB | 0.3962 dB | 0.2463 dB | - | macro, extracted core | pass |
-| gm2_step | at least -1.2, at most 1.2 dB | 0.2064 dB | 0.3291 dB | 0.3021 dB | 0.1761 dB | - | macro, extracted core | pass |
-| gm4_step | at least -1.2, at most 1.2 dB | 0.127 dB | 0.2093 dB | 0.1893 dB | 0.1059 dB | - | macro, extracted core | pass |
-| gm1_step_mc | at least -1.2, at most 1.2 dB | - | - | - | - | -0.2973 dB to 0.7783 dB (30 runs) | macro, extracted core | pass |
-| gm2_step_mc | at least -1.2, at most 1.2 dB | - | - | - | - | -0.09317 dB to 0.5172 dB (30 runs) | macro, extracted core | pass |
-| gm4_step_mc | at least -1.2, at most 1.2 dB | - | - | - | - | -0.03602 dB to 0.2843 dB (30 runs) | macro, extracted core | pass |
-| cmfb_pm | at least 50 deg | 70.21 deg | 75.18 deg | 72.94 deg | 62.63 deg | - | macro, extracted core | pass |
-| vocm | at least -75, at most 75 mV | 3.784 mV | 2.541 mV | -4.376 mV | 3.271 mV | - | macro, extracted core | pass |
-| startup | at least -75, at most 75 mV | 3.784 mV | 2.498 mV | -4.417 mV | 3.271 mV | - | macro, extracted core | pass |
-| test_b0 | at least -10, at most 10 % | 0.1368 % | 0.3498 % | 0.6683 % | 0.06127 % | - | macro, extracted core | pass |
-| test_b1 | at least -10, at most 10 % | 0.1386 % | 0.3533 % | 0.6748 % | 0.06103 % | - | macro, extracted core | pass |
-| test_b2 | at least -10, at most 10 % | 0.05643 % | 0.138 % | 0.2631 % | 0.0261 % | - | macro, extracted core | pass |
-| test_b3 | at least -10, at most 10 % | -0.09707 % | -0.2448 % | -0.4673 % | -0.04362 % | - | macro, extracted core | pass |
-| test_b0_mc | at least -10, at most 10 % | - | - | - | - | -1.896 % to 1.709 % (30 runs) | macro, extracted core | pass |
-| test_b1_mc | at least -10, at most 10 % | - | - | - | - | -2.089 % to 1.893 % (30 runs) | macro, extracted core | pass |
-| test_b2_mc | at least -10, at most 10 % | - | - | - | - | -0.6082 % to 1.785 % (30 runs) | macro, extracted core | pass |
-| test_b3_mc | at least -10, at most 10 % | - | - | - | - | -0.9198 % to 0.7457 % (30 runs) | macro, extracted core | pass |
-| rx_typ | at least 9 mS | 11.84 mS | - | - | - | - | macro, extracted core | pass |
-| rx_corners | at least 9 mS | 11.84 mS | 11.02 mS | 10 mS | 12.01 mS | - | macro, extracted core | pass |
-| power | at most 2.6 mW | 2.482 mW | - | - | - | - | macro, extracted core | pass |
-| model_gm | at least -0.5, at most 0.5 dB | 0.001322 dB | 0.002544 dB | 0.003119 dB | 0.002085 dB | - | model against the macro, extracted core | pass |
+| nf | at most 6 dB | 3.734 dB | 4.474 dB | 3.47 dB | 3.14 dB | - | macro, drawn blocks extracted | pass |
+| gm | at least 9 mS | 11.72 mS | 10.75 mS | 9.722 mS | 11.93 mS | - | macro, drawn blocks extracted | pass |
+| s11 | at most -7 dB | -9.893 dB | -10.73 dB | -10.44 dB | -9.27 dB | - | macro, drawn blocks extracted | pass |
+| gm1_step | at least -1.2, at most 1.2 dB | 0.2811 dB | 0.4259 dB | 0.4029 dB | 0.2459 dB | - | macro, drawn blocks extracted | pass |
+| gm2_step | at least -1.2, at most 1.2 dB | 0.2082 dB | 0.3343 dB | 0.3078 dB | 0.1757 dB | - | macro, drawn blocks extracted | pass |
+| gm4_step | at least -1.2, at most 1.2 dB | 0.1281 dB | 0.2125 dB | 0.1928 dB | 0.1056 dB | - | macro, drawn blocks extracted | pass |
+| gm1_step_mc | at least -1.2, at most 1.2 dB | - | - | - | - | -0.1816 dB to 0.7885 dB (30 runs) | macro, drawn blocks extracted | pass |
+| gm2_step_mc | at least -1.2, at most 1.2 dB | - | - | - | - | -0.01631 dB to 0.4729 dB (30 runs) | macro, drawn blocks extracted | pass |
+| gm4_step_mc | at least -1.2, at most 1.2 dB | - | - | - | - | -0.03117 dB to 0.3308 dB (30 runs) | macro, drawn blocks extracted | pass |
+| cmfb_pm | at least 50 deg | 70.32 deg | 75.17 deg | 73.05 deg | 62.81 deg | - | macro, drawn blocks extracted | pass |
+| vocm | at least -75, at most 75 mV | 3.784 mV | 2.541 mV | -4.376 mV | 3.271 mV | - | macro, drawn blocks extracted | pass |
+| startup | at least -75, at most 75 mV | 3.784 mV | 2.498 mV | -4.408 mV | 3.271 mV | - | macro, drawn blocks extracted | pass |
+| test_b0 | at least -10, at most 10 % | 0.1365 % | 0.3494 % | 0.6672 % | 0.0611 % | - | macro, drawn blocks extracted | pass |
+| test_b1 | at least -10, at most 10 % | 0.1385 % | 0.3532 % | 0.6745 % | 0.06088 % | - | macro, drawn blocks extracted | pass |
+| test_b2 | at least -10, at most 10 % | 0.05642 % | 0.138 % | 0.2631 % | 0.0261 % | - | macro, drawn blocks extracted | pass |
+| test_b3 | at least -10, at most 10 % | -0.09695 % | -0.2446 % | -0.467 % | -0.04355 % | - | macro, drawn blocks extracted | pass |
+| test_b0_mc | at least -10, at most 10 % | - | - | - | - | -2.063 % to 2.382 % (30 runs) | macro, drawn blocks extracted | pass |
+| test_b1_mc | at least -10, at most 10 % | - | - | - | - | -2.39 % to 2.221 % (30 runs) | macro, drawn blocks extracted | pass |
+| test_b2_mc | at least -10, at most 10 % | - | - | - | - | -0.9615 % to 1.199 % (30 runs) | macro, drawn blocks extracted | pass |
+| test_b3_mc | at least -10, at most 10 % | - | - | - | - | -0.6442 % to 0.616 % (30 runs) | macro, drawn blocks extracted | pass |
+| rx_typ | at least 9 mS | 11.71 mS | - | - | - | - | macro, drawn blocks extracted | pass |
+| rx_corners | at least 9 mS | 11.71 mS | 10.74 mS | 9.714 mS | 11.93 mS | - | macro, drawn blocks extracted | pass |
+| power | at most 2.6 mW | 2.481 mW | - | - | - | - | macro, drawn blocks extracted | pass |
+| model_gm | at least -0.5, at most 0.5 dB | 0.0007924 dB | 0.001675 dB | 0.002349 dB | 0.001693 dB | - | model against the macro, drawn blocks extracted | pass |
 | logic_bench | at most 0 count | 0 count | - | - | - | - | RTL and model in Icarus | pass |
 | logic_reset | at most 0 count | 0 count | - | - | - | - | RTL and model in Icarus | pass |
 | flow_violations | at most 0 count | 0 count | - | - | - | - | routed logic | pass |
@@ -116,23 +119,23 @@ extracted, revision 1cae33d), so the nf and s11 rows change with the next sign-o
 | flow_hold_slow | at least 0 ns | 0.3286 ns | - | - | - | - | routed logic | pass |
 | flow_setup_fast | at least 0 ns | 17.86 ns | - | - | - | - | routed logic | pass |
 | flow_hold_fast | at least 0 ns | 0.1094 ns | - | - | - | - | routed logic | pass |
-| test_supply | at least -10, at most 10 % | -0.5159 % | -0.1525 % | 0.1232 % | -0.8441 % | - | macro, extracted core | pass |
-| stack | at least 50 mV | 101 mV | 67.17 mV | 92.83 mV | 129.5 mV | - | schematic units at the extracted core's bias | pass |
-| stack_fast_hot | at least 50 mV | - | - | - | - | 62.34 mV to 62.34 mV (1 runs) | schematic units at the extracted core's bias | pass |
-| vocm_mc | at least -75, at most 75 mV | - | - | - | - | -18.29 mV to 58.82 mV (30 runs) | macro, extracted core | pass |
-| gm_mc | at least 9 mS | - | - | - | - | 9.361 mS to 10.68 mS (30 runs) | macro, extracted core | pass |
-| gain_table | at least -1.2, at most 1.2 dB | 0.2789 dB | 0.4197 dB | 0.3962 dB | 0.2463 dB | - | macro, extracted core | pass |
-| gain_table_mc | at least -1.2, at most 1.2 dB | - | - | - | - | 0.1603 dB to 0.7783 dB (30 runs) | macro, extracted core | pass |
-| gain_step | at least 0.5 dB | 1.129 dB | 1.109 dB | 1.114 dB | 1.135 dB | - | macro, extracted core | pass |
-| steps_settle | at most 2 us | 0.01291 us | 0.01196 us | 0.708 us | 0.01193 us | - | macro, extracted core | pass |
-| steps_cm | at least -300, at most 300 mV | -118 mV | -78.97 mV | -207.2 mV | -123 mV | - | macro, extracted core | pass |
-| steps_supply | at most 1.25 | 1.067  | 1.024  | 1.029  | 1.142  | - | macro, extracted core | pass |
-| release_settle | at most 2 us | 0.01233 us | 0.01169 us | 0.02065 us | 0.01104 us | - | macro, extracted core | pass |
-| release_cm | at least -300, at most 300 mV | -117.6 mV | -78.67 mV | -99.26 mV | -123.3 mV | - | macro, extracted core | pass |
-| release_settle_mc | at most 2 us | - | - | - | - | 0.01204 us to 0.5177 us (30 runs) | macro, extracted core | pass |
-| release_cm_mc | at least -300, at most 300 mV | - | - | - | - | -147.6 mV to 173.4 mV (30 runs) | macro, extracted core | pass |
-| pd_supply | at most 1 uA | 0.1262 uA | - | - | - | - | macro, extracted core | pass |
-| wake | at most 5 us | 1.512 us | 1.455 us | 1.991 us | 1.196 us | - | macro, extracted core | pass |
+| test_supply | at least -10, at most 10 % | -0.5268 % | -0.1518 % | 0.1261 % | -0.8638 % | - | macro, drawn blocks extracted | pass |
+| stack | at least 50 mV | 101 mV | 67.17 mV | 92.83 mV | 129.5 mV | - | schematic units at the extracted macro's bias | pass |
+| stack_fast_hot | at least 50 mV | - | - | - | - | 62.34 mV to 62.34 mV (1 runs) | schematic units at the extracted macro's bias | pass |
+| vocm_mc | at least -75, at most 75 mV | - | - | - | - | -39.24 mV to 27.3 mV (30 runs) | macro, drawn blocks extracted | pass |
+| gm_mc | at least 9 mS | - | - | - | - | 9.139 mS to 10.49 mS (30 runs) | macro, drawn blocks extracted | pass |
+| gain_table | at least -1.2, at most 1.2 dB | 0.2811 dB | 0.4259 dB | 0.4029 dB | 0.2459 dB | - | macro, drawn blocks extracted | pass |
+| gain_table_mc | at least -1.2, at most 1.2 dB | - | - | - | - | 0.1823 dB to 0.7885 dB (30 runs) | macro, drawn blocks extracted | pass |
+| gain_step | at least 0.5 dB | 1.129 dB | 1.108 dB | 1.113 dB | 1.135 dB | - | macro, drawn blocks extracted | pass |
+| steps_settle | at most 2 us | 0.08814 us | 0.0137 us | 0.7245 us | 0.01243 us | - | macro, drawn blocks extracted | pass |
+| steps_cm | at least -300, at most 300 mV | -122.9 mV | -77.34 mV | -197.8 mV | -129.1 mV | - | macro, drawn blocks extracted | pass |
+| steps_supply | at most 1.25 | 1.035  | 1.023  | 1.028  | 1.113  | - | macro, drawn blocks extracted | pass |
+| release_settle | at most 2 us | 0.078 us | 0.09617 us | 0.02605 us | 0.0115 us | - | macro, drawn blocks extracted | pass |
+| release_cm | at least -300, at most 300 mV | -123.7 mV | 82.41 mV | -109.3 mV | -128.8 mV | - | macro, drawn blocks extracted | pass |
+| release_settle_mc | at most 2 us | - | - | - | - | 0.01285 us to 1.137 us (30 runs) | macro, drawn blocks extracted | pass |
+| release_cm_mc | at least -300, at most 300 mV | - | - | - | - | -138.7 mV to 250.1 mV (30 runs) | macro, drawn blocks extracted | pass |
+| pd_supply | at most 1 uA | 0.128 uA | - | - | - | - | macro, drawn blocks extracted | pass |
+| wake | at most 5 us | 1.532 us | 1.456 us | 1.991 us | 1.203 us | - | macro, drawn blocks extracted | pass |
 <!-- end of rows -->
 
 - model_gm compares the real-number model, with its parameters from block runs at the corner, with
@@ -142,16 +145,18 @@ extracted, revision 1cae33d), so the nf and s11 rows change with the next sign-o
   derate (Logic flow note). The violations count leaves out the chip-level density rules, which
   the chip's fill must meet.
 - The stretch rows are printed and gate nothing, so the table leaves them out. nf_typ_stretch (at
-  most 4.5 dB at typ) is met at 3.45 dB in the same run. power_mc (at most 2.6 mW, the ac bench's
-  code-8 supply power on the 30 samples at typ) is missed, with 2.341 to 2.629 mW and 2 samples of
+  most 4.5 dB at typ) is met at 3.73 dB in the same run. power_mc (at most 2.6 mW, the ac bench's
+  code-8 supply power on the 30 samples at typ) is missed, with 2.357 to 2.656 mW and 2 samples of
   30 above. iip3_stretch (at least -15 dBm) is met at -4.25 dBm by `make iip3`, which CI does not run
   (see Linearity), so CI prints it as not measured.
 - gm_mc holds Gm at slow_cold, the corner of least Gm, on 30 samples. The release rows take every
   branch off for 8 us and back on at code 8, with the trim of the common-mode loop held at code 0
   (see Gain changes). The gain-table rows take every code from 1 to 8, and gain_table_mc its 30
   samples at typ.
-- pd_supply holds the typical corner. The same pd runs give 0.220 uA at slow_hot, 0.097 uA at
-  slow_cold and 0.103 uA at fast_cold.
+- pd_supply holds the typical corner. The same pd runs give 0.222 uA at slow_hot, 0.099 uA at
+  slow_cold and 0.105 uA at fast_cold.
+- gm_mc keeps 9.14 mS in the worst sample against 9 mS, and 9.04 mS on seed 2 (ac, slow_cold, 30
+  samples, revision 0950f59, outside CI), so its margin under mismatch is under 2 %.
 
 ## Gain changes
 
@@ -161,11 +166,14 @@ farthest. Each step up is at least 0.5 dB (row gain_step), so the table is monot
 step is 7 to 8, whose ideal is 1.16 dB.
 
 A gain change moves only the cascode gates of the branches that change, and the common-mode loop
-trims vbp for the new load. The output common mode comes back within 75 mV of VDD/2 within 0.71 us
-of a change at every corner (steps, slow_cold) and never leaves it by more than 207 mV. While every
+trims vbp for the new load. The output common mode comes back within 75 mV of VDD/2 within 0.72 us
+of a change at every corner (steps, slow_cold) and never leaves it by more than 198 mV. While every
 branch is off (code 0) the loop has no gain, so cmfb_ota holds the trim of its OTA on its lag
-capacitor for about 80 us. A return from code 0 to code 8 after operation settles within 0.52 us and
-stays within 173 mV over 30 mismatch samples at typ (release). Reset release after power-up has no
+capacitor for about 80 us. A return from code 0 to code 8 after operation settles within 1.14 us and
+stays within 250 mV over 30 mismatch samples at typ (release), and within 210 mV on seed 2
+(revision 0950f59, outside CI). The positive peak comes from vcn sagging as the four decaps connect,
+and it grows with the mismatch of vcp against vdd - vcn, which sets the charge that the decap plates
+keep while a branch is off (design failure notes, Release excursion under mismatch with the drawn blocks). Reset release after power-up has no
 trim to hold, and it is listed under Limits of the data.
 
 ## Power-down
@@ -183,8 +191,8 @@ for about 0.2 us before the loop brings them to VDD/2 (wake-up curve below). Ove
 samples at typ the wake takes 1.26 to 2.86 us (pd bench, revision ee3089d, outside CI).
 
 
-Every curve is at typ, maximum code unless stated, on the extracted core, from `make plots` at the
-revision in its title.
+Every curve is at typ, maximum code unless stated, with the drawn blocks extracted, from `make
+plots` at the revision in its title.
 
 ![Gm and NF against frequency](datasheet/gm_nf.png)
 
@@ -199,6 +207,12 @@ revision in its title.
 ![Supply and output common mode through a power-down](datasheet/wake.png)
 
 ![The drawn lnta_core](lnta_core_layout.png)
+
+![The drawn lnta_couple](lnta_couple_layout.png)
+
+![The drawn gain_switches](gain_switches_layout.png)
+
+![The drawn test_mux](test_mux_layout.png)
 
 The CMFB loop is drawn at codes 1 and 8, the two ends of its output pole, and the phase margin row
 takes the worst of codes 1, 2, 4 and 8.

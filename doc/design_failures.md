@@ -531,3 +531,22 @@ against 10.02 mS at slow_cold) at the same bias, and gm_mc at 9.14 mS against 9 
 capacitors to vss on outp and outp_i from a copy of the netlist restored 10.00 mS. This is the
 DC blocks' plate capacitance to the substrate, which the schematic did not carry. It is kept, and
 the margin is written down in the layout note (Gm and the output plates).
+
+## Release excursion under mismatch with the drawn blocks
+
+The release rows on 30 samples at typ gave a positive peak of +173 mV with only the core extracted
+(CI run of revision c130943). With the drawn blocks the same samples give +250 mV (sample 18,
+revision 9709295 and the CI run of revision 6fc8d9c), and +232 and +285 mV with the switches or the
+coupling network left on their schematics (revision a10c20a). Each netlist draws its own mismatch,
+since the instances differ, so the four runs are four sets of draws of one spread. Seed 2 gives
++210 mV (revision 0950f59). Every run meets the 300 mV limit, with little to spare.
+
+The bias nodes of sample 18 show the cause. At the return to code 8 vcn falls from 0.814 to
+0.721 V as the four branches connect their decaps, and the output common mode first dips to
+-119 mV and then rises to +246 mV at 0.08 us, as vcn recovers over 0.2 us. Without mismatch vcn
+falls to 0.740 V and the peak is +76 mV. In sample 18 vcp sits at 0.450 V, 64 mV above vdd - vcn,
+against about 25 mV without mismatch, and the off branch keeps its vcn decap's far plate at vcp.
+So each decap connects with a larger charge error and pulls vcn further. This is open. A far plate
+kept at vdd - vcn itself, or a larger reserve of charge on vcn at the mirror, would take the
+mismatch of the vcn and vcp generators out of the step, and either belongs with the drawing of
+bias_mirror.

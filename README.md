@@ -24,62 +24,65 @@ current to an analog pin so a tester finds a dead branch at wafer sort.
 
 ## Results
 
-All figures are from one run of `.ci/run` on a fresh clone of revision c130943 with an empty HOME,
-which ended in SIGNOFF PASS for both configurations in 1045 s on 8 cores. The core is simulated
-from its extraction (the merged-finger netlist described below) and every other block from its
-schematic. The worst corner is named, and mismatch rows give the worst of 30 fixed-seed samples at
-typ, or at slow_cold for gm_mc. The datasheet (doc/datasheet.md) gives every row at each corner
-from the same run, with the main curves.
+All figures are from one run of `.ci/run` on a fresh clone of revision 6fc8d9c with an empty HOME,
+which ended in SIGNOFF PASS for all six configurations in 1047 s on 8 cores. The four drawn blocks
+(lnta_core, lnta_couple, gain_switches and test_mux) are simulated from their extractions (the
+merged-finger netlists described below), and bias_mirror and cmfb_ota from their schematics. The
+worst corner is named, and mismatch rows give the worst of 30 fixed-seed samples at typ, or at
+slow_cold for gm_mc. The datasheet (doc/datasheet.md) gives every row at each corner from the same
+run, with the main curves.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| nf | at most 6 dB | 4.13 dB | slow_hot | extracted core, noise |
-| nf_typ_stretch | at most 4.5 dB | 3.45 dB | typ | extracted core, noise |
-| gm | at least 9 mS | 10.01 mS | slow_cold | extracted core, ac |
-| s11 | at most -7 dB | -9.87 dB | fast_cold | extracted core, sparam |
-| gm1_step, gm2_step, gm4_step | within 1.2 dB | 0.42, 0.33, 0.21 dB | slow_hot | extracted core, ac |
-| gm1_step_mc, gm2_step_mc, gm4_step_mc | within 1.2 dB | 0.78, 0.52, 0.28 dB | typ, 30 samples | extracted core, ac |
-| cmfb_pm | at least 50 deg | 62.6 deg | fast_cold | extracted core, cmfb |
-| vocm | within 75 mV | -4.4 mV | slow_cold | extracted core, cmfb |
-| startup | within 75 mV | -4.4 mV | slow_cold | extracted core, startup with logic |
-| test_b0 to test_b3 | within 10 % | 0.67 % (b1) | slow_cold | extracted core, testmode with logic |
-| test_b0_mc to test_b3_mc | within 10 % | -2.09 % (b1) | typ, 30 samples | extracted core, testdc |
-| rx_typ | at least 9 mS | 11.84 mS | typ | extracted core, rx with logic |
-| rx_corners | at least 9 mS | 10.00 mS | slow_cold | extracted core, rx with logic |
-| power | at most 2.6 mW | 2.48 mW | typ | extracted core, rx with logic |
-| model_gm | within 0.5 dB | +0.0031 dB | slow_cold | model against the macro, extracted core |
+| nf | at most 6 dB | 4.47 dB | slow_hot | drawn blocks extracted, noise |
+| nf_typ_stretch | at most 4.5 dB | 3.73 dB | typ | drawn blocks extracted, noise |
+| gm | at least 9 mS | 9.72 mS | slow_cold | drawn blocks extracted, ac |
+| s11 | at most -7 dB | -9.27 dB | fast_cold | drawn blocks extracted, sparam |
+| gm1_step, gm2_step, gm4_step | within 1.2 dB | 0.43, 0.33, 0.21 dB | slow_hot | drawn blocks extracted, ac |
+| gm1_step_mc, gm2_step_mc, gm4_step_mc | within 1.2 dB | 0.79, 0.47, 0.33 dB | typ, 30 samples | drawn blocks extracted, ac |
+| cmfb_pm | at least 50 deg | 62.8 deg | fast_cold | drawn blocks extracted, cmfb |
+| vocm | within 75 mV | -4.4 mV | slow_cold | drawn blocks extracted, cmfb |
+| startup | within 75 mV | -4.4 mV | slow_cold | drawn blocks extracted, startup with logic |
+| test_b0 to test_b3 | within 10 % | 0.67 % (b1) | slow_cold | drawn blocks extracted, testmode with logic |
+| test_b0_mc to test_b3_mc | within 10 % | -2.39 % (b1) | typ, 30 samples | drawn blocks extracted, testdc |
+| rx_typ | at least 9 mS | 11.71 mS | typ | drawn blocks extracted, rx with logic |
+| rx_corners | at least 9 mS | 9.71 mS | slow_cold | drawn blocks extracted, rx with logic |
+| power | at most 2.6 mW | 2.48 mW | typ | drawn blocks extracted, rx with logic |
+| model_gm | within 0.5 dB | +0.0023 dB | slow_cold | model against the macro, drawn blocks extracted |
 | logic_bench | 0 failures | 0 of 8288 checks | one run | RTL and model, Icarus |
 | logic_reset | 0 unknown outputs | 0 of 11198 bits | one run | RTL, Icarus |
 | flow_violations | 0 | 0 | one run | routed seiga_ctrl |
 | flow_setup_slow, flow_hold_slow | at least 0 ns | 16.89, 0.329 ns | slow Liberty, 5 % derate | routed seiga_ctrl |
 | flow_setup_fast, flow_hold_fast | at least 0 ns | 17.86, 0.109 ns | fast Liberty, 5 % derate | routed seiga_ctrl |
 | iip3_stretch | at least -15 dBm | -4.25 dBm | typ | schematic, `make iip3` on 5b9611b, before the bias of this revision, not in CI |
-| test_supply (project row) | within 10 % | -0.84 % | fast_cold | extracted core, testmode with logic |
-| stack (project row) | at least 50 mV | 67.2 mV | slow_hot | schematic reference units at the extracted core's bias, ac |
-| stack_fast_hot (project row) | at least 50 mV | 62.3 mV | ff, 105 C, 1.08 V | schematic reference units at the extracted core's bias, ac |
-| vocm_mc (project row) | within 75 mV | +58.8 mV | typ, 30 samples | extracted core, cmfb |
-| gm_mc (project row) | at least 9 mS | 9.36 mS | slow_cold, 30 samples | extracted core, ac |
-| power_mc (stretch) | at most 2.6 mW | 2.629 mW, missed in 2 of 30 | typ, 30 samples | extracted core, ac operating point at code 8 |
-| gain_table (project row) | within 1.2 dB | 0.42 dB (code 1) | slow_hot | extracted core, ac, codes 1 to 8 |
-| gain_table_mc (project row) | within 1.2 dB | 0.78 dB | typ, 30 samples | extracted core, ac, codes 1 to 8 |
-| gain_step (project row) | at least 0.5 dB | 1.11 dB (7 to 8) | slow_hot | extracted core, ac, codes 1 to 8 |
-| steps_settle (project row) | at most 2 us | 0.71 us | slow_cold | extracted core, steps with logic |
-| steps_cm (project row) | within 300 mV | -207 mV | slow_cold | extracted core, steps with logic |
-| steps_supply (project row) | at most 1.25 | 1.14 | fast_cold | extracted core, steps with logic |
-| release_settle (project row) | at most 2 us | 0.021 us | slow_cold | extracted core, release |
-| release_cm (project row) | within 300 mV | -123 mV | fast_cold | extracted core, release |
-| release_settle_mc (project row) | at most 2 us | 0.52 us | typ, 30 samples | extracted core, release |
-| release_cm_mc (project row) | within 300 mV | +173 mV | typ, 30 samples | extracted core, release |
-| pd_supply (project row) | at most 1 uA | 0.126 uA | typ (0.220 uA at slow_hot) | extracted core, pd |
-| wake (project row) | at most 5 us | 1.99 us | slow_cold | extracted core, pd |
+| test_supply (project row) | within 10 % | -0.86 % | fast_cold | drawn blocks extracted, testmode with logic |
+| stack (project row) | at least 50 mV | 67.2 mV | slow_hot | schematic reference units at the extracted macro's bias, ac |
+| stack_fast_hot (project row) | at least 50 mV | 62.3 mV | ff, 105 C, 1.08 V | schematic reference units at the extracted macro's bias, ac |
+| vocm_mc (project row) | within 75 mV | -39.2 mV | typ, 30 samples | drawn blocks extracted, cmfb |
+| gm_mc (project row) | at least 9 mS | 9.14 mS | slow_cold, 30 samples | drawn blocks extracted, ac |
+| power_mc (stretch) | at most 2.6 mW | 2.656 mW, missed in 2 of 30 | typ, 30 samples | drawn blocks extracted, ac operating point at code 8 |
+| gain_table (project row) | within 1.2 dB | 0.43 dB (code 1) | slow_hot | drawn blocks extracted, ac, codes 1 to 8 |
+| gain_table_mc (project row) | within 1.2 dB | 0.79 dB | typ, 30 samples | drawn blocks extracted, ac, codes 1 to 8 |
+| gain_step (project row) | at least 0.5 dB | 1.11 dB (7 to 8) | slow_hot | drawn blocks extracted, ac, codes 1 to 8 |
+| steps_settle (project row) | at most 2 us | 0.72 us | slow_cold | drawn blocks extracted, steps with logic |
+| steps_cm (project row) | within 300 mV | -198 mV | slow_cold | drawn blocks extracted, steps with logic |
+| steps_supply (project row) | at most 1.25 | 1.11 | fast_cold | drawn blocks extracted, steps with logic |
+| release_settle (project row) | at most 2 us | 0.096 us | slow_hot | drawn blocks extracted, release |
+| release_cm (project row) | within 300 mV | -129 mV | fast_cold | drawn blocks extracted, release |
+| release_settle_mc (project row) | at most 2 us | 1.14 us | typ, 30 samples | drawn blocks extracted, release |
+| release_cm_mc (project row) | within 300 mV | +250 mV | typ, 30 samples | drawn blocks extracted, release |
+| pd_supply (project row) | at most 1 uA | 0.128 uA | typ (0.222 uA at slow_hot) | drawn blocks extracted, pd |
+| wake (project row) | at most 5 us | 1.99 us | slow_cold | drawn blocks extracted, pd |
 
 signoff/pending lists only the blocks still to be drawn (bias_mirror, cmfb_ota and the whole
 macro), whose locked rows on their extractions come with their layouts. Every row that runs today
-is met. The stretch row power_mc is missed and printed, since a
-stretch row gates nothing. Its 30 samples spread with a sigma of 3.1 %, so the worst lands about
-150 uW above the 2.48 mW of the typical die, and the design failure notes give the analysis. The flow's
-violations leave out the kit's chip-level density rules (15 markers on the bare block), which the
-chip's fill must meet (Logic flow note).
+is met. Two mismatch rows are met with little margin since the blocks were drawn: gm_mc by 1.5 %
+(9.04 mS on seed 2), and release_cm_mc by 50 mV (210 mV on seed 2), both on revision 0950f59. The
+Layout note and the design failure notes give their causes. The stretch row power_mc is missed and
+printed, since a stretch row gates nothing. Its 30 samples spread with a sigma of about 3 % (3.1 %
+on revision c130943), so the worst lands about 170 uW above the 2.48 mW of the typical die, and the
+design failure notes give the analysis. The flow's violations leave out the kit's chip-level
+density rules (15 markers on the bare block), which the chip's fill must meet (Logic flow note).
 
 The bias mirror sets every unit's current from thirteen separate finger pairs at the unit's density
 and long Iref and pMOS mirrors, so the code-8 supply current spreads with a sigma of 3.1 % at typ
@@ -137,9 +140,10 @@ lnta_core, and the test slot counter one cycle short fails logic_bench.
 | seiga_lnta (macro) | cells/seiga_lnta.spice |
 | seiga_ctrl (logic) | rtl/seiga_ctrl.sv |
 | lnta_core layout | layout/lnta_core.tcl |
-| lnta_couple layout | layout/lnta_couple.tcl |
-| test_mux layout | layout/test_mux.tcl |
+| lnta_couple layout | layout/lnta_couple.tcl, layout/rhigh_layers.py |
 | gain_switches layout | layout/gain_switches.tcl |
+| test_mux layout | layout/test_mux.tcl |
+| shared layout procedures and extraction | layout/place.tcl, layout/extract.tcl |
 | seiga_ctrl flow | flow/seiga_ctrl.tcl, flow/config.mk, flow/seiga_ctrl.sdc |
 
 The benches are plain ngspice decks in benches/. Each writes its raw vectors in its run folder, and
@@ -192,7 +196,7 @@ results are recorded in doc/:
 | `make crossings` | each short bench at the crossings of passives against transistors | doc/crossings.md |
 | `make core-compare` | pin capacitance and Gm of the core alone at typ, schematic against two extractions | doc/layout.md |
 | `make iip3` | two tones at 2.440 and 2.445 GHz, schematic at typ, IIP3 from line fits over four levels | doc/datasheet.md |
-| `make plots` | the datasheet's curves at typ on the extracted core, drawn by gnuplot into doc/datasheet/ | doc/datasheet.md |
+| `make plots` | the datasheet's curves at typ with the drawn blocks extracted, drawn by gnuplot into doc/datasheet/ | doc/datasheet.md |
 | `make model-params` | the model bench at typ, its parameter file kept as model/seiga_lnta_typ.params for the logic bench | doc/model.md |
 | `make logic-bench` | the logic bench and reset test outside signoff | doc/logic.md |
 

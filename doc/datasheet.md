@@ -139,7 +139,7 @@ slow_cold). The Gm is lost in the output split to the DC blocks' plate capacitan
 <!-- end of rows -->
 
 - model_gm compares the real-number model, with its parameters from block runs at the corner, with
-  the macro at code 8 on the extracted core (Real-number model note).
+  the macro at code 8 with the drawn blocks extracted (Real-number model note).
 - logic_bench and logic_reset run the RTL of seiga_ctrl with the model in Icarus (Logic bench note).
 - The flow rows are the routed seiga_ctrl timed at the slow and fast Liberty corners with a 5 %
   derate (Logic flow note). The violations count leaves out the chip-level density rules, which
@@ -252,8 +252,8 @@ logic, extracted core, typ), averaged over cycles 32 to 62 of each slot. The sam
 
 The model (model/seiga_lnta.sv) gives Gm(n) = n gu Hin Hout(n) for every code, the input-referred
 noise at code 8 and the atest current of each slot. Its parameters come from block runs at the same
-corner: the extracted core driven at its gates, the coupling network with the bench source and
-match, the output network with the load, and one replica stack. The model bench compares its Gm at
+corner, each block on its extraction where it is drawn: the core driven at its gates, the coupling
+network with the bench source and match, the output network with the load, and one replica stack. The model bench compares its Gm at
 code 8 with the macro's at every corner, and the row model_gm in the table above holds the
 difference within 0.5 dB. A coupling capacitor entered ten times small moves the model's input
 divider and its Gm with the circuit's (the coupling_cap_small entry of signoff/seiga.toml gives
@@ -276,9 +276,11 @@ products, and at -40 dBm a tone the products stood 70.4 and 71.2 dB below the to
 
 ## Limits of the data
 
-- Only capacitance is extracted from the drawn core. Rail drop and gate-line resistance are not in
-  the signed-off netlist.
-- The stack rows read Vds - Vdsat from schematic reference units held at the extracted core's
+- Only capacitance is extracted from the drawn blocks. Rail drop, gate-line resistance and the
+  series resistance of the line decaps in gain_switches are not in the signed-off netlists.
+- bias_mirror and cmfb_ota are simulated from their schematics, and the wiring between blocks is
+  an estimate in the macro's netlist until the macro is drawn.
+- The stack rows read Vds - Vdsat from schematic reference units held at the extracted macro's
   bias, because extracted devices can't be read.
 - ngspice has no periodic noise analysis. The noise figure is from .noise of the macro with its
   switches held on.

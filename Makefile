@@ -105,8 +105,8 @@ iip3:
 	cat $(IIP3)/run/spec/iip3/typ/post.log
 
 # DATASHEET PLOTS
-# The main curves at typ on the drawn blocks' extractions, drawn from the curves, cmfb, testmode and pd runs
-# into doc/datasheet/. The label names the revision that the plots come from.
+# The main curves at typ on the drawn blocks' extractions, drawn from the curves, cmfb, testmode and
+# pd runs into doc/datasheet/. The label names the revision that the plots come from.
 PLOTS := $(BUILD)/plots
 PLOT_LABEL = typ, drawn blocks extracted, $(shell git rev-parse --short HEAD)
 

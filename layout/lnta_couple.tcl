@@ -202,27 +202,6 @@ mvia 1 via1 [expr {$ring_right + 0.3}] -2.45
 # back to the riser, and its drain fingers the bias line on a band at the far side, which runs on
 # to the shared lines with the gate and guard ring straps.
 
-proc switch_device {name kind parameters x y sign} {
-    global staging diffusion_of
-    box values $staging $staging $staging $staging
-    magic::gencell sg13g2::$kind $name {*}[dict merge [sg13g2::${kind}_defaults] $parameters]
-    select cell $name
-    if {$sign < 0} {
-        upsidedown
-        select cell $name
-    }
-    set outline [box values]
-    select clear
-    box values {*}$outline
-    select area [dict get $diffusion_of $kind]
-    lassign [select bbox] left low right high
-    select clear
-    select cell $name
-    set target [expr {$sign > 0 ? $y : -$y - ($high - $low)}]
-    move to [expr {$x - ($left - [lindex $outline 0])}] [expr {$target - ($low - [lindex $outline 1])}]
-    select clear
-}
-
 set switches {
     XMSN {kind sg13_lv_nmos fingers 4 bottom 5.5 gate pre drain vbn source gn ring vss}
     XMSP {kind sg13_lv_pmos fingers 4 bottom 12.5 gate preb drain vbp source gp ring vdd}
@@ -234,7 +213,7 @@ dict for {leg sign} $sign_of {
         set fingers [dict get $device fingers]
         set y [dict get $device bottom]
         set x $switch_left
-        switch_device $prefix[string toupper $leg] [dict get $device kind] \
+        device $prefix[string toupper $leg] [dict get $device kind] \
             [list w 4 l 0.13 nf $fingers guard 1 conn_gates 1 viasrc +40 viadrn -40] $x $y $sign
         set width [expr {0.3 + 0.51 * $fingers}]
 
@@ -275,7 +254,7 @@ set inverter_bottom 8.5
 dict for {sign device} $inverter {
     set x $inverter_left
     set y $inverter_bottom
-    switch_device [dict get $device name] [dict get $device kind] \
+    device [dict get $device name] [dict get $device kind] \
         {w 0.15 l 0.13 nf 1 guard 0 botc 0 viasrc 0 viadrn 0 viagate 0} $x $y $sign
 
     # Drain to preb, source to the supply, both from the axis side

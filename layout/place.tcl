@@ -33,24 +33,31 @@ proc pin {name layer x y index} {
 }
 
 # DEVICES
-# A MOS device is placed by the lower left corner of its diffusion. Its cell is made on a free
-# spot first and measured there, since the cell outline also holds the well and the gate contacts.
+# A MOS device is placed by the lower left corner of its diffusion. Its cell is made on a free spot
+# first and measured there, since the cell outline also holds the well and the gate contacts. With
+# sign -1 the cell is turned upside down and placed as the mirror image about y = 0 of where sign 1
+# would place it.
 
 set staging -100
 set diffusion_of {sg13_lv_pmos pdiff sg13_lv_nmos ndiff}
 
-proc device {name kind parameters x y} {
+proc device {name kind parameters x y {sign 1}} {
     global staging diffusion_of
     box values $staging $staging $staging $staging
     magic::gencell sg13g2::$kind $name {*}[dict merge [sg13g2::${kind}_defaults] $parameters]
     select cell $name
+    if {$sign < 0} {
+        upsidedown
+        select cell $name
+    }
     set outline [box values]
     select clear
     box values {*}$outline
     select area [dict get $diffusion_of $kind]
-    lassign [select bbox] diffusion_x diffusion_y
+    lassign [select bbox] left low right high
     select clear
     select cell $name
-    move to [expr {$x - ($diffusion_x - [lindex $outline 0])}] [expr {$y - ($diffusion_y - [lindex $outline 1])}]
+    set target [expr {$sign > 0 ? $y : -$y - ($high - $low)}]
+    move to [expr {$x - ($left - [lindex $outline 0])}] [expr {$target - ($low - [lindex $outline 1])}]
     select clear
 }

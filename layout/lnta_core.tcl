@@ -357,12 +357,6 @@ dict for {name band} $buses {
 set vdd_via [expr {$vdd_top - 0.3}]
 set vss_via 0.3
 
-proc link {x from to} {
-    rect m3 [expr {$x - 0.15}] [expr {min($from, $to) - 0.15}] [expr {$x + 0.15}] [expr {max($from, $to) + 0.15}]
-    via2 $x $from
-    via2 $x $to
-}
-
 foreach unit $columns {
     set x [column_left $unit]
     set k [branch $unit]

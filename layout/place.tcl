@@ -21,6 +21,13 @@ proc via2 {x y} {
     rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
+# A Metal3 link between two Via2 at x, from y1 to y2
+proc link {x y1 y2 {half 0.15}} {
+    rect m3 [expr {$x - $half}] [expr {min($y1, $y2) - 0.15}] [expr {$x + $half}] [expr {max($y1, $y2) + 0.15}]
+    via2 $x $y1
+    via2 $x $y2
+}
+
 proc middle {band} {
     return [expr {([lindex $band 0] + [lindex $band 1]) / 2.0}]
 }

@@ -44,13 +44,6 @@ proc track {name x1 x2} {
     rect m2 $x1 $bottom $x2 [expr {$bottom + 0.4}]
 }
 
-# A Metal3 link between two Via2 at x, from y1 to y2
-proc link {x y1 y2 {half 0.15}} {
-    rect m3 [expr {$x - $half}] [expr {min($y1, $y2) - 0.15}] [expr {$x + $half}] [expr {max($y1, $y2) + 0.15}]
-    via2 $x $y1
-    via2 $x $y2
-}
-
 # REPLICA ARRAY
 # Eight stacks about one centre: the branch-3 stacks split evenly, the branch-2 stacks mirrored,
 # branches 0 and 1 on either side of the centre, and a dummy stack at each end.

@@ -535,8 +535,13 @@ does yet.
    * - The kit's MIM area rule (5625 um2) and the 30 um limit of Magic's
        cap_cmim generator, netgen merging parallel cap_cmim, and about
        0.2 pF of bottom plate on each input pin
-     - not covered yet. They come with the drawing of lnta_couple and
-       gain_switches (second phase, Every block drawn).
+     - the drawn lnta_couple and gain_switches. Every capacitor is
+       repeated 30 um units (lnta_couple) or 25.5 um units (gain_switches)
+       from the generator, and lvs of both blocks passes with the units
+       merged. The extracted bottom plates put 161 fF to vss on each
+       input pin and 225 fF in all, and the bench match moved from 22 to
+       15 nH of shunt L for it (Layout note, Drawn coupling network).
+       s11 at fast_cold is -9.27 dB in the CI run of revision 6fc8d9c.
    * - A monotonic gain table with a 3-sigma low unit (1.03 dB against
        0.5 dB)
      - the project rows gain_table, gain_table_mc and gain_step (ac, every
@@ -550,7 +555,11 @@ does yet.
        9.56 mS on the project seeds and 9.39 mS on seed 2, and the code-8
        supply sigma at typ is 2.2 and 2.4 % (ac, revision f5cea93,
        extracted core). With the power-down circuit (revision c130943)
-       they are 9.36 and 9.31 mS, and 3.1 and 2.7 %.
+       they are 9.36 and 9.31 mS, and 3.1 and 2.7 %. With lnta_couple,
+       gain_switches and test_mux drawn they are 9.14 mS (CI run of
+       revision 6fc8d9c) and 9.04 mS (seed 2, revision 0950f59), since
+       the DC blocks' plate capacitance takes about 3 % of Gm at
+       slow_cold (Layout note). The margin is now under 2 %.
    * - Leakage of nA in power-down, and a wake-up precharge of 1 to 2 us
        inside 5 us
      - the rows pd_supply and wake (see H4). The precharge lasts 1.01 to
@@ -560,5 +569,6 @@ does yet.
    * - CI time with the extracted core
      - the CI run time printed by `.ci/run`, 433 s on 8 cores for revision
        a63fd4e (the signed-off netlist has 68 devices, not one a finger),
-       and 1045 s for revision c130943 with the power-down bench and every
-       gain code in the ac bench
+       1045 s for revision c130943 with the power-down bench and every
+       gain code in the ac bench, and 1047 s for revision 6fc8d9c with
+       four blocks drawn and six configurations

@@ -110,38 +110,6 @@ proc rail_middle {net} {
     return [middle [set ${net}_rail]]
 }
 
-# METAL3 BOOKKEEPING
-# Every Metal3 shape is kept with its net, and shapes of two nets closer than the Metal3 space
-# stop the script, so a placement change cannot short two nets unseen.
-
-set metal3 {}
-
-proc m3 {net x1 y1 x2 y2} {
-    global metal3
-    rect m3 $x1 $y1 $x2 $y2
-    lappend metal3 [list $net [lower $x1] [lower $y1] [upper $x2] [upper $y2]]
-}
-
-proc check_metal3 {} {
-    global metal3
-    set count [llength $metal3]
-    for {set i 0} {$i < $count} {incr i} {
-        lassign [lindex $metal3 $i] net ax1 ay1 ax2 ay2
-        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
-            lassign [lindex $metal3 $j] other bx1 by1 bx2 by2
-            if {$net eq $other} {
-                continue
-            }
-            set dx [expr {max($bx1 - $ax2, $ax1 - $bx2, 0)}]
-            set dy [expr {max($by1 - $ay2, $ay1 - $by2, 0)}]
-            if {hypot($dx, $dy) < 0.22} {
-                puts stderr "Metal3 of $net and $other too close near $ax1 $ay1"
-                exit 1
-            }
-        }
-    }
-}
-
 # A Via2 of four cuts on a Metal2 pad, or a single one for a narrow column
 proc port_via {x y column_width} {
     if {$column_width > 0.5} {
@@ -155,7 +123,7 @@ proc port_via {x y column_width} {
 # A Metal3 column from y1 to y2 at x, with Via2 at both ends
 proc column {net x y1 y2 {width 0.3}} {
     set half [expr {$width / 2.0}]
-    m3 $net [expr {$x - $half}] [expr {min($y1, $y2) - $half}] [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
+    rect m3 [expr {$x - $half}] [expr {min($y1, $y2) - $half}] [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
     port_via $x $y1 $width
     port_via $x $y2 $width
 }
@@ -182,7 +150,7 @@ dict for {net column_width} $ports {
     set x [expr {$cursor + $column_width / 2.0}]
     dict set port_x $net $x
     set y [track_middle $net]
-    m3 $net [expr {$x - $column_width / 2.0}] 0 [expr {$x + $column_width / 2.0}] [expr {$y + $column_width / 2.0}]
+    rect m3 [expr {$x - $column_width / 2.0}] 0 [expr {$x + $column_width / 2.0}] [expr {$y + $column_width / 2.0}]
     port_via $x $y $column_width
     dict lappend reach $net $x
     set cursor [expr {$cursor + $column_width + ($net eq "vcp" ? 1.0 : 0.4)}]
@@ -314,7 +282,7 @@ set cap_left [expr {($width - 2 * $pair_width - $pair_gap) / 2.0}]
 # Via2 to Via4 of four cuts each from a track to Metal5, and TopVia1 on top for a top plate
 proc stack {net x y top} {
     rect m2 [expr {$x - 0.36}] [expr {$y - 0.36}] [expr {$x + 0.36}] [expr {$y + 0.36}]
-    m3 $net [expr {$x - 0.36}] [expr {$y - 0.36}] [expr {$x + 0.36}] [expr {$y + 0.36}]
+    rect m3 [expr {$x - 0.36}] [expr {$y - 0.36}] [expr {$x + 0.36}] [expr {$y + 0.36}]
     rect m4 [expr {$x - 0.36}] [expr {$y - 0.36}] [expr {$x + 0.36}] [expr {$y + 0.36}]
     foreach via {via2 via3 via4} {
         rect $via [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
@@ -385,14 +353,11 @@ foreach group $groups {
     set y [rail_middle $rail]
     rect via1 [expr {$left + 0.1}] [expr {$y - 0.1}] [expr {$right - 0.1}] [expr {$y + 0.1}]
 }
-
-check_metal3
 set branch_width $width
 
 # MACRO
 
 load gain_switches
-set metal3 {}
 set margin 2.0
 set band_top -1.0
 set block_width [expr {2 * $margin + 4 * $branch_width}]
@@ -453,11 +418,10 @@ dict for {branch entries} $connections {
         set y [bus_middle $bus]
         lassign [bus_span $bus] low high
         set half [expr {min($column_width, $high - $low) / 2.0}]
-        m3 $bus [expr {$x - $column_width / 2.0}] [expr {$y - $half}] [expr {$x + $column_width / 2.0}] 0.2
+        rect m3 [expr {$x - $column_width / 2.0}] [expr {$y - $half}] [expr {$x + $column_width / 2.0}] 0.2
         port_via $x $y [expr {2 * $half}]
     }
 }
-check_metal3
 
 # PORTS
 

@@ -37,35 +37,39 @@ Both pCS margins lie between 50 and 93 mV, the window that leaves the pCG 50 mV 
 
 ## Results
 
-From one run of `make crossings` on revision fb1b872, with the power-down circuit, the pd bench and
-every gain code in the ac bench. It ran on one core beside other runs and ended with exit status 0.
+From one run of `make crossings` on revision a0e330d, with lnta_core, lnta_couple, gain_switches and
+test_mux extracted and the bench match at 15 nH. It ran on one core and ended with exit status 0.
 Every row is met at every crossing.
 
 | Row | Limit | xfast_wcs | ff, wcs, 105 C, 1.08 V | xslow_bcs_hot | xslow_bcs_cold |
 | --- | --- | --- | --- | --- | --- |
-| gm | at least 9 mS | 12.24 mS | | 10.82 mS | 9.84 mS |
-| gm1_step, gm2_step, gm4_step | within 1.2 dB | 0.23, 0.16, 0.10 dB | | 0.42, 0.33, 0.21 dB | 0.40, 0.31, 0.19 dB |
-| gain_table | within 1.2 dB | 0.23 dB (code 1) | | 0.42 dB (code 1) | 0.40 dB (code 1) |
+| gm | at least 9 mS | 12.16 mS | | 10.55 mS | 9.56 mS |
+| gm1_step, gm2_step, gm4_step | within 1.2 dB | 0.23, 0.16, 0.10 dB | | 0.43, 0.34, 0.21 dB | 0.41, 0.31, 0.20 dB |
+| gain_table | within 1.2 dB | 0.23 dB (code 1) | | 0.43 dB (code 1) | 0.41 dB (code 1) |
 | gain_step | at least 0.5 dB | 1.14 dB (7 to 8) | | 1.11 dB (7 to 8) | 1.11 dB (7 to 8) |
 | stack | at least 50 mV | 142.2 mV (pCS) | | 53.3 mV (pCS) | 83.4 mV (pCS) |
 | stack_fast_hot | at least 50 mV | | 63.9 mV (pCG) | 53.3 mV | 53.3 mV |
-| nf | at most 6 dB | 2.87 dB | | 4.16 dB | 3.17 dB |
-| s11 | at most -7 dB | -9.52 dB | | -11.65 dB | -11.61 dB |
-| cmfb_pm | at least 50 deg | 68.5 deg | | 69.2 deg | 67.3 deg |
+| nf | at most 6 dB | 3.13 dB | | 4.50 dB | 3.47 dB |
+| s11 | at most -7 dB | -8.93 dB | | -11.12 dB | -10.86 dB |
+| cmfb_pm | at least 50 deg | 68.7 deg | | 69.2 deg | 67.4 deg |
 | vocm | within 75 mV | +3.4 mV | | +2.4 mV | -4.5 mV |
-| startup | within 75 mV | +3.3 mV | | +2.3 mV | -4.5 mV |
+| startup | within 75 mV | +3.4 mV | | +2.3 mV | -4.5 mV |
 | test_b0 to test_b3 (testdc) | within 10 % | 0.06 % (b0) | | 0.43 % (b0) | 0.78 % (b0) |
-| steps_settle | at most 2 us | 0.01 us | | 0.02 us | 0.44 us |
-| steps_cm | within 300 mV | -103 mV | | -95 mV | -212 mV |
-| steps_supply | at most 1.25 | 1.16 | | 1.03 | 1.04 |
-| release_settle | at most 2 us | 0.01 us | | 0.01 us | 0.03 us |
-| release_cm | within 300 mV | -103 mV | | -94 mV | -116 mV |
+| steps_settle | at most 2 us | 0.14 us | | 0.02 us | 0.46 us |
+| steps_cm | within 300 mV | -109 mV | | -92 mV | -202 mV |
+| steps_supply | at most 1.25 | 1.12 | | 1.03 | 1.04 |
+| release_settle | at most 2 us | 0.01 us | | 0.02 us | 0.04 us |
+| release_cm | within 300 mV | -109 mV | | -91 mV | -126 mV |
 | pd_supply | at most 1 uA | 0.13 uA | | 0.18 uA | 0.07 uA |
-| wake | at most 5 us | 2.32 us | | 0.72 us | 1.19 us |
+| wake | at most 5 us | 2.34 us | | 0.80 us | 1.76 us |
+
+Against the run of revision fb1b872, with only the core drawn and a 22 nH match, the drawn blocks
+and the new match take 0.3 dB more NF, 0.6 dB of s11 at xfast_wcs and 1 to 3 % of Gm, the most at
+xslow_bcs_cold (Layout note, Gm and the output plates). The stack and bias figures are unchanged.
 
 The stack_fast_hot entries at the slow crossings are the xslow_bcs_hot conditions again. The test rows are nominal testdc figures, held to the 10 % of the test-mode rows by rows that the target adds to its own configuration. pd_supply holds only the typical corner in signoff/seiga.toml, and the crossings hold it to the same 1 uA.
 
-The least stack margin of all is 53.3 mV, the pCS at ss devices, bcs passives and 105 C (xslow_bcs_hot). There the low resistance shortens the PTAT share while the hot devices need their largest Vdsat. The pCG at ff devices, wcs passives, 105 C and 1.08 V keeps 63.9 mV, against 7.7 mV with the first bias. At xslow_bcs_cold the pCS keeps 83.4 mV, against 24.0 mV. The run of revision 848febc, before power-down, gave 53.6, 63.0 and 83.7 mV. The longest wake is at xfast_wcs, where wcs rhigh at -40 C makes the precharge timer longest.
+The least stack margin of all is 53.3 mV, the pCS at ss devices, bcs passives and 105 C (xslow_bcs_hot). There the low resistance shortens the PTAT share while the hot devices need their largest Vdsat. The pCG at ff devices, wcs passives, 105 C and 1.08 V keeps 63.9 mV, against 7.7 mV with the first bias. At xslow_bcs_cold the pCS keeps 83.4 mV, against 24.0 mV. The runs of revision 848febc, before power-down, and fb1b872, before the blocks were drawn, gave 53.6, 63.0 and 83.7 mV and 53.3, 63.9 and 83.4 mV. The longest wake is at xfast_wcs, where wcs rhigh at -40 C makes the precharge timer longest.
 
 ## Earlier misses
 

@@ -571,4 +571,4 @@ does yet.
        a63fd4e (the signed-off netlist has 68 devices, not one a finger),
        1045 s for revision c130943 with the power-down bench and every
        gain code in the ac bench, and 1047 s for revision 6fc8d9c with
-       four blocks drawn and six configurations
+       four blocks drawn and five configurations

@@ -25,7 +25,7 @@ current to an analog pin so a tester finds a dead branch at wafer sort.
 ## Results
 
 All figures are from one run of `.ci/run` on a fresh clone of revision 6fc8d9c with an empty HOME,
-which ended in SIGNOFF PASS for all six configurations in 1047 s on 8 cores. The four drawn blocks
+which ended in SIGNOFF PASS for all five configurations in 1047 s on 8 cores. The four drawn blocks
 (lnta_core, lnta_couple, gain_switches and test_mux) are simulated from their extractions (the
 merged-finger netlists described below), and bias_mirror and cmfb_ota from their schematics. The
 worst corner is named, and mismatch rows give the worst of 30 fixed-seed samples at typ, or at

@@ -293,8 +293,7 @@ dict for {sign device} $inverter {
 dict for {name x} $lines {
     rect m3 [expr {$x - 0.2}] -24.2 [expr {$x + 0.2}] 24.2
 }
-box values [line preb] 20.0 [line preb] 20.0
-label preb c metal3
+name preb metal3 [line preb] 20.0
 
 # CORE-SIDE PINS
 # The rows drop to Metal2 at the edge. vbn runs out from the resistor ends, and the +1.47 um vbp

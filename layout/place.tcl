@@ -32,10 +32,15 @@ proc middle {band} {
     return [expr {([lindex $band 0] + [lindex $band 1]) / 2.0}]
 }
 
-# Ports are labels on metal in the top cell, numbered in the order of the .subckt line
-proc pin {name layer x y index} {
+# A label on metal, so the extracted netlist keeps the schematic's name of an inner net
+proc name {net layer x y} {
     box values [lower $x] [lower $y] [lower $x] [lower $y]
-    label $name c $layer
+    label $net c $layer
+}
+
+# Ports are labels on metal in the top cell, numbered in the order of the .subckt line
+proc pin {net layer x y index} {
+    name $net $layer $x $y
     port make $index
 }
 

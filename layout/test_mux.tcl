@@ -290,11 +290,6 @@ pin vss metal2 [expr {$width / 2.0}] 0.2 [incr index]
 # INNER NODE NAMES
 # Labels only, so the extracted netlist names the rep, selb and s nodes as the schematic does
 
-proc name {net layer x y} {
-    box values [lower $x] [lower $y] [lower $x] [lower $y]
-    label $net c $layer
-}
-
 dict for {net points} $taps {
     if {[regexp {^(rep|selb|s)[0-3]$} $net]} {
         set x [expr {[lindex [lsort -real $points] end] + 0.2}]

@@ -427,6 +427,13 @@ extracted and the other blocks on their schematics.
      - the project rows release_settle_mc and release_cm_mc (release
        bench, 30 samples at typ), with release_settle and release_cm at
        every corner
+   * - G4
+     - Driven through the balun and match instead of 50 ohm to ground, the
+       inputs leave the CMFB margin below what cmfb gives, with code 4
+       worst.
+     - low
+     - Documents state the bench's terminations.
+     - no bench runs through the match
    * - H1
      - Holding vbp on the replica diode alone leaves vbp on the untrimmed
        replica, whose error (sigma 5.6 to 8.5 mV at vbp, 12 to 18 mV in the

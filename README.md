@@ -40,7 +40,7 @@ run, with the main curves.
 | s11 | at most -7 dB | -9.27 dB | fast_cold | drawn blocks extracted, sparam |
 | gm1_step, gm2_step, gm4_step | within 1.2 dB | 0.43, 0.33, 0.21 dB | slow_hot | drawn blocks extracted, ac |
 | gm1_step_mc, gm2_step_mc, gm4_step_mc | within 1.2 dB | 0.79, 0.47, 0.33 dB | typ, 30 samples | drawn blocks extracted, ac |
-| cmfb_pm | at least 50 deg | 62.8 deg | fast_cold | drawn blocks extracted, cmfb |
+| cmfb_pm | at least 50 deg | 62.8 deg | fast_cold | drawn blocks extracted, cmfb with the input pins terminated in 50 ohm to ground (less margin through the match) |
 | vocm | within 75 mV | -4.4 mV | slow_cold | drawn blocks extracted, cmfb |
 | startup | within 75 mV | -4.4 mV | slow_cold | drawn blocks extracted, startup with logic |
 | test_b0 to test_b3 | within 10 % | 0.67 % (b1) | slow_cold | drawn blocks extracted, testmode with logic |

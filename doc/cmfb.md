@@ -89,11 +89,11 @@ The gate pole uses R_gate + 2 R_vbp, since both gate nodes hang on vbp. The outp
 
 The gate pole is the dominant pole and it does not move with code. The output pole moves from about 1 MHz at code 1 to 3.5 MHz at code 8, and the DC gain rises with code because the 10 kohm load at vsense sets part of the output resistance. Above the lag zero the loop gain is an eighth of its DC value, which puts crossover between 0.12 and 0.75 MHz, below the output pole. The lag keeps 20 to 34 dB of DC gain for accuracy.
 
-Codes 2 and 4 are the tight case rather than code 1. Code 1 has the least gain and code 8 the highest output pole, while codes 2 and 4 cross furthest above the gate pole with their output poles still low.
+With 50-ohm terminations, codes 2 and 4 are the tight case rather than code 1. Code 1 has the least gain and code 8 the highest output pole, while codes 2 and 4 cross furthest above the gate pole with their output poles still low.
 
 ## Loop gain
 
-The bench breaks the loop at vbp without a series element, since the loop closes inside the macro. It drives a 1 A AC current into vbp and takes the node impedance twice, once as it is and once with a 1 F bench capacitor holding vinp at AC ground. The loop gain is T = Zopen / Zclosed - 1. Both bench elements are open at DC, so both runs use the closed loop's operating point. Moving the AC ground from vinp to vsense changed the margins by less than 0.5 degrees (fast_cold, schematic, on the first version of this loop).
+The bench breaks the loop at vbp without a series element, since the loop closes inside the macro. It drives a 1 A AC current into vbp and takes the node impedance twice, once as it is and once with a 1 F bench capacitor holding vinp at AC ground. The loop gain is T = Zopen / Zclosed - 1. Both bench elements are open at DC, so both runs use the closed loop's operating point. The bench terminates each input pin in 50 ohm to ground rather than driving it through the balun and match. Through the match the gate pole and the crossover are higher and the margin is smaller, with code 4 the worst code. Moving the AC ground from vinp to vsense changed the margins by less than 0.5 degrees (fast_cold, schematic, on the first version of this loop).
 
 The settled common mode is the mean of outp_i and outn_i less VDD/2, averaged from 4 to 5 us of a transient that starts from the operating point. All rows below are from `signoff sim signoff/seiga.toml cmfb --corner CORNER --samples 0` on revision e44a7d9, with the trim hold, the 30 kohm load, the rhigh reference and the bias of the Crossings note, on the extracted core with the other blocks schematic.
 

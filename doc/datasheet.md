@@ -215,7 +215,8 @@ plots` at the revision in its title.
 ![The drawn test_mux](test_mux_layout.png)
 
 The CMFB loop is drawn at codes 1 and 8, the two ends of its output pole, and the phase margin row
-takes the worst of codes 1, 2, 4 and 8.
+takes the worst of codes 1, 2, 4 and 8, with each input pin terminated in 50 ohm to ground. Driven
+through the balun and match, the margin is smaller and code 4 is the worst code.
 
 ## Production test
 
